@@ -1,0 +1,18 @@
+* rx_path: one half-rate path, summer to latched decisions
+.subckt rx_path inp inn tapp tapn clk q qb eq
++ tap0 tap1 tap2 tap3 tap4 tap5
++ trd0 trd1 trd2 trd3 trd4 trd5
++ tre0 tre1 tre2 tre3 tre4 tre5
++ dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
++ nbias vdd vss
+
+Xsummer inp inn tapp tapn sump sumn tap0 tap1 tap2 tap3 tap4 tap5 nbias vdd vss dfe_summer
+
+* data slicer, threshold at zero
+Xdata sump sumn clk datp datn trd0 trd1 trd2 trd3 trd4 trd5 vss vss vss vss vss vss vdd vss strongarm
+Xdata_latch datn datp q qb vdd vss sr_latch
+
+* error slicer, threshold at +dlev
+Xerror sump sumn clk errp errn tre0 tre1 tre2 tre3 tre4 tre5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5 vdd vss strongarm
+Xerror_latch errn errp eq eqb vdd vss sr_latch
+.ends rx_path

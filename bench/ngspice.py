@@ -1,0 +1,107 @@
+"""Run ngspice in batch mode on ASAP7 and refuse any run that did not finish cleanly."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+# ASAP7 runs can abort and still exit 0, so the log is read as well
+FATAL = re.compile(
+    r"(^|\s)(error|fatal)\b|aborted|timestep too small|singular matrix|"
+    r"no convergence|doanalyses|could not find|unknown (subckt|model|parameter)|"
+    r"not found|cannot open",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_env():
+    """The corner that signoff handed to this command bench."""
+    need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    env = {name: os.environ[name] for name in need}
+    env["vdd"] = float(env["SIGNOFF_VDD"])
+    for path in (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]):
+        if not Path(path).is_file():
+            raise SimulationError(f"missing {path}")
+    return env
+
+
+def write_spiceinit(workdir):
+    if not OSDI.is_file():
+        raise SimulationError(f"missing {OSDI}")
+    Path(workdir, ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+
+
+def run(deck_text, workdir, name, timeout=3600):
+    """Write NAME.sp in workdir, run it there, and return the log's text."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        proc = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=workdir,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    log.write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {proc.returncode}, see {log}")
+    for line in proc.stdout.splitlines():
+        if FATAL.search(line) and "warning" not in line.lower():
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    return proc.stdout
+
+
+def measures(log_text, names):
+    """Pull `name = value` results of .meas out of a log; a missing or failed one is an error."""
+    found = {}
+    for line in log_text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    result = {}
+    for name in names:
+        if name.lower() not in found:
+            raise SimulationError(f"measure {name} missing or failed")
+        result[name] = found[name.lower()]
+    return result
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors into time and value arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns or len(data) < 2:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, got shape {data.shape}")
+    time = data[:, 0]
+    values = data[:, 1::2]
+    return time, values
+
+
+def header_lines(env, wire_scale=1):
+    """The corner's header and the cells, as every deck of the project includes them."""
+    return (
+        f".include {env['SIGNOFF_HEADER']}\n"
+        f".param wire_scale={wire_scale}\n"
+        f".include {env['SIGNOFF_NETLIST']}\n"
+    )

@@ -1,0 +1,99 @@
+# Rusona architecture
+
+Rusona is a 12.8 Gb/s NRZ receiver slice on the ASAP7 0.7 V FinFET models. It takes a differential signal from the pads, equalises it with a two-stage CTLE, amplifies it in a triple-resonance stage and decides it in two half-rate paths, each with a one-tap DFE, StrongARM slicers and a 1:4 demultiplexer. The eight decisions leave at 1.6 GHz as d[7:0] with two error samples e[1:0], and the logic builds the 32-bit word at 400 MHz. The analog part is hand-written SPICE, one block a file, and every block is simulated as transistors on the corners of the sign-off configuration.
+
+## Data path
+
+```
+ bench TX 800 mVppd, 50 ohm, 15 ps, 150 fF pad
+   |  channel: 25 cm board + 0.5 m cable, 16 dB at 6.4 GHz (RLGC ladder, bulk delay as a T line)
+   v
+ rxp/rxn - rx_term - ctle (2 x ctle_stage) - tra --+-- rx_path even (CK):  dfe_summer, data and error strongarm, sr_latch x2
+                                                   |        tap <- odd decision
+                                                   +-- rx_path odd (CKB): same, tap <- even decision
+ even decision, error -> demux_1to4 (shift on CK,  register on rck_even) -> d[3:0], e[0]
+ odd decision, error  -> demux_1to4 (shift on CKB, register on rck_odd)  -> d[7:4], e[1]
+ ckp/ckn 6.4 GHz -> clk_buf -> CK, CKB;  clk_div: rck_even, rck_odd, clk_div (1.6 GHz) to the logic
+ iref 20 uA -> bias -> nbias (every tail and current DAC), vcm_in
+```
+
+The bench source is read as SPICE writes it: 800 mVppd differential open-circuit behind 50 ohm per side, so a matched 100 ohm load sees 400 mVppd. The two half-rate paths share the front end. Each summer adds one direct tap driven by the other path's held decision, so the first post-cursor is cancelled without speculation. The summer outputs are the eye that the rows judge.
+
+## Blocks and ports
+
+Leaf blocks are the cells that signoff lists. Levels above (ctle, rx_path, demux_1to4, clk_div, rx_lane) hold only subcircuit instances and are included by the decks after the leaves. Every ideal R, C and L is multiplied by res_scale, cap_scale or ind_scale from the corner, every inductor carries 10 ohm per nH in series, and every internal net and output port of a leaf carries 0.15 fF times cap_scale times wire_scale (wire_scale is 1, and 2 for the doubled-wire run).
+
+| Block | Ports | Function and budget (typical unless noted) |
+|---|---|---|
+| rx_term | rxp rxn inp inn vcm_in cal_en vdd vss | 150 fF pad and ESD per side, 2 x 50 ohm to an AC-grounded centre tap, AC coupling with its corner at 200 kHz or below into inp/inn biased at vcm_in. cal_en opens series switches after the coupling capacitors and ties inp and inn to vcm_in. |
+| ctle_stage | inp inn outp outn code0..code3 nbias vdd vss | NMOS pair, degeneration R and a 4-bit C bank. Two in series: stage 1 on ctle_code, stage 2 on a fixed code. Peaking 6 to 14 dB at 6.4 GHz over the code range, DC gain -6 to 0 dB, linear to 300 mVppd in, output CM 0.45 to 0.60 V at every corner. |
+| tra | inp inn outp outn fe0..fe5 nbias vdd vss | Pair with R1 + L1 to vdd and L2 = 2 L1 in series to the summers' gates. Gain 9 dB or more, bandwidth 12 GHz or more at the slow corners, peaking 1.5 dB at most, added jitter 0.03 UI at most. Tail 0.6 mA. A signed 6-bit current-steering DAC on its load nodes cancels the front end's offset, +/-100 mV referred to its input. Its total current is constant, so the output common mode does not move with the code. |
+| dfe_summer | inp inn tapp tapn outp outn tap0..tap5 nbias vdd vss | Resistive load shared by a main pair (0.6 mA) and a tap pair (0 to 0.25 mA from a 6-bit DAC, 0 to 80 mV at the output). With tapp high the output moves down by the tap. Settles to 5% within 15 ps of a tap step. |
+| strongarm | inp inn clk outp outn trim0..trim5 dlev0..dlev5 vdd vss | StrongARM, outputs precharged high while clk is low. Threshold dlev x 2.4 mV + trim x 2.5 mV (trim two's complement, at least +/-70 mV). outn falls when inp - inn is above the threshold. Clock to output 25 ps or less at the slow corners with 20 mV in. |
+| sr_latch | s r q qb vdd vss | NAND latch with active-low s and r, 10 ps or less. s is the slicer's outn, so q is 1 for a bit decided 1. |
+| dff | d clk q qb vdd vss | Static transmission-gate master-slave flop with both outputs, working at 8 GHz at the slow corners. |
+| clk_buf | ckp ckn ck ckb vdd vss | Cross-coupled inverter chains from the bench's 6.4 GHz pair to CK and CKB. Skew and duty error 2 ps or less, edges 20 ps or less. |
+| bias | iref nbias vcm_in vdd vss | iref into a diode-connected nmos_lvt of 4 fins gives nbias, 5 uA per fin. Every tail and current DAC is an nmos_lvt slave of nbias at 5 uA per fin, so the lane's currents scale with iref. vcm_in comes from a replica of a CTLE tail and input device. |
+
+Top-level ports of rx_lane: rxp rxn ckp ckn iref cal_en, the codes (ctle_code[3:0], fe_offset[5:0], dfe_tap[5:0], dlev[5:0], trim_de, trim_ee, trim_do, trim_eo, each [5:0]), the outputs d[7:0], e[1:0] and clk_div, and vdd vss. Codes are static pins driven by the logic's registers. Both error slicers share dlev.
+
+## Clocking, DFE loop and demultiplexers
+
+UI is 78.125 ps. CK rises for even bits and CKB for odd bits, 156.25 ps apart. The even decision must reach the odd summer before CKB rises one UI later. The loop is budgeted for the 62.5 ps UI of a later 16 Gb/s mode: 25 ps slicer, 10 ps latch, 15 ps tap settling and 5 ps setup at the slow corners, 55 ps in all, plus 2 ps of duty error.
+
+Each demux shifts its path's decisions through four flops on its path clock. Its 4-bit output register is clocked half a 6.4 GHz cycle away from its shift chain, by a divided clock taken from the opposite clock phase. A 2-flop Johnson counter on CKB gives rck_even, which rises just after a CKB edge and so in the middle of the even chain's 156 ps window. A retime flop on CK samples rck_even and gives rck_odd, which rises just after a CK edge, in the middle of the odd chain's window, and its complement clk_div. Each register thus has about 78 ps of setup and of hold at every corner, and the registers change about 250 ps and 290 ps away from the rising edge of clk_div, on which the logic samples d[7:0] and e[1:0]. The Johnson counter starts in any state, and its phase to the data is taken out by the logic's word alignment.
+
+The error decision of each path goes through one flop on its path clock and one on its register clock, so it belongs to the newest bit of the path's four.
+
+| Output | Content |
+|---|---|
+| d[3:0] | even decisions, d0 oldest |
+| d[7:4] | odd decisions, d4 oldest |
+| time order of a word | d0 d4 d1 d5 d2 d6 d3 d7 |
+| e[0] | even error slicer for the bit in d3: 1 when the summer output was above +dlev |
+| e[1] | odd error slicer for the bit in d7, same polarity |
+
+The bench's clocks are complementary rail-to-rail 6.4 GHz pulses with 20 ps edges behind 100 ohm, at a fixed phase found at the typical corner and kept with the lane's codes.
+
+## Logic
+
+The logic takes d[7:0], e[1:0] and clk_div. Its first deserialiser stage runs on clk_div at 1.6 GHz, and the 400 MHz word clock is clk_div divided by 4 through a clock gate after the divider register.
+
+| Module | Function |
+|---|---|
+| rx_deser | 8 to 32 bits in the bit order above; keeps each error sample with the bit it belongs to |
+| prbs_gen, prbs_check | PRBS7 and PRBS31, 32 bits a word; the checker self-seeds and counts errors |
+| rx_regs | APB slave on the word clock: control, status, codes, trims, counters, time-outs and loop gains |
+| rx_seq | reset, bias wait, offset calibration, adaptation, PRBS lock; every phase has a time-out that ends in a status code |
+| offset_cal | with cal_en set and dlev at zero, a binary search of fe_offset on the sum of the four slicers' decisions, then of each slicer's trim; a search that ends on a rail flags cal_fail |
+| sslms | sign-sign LMS for dlev, the DFE tap and the CTLE code, using only error samples of bits decided 1 |
+
+Training budget (model, word clock): bias and coupling settling 5 us, calibration under 1 us, adaptation 20 us, PRBS lock 1 us, 27 us in all against 50 us. The C training code drives the registers through one zero-time DPI import called on each word clock, with the testbench owning time and the APB master.
+
+## Model
+
+A Python characteriser runs short ngspice benches on each block at the corner and fits the real-number SystemVerilog models (channel with the input coupling, ctle, tra, summer, slicer, demux), which step at UI/16 as difference equations. The comparison with the transistors uses the model's noiseless summer waveform, the same bits, path split, sampling phase and eye code. The timing margin comes from a statistical eye of the model's pulse response with 2 mV rms noise and 0.01 UI rms random jitter. The CTLE and TRA are sized for a model eye of 120 mVppd and 0.55 UI at every corner.
+
+## Benches
+
+| Bench | Runs | Figures |
+|---|---|---|
+| lane | the whole transistor lane with PRBS7 for 230 UI through the channel | errors, bits, eye_height_mv, eye_width_ui, energy_pj, e_mismatches |
+| frontend | termination, CTLE over its codes, loaded by the tra | peaking, DC gain, coupling corner, common modes |
+| tra | tra driven by a CTLE stage and loaded by two summers, PRBS7 and AC | jitter_ui, bandwidth_ratio |
+| tra_offset | DC range of the front-end offset DAC | range, step, common-mode shift |
+| slicer | StrongARM with latch and flop load | clock to output, trim and dlev range |
+| dfe_loop | slicer, latch, tap and summer at the slow corners | loop delay against 55 ps |
+| demux_timing | clock buffer, divider and both demuxes at every corner | worst setup and hold, distance to clk_div, bit order |
+| model, offset, lane_double, logic, flow | later | as their rows |
+
+The lane runs 230 UI at 1 ps or less per step: about 52 UI of flight, 20 UI of settling, 15 UI of demux latency and at least 16 compared words. The transmitter holds zero differential through the operating point and until its first bit, so the coupling capacitors start at the data's mean. Bits are compared at the lag of fewest errors, and a run that ends early or aborts fails. Energy is the mean supply current over the compared words times vdd, over 12.8 Gb/s. Eye height and width are taken at each summer output over that path's bits, worst path. With dlev set inside the signal range, e[1:0] is compared with the summer voltage at the sampling instant of the bit it belongs to.
+
+## Faults
+
+| Fault | Where | Caught by |
+|---|---|---|
+| trim DAC polarity reversed | strongarm | training_time in the model |
+| L1 and L2 exchanged, or a value off by its unit prefix | tra | tra_jitter on the tra bench |
+| sign of the DFE tap update inverted | sslms | logic_bench |
+| a slip in the flow's layout step | flow | a flow row |
