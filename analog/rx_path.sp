@@ -1,5 +1,5 @@
 * rx_path: one half-rate path, summer to latched decisions
-.subckt rx_path inp inn tapp tapn clk q qb eq
+.subckt rx_path inp inn tapp tapn clk q qb errq
 + tap0 tap1 tap2 tap3 tap4 tap5
 + trd0 trd1 trd2 trd3 trd4 trd5
 + tre0 tre1 tre2 tre3 tre4 tre5
@@ -14,5 +14,5 @@ Xdata_latch datn datp q qb vdd vss sr_latch
 
 * error slicer, threshold at +dlev
 Xerror sump sumn clk errp errn tre0 tre1 tre2 tre3 tre4 tre5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5 vdd vss strongarm
-Xerror_latch errn errp eq eqb vdd vss sr_latch
+Xerror_latch errn errp errq errqb vdd vss sr_latch
 .ends rx_path

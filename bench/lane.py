@@ -170,6 +170,28 @@ def decisions(time, wave, vdd, edges):
     return measure.sample_logic(time, wave, edges + 0.85 * UI, vdd)
 
 
+def plot_eyes(path, time, summer, centres, title):
+    """Both summer eyes folded over one UI around their sampling edges."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, 2, figsize=(7.5, 3.2), dpi=90, sharey=True)
+    offsets = np.linspace(-0.5, 0.5, 81) * UI
+    for axis, path_name in zip(axes, ("even", "odd")):
+        for centre in centres[path_name]:
+            trace = np.interp(centre + offsets, time, summer[path_name])
+            axis.plot(offsets / UI, trace * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
+        axis.set_title(f"{path_name} summer")
+        axis.set_xlabel("time from the slicer clock edge (UI)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("differential output (mV)")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def main():
     env = ngspice.signoff_env()
     workdir = Path(env["SIGNOFF_DIR"])
@@ -229,6 +251,9 @@ def main():
         eyes[path] = measure.eye(time, summer[path], judged[path][inside], bits[indices[inside]], UI)
         print(f"eye_height_{path}_mv = {eyes[path][0] * 1e3:.2f}")
         print(f"eye_width_{path}_ui = {eyes[path][1]:.4f}")
+    plot_eyes(workdir / "eye.png", time, summer, judged,
+              f"lane bench, {env['SIGNOFF_CORNER']} corner, transistor schematic, "
+              f"ctle {codes['ctle_code']}, tap {codes['dfe_tap']}")
     height, width = measure.worst_eye(eyes)
     print(f"eye_height_mv = {height * 1e3:.2f}")
     print(f"eye_width_ui = {width:.4f}")

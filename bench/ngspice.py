@@ -54,6 +54,7 @@ def run(deck_text, workdir, name, timeout=3600):
         proc = subprocess.run(
             ["ngspice", "-b", deck.name],
             cwd=workdir,
+            env=dict(os.environ, OMP_NUM_THREADS="1"),
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
             text=True,

@@ -1,0 +1,24 @@
+* bias: tail gate voltage and the ctle input common mode
+.subckt bias iref nbias vcm_in vdd vss
+
+* reference diode, gate filtered
+Ndiode iref nbias vss vss nmos_lvt l=20n nfin=4 $ 5 uA/fin from the 20 uA reference
+Rfilter iref nbias {20k*res_scale} $ no dc current, so nbias equals the diode voltage
+Cnbias nbias vss {2p*cap_scale} $ 4 MHz with 20k, holds nbias against tail kickback
+
+* pmos current for the replica
+Nmirror pgate nbias vss vss nmos_lvt l=20n nfin=4 $ 5 uA/fin slave, 20 uA
+Npdiode pgate pgate vdd vdd pmos_lvt l=20n nfin=5 $ 4 uA/fin diode
+Npout vcm_in pgate vdd vdd pmos_lvt l=20n nfin=3 $ 12 uA, 0.8 of the replica tail
+
+* replica of the ctle input and tail
+Nreplica_in vcm_in vcm_in replica_tail vss nmos_slvt l=20n nfin=1 $ 12 uA/fin, five times the pair's density for tail headroom
+Nreplica_tail replica_tail nbias vss vss nmos_lvt l=20n nfin=3 $ tail device starved to 0.8, so it sits at its knee
+Cvcm vcm_in vss {2p*cap_scale} $ decouples the weak replica output
+
+* wire loads
+Cwire_nbias nbias vss {0.15f*cap_scale*wire_scale}
+Cwire_vcm_in vcm_in vss {0.15f*cap_scale*wire_scale}
+Cwire_pgate pgate vss {0.15f*cap_scale*wire_scale}
+Cwire_replica_tail replica_tail vss {0.15f*cap_scale*wire_scale}
+.ends bias

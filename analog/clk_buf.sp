@@ -1,0 +1,39 @@
+* clk_buf: complementary clock buffer with cross-coupled chains
+.subckt clk_buf ckp ckn ck ckb vdd vss
+
+* true chain
+Np1p ap ckp vdd vdd pmos_lvt l=20n nfin=3 $ 0.35 fF on the 100 ohm source, fanout 2
+Np1n ap ckp vss vss nmos_lvt l=20n nfin=3 $ matches the pmos above
+Np2p bp ap vdd vdd pmos_lvt l=20n nfin=6 $ fanout 3 into the next stage and the pair
+Np2n bp ap vss vss nmos_lvt l=20n nfin=6 $ matches the pmos above
+Np3p cp bp vdd vdd pmos_lvt l=20n nfin=12 $ fanout 2.7 into the driver
+Np3n cp bp vss vss nmos_lvt l=20n nfin=12 $ matches the pmos above
+Np4p ck cp vdd vdd pmos_lvt l=20n nfin=32 $ 11 fF: 2 slicers at 4 fF, 6 clock pins, wire
+Np4n ck cp vss vss nmos_lvt l=20n nfin=32 $ matches the pmos above
+
+* complement chain
+Nn1p an ckn vdd vdd pmos_lvt l=20n nfin=3 $ as the true chain
+Nn1n an ckn vss vss nmos_lvt l=20n nfin=3 $ as the true chain
+Nn2p bn an vdd vdd pmos_lvt l=20n nfin=6 $ as the true chain
+Nn2n bn an vss vss nmos_lvt l=20n nfin=6 $ as the true chain
+Nn3p cn bn vdd vdd pmos_lvt l=20n nfin=12 $ as the true chain
+Nn3n cn bn vss vss nmos_lvt l=20n nfin=12 $ as the true chain
+Nn4p ckb cn vdd vdd pmos_lvt l=20n nfin=32 $ 11 fF, one clock pin more than ck
+Nn4n ckb cn vss vss nmos_lvt l=20n nfin=32 $ matches the pmos above
+
+* cross-coupled pair
+Nxp_p bn bp vdd vdd pmos_lvt l=20n nfin=3 $ half the stage driver, cuts 3 ps of input skew to about 1 ps
+Nxp_n bn bp vss vss nmos_lvt l=20n nfin=3 $ matches the pmos above
+Nxn_p bp bn vdd vdd pmos_lvt l=20n nfin=3 $ half the stage driver, cuts 3 ps of input skew to about 1 ps
+Nxn_n bp bn vss vss nmos_lvt l=20n nfin=3 $ matches the pmos above
+
+* wire loads
+Cap ap vss {0.15f*cap_scale*wire_scale}
+Cbp bp vss {0.15f*cap_scale*wire_scale}
+Ccp cp vss {0.15f*cap_scale*wire_scale}
+Cck ck vss {0.15f*cap_scale*wire_scale}
+Can an vss {0.15f*cap_scale*wire_scale}
+Cbn bn vss {0.15f*cap_scale*wire_scale}
+Ccn cn vss {0.15f*cap_scale*wire_scale}
+Cckb ckb vss {0.15f*cap_scale*wire_scale}
+.ends clk_buf

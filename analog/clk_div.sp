@@ -1,0 +1,10 @@
+* clk_div: divide by 4 with a retimed copy for the odd register and the logic
+.subckt clk_div ck ckb rck_even rck_odd clk_div vdd vss
+
+* Johnson counter on ckb
+Xa bqb ckb rck_even aqb vdd vss dff
+Xb rck_even ckb bq bqb vdd vss dff
+
+* retime onto ck
+Xc rck_even ck rck_odd clk_div vdd vss dff
+.ends clk_div

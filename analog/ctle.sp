@@ -1,0 +1,9 @@
+* ctle: two ctle_stage cells, the second on a fixed code
+.subckt ctle inp inn outp outn c0 c1 c2 c3 nbias vdd vss
+
+* Both stages are the one cell at 0.9 mA, the mean of the 1.0 and 0.8 mA budgets.
+Xstage1 inp inn middlep middlen c0 c1 c2 c3 nbias vdd vss ctle_stage
+
+* fixed code 4, which centres the trained stage-1 code over the corners
+Xstage2 middlep middlen outp outn vss vss vdd vss nbias vdd vss ctle_stage
+.ends ctle
