@@ -197,7 +197,7 @@ def main():
     workdir = Path(env["SIGNOFF_DIR"])
     vdd = env["vdd"]
     wire_scale = float(os.environ.get("LANE_WIRE_SCALE", "1"))
-    codes = measure.read_codes(ROOT / "tests/cases/lane_codes.txt")
+    codes = measure.read_codes(os.environ.get("LANE_CODES", ROOT / "tests/cases/lane_codes.txt"))
     bits = measure.prbs7(BITS)
     stop = START + BITS * UI
 

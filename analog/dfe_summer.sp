@@ -1,0 +1,79 @@
+* dfe_summer: current-summing DFE stage with one direct tap
+.subckt dfe_summer inp inn tapp tapn outp outn tap0 tap1 tap2 tap3 tap4 tap5 nbias vdd vss
+
+* loads
+Rcommon vdd top {45*res_scale} $ carries the whole 0.9 mA, puts the output common mode near 0.52 V
+Rloadp top outp {315*res_scale} $ 79 mV from the 0.25 mA full-scale tap
+Rloadn top outn {315*res_scale} $ matches Rloadp
+
+* main pair
+Ninp outn inp tail vss nmos_slvt l=20n nfin=80 $ 0 dB at the hot fast corner, 4 fF on the triple-resonance stage
+Ninn outp inn tail vss nmos_slvt l=20n nfin=80 $ matches Ninp
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=120 $ 5 uA/fin slave of nbias, 0.6 mA
+
+* tap pair, gates rail to rail from the other path's latch
+Ntapp outp tapp tapnode vss nmos_slvt l=20n nfin=16 $ keeps the DAC 0.2 V above ground at the slow corners
+Ntapn outn tapn tapnode vss nmos_slvt l=20n nfin=16 $ matches Ntapp
+
+* The DAC current that the code does not send to the tap pair is split evenly between the
+* loads through this always-on pair, so the output common mode does not move with the code.
+Ndumpp outp vdd dump vss nmos_slvt l=20n nfin=16 $ as the tap pair
+Ndumpn outn vdd dump vss nmos_slvt l=20n nfin=16 $ matches Ndumpp
+
+* tap DAC, 5 uA units, each bit steered to the tap pair when set and to the dump pair when clear
+Ninv0p tap0b tap0 vdd vdd pmos_lvt l=20n nfin=1 $ static inverter
+Ninv0n tap0b tap0 vss vss nmos_lvt l=20n nfin=1 $ static inverter
+Nunit0 unit0 nbias vss vss nmos_lvt l=20n nfin=1 $ 5 uA/fin slave, 1 unit
+Non0 tapnode tap0 unit0 vss nmos_lvt l=20n nfin=1 $ minimum switch
+Noff0 dump tap0b unit0 vss nmos_lvt l=20n nfin=1 $ matches Non0
+
+Ninv1p tap1b tap1 vdd vdd pmos_lvt l=20n nfin=1 $ static inverter
+Ninv1n tap1b tap1 vss vss nmos_lvt l=20n nfin=1 $ static inverter
+Nunit1 unit1 nbias vss vss nmos_lvt l=20n nfin=2 $ 5 uA/fin slave, 2 units
+Non1 tapnode tap1 unit1 vss nmos_lvt l=20n nfin=1 $ 10 uA/fin switch
+Noff1 dump tap1b unit1 vss nmos_lvt l=20n nfin=1 $ matches Non1
+
+Ninv2p tap2b tap2 vdd vdd pmos_lvt l=20n nfin=1 $ static inverter
+Ninv2n tap2b tap2 vss vss nmos_lvt l=20n nfin=1 $ static inverter
+Nunit2 unit2 nbias vss vss nmos_lvt l=20n nfin=4 $ 5 uA/fin slave, 4 units
+Non2 tapnode tap2 unit2 vss nmos_lvt l=20n nfin=2 $ 10 uA/fin switch
+Noff2 dump tap2b unit2 vss nmos_lvt l=20n nfin=2 $ matches Non2
+
+Ninv3p tap3b tap3 vdd vdd pmos_lvt l=20n nfin=1 $ static inverter
+Ninv3n tap3b tap3 vss vss nmos_lvt l=20n nfin=1 $ static inverter
+Nunit3 unit3 nbias vss vss nmos_lvt l=20n nfin=8 $ 5 uA/fin slave, 8 units
+Non3 tapnode tap3 unit3 vss nmos_lvt l=20n nfin=4 $ 10 uA/fin switch
+Noff3 dump tap3b unit3 vss nmos_lvt l=20n nfin=4 $ matches Non3
+
+Ninv4p tap4b tap4 vdd vdd pmos_lvt l=20n nfin=1 $ static inverter
+Ninv4n tap4b tap4 vss vss nmos_lvt l=20n nfin=1 $ static inverter
+Nunit4 unit4 nbias vss vss nmos_lvt l=20n nfin=16 $ 5 uA/fin slave, 16 units
+Non4 tapnode tap4 unit4 vss nmos_lvt l=20n nfin=8 $ 10 uA/fin switch
+Noff4 dump tap4b unit4 vss nmos_lvt l=20n nfin=8 $ matches Non4
+
+Ninv5p tap5b tap5 vdd vdd pmos_lvt l=20n nfin=1 $ static inverter
+Ninv5n tap5b tap5 vss vss nmos_lvt l=20n nfin=1 $ static inverter
+Nunit5 unit5 nbias vss vss nmos_lvt l=20n nfin=32 $ 5 uA/fin slave, 32 units
+Non5 tapnode tap5 unit5 vss nmos_lvt l=20n nfin=16 $ 10 uA/fin switch
+Noff5 dump tap5b unit5 vss nmos_lvt l=20n nfin=16 $ matches Non5
+
+* wire loads
+Cwire_top top vss {0.15f*cap_scale*wire_scale}
+Cwire_outp outp vss {0.15f*cap_scale*wire_scale}
+Cwire_outn outn vss {0.15f*cap_scale*wire_scale}
+Cwire_tail tail vss {0.15f*cap_scale*wire_scale}
+Cwire_tapnode tapnode vss {0.15f*cap_scale*wire_scale}
+Cwire_dump dump vss {0.15f*cap_scale*wire_scale}
+Cwire_tap0b tap0b vss {0.15f*cap_scale*wire_scale}
+Cwire_tap1b tap1b vss {0.15f*cap_scale*wire_scale}
+Cwire_tap2b tap2b vss {0.15f*cap_scale*wire_scale}
+Cwire_tap3b tap3b vss {0.15f*cap_scale*wire_scale}
+Cwire_tap4b tap4b vss {0.15f*cap_scale*wire_scale}
+Cwire_tap5b tap5b vss {0.15f*cap_scale*wire_scale}
+Cwire_unit0 unit0 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit1 unit1 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit2 unit2 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit3 unit3 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit4 unit4 vss {0.15f*cap_scale*wire_scale}
+Cwire_unit5 unit5 vss {0.15f*cap_scale*wire_scale}
+.ends dfe_summer

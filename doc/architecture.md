@@ -30,7 +30,7 @@ Leaf blocks are the cells that signoff lists. Levels above (ctle, rx_path, demux
 | tra | inp inn outp outn fe0..fe5 nbias vdd vss | Pair with R1 + L1 to vdd and L2 = 2 L1 in series to the summers' gates. Gain 9 dB or more, bandwidth 12 GHz or more at the slow corners, peaking 1.5 dB at most, added jitter 0.03 UI at most. Tail 0.6 mA. A signed 6-bit current-steering DAC on its load nodes cancels the front end's offset, +/-100 mV referred to its input. Its total current is constant, so the output common mode does not move with the code. |
 | dfe_summer | inp inn tapp tapn outp outn tap0..tap5 nbias vdd vss | Resistive load shared by a main pair (0.6 mA) and a tap pair (0 to 0.25 mA from a 6-bit DAC, 0 to 80 mV at the output). With tapp high the output moves down by the tap. Settles to 5% within 15 ps of a tap step. |
 | strongarm | inp inn clk outp outn trim0..trim5 dlev0..dlev5 vdd vss | StrongARM, outputs precharged high while clk is low. Threshold dlev x 2.4 mV + trim x 2.5 mV (trim two's complement, at least +/-70 mV). outn falls when inp - inn is above the threshold. Clock to output 25 ps or less at the slow corners with 20 mV in. |
-| sr_latch | s r q qb vdd vss | NAND latch with active-low s and r, 10 ps or less. s is the slicer's outn, so q is 1 for a bit decided 1. |
+| sr_latch | s r q qb vdd vss | Set-reset latch with active-low s and r behind one inverter each, 10 ps or less. A plain NAND latch loads the slicer outputs unequally with the stored bit. s is the slicer's outn, so q is 1 for a bit decided 1. |
 | dff | d clk q qb vdd vss | Static transmission-gate master-slave flop with both outputs, working at 8 GHz at the slow corners. |
 | clk_buf | ckp ckn ck ckb vdd vss | Cross-coupled inverter chains from the bench's 6.4 GHz pair to CK and CKB. Skew and duty error 2 ps or less, edges 20 ps or less. |
 | bias | iref nbias vcm_in vdd vss | iref into a diode-connected nmos_lvt of 4 fins gives nbias, 5 uA per fin. Every tail and current DAC is an nmos_lvt slave of nbias at 5 uA per fin, so the lane's currents scale with iref. vcm_in comes from a replica of a CTLE tail and input device. |
