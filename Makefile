@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 SLOW := ss_hot ss_cold
 
-.PHONY: setup lane test pytest signoff pending channel frontend tra tra_sweep tra_offset \
+.PHONY: setup lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
         slicer dfe_loop demux_timing review_r1 review_r2 review_r7 clean
 
 setup:
@@ -15,6 +15,10 @@ setup:
 # typical lane on transistors
 lane: setup
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+# the lane's eye plot for the datasheet
+eye_plot: lane
+	cp build/signoff/rusona.sim.lane/spec/lane/tt/eye.png doc/plots/eye_tt.png
 
 # the test command of CI: unit tests, the whole sign-off, then what stays open
 test: setup

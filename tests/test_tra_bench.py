@@ -1,0 +1,311 @@
+import math
+
+import numpy as np
+import pytest
+
+from bench.ngspice import SimulationError
+from bench.tra import (
+    UI,
+    added_jitter,
+    best_code,
+    code_pins,
+    crossing_phases,
+    input_for_offset,
+    pwl_points,
+    response_figures,
+    tra_variant,
+)
+from bench.tra_offset import dac_figures
+
+
+# crossing phases
+
+def test_crossing_phases_about_the_mean_phase():
+    times = np.array([2.35, 4.25, 7.35, 9.25]) * UI
+    index, deviation = crossing_phases(times)
+    assert index.tolist() == [2, 4, 7, 9]
+    assert deviation == pytest.approx([0.05, -0.05, 0.05, -0.05], abs=1e-9)
+
+
+def test_crossing_phases_scale_with_the_unit_interval():
+    times = np.array([2.1, 4.1, 6.1, 8.3]) * UI
+    _, deviation = crossing_phases(times, ui=UI)
+    _, halved = crossing_phases(times, ui=2 * UI)
+    assert np.ptp(deviation) == pytest.approx(0.2, abs=2e-3)
+    assert np.ptp(halved) == pytest.approx(0.1, abs=2e-3)
+
+
+def test_crossing_phases_hold_across_the_half_interval_wrap():
+    times = np.array([3.48, 5.52, 8.48, 10.52]) * UI
+    index, deviation = crossing_phases(times)
+    assert np.ptp(deviation) == pytest.approx(0.04, abs=1e-9)
+    assert index.tolist() in ([3, 5, 8, 10], [4, 6, 9, 11])
+
+
+@pytest.mark.parametrize("times", [[], [1e-12, math.nan], [[1e-12, 2e-12]]])
+def test_crossing_phases_refuse_bad_times(times):
+    with pytest.raises(ValueError):
+        crossing_phases(times)
+
+
+def test_crossing_phases_refuse_a_zero_interval():
+    with pytest.raises(ValueError):
+        crossing_phases([1e-12, 2e-12], ui=0.0)
+
+
+# added jitter
+
+def boundaries(count=40, skip=3):
+    """Bit boundaries with a transition, every one except each skip-th."""
+    return np.array([k for k in range(count) if k % skip]) * 1.0
+
+
+def test_added_jitter_of_a_clean_input():
+    edges = boundaries()
+    extra = np.where(np.arange(edges.size) % 2, 0.02, -0.01)
+    inputs = (edges + 0.3) * UI
+    outputs = (edges + 2.3 + 0.4 + extra) * UI
+    jitter, difference, count = added_jitter(inputs, outputs, 0, 39)
+    assert jitter == pytest.approx(0.03, abs=1e-6)
+    assert difference == pytest.approx(0.03, abs=1e-6)
+    assert count == edges.size
+
+
+def test_added_jitter_sees_a_spread_that_the_stage_removes():
+    edges = boundaries()
+    spread = np.where(np.arange(edges.size) % 2, 0.02, -0.02)
+    noisy = (edges + spread) * UI
+    clean = (edges + 1.5) * UI
+    jitter, difference, _ = added_jitter(noisy, clean, 0, 39)
+    assert jitter == pytest.approx(0.04, abs=1e-6)
+    assert difference == pytest.approx(-0.04, abs=1e-6)
+
+    # the other way round the spread is added, so the difference changes sign
+    jitter, difference, _ = added_jitter(clean, noisy, 0, 39)
+    assert jitter == pytest.approx(0.04, abs=1e-6)
+    assert difference == pytest.approx(0.04, abs=1e-6)
+
+
+def test_added_jitter_counts_a_glitch_at_one_boundary():
+    edges = boundaries()
+    inputs = edges * UI
+    outputs = list((edges + 1.0) * UI) + [(edges[5] + 1.0 + 0.05) * UI]
+    jitter, _, count = added_jitter(inputs, np.sort(outputs), 0, 39)
+    assert jitter == pytest.approx(0.05, abs=1e-6)
+    assert count == edges.size
+
+
+def test_added_jitter_keeps_to_its_window():
+    edges = boundaries()
+    extra = np.where(edges > 30, 0.2, 0.0)
+    jitter, _, count = added_jitter(edges * UI, (edges + 1 + extra) * UI, 0, 30)
+    assert jitter == pytest.approx(0.0, abs=1e-6)
+    assert count == np.count_nonzero(edges <= 30)
+
+
+def test_added_jitter_refuses_too_few_transitions():
+    edges = np.arange(10) * 1.0
+    with pytest.raises(ValueError):
+        added_jitter(edges * UI, (edges + 1) * UI, 0, 9)
+
+
+def test_added_jitter_refuses_an_output_that_lost_its_transitions():
+    edges = boundaries()
+    with pytest.raises(ValueError):
+        added_jitter(edges * UI, (edges[: edges.size // 2] + 1) * UI, 0, 39)
+
+
+def test_added_jitter_refuses_an_empty_window_and_garbled_times():
+    edges = boundaries()
+    with pytest.raises(ValueError):
+        added_jitter(edges * UI, (edges + 1) * UI, 20, 10)
+    with pytest.raises(ValueError):
+        added_jitter(edges * UI, [math.nan] * edges.size, 0, 39)
+    with pytest.raises(ValueError):
+        added_jitter([], (edges + 1) * UI, 0, 39)
+
+
+# response figures
+
+FREQ = np.logspace(7, 11.3, 173)
+
+
+def test_response_of_a_single_pole():
+    pole = 10e9
+    mag = 3.0 / np.abs(1 + 1j * FREQ / pole)
+    gain, peaking, bandwidth = response_figures(FREQ, mag)
+    assert gain == pytest.approx(20 * math.log10(3.0), abs=1e-3)
+    assert peaking == pytest.approx(0.0, abs=1e-6)
+    assert bandwidth == pytest.approx(pole, rel=0.01)
+
+
+def test_response_of_a_peaked_second_order():
+    # Q = 1 peaks by 1/sqrt(0.75) and crosses -3 dB at sqrt(golden ratio) times f0
+    f0 = 20e9
+    x = FREQ / f0
+    mag = 2.0 / np.abs(1 - x**2 + 1j * x)
+    gain, peaking, bandwidth = response_figures(FREQ, mag)
+    assert gain == pytest.approx(20 * math.log10(2.0), abs=1e-3)
+    assert peaking == pytest.approx(-10 * math.log10(0.75), abs=0.02)
+    assert bandwidth == pytest.approx(f0 * math.sqrt((1 + math.sqrt(5)) / 2), rel=0.01)
+
+
+def test_response_that_never_falls_is_refused():
+    with pytest.raises(ValueError):
+        response_figures(FREQ, np.ones_like(FREQ))
+
+
+@pytest.mark.parametrize("freq, mag", [
+    (FREQ[:-1], np.ones_like(FREQ)),
+    (FREQ[::-1], 1 / (1 + FREQ / 1e9)),
+    (FREQ, -1 / (1 + FREQ / 1e9)),
+    (FREQ, np.where(FREQ > 1e11, 0.0, 1 / (1 + FREQ / 1e9))),
+    (FREQ, np.where(FREQ > 1e9, math.nan, 1.0)),
+    ([1e9], [1.0]),
+])
+def test_response_refuses_garbled_input(freq, mag):
+    with pytest.raises(ValueError):
+        response_figures(freq, mag)
+
+
+# planted offset and the code that cancels it
+
+SWEEP = np.linspace(-0.3, 0.3, 13)
+
+
+def test_input_for_offset_inverts_the_gain():
+    seen = 0.8 * SWEEP
+    assert input_for_offset(SWEEP, seen, 0.1) == pytest.approx(0.125)
+    assert input_for_offset(SWEEP, seen, -0.1) == pytest.approx(-0.125)
+
+
+def test_input_for_offset_refuses_what_it_cannot_invert():
+    folded = 0.8 * SWEEP
+    folded[-1] = folded[-3]
+    with pytest.raises(ValueError):
+        input_for_offset(SWEEP, folded, 0.1)
+    with pytest.raises(ValueError):
+        input_for_offset(SWEEP, 0.1 * SWEEP, 0.1)
+    with pytest.raises(ValueError):
+        input_for_offset(SWEEP[:-1], 0.8 * SWEEP, 0.1)
+    with pytest.raises(ValueError):
+        input_for_offset(SWEEP, np.full(13, math.nan), 0.1)
+
+
+def test_best_code_of_a_linear_dac():
+    outputs = {code: 3e-3 * (code + 24) + 1e-4 for code in range(-32, 32)}
+    assert best_code(outputs) == -24
+
+
+def test_best_code_picks_the_smaller_magnitude_in_either_order():
+    assert best_code({4: 1e-3, 5: -2e-3}) == 4
+    assert best_code({4: -2e-3, 5: 1e-3}) == 5
+    assert best_code({4: 2e-3, 5: -1e-3}) == 5
+
+
+def test_best_code_refuses_the_end_codes_and_bad_input():
+    with pytest.raises(ValueError):
+        best_code({code: 1e-3 * (code + 40) for code in range(-32, 32)})
+    with pytest.raises(ValueError):
+        best_code({code: 1e-3 * (code - 40) for code in range(-32, 32)})
+    with pytest.raises(ValueError):
+        best_code({})
+    with pytest.raises(ValueError):
+        best_code({0: math.nan, 1: 1e-3})
+
+
+def test_code_pins_are_twos_complement_lsb_first():
+    assert code_pins(0) == "0 0 0 0 0 0"
+    assert code_pins(5) == "vdd 0 vdd 0 0 0"
+    assert code_pins(-24) == "0 0 0 vdd 0 vdd"
+    assert code_pins(-1) == "vdd vdd vdd vdd vdd vdd"
+    with pytest.raises(ValueError):
+        code_pins(32)
+
+
+# DAC figures
+
+def dac_points(lsb=4e-3, in_cm_swing=3e-3, out_cm_swing=5e-3):
+    points = {}
+    for code in range(-32, 32):
+        wobble = math.sin(code / 5)
+        points[code] = {"in": lsb * code, "in_cm": 0.5 + in_cm_swing / 2 * wobble,
+                        "out_cm": 0.52 + out_cm_swing / 2 * wobble}
+    return points
+
+
+def test_dac_figures_of_a_linear_dac():
+    figures = dac_figures(dac_points())
+    assert figures["range_neg"] == pytest.approx(-0.128)
+    assert figures["range_pos"] == pytest.approx(0.124)
+    assert figures["lsb"] == pytest.approx(4e-3)
+    assert figures["step_min"] == pytest.approx(4e-3)
+    assert figures["step_max"] == pytest.approx(4e-3)
+    assert figures["zero"] == pytest.approx(0.0)
+
+
+def test_dac_figures_take_the_larger_common_mode_shift_in_either_order():
+    swing = max(math.sin(k / 5) for k in range(-32, 32)) - min(math.sin(k / 5) for k in range(-32, 32))
+    assert dac_figures(dac_points(in_cm_swing=3e-3, out_cm_swing=5e-3))["cm_shift"] == pytest.approx(2.5e-3 * swing)
+    assert dac_figures(dac_points(in_cm_swing=5e-3, out_cm_swing=3e-3))["cm_shift"] == pytest.approx(2.5e-3 * swing)
+
+
+def test_dac_figures_see_a_step_backwards():
+    points = dac_points()
+    points[3]["in"], points[4]["in"] = points[4]["in"], points[3]["in"]
+    figures = dac_figures(points)
+    assert figures["step_min"] == pytest.approx(-4e-3)
+    assert figures["step_max"] == pytest.approx(8e-3)
+
+
+def test_dac_figures_refuse_a_missing_end_code():
+    points = dac_points()
+    del points[31]
+    with pytest.raises(ValueError):
+        dac_figures(points)
+
+
+# stimulus and cell variants
+
+def test_pwl_edges_are_centred_on_the_bit_boundaries():
+    points = pwl_points([0, 1, 1, 0], 1.0, -1.0, ui=100e-12, edge=20e-12)
+    expected = [(0.0, -1.0), (90e-12, -1.0), (110e-12, 1.0), (290e-12, 1.0), (310e-12, -1.0), (400e-12, -1.0)]
+    assert len(points) == len(expected)
+    for (t, v), (t_expected, v_expected) in zip(points, expected):
+        assert t == pytest.approx(t_expected, abs=1e-16)
+        assert v == v_expected
+
+
+CELL = """.subckt tra inp inn outp outn fe0 fe1 fe2 fe3 fe4 fe5 nbias vdd vss
+R1p vdd loadp {600*res_scale}
+RL1p loadp coilp {7*ind_scale}
+L1p coilp drainp {0.7n*ind_scale}
+L2p drainp peakp {1.4n*ind_scale}
+RL2p peakp outp {14*ind_scale}
+R1n vdd loadn {600*res_scale}
+RL1n loadn coiln {7*ind_scale}
+L1n coiln drainn {0.7n*ind_scale}
+L2n drainn peakn {1.4n*ind_scale}
+RL2n peakn outn {14*ind_scale}
+.ends tra"""
+
+
+def test_variant_sets_l2_and_its_loss_from_l1():
+    text = tra_variant(CELL, "tra_r1p5", l2_over_l1=1.5)
+    assert ".subckt tra_r1p5 " in text and ".ends tra_r1p5" in text
+    assert "L2p drainp peakp {1.05n*ind_scale}" in text
+    assert "RL2n peakn outn {10.5*ind_scale}" in text
+    assert "L1p coilp drainp {0.7n*ind_scale}" in text
+    assert "R1p vdd loadp {600*res_scale}" in text
+
+
+def test_shorted_variant_keeps_r1_alone():
+    text = tra_variant(CELL, "tra_shorted", short=True)
+    assert "ind_scale" not in text
+    assert "R1n vdd loadn {600*res_scale}" in text
+    assert text.count(" 1m") == 8
+
+
+def test_variant_refuses_a_cell_without_l2():
+    with pytest.raises(SimulationError):
+        tra_variant(CELL.replace("L2n", "Lx2n"), "tra_bad", l2_over_l1=2.0)

@@ -12,7 +12,22 @@ Rusona is a 12.8 Gb/s NRZ receiver slice for a chip-to-chip port, from the pads 
 
 ## Results
 
-RESULTS_TABLE
+The first lane closes at the typical corner on transistors with hand-set codes. Each figure names the command that made it, run from the project's root; all come from the transistor schematic (pre-layout, estimated wire loads), none from the model.
+
+| Figure | Value | Corner | Run |
+|---|---|---|---|
+| PRBS7 bit errors at 12.8 Gb/s through the channel | 0 of 136 bits compared | tt | `signoff sim signoff/rusona.toml lane --corner tt` |
+| Eye height at the summer output, worst path | 297 mVppd | tt | same lane run |
+| Eye width at the summer output, worst path | 0.906 UI | tt | same lane run |
+| Receiver energy, clock buffer included | 0.254 pJ/bit (3.25 mW) | tt | same lane run |
+| Error samples disagreeing with their bit's summer voltage | 0 of 34 | tt | same lane run |
+| Channel loss at 6.4 GHz | 16.00 dB | channel netlist | `python3 channel/gen_channel.py --summary` |
+| CTLE peaking at 6.4 GHz over ctle_code | 5.0 to 15.3 dB | tt | `signoff sim signoff/rusona.toml frontend --corner tt` |
+| Slicer clock to latch output, 20 mV in | 23.6 ps | ss_hot | `signoff sim signoff/rusona.toml slicer --corner ss_hot` |
+| DFE loop delay (budget 55 ps) | 33.3 ps | ss_hot | `signoff sim signoff/rusona.toml dfe_loop --corner ss_hot` |
+| Worst demux register setup and hold | 72.5 ps | ss_hot | `signoff sim signoff/rusona.toml demux_timing --corner ss_hot` |
+
+The same codes also close the lane at ss_hot, ss_cold, ff_hot and ff_cold with no error over 136 bits (`signoff sim signoff/rusona.toml lane --corner CORNER`, figures in doc/datasheet.md). The specification wants those corners run with codes trained on the model, which is not built yet, so the datasheet lists that as open.
 
 Every figure comes from the transistor schematic (pre-layout, with estimated wire loads) unless it says otherwise; none comes from the model yet. Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons.
 
