@@ -22,8 +22,9 @@ First review of the plan
        9 dB amplifies the front end's share, so the path offset at a slicer is 50 to 72 mV sigma
        against a +/-70 mV trim, and a 30-seed run misses the 12 mV residual almost every time.
      - high
-     - A signed 6-bit current-steering DAC on the TRA loads (+/-100 mV at its input), searched
-       first on the sum of the four slicers, then the per-slicer trims.
+     - A signed 6-bit offset DAC (+/-100 mV at the TRA input), searched first on the sum of the
+       four slicers, then the per-slicer trims. It now pushes and pulls current at the TRA inputs
+       (see C1 below).
      - ``make review_r1`` (tra_offset bench: range, step, common-mode shift). The residual itself
        waits for the offset bench (not covered yet).
    * - R2

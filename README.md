@@ -16,7 +16,7 @@ The first lane closes at the typical corner on transistors with hand-set codes. 
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| PRBS7 bit errors at 12.8 Gb/s through the channel | 0 of 136 bits compared | tt | `signoff sim signoff/rusona.toml lane --corner tt` |
+| PRBS7 bit errors at 12.8 Gb/s through the channel | 0 of 136 bits compared | tt | `signoff sim signoff/rusona.toml lane --corner tt`, and the lane of `signoff run signoff/rusona.toml` in CI (same figures) |
 | Eye height at the summer output, worst path | 297 mVppd | tt | same lane run |
 | Eye width at the summer output, worst path | 0.906 UI | tt | same lane run |
 | Receiver energy, clock buffer included | 0.254 pJ/bit (3.25 mW) | tt | same lane run |

@@ -27,7 +27,7 @@ Leaf blocks are the cells that signoff lists. Levels above (ctle, rx_path, demux
 |---|---|---|
 | rx_term | rxp rxn inp inn vcm_in cal_en vdd vss | 150 fF pad and ESD per side, 2 x 50 ohm to an AC-grounded centre tap, AC coupling with its corner at 200 kHz or below into inp/inn biased at vcm_in. cal_en opens series switches after the coupling capacitors and ties inp and inn to vcm_in. |
 | ctle_stage | inp inn outp outn code0..code3 nbias vdd vss | NMOS pair, degeneration R and a 4-bit C bank. Two in series: stage 1 on ctle_code, stage 2 on a fixed code. Peaking 6 to 14 dB at 6.4 GHz over the code range, DC gain -6 to 0 dB, linear to 300 mVppd in, output CM 0.45 to 0.60 V at every corner. |
-| tra | inp inn outp outn fe0..fe5 nbias vdd vss | Pair with R1 + L1 to vdd and L2 = 2 L1 in series to the summers' gates. Gain 9 dB or more, bandwidth 12 GHz or more at the slow corners, peaking 1.5 dB at most, added jitter 0.03 UI at most. Tail 0.6 mA. A signed 6-bit current-steering DAC on its load nodes cancels the front end's offset, +/-100 mV referred to its input. Its total current is constant, so the output common mode does not move with the code. |
+| tra | inp inn outp outn fe0..fe5 nbias vdd vss | Pair with R1 + L1 to vdd and L2 = 2 L1 in series to the summers' gates. Gain 9 dB or more, bandwidth 12 GHz or more at the slow corners, peaking 1.5 dB at most, added jitter 0.03 UI at most. Tail 0.6 mA. A signed 6-bit push-pull DAC inside the cell sources current into one of its inputs and sinks the same from the other. The inputs are the CTLE stage-2 load nodes, so the front end's offset (+/-100 mV) is cancelled ahead of the pair, code 0 draws nothing, and the common mode holds. |
 | dfe_summer | inp inn tapp tapn outp outn tap0..tap5 nbias vdd vss | Resistive load shared by a main pair (0.6 mA) and a tap pair (0 to 0.25 mA from a 6-bit DAC, 0 to 80 mV at the output). With tapp high the output moves down by the tap. Settles to 5% within 15 ps of a tap step. |
 | strongarm | inp inn clk outp outn trim0..trim5 dlev0..dlev5 vdd vss | StrongARM, outputs precharged high while clk is low. Threshold dlev x 2.4 mV + trim x 2.5 mV (trim two's complement, at least +/-70 mV). outn falls when inp - inn is above the threshold. Clock to output 25 ps or less at the slow corners with 20 mV in. |
 | sr_latch | s r q qb vdd vss | Set-reset latch with active-low s and r behind one inverter each, 10 ps or less. A plain NAND latch loads the slicer outputs unequally with the stored bit. s is the slicer's outn, so q is 1 for a bit decided 1. |

@@ -75,7 +75,7 @@ The lane bench sends 230 UI of PRBS7 from the bench transmitter (800 mVppd open 
 | Error samples checked / in disagreement | 34 / 0 |
 | Supply power, energy | 3.25 mW, 0.254 pJ/bit |
 
-Run: `signoff sim signoff/rusona.toml lane --corner tt` (transistor schematic). The summer outputs limit near +/-180 mV, so the eye height here is the summer's swing more than the channel's opening. The energy counts the supply current of every block from the termination to the demultiplexers, the clock buffer included, but not the bench's sources.
+Runs: `signoff sim signoff/rusona.toml lane --corner tt` and the typical lane of `signoff run signoff/rusona.toml` on a clean clone, which gave the same figures (transistor schematic). The summer outputs limit near +/-180 mV, so the eye height here is the summer's swing more than the channel's opening. The energy counts the supply current of every block from the termination to the demultiplexers, the clock buffer included, but not the bench's sources.
 
 ![Eye at the summer outputs, typical corner](plots/eye_tt.png)
 
@@ -91,9 +91,21 @@ The channel plot comes from `python3 channel/gen_channel.py --plot doc/plots/cha
 | R2, demux and divider timing | `make review_r2` (demux_timing at every corner) | setup 78.3 ps and hold 72.5 ps worst, clk_div gap 262 ps worst, 0 bit-order errors at every corner |
 | R7, DFE loop at the slow corners | `make review_r7` (dfe_loop at ss_hot and ss_cold) | 33.3 ps and 31.0 ps against 55 ps |
 
+## Triple-resonance L2/L1 sweep
+
+The ratio L2/L1 trades bandwidth against jitter. With L1 fixed at 0.8 nH, the sweep at ss_hot gives (`TRA_SWEEP=1 signoff sim signoff/rusona.toml tra --corner ss_hot`, also `make tra_sweep`):
+
+| L2/L1 | 1.0 | 1.5 | 2.0 | 2.5 | 3.0 |
+|---|---|---|---|---|---|
+| Bandwidth (GHz) | 38.1 | 42.1 | 43.9 | 43.7 | 42.6 |
+| Peaking (dB) | 0 | 0 | 0 | 0.08 | 0.34 |
+| Added jitter (UI) | 0.0011 | 0.0004 | 0.0004 | 0.0008 | 0.0011 |
+
+The design keeps L2 = 2 L1, at the least jitter and the widest bandwidth. Every ratio is far inside the 0.04 UI row, because the stage's bandwidth is several times the 6.4 GHz Nyquist frequency.
+
 ## Other corners
 
-The same lane, with the typical corner's hand-set codes, was run at the four other corners (`signoff sim signoff/rusona.toml lane --corner CORNER`, transistor schematic).
+The same lane, with the typical corner's hand-set codes, was run at the four other corners (`signoff sim signoff/rusona.toml lane --corner CORNER`, and again in `signoff run signoff/rusona.toml` on a clean clone with the same figures, transistor schematic).
 
 | Corner | Errors / bits | Eye height | Eye width | Energy |
 |---|---|---|---|---|
