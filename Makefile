@@ -6,11 +6,16 @@ PYTHON ?= python3
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 SLOW := ss_hot ss_cold
 
-.PHONY: setup lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
+.PHONY: setup build lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
         slicer dfe_loop demux_timing review_r1 review_r2 review_r7 clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# logic, training code and model, built from source before any bench runs
+include rtl/build.mk model/build.mk tb/build.mk
+
+build: $(BUILD_TARGETS)
 
 # typical lane on transistors
 lane: setup

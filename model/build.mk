@@ -1,0 +1,1 @@
+# model: filled in with the model sources

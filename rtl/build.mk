@@ -1,0 +1,1 @@
+# rtl: filled in with the rtl sources

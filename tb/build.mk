@@ -1,0 +1,1 @@
+# tb: filled in with the tb sources
