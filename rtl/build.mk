@@ -1,1 +1,1 @@
-# rtl: filled in with the rtl sources
+# The logic builds nothing of its own: tb/build.mk compiles rtl/*.sv into the training testbench

@@ -1,0 +1,224 @@
+// Bring-up sequencer: bias wait, offset calibration, LMS adaptation and PRBS lock.
+// A start loads the start codes and walks the phases in order, and every phase has its own
+// time-out, so each run ends in the done phase with a result code. Calibration begins only
+// after the tap driving the lane reads 0, and adaptation ends once a whole window of 1024
+// word clocks leaves every enabled code within one step of where the window began.
+module rx_seq #(
+  parameter int CTLE_W = 4,
+  parameter int TAP_W  = 6,
+  parameter int DLEV_W = 6
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start_pulse,
+  input  logic              abort_pulse,
+  input  logic              manual,
+  input  logic              adapt_dlev,
+  input  logic              adapt_tap,
+  input  logic              adapt_ctle,
+  input  logic [23:0]       t_bias,
+  input  logic [23:0]       t_cal,
+  input  logic [23:0]       t_adapt,
+  input  logic [23:0]       t_lock,
+  input  logic [31:0]       word,
+  input  logic [TAP_W-1:0]  lane_tap,      // tap and dlev driving the lane
+  input  logic [DLEV_W-1:0] lane_dlev,
+  input  logic              cal_done,
+  input  logic              cal_fail,
+  input  logic [CTLE_W-1:0] ctle_code,     // codes under adaptation
+  input  logic [TAP_W-1:0]  dfe_tap,
+  input  logic [DLEV_W-1:0] dlev,
+  input  logic              prbs_lock,
+  output logic              load_codes,    // one word clock at start
+  output logic              force_zero,    // tap and dlev to 0
+  output logic              cal_en,
+  output logic              cal_run,
+  output logic              lms_run,
+  output logic              check_run,
+  output logic [2:0]        phase,
+  output logic [3:0]        result,
+  output logic              failed_cal,
+  output logic              done
+);
+
+  // Phases
+  localparam logic [2:0] PHASE_IDLE  = 3'd0;
+  localparam logic [2:0] PHASE_BIAS  = 3'd1;
+  localparam logic [2:0] PHASE_CAL   = 3'd2;
+  localparam logic [2:0] PHASE_ADAPT = 3'd3;
+  localparam logic [2:0] PHASE_LOCK  = 3'd4;
+  localparam logic [2:0] PHASE_DONE  = 3'd5;
+
+  // Results
+  localparam logic [3:0] RESULT_NONE       = 4'd0;
+  localparam logic [3:0] RESULT_LOCKED     = 4'd1;
+  localparam logic [3:0] RESULT_BIAS_TIME  = 4'd2;
+  localparam logic [3:0] RESULT_CAL_RAIL   = 4'd3;
+  localparam logic [3:0] RESULT_CAL_TIME   = 4'd4;
+  localparam logic [3:0] RESULT_ADAPT_TIME = 4'd5;
+  localparam logic [3:0] RESULT_LOCK_TIME  = 4'd6;
+
+  localparam int ACTIVITY_WORDS = 64;
+  localparam int WINDOW_WORDS   = 1024;
+
+  // Sub-steps of bias and calibration
+  logic        settled;      // bias wait over, activity check running
+  logic        tap_cleared;  // calibration running
+  logic        seen_zero;
+  logic        seen_one;
+  logic [5:0]  activity_count;
+  logic [23:0] timer;
+  logic [9:0]  window_count;
+
+  logic [CTLE_W-1:0] ctle_mark;
+  logic [TAP_W-1:0]  tap_mark;
+  logic [DLEV_W-1:0] dlev_mark;
+
+  // Convergence over one window
+  logic ctle_still;
+  logic tap_still;
+  logic dlev_still;
+  logic converged;
+
+  // One extra bit keeps code + 1 from wrapping at the top rail
+  assign ctle_still = !adapt_ctle ||
+                      ((CTLE_W+1)'(ctle_code) <= (CTLE_W+1)'(ctle_mark) + 1'b1 &&
+                       (CTLE_W+1)'(ctle_mark) <= (CTLE_W+1)'(ctle_code) + 1'b1);
+  assign tap_still  = !adapt_tap ||
+                      ((TAP_W+1)'(dfe_tap) <= (TAP_W+1)'(tap_mark) + 1'b1 &&
+                       (TAP_W+1)'(tap_mark) <= (TAP_W+1)'(dfe_tap) + 1'b1);
+  assign dlev_still = !adapt_dlev ||
+                      ((DLEV_W+1)'(dlev) <= (DLEV_W+1)'(dlev_mark) + 1'b1 &&
+                       (DLEV_W+1)'(dlev_mark) <= (DLEV_W+1)'(dlev) + 1'b1);
+  assign converged  = ctle_still && tap_still && dlev_still;
+
+  // Activity in this word
+  logic any_zero;
+  logic any_one;
+
+  assign any_zero = seen_zero || !(&word);
+  assign any_one  = seen_one || (|word);
+
+  // Controls
+  assign force_zero = phase == PHASE_CAL;
+  assign cal_en     = phase == PHASE_CAL && tap_cleared;
+  assign cal_run    = cal_en;
+  assign lms_run    = phase == PHASE_ADAPT;
+  assign check_run  = phase == PHASE_LOCK || (phase == PHASE_DONE && result == RESULT_LOCKED);
+  assign done       = phase == PHASE_DONE;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase          <= PHASE_IDLE;
+      result         <= RESULT_NONE;
+      failed_cal     <= 1'b0;
+      load_codes     <= 1'b0;
+      settled        <= 1'b0;
+      tap_cleared    <= 1'b0;
+      seen_zero      <= 1'b0;
+      seen_one       <= 1'b0;
+      activity_count <= '0;
+      timer          <= '0;
+      window_count   <= '0;
+      ctle_mark      <= '0;
+      tap_mark       <= '0;
+      dlev_mark      <= '0;
+    end else begin
+      load_codes <= 1'b0;
+      if (timer != '1) timer <= timer + 24'd1;
+
+      if (abort_pulse || manual) begin
+        phase      <= PHASE_IDLE;
+        result     <= RESULT_NONE;
+        failed_cal <= 1'b0;
+      end else begin
+        case (phase)
+          PHASE_IDLE, PHASE_DONE: begin
+            if (start_pulse) begin
+              phase          <= PHASE_BIAS;
+              result         <= RESULT_NONE;
+              failed_cal     <= 1'b0;
+              load_codes     <= 1'b1;
+              settled        <= 1'b0;
+              seen_zero      <= 1'b0;
+              seen_one       <= 1'b0;
+              activity_count <= '0;
+              timer          <= '0;
+            end
+          end
+
+          // Settling, then both levels among the decisions within 64 words
+          PHASE_BIAS: begin
+            if (!settled) begin
+              if (timer >= t_bias) settled <= 1'b1;
+            end else if (any_zero && any_one) begin
+              phase       <= PHASE_CAL;
+              tap_cleared <= 1'b0;
+              timer       <= '0;
+            end else if (activity_count == 6'(ACTIVITY_WORDS - 1)) begin
+              phase  <= PHASE_DONE;
+              result <= RESULT_BIAS_TIME;
+            end else begin
+              seen_zero      <= any_zero;
+              seen_one       <= any_one;
+              activity_count <= activity_count + 6'd1;
+            end
+          end
+
+          // The tap is forced to 0 on entry, and cal_en waits until the lane has it
+          PHASE_CAL: begin
+            if (tap_cleared && cal_done) begin
+              if (cal_fail) begin
+                phase      <= PHASE_DONE;
+                result     <= RESULT_CAL_RAIL;
+                failed_cal <= 1'b1;
+              end else begin
+                phase        <= PHASE_ADAPT;
+                timer        <= '0;
+                window_count <= '0;
+                ctle_mark    <= ctle_code;
+                tap_mark     <= dfe_tap;
+                dlev_mark    <= dlev;
+              end
+            end else if (timer >= t_cal) begin
+              phase  <= PHASE_DONE;
+              result <= RESULT_CAL_TIME;
+            end else if (lane_tap == '0 && lane_dlev == '0) begin
+              tap_cleared <= 1'b1;
+            end
+          end
+
+          PHASE_ADAPT: begin
+            window_count <= window_count + 10'd1;
+            if (window_count == 10'(WINDOW_WORDS - 1)) begin
+              ctle_mark <= ctle_code;
+              tap_mark  <= dfe_tap;
+              dlev_mark <= dlev;
+            end
+
+            if (window_count == 10'(WINDOW_WORDS - 1) && converged) begin
+              phase <= PHASE_LOCK;
+              timer <= '0;
+            end else if (timer >= t_adapt) begin
+              phase  <= PHASE_DONE;
+              result <= RESULT_ADAPT_TIME;
+            end
+          end
+
+          PHASE_LOCK: begin
+            if (prbs_lock) begin
+              phase  <= PHASE_DONE;
+              result <= RESULT_LOCKED;
+            end else if (timer >= t_lock) begin
+              phase  <= PHASE_DONE;
+              result <= RESULT_LOCK_TIME;
+            end
+          end
+
+          default: phase <= PHASE_IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

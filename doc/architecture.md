@@ -57,22 +57,26 @@ The bench's clocks are complementary rail-to-rail 6.4 GHz pulses with 20 ps edge
 
 ## Logic
 
-The logic takes d[7:0], e[1:0] and clk_div. Its first deserialiser stage runs on clk_div at 1.6 GHz, and the 400 MHz word clock is clk_div divided by 4 through a clock gate after the divider register.
+The logic takes d[7:0], e[1:0] and clk_div. Its first deserialiser stage runs on clk_div at 1.6 GHz, and the 400 MHz word clock is clk_div divided by 4: a divider register, then a clock gate whose enable is captured on the falling edge of clk_div, so the flow can place a generated clock on the gate's output. The word and its error samples cross to the word clock synchronously. Code widths are parameters of every module (CTLE 4 bits, tap, dlev, fe_offset and trims 6 bits), so a wider trim changes one number.
 
 | Module | Function |
 |---|---|
-| rx_deser | 8 to 32 bits in the bit order above; keeps each error sample with the bit it belongs to |
-| prbs_gen, prbs_check | PRBS7 and PRBS31, 32 bits a word; the checker self-seeds and counts errors |
-| rx_regs | APB slave on the word clock: control, status, codes, trims, counters, time-outs and loop gains |
-| rx_seq | reset, bias wait, offset calibration, adaptation, PRBS lock; every phase has a time-out that ends in a status code |
-| offset_cal | with cal_en set and dlev at zero, a binary search of fe_offset on the sum of the four slicers' decisions, then of each slicer's trim; a search that ends on a rail flags cal_fail |
-| sslms | sign-sign LMS for dlev, the DFE tap and the CTLE code, using only error samples of bits decided 1 |
+| rx_deser | 8 to 32 bits in the bit order above, each error sample kept with its bit; ALIGN moves the word boundary by whole bits |
+| prbs_gen, prbs_check | PRBS7 and PRBS31, 32 bits a word, bit 0 oldest; the checker seeds itself from the received bits, locks after 16 error-free words and counts errors and words |
+| rx_regs | APB slave on the word clock (register map in doc/register_map.md); an unmapped address answers PSLVERR |
+| rx_seq | idle, bias, calibration, adaptation, lock, done; every phase ends in a result code, by success or by its own time-out |
+| offset_cal | with cal_en set and dlev and the tap at 0, a binary search of fe_offset on the sum of the four slicers' decisions, then of each slicer's trim on its own decisions; a search ending on a rail flags cal_fail |
+| sslms | sign-sign LMS on error samples of bits decided 1: dlev on the error sign, the tap on the error times the previous bit, the CTLE code on the error times the bit two back; each code moves one step when its signed sum reaches 2^gain |
 
-Training budget (model, word clock): bias and coupling settling 5 us, calibration under 1 us, adaptation 20 us, PRBS lock 1 us, 27 us in all against 50 us. The C training code drives the registers through one zero-time DPI import called on each word clock, with the testbench owning time and the APB master.
+The sequencer forces the tap to 0 before it enters calibration and holds it there throughout, because a closed DFE loop locks the two paths into 1010 and puts 13 to 17 mV on each summer.
+
+Training budget (model, word clock): bias and coupling settling 5 us, calibration under 1 us, adaptation up to 20 us, PRBS lock under 1 us, about 27 us against 50 us. The C training code (sw/) writes the time-outs and loop gains, starts the sequencer, polls it and ends with the trained codes or the name of the failure. It runs on a coroutine of its own: the testbench owns time and the APB master and, on each word clock with the bus idle, calls one zero-time DPI import that hands back the C code's next request (write, read, wait or done).
 
 ## Model
 
-A Python characteriser runs short ngspice benches on each block at the corner and fits the real-number SystemVerilog models (channel with the input coupling, ctle, tra, summer, slicer, demux), which step at UI/16 as difference equations. The comparison with the transistors uses the model's noiseless summer waveform, the same bits, path split, sampling phase and eye code. The timing margin comes from a statistical eye of the model's pulse response with 2 mV rms noise and 0.01 UI rms random jitter. The CTLE and TRA are sized for a model eye of 120 mVppd and 0.55 UI at every corner.
+A Python characteriser (model/) runs short ngspice benches on each block at the corner through the corner's header and the cells' netlist, and fits them: the channel with the pads, termination and input coupling as a pulse response and a high-pass, each CTLE code and the TRA as rational responses, the summer's gain, limiting, tap step and pole, the slicers' trim and dlev steps with their signs, offset, sampling instant and clock to output, and the clock buffer's delay. The real-number SystemVerilog models step at UI/16 as difference equations of those fits, and every model clock (the path clocks, clk_div and the transmitter's bit strobe) comes from an integer step counter, because UI/16 is not a whole number of femtoseconds.
+
+The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS lock through the logic and the C code in Verilator, and reports the training time and the timing margin. The margin is the horizontal opening at an estimated 1e-12 error rate of the statistical eye of the model's pulse response at the trained codes, with 2 mV rms noise and 0.01 UI rms random jitter. The lane bench does the same and then runs the corner's transistor lane with the trained codes and the model's eye centre as the clock phase. It compares the eye at the summer outputs with the model's noiseless summer waveform on the same bits, path split, sampling phase and eye code, and prints the trained data level against the summer's limiting level.
 
 ## Benches
 

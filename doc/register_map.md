@@ -4,9 +4,9 @@ The registers sit on an APB slave (rx_regs) clocked by the 400 MHz word clock. A
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
-| 0x00 | CTRL | rw | [0] start: a write of 1 starts the sequencer from idle (self-clearing); [1] abort: a write of 1 returns the sequencer to idle (self-clearing); [2] pattern: 0 PRBS7, 1 PRBS31 for the checker; [3] manual: the codes below drive the lane directly and the sequencer stays idle; [4] adapt_dlev, [5] adapt_tap, [6] adapt_ctle: enable each LMS loop during adaptation (reset value 1 each) |
+| 0x00 | CTRL | rw | [0] start: a write of 1 starts the sequencer from idle or done (self-clearing); [1] abort: a write of 1 returns the sequencer to idle (self-clearing); [2] pattern: 0 PRBS7, 1 PRBS31 for the checker; [3] manual: the codes below drive the lane directly, from the next word clock, and the sequencer stays idle; [4] adapt_dlev, [5] adapt_tap, [6] adapt_ctle: enable each LMS loop during adaptation (reset value 1 each) |
 | 0x04 | STATUS | ro | [2:0] phase (0 idle, 1 bias, 2 calibration, 3 adaptation, 4 lock, 5 done); [7:4] result (0 busy or idle, 1 locked, 2 bias time-out, 3 calibration failed on a rail, 4 calibration time-out, 5 adaptation time-out, 6 lock time-out); [8] cal_fail; [9] prbs_lock; [10] done (result valid) |
-| 0x08 | CTLE_CODE | rw | [3:0] CTLE stage-1 code. Write sets the start value; read returns the code driving the lane |
+| 0x08 | CTLE_CODE | rw | [3:0] CTLE stage-1 code. Write sets the start value; read returns the code driving the lane (reset 0) |
 | 0x0C | DFE_TAP | rw | [5:0] DFE tap code, as CTLE_CODE |
 | 0x10 | DLEV | rw | [5:0] error slicer threshold code, as CTLE_CODE |
 | 0x14 | FE_OFFSET | rw | [5:0] front-end offset code, two's complement, as CTLE_CODE |
@@ -14,18 +14,28 @@ The registers sit on an APB slave (rx_regs) clocked by the 400 MHz word clock. A
 | 0x1C | TRIM_EE | rw | [5:0] even error slicer trim |
 | 0x20 | TRIM_DO | rw | [5:0] odd data slicer trim |
 | 0x24 | TRIM_EO | rw | [5:0] odd error slicer trim |
-| 0x28 | PRBS_ERRORS | ro, clear on write | [31:0] bit errors counted by the checker since lock, saturating |
-| 0x2C | PRBS_WORDS | ro, clear on write | [31:0] words checked since lock, saturating |
+| 0x28 | PRBS_ERRORS | ro, clear on write | [31:0] bit errors counted by the checker while locked, saturating |
+| 0x2C | PRBS_WORDS | ro, clear on write | [31:0] words checked while locked, saturating |
 | 0x30 | T_BIAS | rw | [23:0] word clocks of bias and coupling settling before the activity check (reset 2000, 5 us) |
 | 0x34 | T_CAL | rw | [23:0] calibration time-out in word clocks (reset 1200, 3 us) |
 | 0x38 | T_ADAPT | rw | [23:0] adaptation time-out in word clocks (reset 12000, 30 us) |
 | 0x3C | T_LOCK | rw | [23:0] lock time-out in word clocks (reset 800, 2 us) |
 | 0x40 | LMS_GAIN | rw | [3:0] dlev, [7:4] tap, [11:8] CTLE: log2 of the signed sum of error products that moves the code by one (reset 0x864) |
 | 0x44 | CAL_SAMPLES | rw | [3:0] log2 of the words accumulated for each calibration decision (reset 3) |
-| 0x48 | ALIGN | rw | [4:0] bit offset of the word boundary in the received stream |
+| 0x48 | ALIGN | rw | [4:0] bit offset of the word boundary in the received stream: rx_word starts that many bits later |
 | 0x4C | ID | ro | 0x52534E41 |
 
-Notes:
-- The sequencer forces cal_en high, dlev to 0 and the DFE tap to 0 during calibration, whatever the registers hold, and enters calibration only with the tap at 0. The tap and dlev start from their register values when adaptation begins.
-- Adaptation ends when, over the last window of 1024 word clocks, no enabled code has moved by more than one step; otherwise it ends in its time-out.
-- Lock is declared after 16 consecutive error-free words.
+## Sequencer
+
+A start loads the code registers as start values and runs the phases in order. Each phase ends in the done phase with its result when it fails or times out, and abort or manual returns the sequencer to idle with result 0. The codes keep driving the lane when the sequencer stops.
+
+| Phase | What happens | Ends |
+|---|---|---|
+| bias | waits T_BIAS word clocks, then looks for both 0s and 1s among the data decisions | calibration once both are seen, result 2 if 64 words pass without them |
+| calibration | forces the DFE tap and dlev to 0, waits until the tap driving the lane reads 0, then raises cal_en and runs the offset search | adaptation when the search is done, result 3 if a search ended on a rail, result 4 at T_CAL |
+| adaptation | runs the LMS loops enabled in CTRL, starting from the tap and dlev start values | lock at the end of a window of 1024 word clocks in which no enabled code moved by more than one step from where the window began, result 5 at T_ADAPT |
+| lock | runs the PRBS checker on CTRL.pattern | result 1 at lock, result 6 at T_LOCK |
+
+The offset search sets fe_offset first, on the decisions of all four slicers weighted alike, with the trims held at 0. It then searches the four trims together, each on its own slicer's decisions. Each step of a search waits 8 words for the new code to reach the decisions and then takes 2^CAL_SAMPLES words. A search that ends on the most negative or most positive code flags cal_fail.
+
+The checker declares lock after 16 consecutive error-free words and drops it after 4 words in a row with errors, when it reseeds from the received bits. Its counters run while it is locked and clear when the sequencer leaves the done phase or on a write. The checker stays on in the done phase after result 1, and in manual mode.
