@@ -1,0 +1,939 @@
+"""Characterise the lane's blocks at one corner and write the model's parameters."""
+
+import argparse
+import math
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from bench import lane, ngspice
+from bench.measure import bits_of, crossings
+from model import fit, params
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = fit.UI
+STEP = fit.STEP
+PERIOD = 2 * UI
+CTLE_CODES = range(16)
+CHECK_CODE = 15
+
+# small-signal sweep and the band the fits must match
+AC_START = 1e7
+AC_STOP = 4e10
+AC_POINTS_PER_DECADE = 30
+FIT_TOLERANCE = 0.02
+PROBE_FREQUENCY = 6.4e9
+
+# one sweep serves the coupling corner below COUPLING_STOP and the fits from AC_START on
+COUPLING_START = 1e3
+COUPLING_STOP = 1e8
+AC_SWEEP = f"ac dec {AC_POINTS_PER_DECADE} {COUPLING_START:g} {AC_STOP:g}"
+LOW_FREQUENCY = 3e7
+
+# DC transfer of the front end and the summer, differential volts at the input
+SWEEP_SPAN = 0.4
+SWEEP_STEP = 0.005
+TABLE_POINTS = 81
+
+# channel pulse: the code whose input capacitance loads the channel, and the window
+CHANNEL_CTLE_CODE = 8
+PULSE_START = 2 * UI
+PULSE_WINDOW_UI = 48
+FLIGHT_ALLOWANCE_UI = 4
+CHANNEL_MAX_STEP = STEP / 2
+
+# slicer threshold search: rounds of levels inside a window that shrinks each round
+SEARCH_WINDOW = 0.3
+SEARCH_LEVELS = 8
+SEARCH_ROUNDS = 3
+SEARCH_SOURCE_OHMS = 50
+WARMUP = 2
+CLOCK_FALL = 40e-12
+CLOCK_START = CLOCK_FALL + UI
+SLICER_STEP = 1e-12
+SEARCH_STEP = 1e-12
+SEARCHES = [
+    # name, clock, trim, dlev
+    ("dlev", "ck", 0, 63),
+    ("trim_neg", "ckb", -32, 0),
+    ("trim_pos", "ckb", 31, 0),
+]
+
+# timing run: overdrives for the clock to latch output, the aperture sweep and the tap under test
+OVERDRIVES = (0.02, 0.1)
+OVERDRIVE_CYCLES = 6
+APERTURE_OFFSETS = np.arange(8e-12, 53e-12, 4e-12)
+APERTURE_LEVEL = 0.06
+TIMING_TAP_CODE = 16
+TAP_LEAD = 15e-12
+TAP_GRID = np.arange(-10e-12, 30.5e-12, 1e-12)
+
+# demux flops on each clock in the lane: a 5-flop chain on both, plus the divider's 1 and 2
+CK_FLOPS = 6
+CKB_FLOPS = 7
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Log:
+    def __init__(self, path):
+        self.path = path
+        self.lines = []
+
+    def __call__(self, text):
+        self.lines.append(text)
+        self.path.write_text("\n".join(self.lines) + "\n")
+
+
+# deck pieces
+
+def preamble(env, title, includes=()):
+    text = f"* {title}, {env['SIGNOFF_CORNER']}\n{ngspice.header_lines(env)}"
+    for name in includes:
+        text += f".include {ROOT / name}\n"
+    return text + """
+Vsupply vdd 0 {vdd}
+Iref 0 iref 20u
+Xbias iref nbias vcm_in vdd 0 bias
+"""
+
+
+def pins(code, width, signed=False):
+    return " ".join("vdd" if bit else "0" for bit in bits_of(code, width, signed))
+
+
+def pin_sources(prefix, code, width, vdd, signed=False):
+    return "".join(f"V{prefix}{k} {prefix}{k} 0 dc {vdd if bit else 0}\n"
+                   for k, bit in enumerate(bits_of(code, width, signed)))
+
+
+def alter_pins(prefix, code, width, vdd, signed=False):
+    return "".join(f"alter v{prefix}{k} dc = {vdd if bit else 0}\n"
+                   for k, bit in enumerate(bits_of(code, width, signed)))
+
+
+def path_instance(name, inputs, tap, clock, outputs, tap_code, trim_data=0, trim_error=0, dlev=0):
+    """One rx_path: summer, data and error slicers with their latches."""
+    return (f"X{name} {inputs} {tap} {clock} {outputs}\n"
+            f"+ {pins(tap_code, 6)}\n"
+            f"+ {pins(trim_data, 6, True)}\n"
+            f"+ {pins(trim_error, 6, True)}\n"
+            f"+ {pins(dlev, 6)}\n"
+            f"+ nbias vdd 0 rx_path\n")
+
+
+def transmitter_lines(prefix, nodes, waves):
+    """Bench transmitter as the lane builds it: 50 ohm a side and its pads."""
+    (sourcep, sourcen), (padp, padn) = nodes
+    return (f"V{prefix}p {sourcep} 0 {waves[0]}\n"
+            f"V{prefix}n {sourcen} 0 {waves[1]}\n"
+            f"R{prefix}p {sourcep} {padp} 50\n"
+            f"R{prefix}n {sourcen} {padn} 50\n"
+            f"C{prefix}p {padp} 0 {lane.PAD}\n"
+            f"C{prefix}n {padn} 0 {lane.PAD}\n")
+
+
+def read_complex(path, count, rows=2):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 * count or len(data) < rows:
+        raise CharacteriseError(f"{path}: expected {3 * count} columns, got shape {data.shape}")
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
+def read_printed(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"missing {path}")
+    return ngspice.measures(path.read_text(), names)
+
+
+def read_real(path, count):
+    time, values = ngspice.read_wrdata(path, count)
+    return time, values.T
+
+
+# small signal: the tra and summer in the whole chain, then every code of the ctle
+
+def summer_and_slicers(name, inputs, tap, tap_code=0):
+    """A summer loaded by its data and error slicers, clocks low. Their latches are left out,
+    because a latch holding between two precharged inputs drags the operating point into
+    gmin stepping, and the slicers' input load does not depend on them."""
+    return (f"Xsum_{name} {inputs} {tap} sump_{name} sumn_{name} {pins(tap_code, 6)} nbias vdd 0 dfe_summer\n"
+            f"Xdata_{name} sump_{name} sumn_{name} 0 dp_{name} dn_{name} {' '.join(['0'] * 12)} vdd 0 strongarm\n"
+            f"Xerror_{name} sump_{name} sumn_{name} 0 ep_{name} en_{name} {' '.join(['0'] * 12)} vdd 0 strongarm\n")
+
+
+def small_signal(env, workdir, log):
+    vdd = env["vdd"]
+    source = (f"dc {lane.TX_COMMON} ac 0.5", f"dc {lane.TX_COMMON} ac -0.5")
+    deck = preamble(env, "model characterisation, small signal", ["analog/ctle.sp"])
+    deck += pin_sources("c", 0, 4, vdd)
+    deck += f"""
+* front end from the bench transmitter at ctle code 0, both summers with their slicers as the tra's load
+{transmitter_lines("tx", (("txsp", "txsn"), ("txp", "txn")), source)}Xterm txp txn inp inn vcm_in 0 vdd 0 rx_term
+Xctle inp inn ctlep ctlen c0 c1 c2 c3 nbias vdd 0 ctle
+Vprobep ctlep trainp 0
+Vproben ctlen trainn 0
+Xtra trainp trainn trap tran 0 0 0 0 0 0 nbias vdd 0 tra
+{summer_and_slicers("even", "trap tran", "0 vdd")}{summer_and_slicers("odd", "trap tran", "0 vdd")}
+* pin loads for the slicer runs: a flop's clock and data pins, the summer's tap gate
+Vflopclk flopclk 0 dc 0 ac 1
+Xflopclk 0 flopclk fq1 fqb1 vdd 0 dff
+Vflopd flopd 0 dc 0 ac 1
+Xflopd flopd 0 fq2 fqb2 vdd 0 dff
+Vtapgate tapgate 0 dc 0 ac 1
+Xtapgate vcm_in vcm_in tapgate vdd tsp tsn vdd vdd vdd vdd vdd vdd nbias vdd 0 dfe_summer
+Vlatchin latchin 0 dc 0 ac 1
+Xlatchin latchin vdd lq lqb vdd 0 sr_latch
+Vsaclk saclk 0 dc 0 ac 1
+Vsain sain 0 dc {0.75 * vdd:.4f}
+Xsaclk sain sain saclk sap san {' '.join(['0'] * 12)} vdd 0 strongarm
+Vsainp sainp 0 dc {0.75 * vdd:.4f} ac 1
+Vsainn sainn 0 dc {0.75 * vdd:.4f} ac -1
+Xsain sainp sainn 0 sbp sbn {' '.join(['0'] * 12)} vdd 0 strongarm
+.control
+{AC_SWEEP}
+let ctle_in = v(inp) - v(inn)
+let ctle_middle = v(xctle.middlep) - v(xctle.middlen)
+let ctle_out = v(ctlep) - v(ctlen)
+let tra_out = v(trap) - v(tran)
+let summer_out = v(sump_even) - v(sumn_even)
+let clk_pin = i(vflopclk)
+let d_pin = i(vflopd)
+let tap_pin = i(vtapgate)
+let latch_pin = i(vlatchin)
+let slicer_clk = i(vsaclk)
+let slicer_in = i(vsainp)
+let tra_current = i(vprobep)
+let tra_voltage = v(ctlep)
+wrdata chain.txt ctle_in ctle_middle ctle_out tra_out summer_out
+wrdata pins.txt clk_pin d_pin tap_pin latch_pin slicer_clk slicer_in tra_current tra_voltage
+{alter_pins("c", CHECK_CODE, 4, vdd)}{AC_SWEEP}
+let check_in = v(inp) - v(inn)
+let check_middle = v(xctle.middlep) - v(xctle.middlen)
+wrdata check.txt check_in check_middle
+.endc
+.end
+"""
+    for name in ("chain.txt", "pins.txt", "check.txt"):
+        (workdir / name).unlink(missing_ok=True)
+    ngspice.run(deck, workdir, "small_signal")
+
+    result = {}
+    frequency, (ctle_in, middle, ctle_out, tra_out, summer_out) = read_complex(workdir / "chain.txt", 5)
+    below = frequency <= COUPLING_STOP
+    result["coupling_tau"] = fit.fit_coupling(frequency[below], np.abs(ctle_in[below]))
+    log(f"coupling: corner {1 / (2 * math.pi * result['coupling_tau']) / 1e3:.1f} kHz, "
+        f"tau {result['coupling_tau'] * 1e6:.3f} us")
+
+    # pin loads at the probe frequency; a source's current flows into its + node
+    _, (clk_pin, d_pin, tap_pin, latch_pin, slicer_clk, slicer_in, tra_current, tra_voltage) = read_complex(
+        workdir / "pins.txt", 8)
+    omega = 2 * np.pi * frequency
+
+    def capacitance(admittance):
+        return float(np.interp(math.log(PROBE_FREQUENCY), np.log(frequency), admittance.imag / omega))
+
+    result["flop_clk_c"] = capacitance(-clk_pin)
+    result["flop_d_c"] = capacitance(-d_pin)
+    result["tap_gate_c"] = capacitance(-tap_pin)
+    result["latch_input_c"] = capacitance(-latch_pin)
+    result["slicer_clk_c"] = capacitance(-slicer_clk)
+    result["slicer_input_c"] = capacitance(-slicer_in)
+    result["tra_input_c"] = capacitance(tra_current / tra_voltage)
+    for name in ("flop_clk_c", "flop_d_c", "tap_gate_c", "latch_input_c", "slicer_clk_c", "slicer_input_c",
+                 "tra_input_c"):
+        if not 0.01e-15 < result[name] < 100e-15:
+            raise CharacteriseError(f"{name} {result[name] * 1e15:.3g} fF is out of range")
+        log(f"{name} = {result[name] * 1e15:.3f} fF")
+
+    result["tra"] = fit_or_fail("tra", frequency, tra_out / ctle_out, log)[:2]
+    result["summer"] = fit_or_fail("summer", frequency, summer_out / tra_out, log)[:2]
+    checked, (check_in, check_middle) = read_complex(workdir / "check.txt", 2)
+    if len(checked) != len(frequency):
+        raise CharacteriseError("the check sweep and the chain sweep differ")
+    result["ctle"] = ctle_codes(env, workdir, result, frequency, middle / ctle_in, check_middle / check_in,
+                                ctle_out / middle, log)
+    return result
+
+
+def ctle_codes(env, workdir, small, chain_frequency, first_stage, check_stage, second_stage, log):
+    """Every code at once. Only the first stage depends on the code, so its response comes
+    from these copies and the second stage's from the real chain. Each copy is loaded by a
+    capacitor of the tra's input capacitance, which is not exact above a few GHz, because the
+    tra's Miller capacitance falls with its gain. The first stage's output impedance does not
+    depend on the code, so the ratio of the chain's first stage to the copy's at code 0
+    corrects every code, and the chain at CHECK_CODE checks it."""
+    vdd = env["vdd"]
+    source = (f"dc {lane.TX_COMMON} ac 0.5", f"dc {lane.TX_COMMON} ac -0.5")
+    deck = preamble(env, "model characterisation, ctle codes", ["analog/ctle.sp"])
+    lets, names = [], []
+    for code in CTLE_CODES:
+        deck += f"\n* code {code}\n"
+        deck += transmitter_lines(f"tx{code}", ((f"txsp{code}", f"txsn{code}"), (f"txp{code}", f"txn{code}")), source)
+        deck += (f"Xterm{code} txp{code} txn{code} inp{code} inn{code} vcm_in 0 vdd 0 rx_term\n"
+                 f"Xctle{code} inp{code} inn{code} outp{code} outn{code} {pins(code, 4)} nbias vdd 0 ctle\n")
+        for side in ("p", "n"):
+            deck += f"Cload{side}{code} out{side}{code} 0 {small['tra_input_c']:.5e}\n"
+        lets.append(f"let code{code} = (v(xctle{code}.middlep) - v(xctle{code}.middlen)) "
+                    f"/ (v(inp{code}) - v(inn{code}))")
+        names.append(f"code{code}")
+    deck += f"""
+.control
+{AC_SWEEP}
+{chr(10).join(lets)}
+wrdata codes.txt {' '.join(names)}
+.endc
+.end
+"""
+    (workdir / "codes.txt").unlink(missing_ok=True)
+    ngspice.run(deck, workdir, "ctle_codes")
+    frequency, responses = read_complex(workdir / "codes.txt", len(names))
+    if len(frequency) != len(chain_frequency) or np.any(np.abs(frequency / chain_frequency - 1) > 1e-6):
+        raise CharacteriseError("the ctle sweep and the chain sweep have different frequencies")
+
+    correction = first_stage / responses[0]
+    raw = float(np.max(np.abs(correction - 1)))
+    corrected = responses[CHECK_CODE] * correction
+    mismatch = float(np.max(np.abs(corrected - check_stage)) / np.max(np.abs(check_stage)))
+    log(f"ctle first stage: the capacitor load is up to {raw * 100:.2f}% off the real tra; "
+        f"corrected, code {CHECK_CODE} is {mismatch * 100:.2f}% of its peak off the chain")
+    if mismatch > 0.01:
+        raise CharacteriseError(f"the ctle's corrected first stage is {mismatch * 100:.1f}% off the chain")
+    return [fit_or_fail(f"ctle code {code}", frequency, response * correction * second_stage, log)[:2]
+            for code, response in zip(CTLE_CODES, responses)]
+
+
+def fit_or_fail(name, frequency, response, log):
+    try:
+        b, a, error = fit.fit_block(frequency, response, (AC_START, AC_STOP), tolerance=FIT_TOLERANCE)
+    except fit.FitError as exc:
+        raise CharacteriseError(f"{name}: {exc}") from exc
+    gain = float(np.sum(b) / np.sum(a))
+    peak = float(np.max(np.abs(response)))
+    log(f"{name}: order {len(a) - 1}, worst error {error * 100:.2f}% of its peak, "
+        f"DC gain {20 * math.log10(abs(gain)):.2f} dB, peak {20 * math.log10(peak):.2f} dB")
+    if not (0.01 < abs(gain) < 100):
+        raise CharacteriseError(f"{name}: DC gain {gain:.3g} is out of range")
+    return b, a, error
+
+
+# DC: transfers of the ctle, tra and summer, the offset DAC and the tap
+
+def direct_current(env, workdir, log):
+    vdd = env["vdd"]
+    deck = preamble(env, "model characterisation, DC", ["analog/ctle.sp"])
+    deck += f"""Vsweep sweep 0 0
+
+* ctle and tra, the ctle input driven about vcm_in; fe5 alone and fe0 to fe4 together
+Eip ip vcm_in sweep 0 0.5
+Ein in vcm_in sweep 0 -0.5
+Xctle ip in ctlep ctlen 0 0 0 0 nbias vdd 0 ctle
+Vfe5 fe5 0 0
+Vfelow felow 0 0
+Xtra ctlep ctlen trap tran felow felow felow felow felow fe5 nbias vdd 0 tra
+
+* a summer and its slicers on the tra; every tap bit together
+Vtapp tapp 0 0
+Etapn tapn 0 vdd tapp 1
+Vtaps taps 0 0
+Xsum trap tran tapp tapn sump sumn taps taps taps taps taps taps nbias vdd 0 dfe_summer
+Xdata sump sumn 0 dp dn {' '.join(['0'] * 12)} vdd 0 strongarm
+Xerror sump sumn 0 ep en {' '.join(['0'] * 12)} vdd 0 strongarm
+
+.control
+dc vsweep {-SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}
+let ctle_out = v(ctlep) - v(ctlen)
+let tra_out = v(trap) - v(tran)
+let summer_out = v(sump) - v(sumn)
+let tra_cm = (v(trap) + v(tran)) / 2
+let summer_cm = (v(sump) + v(sumn)) / 2
+wrdata sweep.txt ctle_out tra_out summer_out tra_cm summer_cm
+dc vfe5 0 {vdd} {vdd} vfelow 0 {vdd} {vdd}
+let fe_in = v(ctlep) - v(ctlen)
+wrdata offset.txt fe_in
+dc vtapp 0 {vdd} {vdd} vtaps 0 {vdd} {vdd}
+let tap_out = v(sump) - v(sumn)
+wrdata tap.txt tap_out
+.endc
+.end
+"""
+    for name in ("sweep.txt", "offset.txt", "tap.txt"):
+        (workdir / name).unlink(missing_ok=True)
+    ngspice.run(deck, workdir, "direct_current")
+
+    sweep, (ctle_out, tra_out, summer_out, tra_cm, summer_cm) = read_real(workdir / "sweep.txt", 5)
+    if len(sweep) != int(round(2 * SWEEP_SPAN / SWEEP_STEP)) + 1:
+        raise CharacteriseError(f"DC sweep has {len(sweep)} points")
+    middle = len(sweep) // 2
+    result = {"tra_cm": float(tra_cm[middle]), "summer_cm": float(summer_cm[middle])}
+    log(f"common modes: tra output {result['tra_cm']:.4f} V, summer output {result['summer_cm']:.4f} V")
+    result["ctle_transfer"] = transfer_table("ctle", sweep, ctle_out, log)
+    result["tra_transfer"] = transfer_table("tra", ctle_out, tra_out, log)
+    result["summer_transfer"] = transfer_table("summer", tra_out, summer_out, log)
+
+    # offset DAC referred to the tra input, at codes 0, -32 (fe5), 31 (fe0 to fe4) and -1 (all)
+    _, (offset,) = read_real(workdir / "offset.txt", 1)
+    if len(offset) != 4:
+        raise CharacteriseError(f"offset sweep has {len(offset)} points, not 4")
+    codes = [0, -32, 31, -1]
+    slope, intercept = np.polyfit(codes, offset, 1)
+    spread = float(np.max(np.abs(np.polyval([slope, intercept], codes) - offset)))
+    # the front end's own offset, referred to the tra input: the ctle's at code 0 and the tra's
+    tra_table = result["tra_transfer"]
+    result["fe_step"] = float(slope)
+    result["fe_offset"] = float(offset[0] + tra_table["offset"] / tra_table["slope"])
+    log(f"fe_offset: {slope * 1e3:+.3f} mV a code at the tra input, front end's offset there "
+        f"{result['fe_offset'] * 1e3:+.3f} mV, worst deviation from the line {spread * 1e3:.2f} mV")
+    if not 0.5e-3 < abs(slope) < 20e-3:
+        raise CharacteriseError(f"fe_offset step {slope * 1e3:.3g} mV is out of range")
+
+    # tap at codes 0 and 63, tapp low then high: half the change, positive when tapp high lowers the output
+    _, (tap,) = read_real(workdir / "tap.txt", 1)
+    if len(tap) != 4:
+        raise CharacteriseError(f"tap sweep has {len(tap)} points, not 4")
+    idle = (tap[0] - tap[1]) / 2
+    tap_step = float((tap[2] - tap[3]) / 2 / 63)
+    result["tap_step"] = tap_step
+    log(f"tap: {tap_step * 1e3:+.4f} mV a code ({tap_step * 63e3:+.1f} mV at 63), "
+        f"{idle * 1e3:+.3f} mV at code 0")
+    if not 0.05e-3 < abs(tap_step) < 5e-3:
+        raise CharacteriseError(f"tap step {tap_step * 1e3:.3g} mV is out of range")
+    return result
+
+
+def transfer_table(name, x, y, log):
+    """A block's DC transfer less its offset, on TABLE_POINTS even steps over the sweep."""
+    try:
+        table = fit.transfer_table(x, y, TABLE_POINTS)
+    except fit.FitError as exc:
+        raise CharacteriseError(f"{name} DC transfer: {exc}") from exc
+    log(f"{name} DC transfer: slope {table['slope']:.4f} at zero, {table['values'][0] * 1e3:+.1f} to "
+        f"{table['values'][-1] * 1e3:+.1f} mV over {x[0] * 1e3:+.0f} to {x[-1] * 1e3:+.0f} mV in, "
+        f"offset {table['offset'] * 1e3:+.3f} mV")
+    if not 0.05 < table["slope"] < 50:
+        raise CharacteriseError(f"{name} DC transfer: slope {table['slope']:.3g} is out of range")
+    return table
+
+
+# channel pulse at the ctle input
+
+def channel_pulse(env, workdir, small, log):
+    vdd = env["vdd"]
+    level = 0.25 * lane.TX_SWING
+    start, edge = PULSE_START, lane.TX_EDGE
+
+    def wave(sign):
+        high = lane.TX_COMMON + sign * level
+        points = [(0, lane.TX_COMMON), (start, lane.TX_COMMON), (start + edge, high),
+                  (start + UI, high), (start + UI + edge, lane.TX_COMMON)]
+        return "pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in points) + ")"
+
+    # the channel's idle flight is cut as the lane bench cuts it
+    flight = lane.short_flight(lane.CHANNEL.read_text())
+    stop = start + flight + (FLIGHT_ALLOWANCE_UI + PULSE_WINDOW_UI + 2) * UI
+    load = small["tra_input_c"]
+    deck = preamble(env, "model characterisation, channel pulse", ["analog/ctle.sp", "channel/channel.sp"])
+    deck += f"""
+* one 1-UI pulse from the bench transmitter, through the channel as the lane instantiates it
+{transmitter_lines("tx", (("txsp", "txsn"), ("txp", "txn")), (wave(1) + " ac 0.5", wave(-1) + " ac -0.5"))}Xchannel txp txn rxp rxn channel line_delay={flight:.5e}
+Xterm rxp rxn inp inn vcm_in 0 vdd 0 rx_term
+Xctle inp inn ctlep ctlen {pins(CHANNEL_CTLE_CODE, 4)} nbias vdd 0 ctle
+
+* the tra's input capacitance from the small-signal run stands in for the tra
+Ctrap ctlep 0 {load:.5e}
+Ctran ctlen 0 {load:.5e}
+
+.control
+ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}
+let low = v(inp) - v(inn)
+wrdata low.txt low
+tran {STEP:.6e} {stop:.6e} 0 {CHANNEL_MAX_STEP:.6e}
+let pulse = v(inp) - v(inn)
+wrdata pulse.txt pulse
+.endc
+.end
+"""
+    for name in ("pulse.txt", "low.txt"):
+        (workdir / name).unlink(missing_ok=True)
+    ngspice.run(deck, workdir, "channel_pulse")
+    _, (low,) = read_complex(workdir / "low.txt", 1, rows=1)
+    low_gain = float(abs(low[0]))
+    time, (pulse,) = read_real(workdir / "pulse.txt", 1)
+    if time[-1] < stop * 0.999:
+        raise CharacteriseError(f"channel pulse run ended at {time[-1]:.4g} s of {stop:.4g} s")
+    try:
+        delay, taps, tail_gain, tail_pole = fit.pulse_to_taps(time, pulse, start, length_ui=PULSE_WINDOW_UI)
+    except fit.FitError as exc:
+        raise CharacteriseError(f"channel pulse: {exc}") from exc
+
+    # the tail's pole is set so the whole pulse has the area of the low-frequency gain
+    target = low_gain * 2 * level * UI / STEP
+    remaining = target - np.sum(taps)
+    if remaining > 0 and tail_gain > 0 and remaining > tail_gain:
+        tail_pole = 1 - tail_gain / remaining
+    log(f"channel and termination gain at {LOW_FREQUENCY / 1e6:.0f} MHz: {low_gain:.4f}")
+    log(f"channel: bulk delay {delay} steps ({delay / fit.STEPS_PER_UI:.2f} UI), peak {np.max(taps) * 1e3:.2f} mV, "
+        f"taps hold {np.sum(taps) / target * 100:.1f}% of the low-frequency area, "
+        f"tail {tail_gain * 1e3:.4f} mV with pole {tail_pole:.6f}")
+    peak = int(np.argmax(taps))
+    cursors = [taps[peak + k * fit.STEPS_PER_UI] / taps[peak] for k in (-1, 1, 2)]
+    log("channel cursors at the peak phase: pre {:.3f}, post1 {:.3f}, post2 {:.3f}".format(*cursors))
+    if not 0 < tail_pole < 1:
+        raise CharacteriseError(f"channel tail pole {tail_pole} is not a decay")
+    return {"delay": delay, "taps": taps, "tail_gain": tail_gain, "tail_pole": tail_pole, "level": level,
+            "flight": flight}
+
+
+# slicer runs
+
+def clock_lines(vdd):
+    """The lane's clock pair, starting high so every slicer starts decided."""
+    edge = lane.CLOCK_EDGE
+    return (f"Vckp cksp 0 pulse({vdd} 0 {CLOCK_FALL:.4e} {edge:.4e} {edge:.4e} {UI - edge:.4e} {PERIOD:.4e})\n"
+            f"Vckn cksn 0 pulse(0 {vdd} {CLOCK_FALL:.4e} {edge:.4e} {edge:.4e} {UI - edge:.4e} {PERIOD:.4e})\n"
+            "Rckp cksp ckp 100\nRckn cksn ckn 100\n"
+            "Xbuf ckp ckn ck ckb vdd 0 clk_buf\n")
+
+
+def source_edges(cycles, clock):
+    """Source clock rising times (midpoints) of each path clock."""
+    first = CLOCK_START + lane.CLOCK_EDGE / 2 + (UI if clock == "ckb" else 0.0)
+    return first + np.arange(cycles) * PERIOD
+
+
+def clock_edges(time, wave, vdd, clock):
+    """Rising crossings of a buffered clock from the first scheduled source edge on."""
+    found = crossings(time, wave, vdd / 2, "rise")
+    return found[found > source_edges(1, clock)[0]]
+
+
+def level_pwl(levels, change_times, first_level, edge=5e-12):
+    points = [(0.0, first_level)]
+    previous = first_level
+    for level, when in zip(levels, change_times):
+        points += [(when - edge / 2, previous), (when + edge / 2, level)]
+        previous = level
+    return points
+
+
+def differential_sources(name, points, common, ohms):
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        text = " ".join(f"{t:.5e} {common + sign * v / 2:.6f}" for t, v in points)
+        lines.append(f"Vin{side}_{name} in{side}_src_{name} 0 pwl({text})")
+        lines.append(f"Rin{side}_{name} in{side}_src_{name} in{side}_{name} {ohms}")
+    return "\n".join(lines) + "\n"
+
+
+def search_round(env, workdir, small, dc, windows, tag):
+    """One transient of every search slicer, each over its own window of levels.
+
+    The slicers' outputs are read in their evaluation phase, loaded by the latch's input
+    capacitance, and their clocks come straight from the bench's clock source. Neither the
+    latch nor the clock buffer moves a threshold, and leaving them out halves the run.
+    """
+    vdd = env["vdd"]
+    cycles = WARMUP + SEARCH_LEVELS
+    stop = CLOCK_START + (cycles + 0.7) * PERIOD
+    edge = lane.CLOCK_EDGE
+    deck = preamble(env, f"model characterisation, slicer thresholds {tag}")
+    deck += (f"Vck ck_source 0 pulse({vdd} 0 {CLOCK_FALL:.4e} {edge:.4e} {edge:.4e} {UI - edge:.4e} {PERIOD:.4e})\n"
+             f"Vckb ckb_source 0 pulse(0 {vdd} {CLOCK_FALL:.4e} {edge:.4e} {edge:.4e} {UI - edge:.4e} {PERIOD:.4e})\n"
+             "Rck ck_source ck 100\nRckb ckb_source ckb 100\n")
+    vectors = ["v(ck)", "v(ckb)"]
+    for name, clock_name, trim, dlev in SEARCHES:
+        low, high = windows[name]
+        levels = list(np.linspace(low, high, SEARCH_LEVELS + 2)[1:-1])
+        warm = [SEARCH_WINDOW if k % 2 else -SEARCH_WINDOW for k in range(WARMUP)]
+        changes = source_edges(cycles, clock_name) - 0.25 * PERIOD
+        points = level_pwl(warm + levels, changes, SEARCH_WINDOW)
+        deck += f"\n* slicer {name}, trim {trim}, dlev {dlev}\n"
+        deck += differential_sources(name, points, dc["summer_cm"], SEARCH_SOURCE_OHMS)
+        deck += (f"X{name} inp_{name} inn_{name} {clock_name} outp_{name} outn_{name} "
+                 f"{pins(trim, 6, True)} {pins(dlev, 6)} vdd 0 strongarm\n"
+                 f"Coutp_{name} outp_{name} 0 {small['latch_input_c']:.5e}\n"
+                 f"Coutn_{name} outn_{name} 0 {small['latch_input_c']:.5e}\n")
+        vectors += [f"v(outp_{name})", f"v(outn_{name})"]
+    deck += f"""
+.tran {SEARCH_STEP:.3e} {stop:.5e} 0 {SEARCH_STEP:.3e}
+.control
+run
+wrdata {tag}.txt {' '.join(vectors)}
+.endc
+.end
+"""
+    (workdir / f"{tag}.txt").unlink(missing_ok=True)
+    ngspice.run(deck, workdir, tag)
+    time, columns = read_real(workdir / f"{tag}.txt", len(vectors))
+    if time[-1] < stop * 0.999:
+        raise CharacteriseError(f"{tag} ended at {time[-1]:.4g} s")
+    clocks = {"ck": columns[0], "ckb": columns[1]}
+    decisions = {}
+    for index, (name, clock_name, _, _) in enumerate(SEARCHES):
+        edges = clock_edges(time, clocks[clock_name], vdd, clock_name)
+        if len(edges) < cycles:
+            raise CharacteriseError(f"{tag}: {len(edges)} {clock_name} edges for {cycles} decisions")
+        read = edges[WARMUP:cycles] + 0.35 * PERIOD
+        outp = np.interp(read, time, columns[2 + 2 * index])
+        outn = np.interp(read, time, columns[3 + 2 * index])
+        if np.any(np.abs(outp - outn) < 0.6 * vdd):
+            raise CharacteriseError(f"{tag}: slicer {name} has not decided in its evaluation phase")
+        decisions[name] = (outn < outp).astype(int)
+    return decisions
+
+
+def clock_buffer_delay(time, ckp, ck, vdd):
+    """Mean delay from the clk_buf input's rising crossing to CK's."""
+    inputs = crossings(time, ckp, vdd / 2, "rise")
+    outputs = crossings(time, ck, vdd / 2, "rise")
+    delays = []
+    for start in inputs:
+        later = outputs[outputs > start]
+        if len(later) and later[0] - start < UI:
+            delays.append(later[0] - start)
+    if len(delays) < 3:
+        raise CharacteriseError("too few clock edges for the clk_buf delay")
+    return float(np.mean(delays))
+
+
+def thresholds(env, workdir, small, dc, log):
+    windows = {name: (-SEARCH_WINDOW, SEARCH_WINDOW) for name, _, _, _ in SEARCHES}
+    for round_index in range(SEARCH_ROUNDS):
+        decisions = search_round(env, workdir, small, dc, windows, f"search{round_index}")
+        for name, _, _, _ in SEARCHES:
+            low, high = windows[name]
+            grid = list(np.linspace(low, high, SEARCH_LEVELS + 2))
+            bits = decisions[name]
+            if np.any(np.diff(bits) < 0):
+                raise CharacteriseError(f"slicer {name}: decisions {bits.tolist()} do not rise with the input")
+            ones = np.flatnonzero(bits)
+            first = ones[0] + 1 if len(ones) else len(grid) - 1
+            if round_index == 0 and (first == 1 and bits[0] == 1 or not len(ones)):
+                raise CharacteriseError(f"slicer {name}: threshold outside +/-{SEARCH_WINDOW * 1e3:.0f} mV")
+            windows[name] = (grid[first - 1], grid[first])
+    # the threshold is offset + trim step x trim + dlev step x dlev, three unknowns from three slicers
+    threshold = {name: sum(window) / 2 for name, window in windows.items()}
+    trim_step = (threshold["trim_pos"] - threshold["trim_neg"]) / 63
+    offset = threshold["trim_pos"] - 31 * trim_step
+    result = {
+        "offset": offset,
+        "trim_step": trim_step,
+        "dlev_step": (threshold["dlev"] - offset) / 63,
+        "resolution": max(high - low for low, high in windows.values()),
+    }
+    log("slicer thresholds: " + ", ".join(f"{name} {value * 1e3:+.2f} mV" for name, value in threshold.items())
+        + f" (resolution {result['resolution'] * 1e3:.2f} mV)")
+    log(f"slicer: offset {result['offset'] * 1e3:+.2f} mV, trim {result['trim_step'] * 1e3:+.3f} mV a code, "
+        f"dlev {result['dlev_step'] * 1e3:+.3f} mV a code")
+    for name in ("trim_step", "dlev_step"):
+        if not 0.3e-3 < abs(result[name]) < 10e-3:
+            raise CharacteriseError(f"slicer {name} {result[name] * 1e3:.3g} mV is out of range")
+    if abs(result["offset"]) > 0.05:
+        raise CharacteriseError(f"slicer offset {result['offset'] * 1e3:.3g} mV is out of range")
+    return result
+
+
+def timing(env, workdir, small, dc, slicer, log):
+    """clk_buf delay, clock to latch output, the slicer's aperture and the tap's settling.
+
+    The even path is real: its summer, fed from a source, and both slicers. The odd data
+    slicer is fed straight from a source, so its overdrive is exact, and its latch drives the
+    tap gates of a third summer, as in the lane. That summer's slicers are capacitors of
+    their input capacitance: clocked ones would kick back onto it just as the tap moves, and
+    the model adds no kickback.
+    """
+    vdd = env["vdd"]
+    summer = dc["summer_transfer"]
+    cycles = WARMUP + len(APERTURE_OFFSETS)
+    stop = CLOCK_START + (cycles + 0.7) * PERIOD
+    offset = slicer["offset"]
+
+    # odd slicer: alternating levels about its offset, weak then strong
+    odd_levels = []
+    for k in range(cycles):
+        size = OVERDRIVES[0] if k < WARMUP + OVERDRIVE_CYCLES else OVERDRIVES[1]
+        odd_levels.append(offset + (size if k % 2 == 0 else -size))
+    odd_points = level_pwl(odd_levels, source_edges(cycles, "ckb") - 0.25 * PERIOD, offset - OVERDRIVES[0])
+
+    # even summer: steps of alternating sign at swept offsets from the source clock edge
+    if not summer["values"][-1] > 1.5 * APERTURE_LEVEL:
+        raise CharacteriseError(f"the summer reaches only {summer['values'][-1] * 1e3:.0f} mV")
+    grid = summer["start"] + summer["step"] * np.arange(len(summer["values"]))
+    level = float(np.interp(APERTURE_LEVEL, summer["values"], grid))
+    signs = [1 if k % 2 == 0 else -1 for k in range(cycles)]
+    edges = source_edges(cycles, "ck")
+    change = [edge + APERTURE_OFFSETS[k - WARMUP] if k >= WARMUP else edge - 0.25 * PERIOD
+              for k, edge in enumerate(edges)]
+    even_points = level_pwl([sign * level for sign in signs], change, -level, edge=2e-12)
+
+    latch_c, flop_c, gate_c = small["latch_input_c"], small["flop_d_c"], small["tap_gate_c"]
+    deck = preamble(env, "model characterisation, slicer timing and tap")
+    deck += clock_lines(vdd)
+    deck += f"""Cflops_ck ck 0 {CK_FLOPS * small['flop_clk_c']:.5e}
+Cflops_ckb ckb 0 {CKB_FLOPS * small['flop_clk_c'] + small['slicer_clk_c']:.5e}
+
+* even path, its tap off
+{differential_sources("even", even_points, dc["tra_cm"], SEARCH_SOURCE_OHMS)}Xsum inp_even inn_even 0 vdd sump sumn {pins(0, 6)} nbias vdd 0 dfe_summer
+Xdata sump sumn ck dp dn {' '.join(['0'] * 12)} vdd 0 strongarm
+Xlatch dn dp qe qbe vdd 0 sr_latch
+Cqe qe 0 {flop_c + gate_c:.5e}
+Cqbe qbe 0 {gate_c:.5e}
+Xerror sump sumn ck ep en {' '.join(['0'] * 12)} vdd 0 strongarm
+Cep ep 0 {latch_c:.5e}
+Cen en 0 {latch_c:.5e}
+
+* odd data slicer and latch
+{differential_sources("odd", odd_points, dc["summer_cm"], SEARCH_SOURCE_OHMS)}Xodd inp_odd inn_odd ckb op on {' '.join(['0'] * 12)} vdd 0 strongarm
+Xodd_latch on op qo qbo vdd 0 sr_latch
+Cqo qo 0 {flop_c:.5e}
+
+* the summer whose tap the odd latch drives, its input at rest
+Vtap_cm tap_cm 0 {dc["tra_cm"]:.6f}
+Xtap tap_cm tap_cm qo qbo tapp_out tapn_out {pins(TIMING_TAP_CODE, 6)} nbias vdd 0 dfe_summer
+Ctapp tapp_out 0 {2 * small['slicer_input_c']:.5e}
+Ctapn tapn_out 0 {2 * small['slicer_input_c']:.5e}
+"""
+    vectors = ["v(ckp)", "v(ck)", "v(ckb)", "v(qe)", "v(qo)", "v(sump)-v(sumn)", "v(inp_odd)-v(inn_odd)",
+               "v(tapp_out)-v(tapn_out)"]
+    deck += f"""
+.tran {SLICER_STEP:.3e} {stop:.5e} 0 {SLICER_STEP:.3e}
+.control
+run
+wrdata timing.txt {' '.join(vectors)}
+.endc
+.end
+"""
+    (workdir / "timing.txt").unlink(missing_ok=True)
+    ngspice.run(deck, workdir, "timing")
+    time, (ckp, ck, ckb, q_even, q_odd, sum_even, odd_input, tapped) = read_real(
+        workdir / "timing.txt", len(vectors))
+    if time[-1] < stop * 0.999:
+        raise CharacteriseError(f"timing run ended at {time[-1]:.4g} s")
+
+    def edges_of(wave, name):
+        found = clock_edges(time, wave, vdd, name)
+        if len(found) < cycles:
+            raise CharacteriseError(f"timing run: {len(found)} clock edges for {cycles} cycles")
+        return found[:cycles]
+
+    ck_edges, ckb_edges = edges_of(ck, "ck"), edges_of(ckb, "ckb")
+    clk_buf_delay = clock_buffer_delay(time, ckp, ck, vdd)
+
+    # aperture: a step before it is decided as the new level, after it as the old one
+    verdicts = []
+    for k in range(WARMUP, cycles):
+        edge = ck_edges[k]
+        crossing = crossings(time, sum_even, 0.0, "rise" if signs[k] > 0 else "fall")
+        crossing = crossing[(crossing > edge - 60e-12) & (crossing < edge + 60e-12)]
+        if len(crossing) != 1:
+            raise CharacteriseError(f"timing run: the even summer's step near {edge:.4g} s is not one crossing")
+        held = np.interp(edge + 0.9 * UI, time, q_even) > vdd / 2
+        verdicts.append((crossing[0] - edge, bool(held == (signs[k] > 0))))
+    verdicts.sort()
+    new = [value for value, fresh in verdicts if fresh]
+    old = [value for value, fresh in verdicts if not fresh]
+    if not new or not old or max(new) > min(old):
+        shown = [(round(value * 1e12, 1), fresh) for value, fresh in verdicts]
+        raise CharacteriseError(f"timing run: no clean aperture in {shown}")
+    aperture = (max(new) + min(old)) / 2
+    resolution = min(old) - max(new)
+
+    # clock to latch output of the odd slicer at each overdrive, and the tap it drives
+    odd_moves = crossings(time, q_odd, vdd / 2, "both")
+    delays = {size: [] for size in OVERDRIVES}
+    overdrives = {size: [] for size in OVERDRIVES}
+    settles = {1: [], 0: []}
+    for k in range(WARMUP, cycles):
+        edge = ckb_edges[k]
+        size = OVERDRIVES[0] if k < WARMUP + OVERDRIVE_CYCLES else OVERDRIVES[1]
+        later = odd_moves[(odd_moves > edge) & (odd_moves < edge + UI)]
+        if len(later) != 1:
+            raise CharacteriseError(f"timing run: the odd latch did not toggle once after {edge:.4g} s")
+        delays[size].append(later[0] - edge)
+        overdrives[size].append(abs(np.interp(edge + aperture, time, odd_input) - offset))
+        rising = int(np.interp(later[0] + 5e-12, time, q_odd) > vdd / 2)
+        settles[rising].append(tap_shape(time, tapped, later[0]))
+
+    weak, strong = OVERDRIVES
+    delay_weak, delay_strong = np.mean(delays[weak]), np.mean(delays[strong])
+    drive_weak, drive_strong = np.mean(overdrives[weak]), np.mean(overdrives[strong])
+    if not drive_strong > drive_weak > 0:
+        raise CharacteriseError(f"timing run: overdrives {drive_weak:.4g} and {drive_strong:.4g} V are not ordered")
+    regeneration = (delay_weak - delay_strong) / math.log(drive_strong / drive_weak)
+    # one shape for each direction of the latch output, since its two outputs do not cross together
+    shapes, notes = {}, []
+    for rising, found in settles.items():
+        if len(found) < 2:
+            raise CharacteriseError("too few tap steps of one direction")
+        shape = np.mean(found, axis=0)
+        spread = float(np.max(np.ptp(found, axis=0)))
+        settled = TAP_GRID[np.flatnonzero(np.abs(shape - 1) > 0.05)[-1] + 1]
+        half = TAP_GRID[np.flatnonzero(shape >= 0.5)[0]]
+        if not (abs(shape[0]) < 0.1 and spread < 0.2 and settled < TAP_GRID[-1] - 5e-12):
+            raise CharacteriseError("the tap's step does not settle within its window")
+        shapes[rising] = shape
+        notes.append(f"latch output {'rising' if rising else 'falling'}: half way {half * 1e12:+.0f} ps, "
+                     f"within 5% {settled * 1e12:+.0f} ps, peak {np.max(shape):.2f} of the step")
+    result = {
+        "clk_buf_delay": clk_buf_delay,
+        "aperture": float(aperture),
+        "delay_reference": float(delay_strong),
+        "overdrive_reference": float(drive_strong),
+        "regeneration_tau": float(regeneration),
+        "tap_shapes": shapes,
+    }
+    log(f"clk_buf delay {clk_buf_delay * 1e12:.2f} ps; slicer aperture {aperture * 1e12:+.2f} ps after CK "
+        f"(within {resolution * 1e12:.1f} ps)")
+    log(f"clock to latch output {delay_weak * 1e12:.2f} ps at {drive_weak * 1e3:.1f} mV and "
+        f"{delay_strong * 1e12:.2f} ps at {drive_strong * 1e3:.1f} mV, regeneration {regeneration * 1e12:.2f} ps")
+    log("tap, from the latch output: " + "; ".join(notes))
+    if not (2e-12 < clk_buf_delay < UI and -30e-12 < aperture < 40e-12):
+        raise CharacteriseError("clock buffer or aperture is out of range")
+    if not (2e-12 < delay_strong < UI and 0 < regeneration < 30e-12):
+        raise CharacteriseError("clock to latch output is out of range")
+    return result
+
+
+def tap_shape(time, wave, start):
+    """The tap's step at the summer output, normalised from 0 to 1, on TAP_GRID about the latch output.
+
+    The level before is taken TAP_LEAD ahead of the latch's crossing (the complement output
+    moves first), and the level after at the end of the grid.
+    """
+    before = float(np.interp(start - TAP_LEAD, time, wave))
+    after = float(np.interp(start + TAP_GRID[-1], time, wave))
+    if abs(after - before) < 1e-3:
+        raise CharacteriseError("the tap did not move the summer output")
+    return (np.interp(start + TAP_GRID, time, wave) - before) / (after - before)
+
+
+# parameter file
+
+def transfer_rows(name, table):
+    rows = [(f"{name}_dc_start", table["start"], "V in"), (f"{name}_dc_step", table["step"], "V in"),
+            (f"{name}_dc_length", len(table["values"]), "points of the DC transfer, offset removed")]
+    return rows + [(f"{name}_dc[{k}]", float(value), None) for k, value in enumerate(table["values"])]
+
+
+def entries(env, small, dc, channel, slicer, timing_result):
+    rows = [(None, None, "model step and transmitter")]
+    rows += [("step", STEP, "s, UI/16"),
+             ("tx_level", 2 * channel["level"], "V, differential open-circuit level of a symbol")]
+
+    rows += [(None, None, ""), (None, None, "channel with the input coupling, at the ctle input")]
+    rows += [("channel_delay_steps", int(channel["delay"]),
+              f"bulk delay, with the T lines cut to {channel['flight'] * 1e12:.2f} ps as in the lane bench"),
+             ("channel_length", len(channel["taps"]), "steps of pulse response"),
+             ("channel_tail_gain", channel["tail_gain"], "V, first step past the taps"),
+             ("channel_tail_pole", channel["tail_pole"], "per step"),
+             ("coupling_tau", small["coupling_tau"], "s")]
+    rows += [(f"channel_pulse[{k}]", float(value), None) for k, value in enumerate(channel["taps"])]
+
+    rows += [(None, None, ""), (None, None, "ctle, from inp - inn to its output, per code")]
+    rows += transfer_rows("ctle", dc["ctle_transfer"])
+    order = max(len(a) for _, a in small["ctle"]) - 1
+    rows.append(("ctle_order", order, "every code padded to this order"))
+    for code, (b, a) in enumerate(small["ctle"]):
+        b = np.pad(b, (0, order + 1 - len(b)))
+        a = np.pad(a, (0, order + 1 - len(a)))
+        rows += [(f"ctle_b[{code}][{i}]", float(value), None) for i, value in enumerate(b)]
+        rows += [(f"ctle_a[{code}][{i}]", float(value), None) for i, value in enumerate(a)]
+
+    for name, label in (("tra", "tra, from its input to the summers' gates"),
+                        ("summer", "summer, from its input to its output with two slicers")):
+        b, a = small[name]
+        rows += [(None, None, ""), (None, None, label)]
+        rows += transfer_rows(name, dc[f"{name}_transfer"])
+        rows.append((f"{name}_order", len(a) - 1, None))
+        rows += [(f"{name}_b[{i}]", float(value), None) for i, value in enumerate(b)]
+        rows += [(f"{name}_a[{i}]", float(value), None) for i, value in enumerate(a)]
+        if name == "tra":
+            rows += [("fe_step", dc["fe_step"], "V a code at the tra input"),
+                     ("fe_offset", dc["fe_offset"], "V at the tra input, code 0"),
+                     ("planted_fe_offset", 0.0, "V at the tra input, for tests")]
+        else:
+            rows += [("summer_offset", dc["summer_transfer"]["offset"], "V at the output"),
+                     ("tap_step", dc["tap_step"], "V a code, output down with tapp high"),
+                     ("tap_shape_start", float(TAP_GRID[0]), "s from the latch output"),
+                     ("tap_shape_step", float(TAP_GRID[1] - TAP_GRID[0]), "s"),
+                     ("tap_shape_length", len(TAP_GRID), None)]
+            for rising, label in ((1, "rise"), (0, "fall")):
+                rows += [(f"tap_{label}[{k}]", float(value), None)
+                         for k, value in enumerate(timing_result["tap_shapes"][rising])]
+
+    rows += [(None, None, ""), (None, None, "slicers and clocks")]
+    rows += [("slicer_offset", slicer["offset"], "V at code 0"),
+             ("trim_step", slicer["trim_step"], "V a code"),
+             ("dlev_step", slicer["dlev_step"], "V a code"),
+             ("slicer_aperture", timing_result["aperture"], "s after CK"),
+             ("slicer_delay_reference", timing_result["delay_reference"], "s, CK to latch output"),
+             ("slicer_overdrive_reference", timing_result["overdrive_reference"], "V"),
+             ("slicer_regeneration_tau", timing_result["regeneration_tau"], "s"),
+             ("slicer_noise_rms", 0.3e-3, "V, chosen to break ties, not measured"),
+             ("clk_buf_delay", timing_result["clk_buf_delay"], "s, ckp to CK")]
+    rows += [(f"planted_offset_{name}", 0.0, "V, for tests") for name in ("de", "ee", "do", "eo")]
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("outdir", type=Path)
+    parser.add_argument("--case", type=Path, help="also write the parameters to this file")
+    args = parser.parse_args(argv)
+
+    env = ngspice.signoff_env()
+    outdir = args.outdir.resolve()
+    workdir = outdir / "spice"
+    workdir.mkdir(parents=True, exist_ok=True)
+    log = Log(outdir / "characterise.log")
+    log(f"corner {env['SIGNOFF_CORNER']}, vdd {env['vdd']} V, header {env['SIGNOFF_HEADER']}, "
+        f"netlist {env['SIGNOFF_NETLIST']}")
+
+    results = {}
+    for name, action in (
+        ("DC", lambda: direct_current(env, workdir, log)),
+        ("small signal", lambda: small_signal(env, workdir, log)),
+        ("channel", lambda: channel_pulse(env, workdir, results["small signal"], log)),
+        ("thresholds", lambda: thresholds(env, workdir, results["small signal"], results["DC"], log)),
+        ("timing", lambda: timing(env, workdir, results["small signal"], results["DC"],
+                                  results["thresholds"], log)),
+    ):
+        before, wall = cpu_seconds(), clock.time()
+        results[name] = action()
+        log(f"{name}: {cpu_seconds() - before:.1f} CPU s, {clock.time() - wall:.1f} s")
+
+    rows = entries(env, results["small signal"], results["DC"], results["channel"],
+                   results["thresholds"], results["timing"])
+    command = "python3 -m model.characterise OUTDIR" + (f" --case {args.case}" if args.case else "")
+    header = [f"Generated by `{command}` in signoff's environment at the {env['SIGNOFF_CORNER']} corner; "
+              "do not edit, rerun it.",
+              f"corner {env['SIGNOFF_CORNER']}, vdd {env['vdd']} V"]
+    params.write(outdir / "params.txt", rows, header)
+    if args.case:
+        params.write(args.case, rows, header)
+    log(f"total {cpu_seconds():.1f} CPU s in ngspice; wrote {outdir / 'params.txt'}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CharacteriseError, ngspice.SimulationError, fit.FitError, params.ParamsError,
+            ValueError, OSError) as error:
+        print(f"characterise failed: {error}", file=sys.stderr)
+        sys.exit(1)
