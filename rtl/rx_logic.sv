@@ -165,9 +165,13 @@ module rx_logic #(
     .prbs_words   (prbs_words)
   );
 
-  // Sequencer
+  // Sequencer. The signal check's dlev sits far above slicer noise and the residual offsets
+  // after trim, and far below a data level.
+  localparam logic [DLEV_W-1:0] DETECT_DLEV = DLEV_W'(8);
+
   logic              load_codes;
   logic              force_zero;
+  logic              force_detect;
   logic              seq_cal_en;
   logic              cal_run;
   logic              lms_run;
@@ -196,8 +200,10 @@ module rx_logic #(
     .t_adapt    (t_adapt),
     .t_lock     (t_lock),
     .word       (raw_word),
+    .error      (raw_error),
     .lane_tap   (dfe_tap),
     .lane_dlev  (dlev),
+    .detect_dlev(DETECT_DLEV),
     .cal_done   (cal_done),
     .cal_fail   (cal_fail),
     .ctle_code  (lms_ctle),
@@ -206,6 +212,7 @@ module rx_logic #(
     .prbs_lock  (prbs_lock),
     .load_codes (load_codes),
     .force_zero (force_zero),
+    .force_detect(force_detect),
     .cal_en     (seq_cal_en),
     .cal_run    (cal_run),
     .lms_run    (lms_run),
@@ -313,8 +320,8 @@ module rx_logic #(
     end else begin
       cal_en    <= seq_cal_en;
       ctle_code <= lms_ctle;
-      dfe_tap   <= force_zero ? '0 : lms_tap;
-      dlev      <= force_zero ? '0 : lms_dlev;
+      dfe_tap   <= force_zero || force_detect ? '0 : lms_tap;
+      dlev      <= force_zero ? '0 : force_detect ? DETECT_DLEV : lms_dlev;
       fe_offset <= cal_fe;
       trim_de   <= cal_trim_de;
       trim_ee   <= cal_trim_ee;

@@ -1,7 +1,8 @@
 // Bring-up sequencer: bias wait, offset calibration, LMS adaptation and PRBS lock.
 // A start loads the start codes and walks the phases in order, and every phase has its own
 // time-out, so each run ends in the done phase with a result code. Calibration begins only
-// after the tap driving the lane reads 0, and adaptation ends once a whole window of 1024
+// after the tap driving the lane reads 0. Adaptation first looks for a signal with dlev at a
+// detection level, once the offsets are trimmed, and then ends once a whole window of 1024
 // word clocks leaves every enabled code within one step of where the window began.
 module rx_seq #(
   parameter int CTLE_W = 4,
@@ -21,8 +22,10 @@ module rx_seq #(
   input  logic [23:0]       t_adapt,
   input  logic [23:0]       t_lock,
   input  logic [31:0]       word,
+  input  logic [7:0]        error,
   input  logic [TAP_W-1:0]  lane_tap,      // tap and dlev driving the lane
   input  logic [DLEV_W-1:0] lane_dlev,
+  input  logic [DLEV_W-1:0] detect_dlev,   // dlev of the signal check
   input  logic              cal_done,
   input  logic              cal_fail,
   input  logic [CTLE_W-1:0] ctle_code,     // codes under adaptation
@@ -31,6 +34,7 @@ module rx_seq #(
   input  logic              prbs_lock,
   output logic              load_codes,    // one word clock at start
   output logic              force_zero,    // tap and dlev to 0
+  output logic              force_detect,  // tap to 0, dlev to the detection level
   output logic              cal_en,
   output logic              cal_run,
   output logic              lms_run,
@@ -52,21 +56,23 @@ module rx_seq #(
   // Results
   localparam logic [3:0] RESULT_NONE       = 4'd0;
   localparam logic [3:0] RESULT_LOCKED     = 4'd1;
-  localparam logic [3:0] RESULT_BIAS_TIME  = 4'd2;
+  localparam logic [3:0] RESULT_NO_SIGNAL  = 4'd2;
   localparam logic [3:0] RESULT_CAL_RAIL   = 4'd3;
   localparam logic [3:0] RESULT_CAL_TIME   = 4'd4;
   localparam logic [3:0] RESULT_ADAPT_TIME = 4'd5;
   localparam logic [3:0] RESULT_LOCK_TIME  = 4'd6;
 
   localparam int ACTIVITY_WORDS = 64;
+  localparam int SETTLE_WORDS   = 8;
   localparam int WINDOW_WORDS   = 1024;
 
-  // Sub-steps of bias and calibration
-  logic        settled;      // bias wait over, activity check running
+  // Sub-steps of calibration and adaptation
   logic        tap_cleared;  // calibration running
+  logic        detecting;    // dlev at the detection level reached the lane
+  logic        signal_seen;  // adaptation running
   logic        seen_zero;
   logic        seen_one;
-  logic [5:0]  activity_count;
+  logic [6:0]  activity_count;
   logic [23:0] timer;
   logic [9:0]  window_count;
 
@@ -92,18 +98,20 @@ module rx_seq #(
                        (DLEV_W+1)'(dlev_mark) <= (DLEV_W+1)'(dlev) + 1'b1);
   assign converged  = ctle_still && tap_still && dlev_still;
 
-  // Activity in this word
+  // A signal puts error samples above the detection level and data 0s in the same window.
+  // Slicer noise on a dead line toggles the data decisions, but never reaches that level.
   logic any_zero;
   logic any_one;
 
   assign any_zero = seen_zero || !(&word);
-  assign any_one  = seen_one || (|word);
+  assign any_one  = seen_one || (|error);
 
   // Controls
-  assign force_zero = phase == PHASE_CAL;
-  assign cal_en     = phase == PHASE_CAL && tap_cleared;
-  assign cal_run    = cal_en;
-  assign lms_run    = phase == PHASE_ADAPT;
+  assign force_zero   = phase == PHASE_CAL;
+  assign force_detect = phase == PHASE_ADAPT && !signal_seen;
+  assign cal_en       = phase == PHASE_CAL && tap_cleared;
+  assign cal_run      = cal_en;
+  assign lms_run      = phase == PHASE_ADAPT && signal_seen;
   assign check_run  = phase == PHASE_LOCK || (phase == PHASE_DONE && result == RESULT_LOCKED);
   assign done       = phase == PHASE_DONE;
 
@@ -113,8 +121,9 @@ module rx_seq #(
       result         <= RESULT_NONE;
       failed_cal     <= 1'b0;
       load_codes     <= 1'b0;
-      settled        <= 1'b0;
       tap_cleared    <= 1'b0;
+      detecting      <= 1'b0;
+      signal_seen    <= 1'b0;
       seen_zero      <= 1'b0;
       seen_one       <= 1'b0;
       activity_count <= '0;
@@ -139,29 +148,16 @@ module rx_seq #(
               result         <= RESULT_NONE;
               failed_cal     <= 1'b0;
               load_codes     <= 1'b1;
-              settled        <= 1'b0;
-              seen_zero      <= 1'b0;
-              seen_one       <= 1'b0;
-              activity_count <= '0;
               timer          <= '0;
             end
           end
 
-          // Settling, then both levels among the decisions within 64 words
+          // Bias and coupling settling
           PHASE_BIAS: begin
-            if (!settled) begin
-              if (timer >= t_bias) settled <= 1'b1;
-            end else if (any_zero && any_one) begin
+            if (timer >= t_bias) begin
               phase       <= PHASE_CAL;
               tap_cleared <= 1'b0;
               timer       <= '0;
-            end else if (activity_count == 6'(ACTIVITY_WORDS - 1)) begin
-              phase  <= PHASE_DONE;
-              result <= RESULT_BIAS_TIME;
-            end else begin
-              seen_zero      <= any_zero;
-              seen_one       <= any_one;
-              activity_count <= activity_count + 6'd1;
             end
           end
 
@@ -173,12 +169,13 @@ module rx_seq #(
                 result     <= RESULT_CAL_RAIL;
                 failed_cal <= 1'b1;
               end else begin
-                phase        <= PHASE_ADAPT;
-                timer        <= '0;
-                window_count <= '0;
-                ctle_mark    <= ctle_code;
-                tap_mark     <= dfe_tap;
-                dlev_mark    <= dlev;
+                phase          <= PHASE_ADAPT;
+                detecting      <= 1'b0;
+                signal_seen    <= 1'b0;
+                seen_zero      <= 1'b0;
+                seen_one       <= 1'b0;
+                activity_count <= '0;
+                timer          <= '0;
               end
             end else if (timer >= t_cal) begin
               phase  <= PHASE_DONE;
@@ -188,7 +185,31 @@ module rx_seq #(
             end
           end
 
-          PHASE_ADAPT: begin
+          // Signal check: the detection level must reach the decisions before they count
+          PHASE_ADAPT: if (!signal_seen) begin
+            if (!detecting) begin
+              if (lane_tap == '0 && lane_dlev == detect_dlev) begin
+                detecting      <= 1'b1;
+                activity_count <= '0;
+              end
+            end else if (activity_count < 7'(SETTLE_WORDS)) begin
+              activity_count <= activity_count + 7'd1;
+            end else if (any_zero && any_one) begin
+              signal_seen  <= 1'b1;
+              timer        <= '0;
+              window_count <= '0;
+              ctle_mark    <= ctle_code;
+              tap_mark     <= dfe_tap;
+              dlev_mark    <= dlev;
+            end else if (activity_count == 7'(SETTLE_WORDS + ACTIVITY_WORDS - 1)) begin
+              phase  <= PHASE_DONE;
+              result <= RESULT_NO_SIGNAL;
+            end else begin
+              seen_zero      <= any_zero;
+              seen_one       <= any_one;
+              activity_count <= activity_count + 7'd1;
+            end
+          end else begin
             window_count <= window_count + 10'd1;
             if (window_count == 10'(WINDOW_WORDS - 1)) begin
               ctle_mark <= ctle_code;
