@@ -7,7 +7,7 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 SLOW := ss_hot ss_cold
 
 .PHONY: setup build lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
-        slicer dfe_loop demux_timing review_r1 review_r2 review_r7 clean
+        slicer dfe_loop demux_timing review_r1 review_r2 review_r7 crossed clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,14 +19,31 @@ build: $(BUILD_TARGETS)
 
 # typical lane on transistors
 lane: setup
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+	@# signoff sim prints nothing until the bench ends, so the bench's own log is followed
+	@run=build/signoff/$(basename $(notdir $(CONFIG))).sim.lane; log=$$run/spec/lane/tt/command.log; plot=$$run/spec/lane/tt/eye.png; \
+	rm -rf $$run; mkdir -p build; \
+	echo "lane: signoff sim at tt on the transistor schematic, progress from $$log"; \
+	tail -n +1 -s 1 -F --pid=$$$$ $$log 2>/dev/null | grep --line-buffered '^lane: ' & follower=$$!; \
+	status=0; $(SIGNOFF) sim $(CONFIG) lane --corner tt > build/lane.log 2>&1 || status=$$?; \
+	sleep 2; kill $$follower 2>/dev/null; \
+	echo; cat build/lane.log; echo; \
+	rows=$$(grep -c '^row ' build/lane.log); pending=; failed=; \
+	for row in $$(grep '^row ' build/lane.log | grep -v '^row [^,]*, met ' | cut -d, -f1 | cut -c5-); do \
+		if grep -q "^row $$row, not measured" build/lane.log && grep -q "^rusona:spec:$$row[[:space:]]" signoff/pending; \
+		then pending="$$pending $$row"; else failed="$$failed $$row"; fi; \
+	done; \
+	if [ "$$rows" -eq 0 ]; then echo "lane: FAILED, signoff sim printed no row (exit $$status), see build/lane.log"; exit 1; fi; \
+	if [ -n "$$failed" ]; then echo "lane: FAILED, rows missed or not measured:$$failed; see $$log"; exit 1; fi; \
+	if [ ! -f $$plot ]; then echo "lane: FAILED, no eye plot at $$plot"; exit 1; fi; \
+	if [ -n "$$pending" ]; then echo "lane: rows with no value yet, listed in signoff/pending:$$pending"; fi; \
+	echo "lane: works at tt, eye plot in $$plot"
 
 # the lane's eye plot for the datasheet
 eye_plot: lane
 	cp build/signoff/rusona.sim.lane/spec/lane/tt/eye.png doc/plots/eye_tt.png
 
-# the test command of CI: unit tests, the whole sign-off, then what stays open
-test: setup
+# the test command of CI: build, unit tests, the whole sign-off, then what stays open
+test: setup build
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
@@ -36,7 +53,7 @@ test: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -62,6 +79,25 @@ review_r2: setup
 
 review_r7: setup
 	for corner in $(SLOW); do $(SIGNOFF) sim $(CONFIG) dfe_loop --corner $$corner || exit 1; done
+
+# crossed corners of the specification's ranges, outside CI: every block bench at every
+# crossing, one simulation at a time, then the table in doc/crossed_corners.md. Expect about
+# an hour; slicer took 1.3 and demux_timing 2.6 minutes a crossing on a loaded machine.
+CROSSED_CONFIG := bench/crossed.toml
+CROSSINGS ?= ss_cold_665mv_r085,ss_cold_735mv_r085,ss_hot_665mv_r085,ss_hot_735mv_r085,ff_hot_665mv_r115,ff_hot_665mv_r085,ff_cold_665mv_r115
+CROSSED_BENCHES ?= frontend tra_offset tra dfe_loop slicer demux_timing
+
+crossed: setup
+	mkdir -p build/crossed
+	status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+		$(SIGNOFF) sim $(CROSSED_CONFIG) $$bench --corner $(CROSSINGS) -j 1 --out build/crossed/$$bench \
+			> build/crossed/$$bench.log 2>&1 || status=1; \
+		cat build/crossed/$$bench.log; \
+	done; \
+	$(PYTHON) -m bench.crossed --config $(CROSSED_CONFIG) --output doc/crossed_corners.md \
+		$(addprefix build/crossed/,$(CROSSED_BENCHES)) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -229,12 +229,14 @@ def netlist():
         "* stands for copper roughness, vias and connectors that the smooth-copper formulas leave out.",
         f"* The bulk delay of {delay * 1e12:.1f} ps is {LADDER_DELAY * 1e12:.0f} ps in the ladder "
         "and the rest in the T lines.",
+        "* line_delay is the T lines' delay. A bench can shorten it to skip idle flight, because a",
+        "* lossless matched line only shifts the waveform in time.",
         "*",
         "* Each side is the odd-mode half of the pair, a 50 ohm line to node 0. The receiver only uses",
         "* the differential mode, which two identical halves carry exactly. The common mode sees 25 ohm",
         "* instead of the higher even-mode impedance of the real pair.",
         "",
-        ".subckt channel inp inn outp outn",
+        f".subckt channel inp inn outp outn line_delay={(delay - LADDER_DELAY) * 1e12:.2f}p",
     ]
     for side, port_in, port_out in (("p", "inp", "outp"), ("n", "inn", "outn")):
         lines += ["", f"* {port_in} to {port_out}"]
@@ -243,8 +245,7 @@ def netlist():
             lines += shunt_arm(f"{side}y{k}", node[k], section, end=k in (0, SECTIONS))
             if k < SECTIONS:
                 lines += series_arm(f"{side}z{k + 1}", node[k], node[k + 1], section)
-        t_delay = (delay - LADDER_DELAY) * 1e12
-        lines.append(f"T{side} {node[-1]} 0 {port_out} 0 Z0={Z0:g} TD={t_delay:.2f}p rel=10")
+        lines.append(f"T{side} {node[-1]} 0 {port_out} 0 Z0={Z0:g} TD={{line_delay}} rel=10")
     lines += ["", ".ends channel", ""]
     return "\n".join(lines)
 

@@ -35,6 +35,18 @@ Each side holds 271 elements (542 in all).
 | inp, inn | in | far end, from the transmitter |
 | outp, outn | out | near end, to the receiver pads |
 
+## Parameter
+
+| Parameter | Default | Description |
+|---|---|---|
+| line_delay | 4092.32 ps | delay of each side's T line, the bulk delay less the ladder's 35 ps |
+
+A bench can pass a shorter line_delay to skip flight time in which nothing reaches the receiver. The
+T line is lossless and matched, so the output is the same waveform moved earlier by the difference.
+The lane bench uses this to drop 48 UI (3750 ps, six clk_div periods) of idle flight, which keeps
+the clock phase, the path split and the word boundary where they were against the data. Loss,
+dispersion and the figures below do not depend on it, and they are measured at the default.
+
 ## Figures
 
 Measured by `python3 channel/gen_channel.py --summary` (ngspice .ac and a transient of a 1 UI
@@ -51,6 +63,7 @@ pulse with 5 ps edges, 50 ohm source and load per side).
 | Pre-cursor (-1 UI), of the main cursor | 10.9% |
 | Post-cursors (+1, +2, +3 UI), of the main cursor | 50.2%, 25.2%, 14.1% |
 
-`tests/test_channel.py` holds the loss at 6.4 GHz to 16.0 +/- 0.3 dB and checks the transient pulse
-response against the inverse FFT of the .ac response. `make channel` rewrites the netlist and
+`tests/test_channel.py` holds the loss at 6.4 GHz to 16.0 +/- 0.3 dB, checks the transient pulse
+response against the inverse FFT of the .ac response, and checks that a line_delay 2 ns short
+gives the same pulse 2 ns earlier. `make channel` rewrites the netlist and
 `doc/plots/channel_loss.png`.
