@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 SLOW := ss_hot ss_cold
 
-.PHONY: setup build lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
+.PHONY: setup build model_params lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
         slicer dfe_loop demux_timing review_r1 review_r2 review_r7 crossed clean
 
 setup:
@@ -37,6 +37,13 @@ lane: setup
 	if [ ! -f $$plot ]; then echo "lane: FAILED, no eye plot at $$plot"; exit 1; fi; \
 	if [ -n "$$pending" ]; then echo "lane: rows with no value yet, listed in signoff/pending:$$pending"; fi; \
 	echo "lane: works at tt, eye plot in $$plot"
+
+# the typical corner's model parameters that the logic bench runs on
+model_params: setup build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	run=build/signoff/$(basename $(notdir $(CONFIG))).sim.model/spec/model/tt; \
+	SIGNOFF_DIR=$$PWD/build/model_params SIGNOFF_HEADER=$$PWD/$$run/header.spice SIGNOFF_NETLIST=$$PWD/$$run/cells.spice \
+	SIGNOFF_CORNER=tt SIGNOFF_VDD=0.70 $(PYTHON) -m model.characterise build/model_params --case tests/cases/model_tt.params
 
 # the lane's eye plot for the datasheet
 eye_plot: lane

@@ -9,36 +9,42 @@ Rloadn vdd outn {400*res_scale} $ 0.17 V drop at 0.43 mA keeps the output cm in 
 Ninp outn inp sourcep vss nmos_slvt l=20n nfin=192 $ 2.2 uA/fin for gm/Id near 20 and a low vgs at 0.45 V input
 Ninn outp inn sourcen vss nmos_slvt l=20n nfin=192 $ 2.2 uA/fin for gm/Id near 20 and a low vgs at 0.45 V input
 
-* tails, one per side so no dc flows in the degeneration
-Ntailp sourcep nbias vss vss nmos_lvt l=20n nfin=90 $ 5 uA/fin, 0.45 mA a side
-Ntailn sourcen nbias vss vss nmos_lvt l=20n nfin=90 $ 5 uA/fin, 0.45 mA a side
+* Tails, one per side so no dc flows in the degeneration. Each is a stack on nbias: the lower
+* device sits in triode and the upper one works as its cascode, because a single tail at the
+* 0.19 V left at ss_cold has an output resistance close to Rdegen/2 and raised the gain at cold.
+Ntailp sourcep nbias stackp vss nmos_lvt l=20n nfin=280 $ upper half, twice the lower for 0.43 mA at 5 uA/fin of nbias
+Nstackp stackp nbias vss vss nmos_lvt l=20n nfin=140 $ lower half, 50 to 80 mV across it
+Ntailn sourcen nbias stackn vss nmos_lvt l=20n nfin=280 $ matches Ntailp
+Nstackn stackn nbias vss vss nmos_lvt l=20n nfin=140 $ matches Nstackp
 
 * degeneration
-Rdegen sourcep sourcen {800*res_scale} $ 1+gm*R/2 near 4.5 sets the top peaking, dc gain near -2 dB
+Rdegen sourcep sourcen {1720*res_scale} $ 2 RL/Rdegen sets -7 dB a stage at dc, so the tra input stays linear
 
-* peaking bank, 30 fF a side per LSB
-Cbank0p sourcep bank0p {30f*cap_scale} $ LSB, zero near 13 GHz alone
-Cbank0n sourcen bank0n {30f*cap_scale} $ LSB
-Nbank0p bank0p code0 vss vss nmos_lvt l=20n nfin=40 $ 130 ohm, 4 ps with its capacitor
-Nbank0n bank0n code0 vss vss nmos_lvt l=20n nfin=40 $ 130 ohm, 4 ps with its capacitor
-Cbank1p sourcep bank1p {60f*cap_scale} $ 2 LSB
-Cbank1n sourcen bank1n {60f*cap_scale} $ 2 LSB
-Nbank1p bank1p code1 vss vss nmos_lvt l=20n nfin=80 $ scaled with its capacitor, 4 ps
-Nbank1n bank1n code1 vss vss nmos_lvt l=20n nfin=80 $ scaled with its capacitor, 4 ps
-Cbank2p sourcep bank2p {120f*cap_scale} $ 4 LSB
-Cbank2n sourcen bank2n {120f*cap_scale} $ 4 LSB
-Nbank2p bank2p code2 vss vss nmos_lvt l=20n nfin=160 $ scaled with its capacitor, 4 ps
-Nbank2n bank2n code2 vss vss nmos_lvt l=20n nfin=160 $ scaled with its capacitor, 4 ps
-Cbank3p sourcep bank3p {240f*cap_scale} $ 8 LSB
-Cbank3n sourcen bank3n {240f*cap_scale} $ 8 LSB
-Nbank3p bank3p code3 vss vss nmos_lvt l=20n nfin=320 $ scaled with its capacitor, 4 ps
-Nbank3n bank3n code3 vss vss nmos_lvt l=20n nfin=320 $ scaled with its capacitor, 4 ps
+* peaking bank, 17 fF a side per LSB, zero at 1/(2 pi 860 ohm C)
+Cbank0p sourcep bank0p {17f*cap_scale} $ LSB, zero near 11 GHz alone
+Cbank0n sourcen bank0n {17f*cap_scale} $ LSB
+Nbank0p bank0p code0 vss vss nmos_lvt l=20n nfin=40 $ 130 ohm, 2 ps with its capacitor
+Nbank0n bank0n code0 vss vss nmos_lvt l=20n nfin=40 $ 130 ohm, 2 ps with its capacitor
+Cbank1p sourcep bank1p {34f*cap_scale} $ 2 LSB
+Cbank1n sourcen bank1n {34f*cap_scale} $ 2 LSB
+Nbank1p bank1p code1 vss vss nmos_lvt l=20n nfin=80 $ scaled with its capacitor, 2 ps
+Nbank1n bank1n code1 vss vss nmos_lvt l=20n nfin=80 $ scaled with its capacitor, 2 ps
+Cbank2p sourcep bank2p {68f*cap_scale} $ 4 LSB
+Cbank2n sourcen bank2n {68f*cap_scale} $ 4 LSB
+Nbank2p bank2p code2 vss vss nmos_lvt l=20n nfin=160 $ scaled with its capacitor, 2 ps
+Nbank2n bank2n code2 vss vss nmos_lvt l=20n nfin=160 $ scaled with its capacitor, 2 ps
+Cbank3p sourcep bank3p {136f*cap_scale} $ 8 LSB
+Cbank3n sourcen bank3n {136f*cap_scale} $ 8 LSB
+Nbank3p bank3p code3 vss vss nmos_lvt l=20n nfin=320 $ scaled with its capacitor, 2 ps
+Nbank3n bank3n code3 vss vss nmos_lvt l=20n nfin=320 $ scaled with its capacitor, 2 ps
 
 * wire loads
 Cwire_outp outp vss {0.15f*cap_scale*wire_scale}
 Cwire_outn outn vss {0.15f*cap_scale*wire_scale}
 Cwire_sourcep sourcep vss {0.15f*cap_scale*wire_scale}
 Cwire_sourcen sourcen vss {0.15f*cap_scale*wire_scale}
+Cwire_stackp stackp vss {0.15f*cap_scale*wire_scale}
+Cwire_stackn stackn vss {0.15f*cap_scale*wire_scale}
 Cwire_bank0p bank0p vss {0.15f*cap_scale*wire_scale}
 Cwire_bank0n bank0n vss {0.15f*cap_scale*wire_scale}
 Cwire_bank1p bank1p vss {0.15f*cap_scale*wire_scale}

@@ -2,14 +2,17 @@
 .subckt dfe_summer inp inn tapp tapn outp outn tap0 tap1 tap2 tap3 tap4 tap5 nbias vdd vss
 
 * loads
-Rcommon vdd top {45*res_scale} $ carries the whole 0.9 mA, puts the output common mode near 0.52 V
-Rloadp top outp {315*res_scale} $ 79 mV from the 0.25 mA full-scale tap
-Rloadn top outn {315*res_scale} $ matches Rloadp
+Rloadp vdd outp {260*res_scale} $ 0.5 mA and half the tap DAC hold the output cm in 0.45 to 0.60 V
+Rloadn vdd outn {260*res_scale} $ matches Rloadp
 
-* main pair
-Ninp outn inp tail vss nmos_slvt l=20n nfin=80 $ 0 dB at the hot fast corner, 4 fF on the triple-resonance stage
-Ninn outp inn tail vss nmos_slvt l=20n nfin=80 $ matches Ninp
-Ntail tail nbias vss vss nmos_lvt l=20n nfin=120 $ 5 uA/fin slave of nbias, 0.6 mA
+* The main pair is degenerated with split tails, so its linear range (about +/-230 mV in) covers
+* what the triple-resonance stage sends it, and the output compresses by 1 dB only at 130 mV
+* (ff_hot) to 200 mV (ss_cold), well above the data level at the trained codes.
+Ninp outn inp tailp vss nmos_slvt l=20n nfin=120 $ 4.2 uA/fin, 4 fF on the triple-resonance stage
+Ninn outp inn tailn vss nmos_slvt l=20n nfin=120 $ matches Ninp
+Ntailp tailp nbias vss vss nmos_lvt l=20n nfin=100 $ 5 uA/fin slave of nbias, 0.5 mA
+Ntailn tailn nbias vss vss nmos_lvt l=20n nfin=100 $ matches Ntailp
+Rdegen tailp tailn {300*res_scale} $ gain -1.5 dB at tt, 2 RL/Rdegen against 2/gm
 
 * tap pair, gates rail to rail from the other path's latch
 Ntapp outp tapp tapnode vss nmos_slvt l=20n nfin=16 $ keeps the DAC 0.2 V above ground at the slow corners
@@ -58,10 +61,10 @@ Non5 tapnode tap5 unit5 vss nmos_lvt l=20n nfin=16 $ 10 uA/fin switch
 Noff5 dump tap5b unit5 vss nmos_lvt l=20n nfin=16 $ matches Non5
 
 * wire loads
-Cwire_top top vss {0.15f*cap_scale*wire_scale}
 Cwire_outp outp vss {0.15f*cap_scale*wire_scale}
 Cwire_outn outn vss {0.15f*cap_scale*wire_scale}
-Cwire_tail tail vss {0.15f*cap_scale*wire_scale}
+Cwire_tailp tailp vss {0.15f*cap_scale*wire_scale}
+Cwire_tailn tailn vss {0.15f*cap_scale*wire_scale}
 Cwire_tapnode tapnode vss {0.15f*cap_scale*wire_scale}
 Cwire_dump dump vss {0.15f*cap_scale*wire_scale}
 Cwire_tap0b tap0b vss {0.15f*cap_scale*wire_scale}

@@ -1,24 +1,27 @@
 * tra: triple-resonance amplifier, with the front-end offset DAC on its inputs
 .subckt tra inp inn outp outn fe0 fe1 fe2 fe3 fe4 fe5 nbias vdd vss
 
-* input pair and tail
-Ninp drainn inp tail vss nmos_lvt l=20n nfin=200 $ 1.5 uA/fin, gm/Id 18 at ss_hot for 10 dB with R1
-Ninn drainp inn tail vss nmos_lvt l=20n nfin=200 $ 1.5 uA/fin, gm/Id 18 at ss_hot for 10 dB with R1
-Ntail tail nbias vss vss nmos_lvt l=20n nfin=120 $ 5 uA/fin slave of nbias, 0.6 mA
+* Input pair with split tails and a light degeneration, which spends 0.9 dB of the gain
+* margin at ss_hot on a gain that moves less between the hot and cold corners.
+Ninp drainn inp tailp vss nmos_lvt l=20n nfin=66 $ 1.5 uA/fin, gm/Id near 18 at ss_hot
+Ninn drainp inn tailn vss nmos_lvt l=20n nfin=66 $ matches Ninp
+Ntailp tailp nbias vss vss nmos_lvt l=20n nfin=20 $ 5 uA/fin slave of nbias, 0.1 mA, least for 12 GHz at the slow corners
+Ntailn tailn nbias vss vss nmos_lvt l=20n nfin=20 $ matches Ntailp
+Rdegen tailp tailn {120*res_scale} $ gm Rdegen/2 near 0.1 at ss_hot
 
 * R1, then L1 to the drain and L2 to the summers' gates. C is the two summers and their
-* wires, 8.9 fF a side at tt, so R1 = 2 sqrt(L1/C) gives L1 = 0.80 nH. The pair's drains
-* (2.6 fF) make the third resonance.
-R1p vdd loadp {600*res_scale} $ 0.18 V at 0.3 mA holds the output cm in 0.45 to 0.60 V
-R1n vdd loadn {600*res_scale} $ 0.18 V at 0.3 mA holds the output cm in 0.45 to 0.60 V
-RL1p loadp coilp {8*ind_scale} $ 10 ohm/nH of L1p
-RL1n loadn coiln {8*ind_scale} $ 10 ohm/nH of L1n
-L1p coilp drainp {0.8n*ind_scale} $ R1^2 C/4
-L1n coiln drainn {0.8n*ind_scale} $ R1^2 C/4
-L2p drainp peakp {1.6n*ind_scale} $ 2 L1
-L2n drainn peakn {1.6n*ind_scale} $ 2 L1
-RL2p peakp outp {16*ind_scale} $ 10 ohm/nH of L2p
-RL2n peakn outn {16*ind_scale} $ 10 ohm/nH of L2n
+* wires, 8.6 fF a side at tt, so R1 = 2 sqrt(L1/C) gives L1 = 7.1 nH. The pair's drains
+* make the third resonance.
+R1p vdd loadp {1820*res_scale} $ 0.18 V at 0.1 mA holds the output cm in 0.45 to 0.60 V
+R1n vdd loadn {1820*res_scale} $ matches R1p
+RL1p loadp coilp {71*ind_scale} $ 10 ohm/nH of L1p
+RL1n loadn coiln {71*ind_scale} $ 10 ohm/nH of L1n
+L1p coilp drainp {7.1n*ind_scale} $ R1^2 C/4
+L1n coiln drainn {7.1n*ind_scale} $ R1^2 C/4
+L2p drainp peakp {14.2n*ind_scale} $ 2 L1
+L2n drainn peakn {14.2n*ind_scale} $ 2 L1
+RL2p peakp outp {142*ind_scale} $ 10 ohm/nH of L2p
+RL2n peakn outn {142*ind_scale} $ 10 ohm/nH of L2n
 
 * DAC source mirror. The sources are made 1.4 times the sinks because they sit with only
 * 0.06 to 0.2 V across them, and at the ends of the range they lose up to a third of
@@ -131,7 +134,8 @@ Nsourcex sourcex pgate vdd vdd pmos_slvt l=20n nfin=7 $ 1 uA/fin, 7 uA
 Nsourcexsw inn fe5b sourcex vdd pmos_lvt l=20n nfin=1 $ as Nsourceneg0
 
 * wire loads
-Cwire_tail tail vss {0.15f*cap_scale*wire_scale}
+Cwire_tailp tailp vss {0.15f*cap_scale*wire_scale}
+Cwire_tailn tailn vss {0.15f*cap_scale*wire_scale}
 Cwire_loadp loadp vss {0.15f*cap_scale*wire_scale}
 Cwire_loadn loadn vss {0.15f*cap_scale*wire_scale}
 Cwire_coilp coilp vss {0.15f*cap_scale*wire_scale}

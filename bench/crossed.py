@@ -20,30 +20,58 @@ MAIN_FIGURES = {
         ("ctle_peak_db_max", 14, None),
         ("ctle_dc_gain_db_min", -6, None),
         ("ctle_dc_gain_db_max", None, 0),
+        ("ctle_middle_cm_v", 0.45, 0.60),
         ("ctle_out_cm_v", 0.45, 0.60),
+        ("ctle_compression_db", None, None),
+        ("term_switch_loss_db", None, None),
+        ("cal_leak_db", None, None),
         ("vcm_in_v", None, None),
     ],
     "tra_offset": [
         ("dac_range_neg_mv", None, -100),
         ("dac_range_pos_mv", 100, None),
         ("dac_lsb_mv", None, None),
+        ("dac_step_min_mv", None, None),
+        ("dac_step_max_mv", None, None),
+        ("dac_zero_mv", None, None),
         ("dac_cm_shift_mv", None, None),
+        ("tra_in_cm_v", None, None),
+        ("tra_out_cm_v", None, None),
+        ("gain_zero_offset_db", None, None),
         ("gain_at_offset_db", None, None),
+        ("out_cm_shift_cancelled_mv", None, None),
     ],
+    # The offset figures are the stage with the front end's offset cancelled, so the stage's
+    # budget holds there too. The pair with R1 alone is a reference and has none.
     "tra": [
         ("tra_gain_db", 9, None),
         ("tra_bw_ghz", 12, None),
         ("tra_peaking_db", None, 1.5),
         ("jitter_ui", None, 0.03),
         ("bandwidth_ratio", None, None),
+        ("tra_in_cm_v", None, None),
+        ("tra_out_cm_v", None, None),
+        ("tra_r1_gain_db", None, None),
+        ("bandwidth_r1_ghz", None, None),
+        ("tra_r1_peaking_db", None, None),
+        ("jitter_r1_ui", None, None),
         ("tra_gain_offset_db", None, None),
+        ("tra_bw_offset_ghz", 12, None),
+        ("tra_peaking_offset_db", None, 1.5),
+        ("jitter_offset_ui", None, 0.03),
+        ("offset_residual_mv", None, None),
     ],
     "dfe_loop": [
         ("loop_delay_ps", None, 55),
+        ("loop_slack_ps", None, None),
         ("clk_to_latch_ps", None, 35),
         ("tap_settle_ps", None, 15),
         ("tap_step_mv", None, None),
         ("slicer_input_mv", None, None),
+        ("summer_out_cm_v", None, None),
+        ("summer_gain_db_mid", None, None),
+        ("summer_in_1db_mv", None, None),
+        ("summer_out_1db_mv", None, None),
     ],
     "slicer": [
         ("clk_to_out_ps", None, 25),
@@ -55,6 +83,7 @@ MAIN_FIGURES = {
         ("trim_range_pos_mv", 70, None),
         ("trim_step_mv", None, None),
         ("dlev_range_mv", None, None),
+        ("dlev_step_mv", None, None),
     ],
     "demux_timing": [
         ("setup_min_ps", None, None),
@@ -71,6 +100,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FIGURE_LIST = re.compile(r"^[A-Za-z_]\w*=\S+(, [A-Za-z_]\w*=\S+)*$")
 NETLIST_LINE = re.compile(r"^Not a sign-off\. (\w+) of ")
+ROW_LINE = re.compile(r"^row [A-Za-z_]\w*, (met|missed|not measured)\b")
 
 
 class CollectError(ValueError):
@@ -153,7 +183,8 @@ def read_sim_log(path, bench):
         raise CollectError(f"sim log {path} not found")
     outcome, netlist = {}, None
     for index, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.startswith("note:"):
+        # signoff's own verdict on a row is redone from values.csv
+        if not line.strip() or line.startswith("note:") or ROW_LINE.match(line):
             continue
         match = NETLIST_LINE.match(line)
         if match:
@@ -248,6 +279,34 @@ def collect(folder, corner_names):
     return BenchRuns(bench, netlist, runs, read_values(spec / "values.csv"))
 
 
+def merge(parts):
+    """One bench's runs from several folders, each corner from exactly one of them."""
+    first = parts[0]
+    runs, values = dict(first.runs), dict(first.values)
+    for part in parts[1:]:
+        if part.netlist != first.netlist:
+            raise CollectError(f"bench {first.bench} ran on the {first.netlist} in one folder and the {part.netlist} in another")
+        twice = sorted(set(runs) & set(part.runs))
+        if twice:
+            raise CollectError(f"bench {first.bench} at {', '.join(twice)} is given twice")
+        runs.update(part.runs)
+        for key, entry in part.values.items():
+            if key in values:
+                raise CollectError(f"row {key[0]} at {key[1]} is given twice for bench {first.bench}")
+            values[key] = entry
+    return BenchRuns(first.bench, first.netlist, runs, values)
+
+
+def gather(folders, names):
+    """Collected runs by bench, in bench order, a bench's folders merged."""
+    by_bench = {}
+    for folder in folders:
+        item = collect(folder, names)
+        by_bench.setdefault(item.bench, []).append(item)
+    order = list(MAIN_FIGURES)
+    return [merge(by_bench[bench]) for bench in sorted(by_bench, key=order.index)]
+
+
 # Judging
 
 def within(value, least, most):
@@ -283,7 +342,7 @@ def judge_rows(bench_runs, rows, corner):
             text = f"{row['name']} = {printed}{unit}, {limit_text(least, most)}: {'missed' if missed else 'met'} ({netlist})"
         if notes:
             text += ", " + ", ".join(notes)
-        judged.append((text, missed))
+        judged.append((text, missed, row["name"]))
     return judged
 
 
@@ -296,6 +355,16 @@ def judge_budgets(run):
         if not within(float(run.figures[name]), least, most):
             missed.append((name, run.figures[name], limit_text(least, most)))
     return missed
+
+
+def counterpart(name, corners):
+    """The locked corner with the same process and temperature as a crossing, or None."""
+    corner = next(corner for corner in corners if corner["name"] == name)
+    if corner["locked"]:
+        return None
+    found = [other["name"] for other in corners
+             if other["locked"] and other["process"] == corner["process"] and other["temp"] == corner["temp"]]
+    return found[0] if len(found) == 1 else None
 
 
 # Document
@@ -375,16 +444,35 @@ def render(command, config, corners, rows, collected, compared=()):
             if run.failure:
                 figures = f"**failed**: {run.failure}" + ("<br>" + figures if figures else "")
                 misses.append(f"{corner}, {item.bench}: run failed ({run.failure})")
+            locked = counterpart(corner, corners)
+            reference = item.runs.get(locked)
+
+            def beside(value):
+                return f" ({locked}: {value})" if value is not None else ""
+
             judged = judge_rows(item, rows, corner)
-            row_cell = "<br>".join(text for text, _ in judged) or "no row holds this bench"
-            misses += [f"{corner}, {item.bench}: row {text}" for text, missed in judged if missed]
+            row_cell = "<br>".join(text for text, _, _ in judged) or "no row holds this bench"
+            for text, missed, name in judged:
+                if missed:
+                    entry = item.values.get((name, locked))
+                    misses.append(f"{corner}, {item.bench}: row {text}" + beside(entry and entry[1]))
             budgets = judge_budgets(run)
             budget_cell = "<br>".join(f"{name} = {value}, {limit}" for name, value, limit in budgets) or "none"
-            misses += [f"{corner}, {item.bench}: budget {name} = {value}, {limit}" for name, value, limit in budgets]
+            for name, value, limit in budgets:
+                misses.append(f"{corner}, {item.bench}: budget {name} = {value}, {limit}"
+                              + beside(reference and reference.figures.get(name)))
             lines.append(f"| {corner} | {item.bench} | {figures} | {row_cell} | {budget_cell} |")
 
     lines += ["", "## Missed and failed", ""]
-    lines += [f"- {text}" for text in misses] or ["Every run finished, and no row or budget was missed."]
+    if misses:
+        lines += [
+            "Beside a miss at a crossing stands the same figure at the locked corner of the same process "
+            "and temperature, where that corner was run.",
+            "",
+        ]
+        lines += [f"- {text}" for text in misses]
+    else:
+        lines.append("Every run finished, and no row or budget was missed.")
 
     if compared:
         lines += [
@@ -410,19 +498,16 @@ def main(argv=None):
     parser.add_argument("--output", required=True)
     parser.add_argument("--against", action="append", default=[],
                         help="a folder of the same bench run through the sign-off configuration, to compare with")
-    parser.add_argument("runs", nargs="+", help="signoff --out folders, each with its sim log at FOLDER.log")
+    parser.add_argument("runs", nargs="+",
+                        help="signoff --out folders, each with its sim log at FOLDER.log, a bench's corners split over any number")
     args = parser.parse_args(argv)
 
     corners, rows = load_config(args.config, args.root)
     names = {corner["name"] for corner in corners}
-    collected = [collect(folder, names) for folder in args.runs]
-    benches = [item.bench for item in collected]
-    if len(set(benches)) != len(benches):
-        raise CollectError("a bench is given twice")
-    collected.sort(key=lambda item: list(MAIN_FIGURES).index(item.bench))
+    collected = gather(args.runs, names)
 
     command = "python3 -m bench.crossed " + " ".join(argv if argv is not None else sys.argv[1:])
-    compared = compare(collected, [collect(folder, names) for folder in args.against])
+    compared = compare(collected, gather(args.against, names))
     Path(args.output).write_text(render(command, args.config, corners, rows, collected, compared))
     count = sum(len(item.runs) for item in collected)
     failed = sum(1 for item in collected for run in item.runs.values() if run.failure)

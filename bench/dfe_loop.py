@@ -7,6 +7,7 @@ import numpy as np
 
 from bench.measure import bits_of, crossings
 from bench.ngspice import SimulationError, header_lines, measures, read_wrdata, run, signoff_env
+from bench.tra import compression_point
 
 UI = 78.125e-12
 PERIOD = 2 * UI
@@ -32,6 +33,12 @@ MEASURED = 4
 
 # the first slicer's input is read this long before CK, ahead of its kickback
 SAMPLE_LEAD = 5e-12
+
+# DC transfer of the first summer with its slicers. The tra that drives a summer sits within
+# 20 mV of the summer's own output cm at every corner, so the input cm is taken from there.
+TRANSFER_CM_SHIFTS = (-0.025, 0.0, 0.025)
+TRANSFER_SPAN = 0.4
+TRANSFER_STEP = 0.005
 
 # flop clock pins on each phase, and the demux flop's d pin and wire on the latch outputs
 FLOP_PINS = "1.5f"
@@ -105,6 +112,47 @@ def input_gain(env, workdir):
     return gain
 
 
+def summer_transfer(env, workdir):
+    """Gain and 1 dB compression of the first summer about its own output cm, slicers precharged."""
+    source = "\n".join([
+        "Vdiff diff 0 dc 0",
+        f"Vcm cm 0 dc {INPUT_CM}",
+        "Binp inp_src 0 v = v(cm) + v(diff) / 2",
+        "Binn inn_src 0 v = v(cm) - v(diff) / 2",
+    ])
+    clocks = "Vckp ckp_src 0 0\nVckn ckn_src 0 {vdd}"
+
+    def deck(control):
+        lines = ["* dfe loop, summer transfer", circuit(env, source, clocks), ".control", *control, ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    log = run(deck(["op", "let rest_cm = (v(sum1p) + v(sum1n)) / 2", "print rest_cm"]), workdir, "transfer_cm")
+    rest = measures(log, ["rest_cm"])["rest_cm"]
+    if not 0.3 < rest < env["vdd"]:
+        raise SimulationError(f"summer output cm {rest:.4g} V is outside its range")
+
+    control = []
+    for k, shift in enumerate(TRANSFER_CM_SHIFTS):
+        Path(workdir, f"transfer{k}.txt").unlink(missing_ok=True)
+        control += [
+            f"alter Vcm dc = {rest + shift:.5f}",
+            f"dc Vdiff {-TRANSFER_SPAN} {TRANSFER_SPAN} {TRANSFER_STEP}",
+            f"wrdata transfer{k}.txt v(inp)-v(inn) v(sum1p)-v(sum1n)",
+        ]
+    run(deck(control), workdir, "transfer")
+
+    results = []
+    for k, shift in enumerate(TRANSFER_CM_SHIFTS):
+        _, values = read_wrdata(Path(workdir, f"transfer{k}.txt"), 2)
+        if len(values) < 2 * TRANSFER_SPAN / TRANSFER_STEP:
+            raise SimulationError(f"transfer at {rest + shift:.3f} V cm has only {len(values)} points")
+        try:
+            results.append((shift, *compression_point(values[:, 0], values[:, 1])))
+        except ValueError as exc:
+            raise SimulationError(f"summer transfer at {rest + shift:.3f} V cm: {exc}") from exc
+    return rest, results
+
+
 def loop_run(env, workdir, amplitude):
     """Input toggles every CK period, so the first latch and the second summer's tap toggle too."""
     cycles = WARMUP + MEASURED + 1
@@ -147,6 +195,7 @@ def main():
     workdir = Path(env["SIGNOFF_DIR"])
     vdd = env["vdd"]
 
+    rest_cm, transfer = summer_transfer(env, workdir)
     gain = input_gain(env, workdir)
     t, (ck, ckb, first, q, qb, second) = loop_run(env, workdir, SLICER_INPUT / gain)
 
@@ -194,6 +243,16 @@ def main():
     print(f"tap_settle_ps = {max(settles) * 1e12:.2f}")
     print(f"tap_step_mv = {min(steps) * 1e3:.1f}")
     print(f"slicer_input_mv = {min(inputs) * 1e3:.1f}")
+
+    # the summer's limiting level is its weakest 1 dB point over the input cm
+    print(f"summer_out_cm_v = {rest_cm:.4f}")
+    for shift, small, level_in, level_out in transfer:
+        tag = {-1: "low", 0: "mid", 1: "high"}[int(np.sign(shift))]
+        print(f"summer_gain_db_{tag} = {20 * np.log10(small):.3f}")
+        print(f"summer_out_1db_mv_{tag} = {level_out * 1e3:.1f}")
+    worst = min(transfer, key=lambda result: result[3])
+    print(f"summer_in_1db_mv = {worst[2] * 1e3:.1f}")
+    print(f"summer_out_1db_mv = {worst[3] * 1e3:.1f}")
 
 
 if __name__ == "__main__":

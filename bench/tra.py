@@ -19,7 +19,7 @@ STEP = 1e-12
 WARMUP_BITS = 12
 PRBS_BITS = 127
 TAIL_BITS = 4
-CTLE_CODE = 8
+CTLE_CODE = 0
 SWEEP_RATIOS = (1.0, 1.5, 2.0, 2.5, 3.0)
 PLANTED_OFFSET = 0.1
 INPUT_SWEEP = np.linspace(-0.3, 0.3, 13)
@@ -129,6 +129,49 @@ def response_figures(freq, mag):
     d0, d1 = db[k - 1] - (gain - 3.0), db[k] - (gain - 3.0)
     bandwidth = 10 ** (f0 + (f1 - f0) * d0 / (d0 - d1))
     return gain, peaking, bandwidth
+
+
+def compression_point(applied, seen, drop_db=1.0):
+    """Small-signal gain at zero and the input and output levels where the gain has fallen by drop_db.
+
+    Each side of zero is walked outwards on its own, and the side with the lower output level
+    is returned, so a transfer that is not odd-symmetric is judged by its weaker side.
+    """
+    applied = _finite_vector("applied", applied)
+    seen = _finite_vector("seen", seen)
+    if applied.size != seen.size or applied.size < 5:
+        raise ValueError("applied and seen need five or more points each, as many of one as the other")
+    if np.any(np.diff(applied) <= 0):
+        raise ValueError("applied must increase")
+    if not applied[0] < 0 < applied[-1]:
+        raise ValueError("the sweep must cross zero")
+    if not drop_db > 0:
+        raise ValueError(f"compression of {drop_db} dB must be positive")
+
+    gain = float(np.interp(0.0, applied, np.gradient(seen, applied)))
+    if not gain > 0:
+        raise ValueError(f"small-signal gain {gain:.4g} is not positive")
+    rest = float(np.interp(0.0, applied, seen))
+    floor = 10 ** (-drop_db / 20)
+
+    levels = []
+    for side in (1, -1):
+        keep = side * applied > 0
+        x = side * applied[keep]
+        y = side * (seen[keep] - rest)
+        order = np.argsort(x)
+        x, y = x[order], y[order]
+        ratio = y / (gain * x)
+        below = np.nonzero(ratio < floor)[0]
+        if below.size == 0:
+            raise ValueError(f"no {drop_db} dB compression on the {'positive' if side > 0 else 'negative'} side")
+        k = below[0]
+        if k == 0:
+            raise ValueError("compressed already at the first point of the sweep")
+        level = float(np.interp(floor, ratio[[k, k - 1]], x[[k, k - 1]]))
+        levels.append((level, float(np.interp(level, x, y))))
+    level_in, level_out = min(levels, key=lambda pair: pair[1])
+    return gain, level_in, level_out
 
 
 def input_for_offset(applied, seen, target):
@@ -463,6 +506,10 @@ def main():
     run(tran_deck(env, "o", "tra", bits, applied, code), workdir, "tra_tran_offset")
     jitter_offset, difference_offset, count_offset = jitter_from_tran(workdir, "o")
 
+    # the same pair with R1 alone, same current and summers
+    run(tran_deck(env, "s", "tra_shorted", bits), workdir, "tra_tran_r1")
+    jitter_r1, difference_r1, count_r1 = jitter_from_tran(workdir, "s")
+
     gain, peaking, bandwidth = figures["t"]
     print(f"tra_gain_db = {gain:.3f}")
     print(f"tra_peaking_db = {peaking:.3f}")
@@ -470,10 +517,17 @@ def main():
     print(f"tra_out_cm_v = {(point['v(trapt)'] + point['v(trant)']) / 2:.4f}")
     print(f"tra_in_cm_v = {(point['v(ctlept)'] + point['v(ctlent)']) / 2:.4f}")
     print(f"bandwidth_ratio = {bandwidth / figures['s'][2]:.3f}")
-    print(f"shorted_bw_ghz = {figures['s'][2] / 1e9:.3f}")
     print(f"jitter_ui = {jitter:.4f}")
     print(f"spread_difference_ui = {difference:.4f}")
     print(f"transitions = {count}")
+
+    gain_r1, peaking_r1, bandwidth_r1 = figures["s"]
+    print(f"tra_r1_gain_db = {gain_r1:.3f}")
+    print(f"tra_r1_peaking_db = {peaking_r1:.3f}")
+    print(f"bandwidth_r1_ghz = {bandwidth_r1 / 1e9:.3f}")
+    print(f"jitter_r1_ui = {jitter_r1:.4f}")
+    print(f"spread_difference_r1_ui = {difference_r1:.4f}")
+    print(f"transitions_r1 = {count_r1}")
 
     gain_offset, peaking_offset, bandwidth_offset = figures["o"]
     print(f"offset_planted_mv = {planted * 1e3:.2f}")

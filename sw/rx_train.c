@@ -76,7 +76,7 @@ void rx_train_defaults(struct rx_train_settings *settings)
     settings->cal_samples = 3;
 
     settings->ctle_start = 8;
-    settings->tap_start = 0;
+    settings->tap_start = 16;
     settings->dlev_start = 16;
 
     settings->prbs31 = 0;

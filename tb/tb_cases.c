@@ -46,6 +46,8 @@ static void expect_status(const struct tb_case *self, const struct rx_train_resu
             rx_train_status_name(result->status), rx_train_status_name(expected));
 }
 
+/* The tap only subtracts, so a first post-cursor at or below zero parks it at 0 by right;
+ * its top rail, and either rail of any other code, means a loop that ran away. */
 static void check_rails(const struct tb_case *self, const struct rx_codes *codes)
 {
     char on_rail[160] = "";
@@ -54,6 +56,8 @@ static void check_rails(const struct tb_case *self, const struct rx_codes *codes
     for (int index = 0; index < RX_CODE_COUNT; index++) {
         const struct rx_code_field *field = &rx_code_fields[index];
 
+        if (index == RX_CODE_DFE_TAP && codes->value[index] == 0)
+            continue;
         if (rx_code_on_rail(codes->value[index], field->bits, field->is_signed))
             used += (size_t)snprintf(on_rail + used, sizeof on_rail - used, " %s=%d", field->name,
                                      codes->value[index]);
@@ -69,7 +73,7 @@ static void check_tap_and_dlev(const struct tb_case *self, const struct rx_codes
     long tap_uv = (long)tap * TAP_UV_FULL_SCALE / 63;
     long dlev_uv = (long)dlev * DLEV_UV_PER_CODE;
 
-    verdict(self, dlev >= DLEV_MIN && tap > 0 && tap_uv < dlev_uv,
+    verdict(self, dlev >= DLEV_MIN && tap_uv < dlev_uv,
             "tap_dlev tap %d (%ld uV), dlev %d (%ld uV)", tap, tap_uv, dlev, dlev_uv);
 }
 

@@ -61,9 +61,15 @@ params = {res_scale = 1.15, cap_scale = 1.15, ind_scale = 1.15}
 
 TRA_FIGURES = {
     "tt": dict(tra_gain_db="11.7", tra_bw_ghz="43.7", tra_peaking_db="0.0", jitter_ui="0.0007",
-               bandwidth_ratio="1.786", tra_gain_offset_db="11.687"),
+               bandwidth_ratio="1.786", tra_in_cm_v="0.59", tra_out_cm_v="0.58", tra_r1_gain_db="11.4",
+               bandwidth_r1_ghz="24.5", tra_r1_peaking_db="0.0", jitter_r1_ui="0.0006",
+               tra_gain_offset_db="11.687", tra_bw_offset_ghz="43.5", tra_peaking_offset_db="0.0",
+               jitter_offset_ui="0.0009", offset_residual_mv="0.8"),
     "ff_cold_665mv_r115": dict(tra_gain_db="8.5", tra_bw_ghz="11.0", tra_peaking_db="1.6", jitter_ui="0.05",
-                               bandwidth_ratio="2.1", tra_gain_offset_db="9.5"),
+                               bandwidth_ratio="2.1", tra_in_cm_v="0.50", tra_out_cm_v="0.49",
+                               tra_r1_gain_db="8.1", bandwidth_r1_ghz="5.2", tra_r1_peaking_db="2.0",
+                               jitter_r1_ui="0.09", tra_gain_offset_db="9.5", tra_bw_offset_ghz="12.5",
+                               tra_peaking_offset_db="1.2", jitter_offset_ui="0.04", offset_residual_mv="1.1"),
 }
 
 TRA_VALUES = """row,where,value,unit,netlist
@@ -168,6 +174,7 @@ def test_rows_and_budgets_at_a_crossing(project):
         "tra_bw_ghz = 11.0, at least 12",
         "tra_peaking_db = 1.6, at most 1.5",
         "jitter_ui = 0.05, at most 0.03",
+        "jitter_offset_ui = 0.04, at most 0.03",
     ]
 
     line = row_of(text, "tt", "tra")
@@ -202,6 +209,48 @@ def test_bench_without_rows_and_order_of_folders(project):
     order = [line.split("|")[1:3] for line in first.splitlines() if line.startswith("| tt |") or line.startswith("| ff_cold")]
     assert [[cell.strip() for cell in pair] for pair in order if pair[1].strip() in ("tra", "slicer")] == [
         ["tt", "tra"], ["tt", "slicer"], ["ff_cold_665mv_r115", "tra"]]
+
+
+def test_bench_split_over_folders_is_merged(project):
+    locked = write_run(project / "locked" / "tra", "tra", {"tt": TRA_FIGURES["tt"]},
+                       "\n".join(TRA_VALUES.splitlines()[:4]) + "\n")
+    crossing = {"ff_cold_665mv_r115": TRA_FIGURES["ff_cold_665mv_r115"]}
+    values = "\n".join(TRA_VALUES.splitlines()[:1] + TRA_VALUES.splitlines()[4:]) + "\n"
+    crossing = write_run(project / "runs" / "tra", "tra", crossing, values)
+    whole = write_run(project / "whole" / "tra", "tra", TRA_FIGURES, TRA_VALUES)
+    merged, single = table(project, crossing, locked), table(project, whole)
+    assert merged.splitlines()[1:] == single.splitlines()[1:]
+
+    with pytest.raises(crossed.CollectError, match="tra at tt is given twice"):
+        table(project, whole, locked)
+
+
+def test_miss_at_a_crossing_shows_its_locked_counterpart(project):
+    (project / "crossed.toml").write_text(CROSSED + """
+[[corner]]
+name = "ss_hot_735mv_r085"
+process = "ss"
+vdd = 0.735
+temp = 125
+params = {res_scale = 0.85, cap_scale = 0.85, ind_scale = 0.85}
+""")
+    corners, _ = crossed.load_config(project / "crossed.toml", project)
+    assert crossed.counterpart("ss_hot_735mv_r085", corners) == "ss_hot"
+    assert crossed.counterpart("ff_cold_665mv_r115", corners) is None
+    assert crossed.counterpart("ss_hot", corners) is None
+
+    figures = {"ss_hot": TRA_FIGURES["tt"], "ss_hot_735mv_r085": TRA_FIGURES["ff_cold_665mv_r115"],
+               "ff_cold_665mv_r115": TRA_FIGURES["ff_cold_665mv_r115"]}
+    values = "\n".join(TRA_VALUES.splitlines()[:1] + [
+        "tra_jitter,ss_hot,0.0007,UI,schematic",
+        "tra_jitter,ss_hot_735mv_r085,0.05,UI,schematic",
+        "tra_jitter,ff_cold_665mv_r115,0.05,UI,schematic",
+    ]) + "\n"
+    text = table(project, write_run(project / "runs" / "tra", "tra", figures, values))
+    assert "- ss_hot_735mv_r085, tra: budget tra_gain_db = 8.5, at least 9 (ss_hot: 11.7)" in text
+    assert "- ss_hot_735mv_r085, tra: row tra_jitter = 0.05 UI, at most 0.04: missed (schematic), outside its corners (ss_hot: 0.0007)" in text
+    assert "- ff_cold_665mv_r115, tra: budget tra_gain_db = 8.5, at least 9\n" in text
+    assert "- ss_hot, tra: budget" not in text
 
 
 def test_failed_run_is_shown_and_listed(project):
@@ -271,6 +320,12 @@ def test_missing_or_garbled_sim_log_fails(project):
     with pytest.raises(crossed.CollectError, match="netlist line"):
         table(project, tra)
 
+    log.write_text(text + "row tra_jitter, missed on the schematic: 0.05 UI (at most 0.04) at ff_cold_665mv_r115\n")
+    assert "tra_jitter = 0.05 UI" in table(project, tra)
+    log.write_text(text + "row tra_jitter, judged on the schematic\n")
+    with pytest.raises(crossed.CollectError, match="unparsed line"):
+        table(project, tra)
+
     log.unlink()
     with pytest.raises(crossed.CollectError, match="sim log"):
         table(project, tra)
@@ -308,12 +363,12 @@ def test_locked_runs_compared_figure_by_figure(project):
     tra = write_run(project / "runs" / "tra", "tra", TRA_FIGURES, TRA_VALUES)
     same = write_run(project / "locked" / "tra", "tra", {"tt": TRA_FIGURES["tt"]}, TRA_VALUES)
     text = table(project, "--against", same, tra)
-    assert "| tt | tra | 6 | none |" in text
+    assert "| tt | tra | 16 | none |" in text
 
     changed = dict(TRA_FIGURES["tt"], jitter_ui="0.0008", extra_ps="1.0")
     other = write_run(project / "other" / "tra", "tra", {"tt": changed}, TRA_VALUES)
     text = table(project, "--against", other, tra)
-    assert "| tt | tra | 7 | extra_ps, jitter_ui |" in text
+    assert "| tt | tra | 17 | extra_ps, jitter_ui |" in text
 
 
 def test_comparison_without_a_matching_run_fails(project):

@@ -9,6 +9,7 @@ from bench.tra import (
     added_jitter,
     best_code,
     code_pins,
+    compression_point,
     crossing_phases,
     input_for_offset,
     pwl_points,
@@ -166,6 +167,75 @@ def test_response_that_never_falls_is_refused():
 def test_response_refuses_garbled_input(freq, mag):
     with pytest.raises(ValueError):
         response_figures(freq, mag)
+
+
+# compression point
+
+def tanh_knee():
+    """u where tanh(u)/u has fallen by 1 dB, by bisection."""
+    low, high = 0.1, 2.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        if math.tanh(middle) / middle > 10 ** (-1 / 20):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+SWING = np.linspace(-0.4, 0.4, 801)
+
+
+def test_compression_of_a_tanh_pair():
+    knee = tanh_knee()
+    gain, level_in, level_out = compression_point(SWING, 0.2 * np.tanh(SWING / 0.1))
+    assert gain == pytest.approx(2.0, rel=1e-3)
+    assert level_in == pytest.approx(0.1 * knee, rel=2e-3)
+    assert level_out == pytest.approx(0.2 * math.tanh(knee), rel=2e-3)
+
+
+def test_compression_output_scales_with_the_swing():
+    _, level_in, level_out = compression_point(SWING, 0.4 * np.tanh(SWING / 0.1))
+    _, half_in, half_out = compression_point(SWING, 0.2 * np.tanh(SWING / 0.1))
+    assert level_in == pytest.approx(half_in, rel=1e-3)
+    assert level_out == pytest.approx(2 * half_out, rel=1e-3)
+
+
+def test_compression_ignores_an_output_offset():
+    _, level_in, level_out = compression_point(SWING, 0.03 + 0.2 * np.tanh(SWING / 0.1))
+    assert level_in == pytest.approx(0.1 * tanh_knee(), rel=2e-3)
+    assert level_out == pytest.approx(0.2 * math.tanh(tanh_knee()), rel=2e-3)
+
+
+def lopsided(weak_side):
+    """A pair that saturates at 0.1 V out on the weak side and at 0.2 V on the other."""
+    narrow = 0.1 * np.tanh(SWING / 0.05)
+    wide = 0.2 * np.tanh(SWING / 0.1)
+    return np.where(weak_side * SWING > 0, narrow, wide)
+
+
+def test_compression_takes_the_weaker_side_in_either_order():
+    knee = tanh_knee()
+    for side in (1, -1):
+        gain, level_in, level_out = compression_point(SWING, lopsided(side))
+        assert gain == pytest.approx(2.0, rel=1e-3)
+        assert level_in == pytest.approx(0.05 * knee, rel=5e-3)
+        assert level_out == pytest.approx(0.1 * math.tanh(knee), rel=5e-3)
+
+
+@pytest.mark.parametrize("applied, seen", [
+    (SWING, SWING * 0.5),
+    (SWING, -0.2 * np.tanh(SWING / 0.1)),
+    (SWING[::-1], 0.2 * np.tanh(SWING[::-1] / 0.1)),
+    (SWING[400:], 0.2 * np.tanh(SWING[400:] / 0.1)),
+    (SWING[:-1], 0.2 * np.tanh(SWING / 0.1)),
+    (SWING, np.where(SWING > 0.3, math.nan, np.tanh(SWING))),
+    (SWING, np.where(SWING > 0, SWING, np.tanh(SWING / 0.1))),
+    (SWING[398:402], np.tanh(SWING[398:402] / 0.1)),
+])
+def test_compression_refuses_what_it_cannot_judge(applied, seen):
+    with pytest.raises(ValueError):
+        compression_point(applied, seen)
 
 
 # planted offset and the code that cancels it
