@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 78.125e-12
 BIT_RATE = 1 / UI
 CLOCK_PERIOD = 2 * UI
-BITS = 214
+BITS = 246
 START = 4 * UI
 
 # A 2 ps step saves about 15% but stops with "timestep too small" at ff_cold.
