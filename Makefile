@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 SLOW := ss_hot ss_cold
 
-.PHONY: setup build model_params lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
+.PHONY: setup build model_params model_plots lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
         slicer dfe_loop demux_timing review_r1 review_r2 review_r7 crossed clean
 
 setup:
@@ -44,6 +44,11 @@ model_params: setup build
 	run=build/signoff/$(basename $(notdir $(CONFIG))).sim.model/spec/model/tt; \
 	SIGNOFF_DIR=$$PWD/build/model_params SIGNOFF_HEADER=$$PWD/$$run/header.spice SIGNOFF_NETLIST=$$PWD/$$run/cells.spice \
 	SIGNOFF_CORNER=tt SIGNOFF_VDD=0.70 $(PYTHON) -m model.characterise build/model_params --case tests/cases/model_tt.params
+
+# training trace at tt and bathtub at the slow corners, from the model bench, for the datasheet
+model_plots: setup build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ss_cold -j 1 --out build/model_plots
+	$(PYTHON) -m bench.model_plots build/model_plots/spec/model doc/plots
 
 # the lane's eye plot for the datasheet
 eye_plot: lane

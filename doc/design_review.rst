@@ -183,3 +183,128 @@ Cases from a second reading of the plan
      - As C1.
      - As C1 and C2. The slow-corner lane eye with a three-sigma offset planted and corrected waits
        for the lane at the slow corners with trained codes (pending).
+
+Review of the first lane
+------------------------
+
+The first transistor lane (typical corner on hand-set codes, the other corners on the same codes)
+was read as a review: netlists, benches, datasheet, eye plot and a clean-clone CI run. Figures in
+the last column name the run that shows the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R10
+     - The summers limited. At tt both summer outputs sat flat at +/-180 mV, so the eye height was
+       the summer's clipped swing, the tap only lowered the eye at the sampling instant and
+       sign-sign LMS had nothing to learn (trained on the old circuit's model: dlev on its rail
+       at 63, tap at 0).
+     - high
+     - The CTLE stages are degenerated harder (1800 ohm, about 14 dB less gain at low frequency),
+       stage 2 sits on code 0, and the summer's pair has split tails with 300 ohm between them,
+       which raises its 1 dB compression to 130 to 200 mV out. The trained data level sits at
+       about half of it.
+     - Lane row summer_linear (lane.data_level_ratio, at most 1, every corner): 0.483 at ss_hot
+       (72.7 mV against at least 150.6 mV). Lane at the trained tap against dfe_tap 0 at ss_hot in
+       the datasheet.
+   * - R11
+     - The TRA's inductors were not shown to do anything: 37 to 53 GHz against a 6.4 GHz Nyquist
+       frequency, and no figure for the same pair with R1 alone.
+     - medium
+     - The tra bench runs the pair with R1 alone beside the stage. The stage was cut to the least
+       current that keeps 12 GHz at the slow corners (0.2 mA, R1 = 1820 ohm, L1 = 7.1 nH, L2 =
+       14.2 nH), where R1 alone gives about 8.6 GHz.
+     - tra bench at the slow corners (datasheet, TRA against R1 alone; ``make tra_sweep``).
+   * - R12
+     - The slicer's own offset is larger than its trim.
+     - high
+     - The circuit fix and the 30-seed run belong with the offset bench. The logic's code widths
+       are parameters (CTLE_W, TAP_W, DLEV_W, FE_W, TRIM_W), so a wider trim changes one number.
+     - Not covered yet: offset bench (pending).
+   * - R13
+     - Calibration could run with the DFE loop closed.
+     - high
+     - rx_seq forces the tap and dlev to 0 in calibration and raises cal_en only once the tap
+       driving the lane reads 0. The dump pair's share of the offset waits for the offset bench.
+     - Logic bench case tap_preset: the tap preset to 12 reaches the lane in the bias phase, reads
+       0 on every calibration step, and the calibrated codes match a start from 0.
+   * - R14
+     - CI would not fit a 2-core machine: the lane cost about 15 CPU minutes a corner.
+     - medium
+     - The lane instantiates the channel's lossless, matched T lines 48 UI shorter (the transmitter
+       holds zero differential until its first bit, so the cut flight carried nothing) and saves
+       only its probes. Measured side by side: 900 to 708 CPU s at tt, 606 to 478 s at ss_hot, the
+       same bits and eyes. KLU and a 2 ps step were tried and not kept (no gain, and an abort at
+       ff_cold). .ci/run prints wall and CPU time.
+     - .ci/run on a clean clone (closing figures in the datasheet).
+   * - R15
+     - The error-sample check held only at tt, with a hand-set dlev.
+     - low
+     - The lane checks e[1:0] at every corner against each error slicer's characterised threshold
+       at the trained dlev. Samples within 10 mV of the threshold are not judged, which leaves
+       those of bits decided 0, so the lane compares 30 words.
+     - Rows error_slot and error_slot_checked at every corner.
+   * - R16
+     - ``make lane`` ran 16 minutes with no word of progress and ended in Error 1 while the lane
+       had worked.
+     - medium
+     - The lane bench reports its phase and the simulated time every 5% in its log, which the
+       ``lane`` target follows while signoff runs. The target ends 0 when every row with a value is
+       met and every row without one is on the pending list, and prints where the eye plot is.
+     - ``make lane`` on a fresh clone with an empty HOME ended 0 after 654 s.
+
+Review of the changed plan
+--------------------------
+
+One fresh reviewer read only the specification and the changed plan (with its register map) and
+worked cases through it by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - V1
+     - The plan did not say that the model carries the fe_offset DAC and the front end's offset,
+       so a calibration in the model would find nothing to search on and end on a rail.
+     - high
+     - No circuit fault: the characteriser measures the DAC's step with its sign and the front
+       end's offset at the tra input (model/README.md), and the model's tra adds both. The plan now
+       says so.
+     - Logic bench case cal_fail (an offset one step beyond the DAC ends in result 3); trained
+       fe_offset in every model run.
+   * - V2
+     - Nothing in the plan lowered cal_en after calibration, so adaptation would see a shorted
+       input and end in result 2 on a live line.
+     - medium
+     - rx_seq raises cal_en only in the calibration phase; the register map now says so.
+     - Logic bench case train reaches result 1 on a live line.
+   * - V3
+     - A margin or eye width taken on the UI/16 grid would be quantised by 0.0625 UI.
+     - medium
+     - No fault in the code: the statistical eye interpolates the pulse onto 256 phases a UI and
+       the 1e-12 crossing between them, and the eye code interpolates the waveform between steps.
+     - tests/test_margin.py (a triangle pulse's known width within 0.01 UI).
+   * - V4
+     - A TRA inductor written in picohenry leaves R1 alone, which still meets tra_jitter, so that
+       slip would go unseen.
+     - medium
+     - None in the circuit. The planted fault is the microhenry slip, which tra_jitter catches;
+       a picohenry slip shows only in bandwidth_ratio and the R1-alone comparison.
+     - Fault tra_inductor_unit in ``signoff run``.
+   * - V5
+     - The plan's tap DAC step (0.25 mA over 63 codes) cannot be built from 5 uA fins.
+     - low
+     - The DAC is binary-weighted in 5 uA units; the model uses the step measured at each corner
+       (1.09 to 1.25 mV a code at the summer output).
+     - Characteriser (tap_step) at every corner.
