@@ -18,7 +18,7 @@ include rtl/build.mk model/build.mk tb/build.mk
 build: $(BUILD_TARGETS)
 
 # typical lane on transistors
-lane: setup
+lane: setup build
 	@# signoff sim prints nothing until the bench ends, so the bench's own log is followed
 	@run=build/signoff/$(basename $(notdir $(CONFIG))).sim.lane; log=$$run/spec/lane/tt/command.log; plot=$$run/spec/lane/tt/eye.png; \
 	rm -rf $$run; mkdir -p build; \

@@ -5,9 +5,8 @@
 Rloadp vdd outp {260*res_scale} $ 0.5 mA and half the tap DAC hold the output cm in 0.45 to 0.60 V
 Rloadn vdd outn {260*res_scale} $ matches Rloadp
 
-* The main pair is degenerated with split tails, so its linear range (about +/-230 mV in) covers
-* what the triple-resonance stage sends it, and the output compresses by 1 dB only at 130 mV
-* (ff_hot) to 200 mV (ss_cold), well above the data level at the trained codes.
+* The main pair is degenerated with split tails, so it compresses by 1 dB only at 180 to 235 mV
+* in and 115 mV (ff_hot) to 190 mV (ss_cold) out, well above the data level at the trained codes.
 Ninp outn inp tailp vss nmos_slvt l=20n nfin=120 $ 4.2 uA/fin, 4 fF on the triple-resonance stage
 Ninn outp inn tailn vss nmos_slvt l=20n nfin=120 $ matches Ninp
 Ntailp tailp nbias vss vss nmos_lvt l=20n nfin=100 $ 5 uA/fin slave of nbias, 0.5 mA

@@ -206,7 +206,7 @@ the last column name the run that shows the fix.
        sign-sign LMS had nothing to learn (trained on the old circuit's model: dlev on its rail
        at 63, tap at 0).
      - high
-     - The CTLE stages are degenerated harder (1800 ohm, about 14 dB less gain at low frequency),
+     - The CTLE stages are degenerated harder (1720 ohm, about 14 dB less gain at low frequency),
        stage 2 sits on code 0, and the summer's pair has split tails with 300 ohm between them,
        which raises its 1 dB compression to 130 to 200 mV out. The trained data level sits at
        about half of it.
@@ -248,7 +248,7 @@ the last column name the run that shows the fix.
      - low
      - The lane checks e[1:0] at every corner against each error slicer's characterised threshold
        at the trained dlev. Samples within 10 mV of the threshold are not judged, which leaves
-       those of bits decided 0, so the lane compares 30 words.
+       those of bits decided 0, so the lane compares 25 words (200 bits).
      - Rows error_slot and error_slot_checked at every corner.
    * - R16
      - ``make lane`` ran 16 minutes with no word of progress and ended in Error 1 while the lane

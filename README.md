@@ -1,6 +1,6 @@
 # Rusona
 
-Rusona is a 12.8 Gb/s NRZ receiver slice for a chip-to-chip port, from the pads to a 32-bit word, on the ASAP7 0.7 V FinFET predictive models. It terminates and equalises the signal from a board trace and a short cable with a two-stage CTLE, amplifies it in a triple-resonance stage, and decides it in two half-rate paths, each with a one-tap DFE, StrongARM data and error slicers and a 1:4 demultiplexer. The analog part is hand-written SPICE, simulated in ngspice on transistors; the logic, training code and real-number model follow.
+Rusona is a 12.8 Gb/s NRZ receiver slice for a chip-to-chip port, from the pads to a 32-bit word, on the ASAP7 0.7 V FinFET predictive models. It terminates and equalises the signal from a board trace and a short cable with a two-stage CTLE, amplifies it in a triple-resonance stage, and decides it in two half-rate paths, each with a one-tap DFE, StrongARM data and error slicers and a 1:4 demultiplexer. The analog part is hand-written SPICE, simulated in ngspice on transistors. The logic is SystemVerilog, and a C training code drives its registers through DPI against a real-number model of the lane, which a characteriser fits to the transistor blocks at each corner.
 
 ```
  bench TX -- channel (16 dB at 6.4 GHz) -- rx_term -- ctle (2 stages) -- tra --+-- rx_path even (CK)  -- demux_1to4 -- d[3:0], e[0]
@@ -12,41 +12,47 @@ Rusona is a 12.8 Gb/s NRZ receiver slice for a chip-to-chip port, from the pads 
 
 ## Results
 
-The first lane closes at the typical corner on transistors with hand-set codes. Each figure names the command that made it, run from the project's root; all come from the transistor schematic (pre-layout, estimated wire loads), none from the model.
+The receiver trains itself on a real-number model of the lane characterised at each corner, and the transistor lane then closes every corner on those codes. The CI run is `.ci/run` on a clean clone of commit f9e47db (25 min wall, 121 CPU minutes). Each figure names the command that made it, run from the project's root; "schematic" is the transistor schematic (pre-layout, estimated wire loads), "model" the real-number model.
 
-| Figure | Value | Corner | Run |
-|---|---|---|---|
-| PRBS7 bit errors at 12.8 Gb/s through the channel | 0 of 136 bits compared | tt | `signoff sim signoff/rusona.toml lane --corner tt`, and the lane of `signoff run signoff/rusona.toml` in CI (same figures) |
-| Eye height at the summer output, worst path | 297 mVppd | tt | same lane run |
-| Eye width at the summer output, worst path | 0.906 UI | tt | same lane run |
-| Receiver energy, clock buffer included | 0.254 pJ/bit (3.25 mW) | tt | same lane run |
-| Error samples disagreeing with their bit's summer voltage | 0 of 34 | tt | same lane run |
-| Channel loss at 6.4 GHz | 16.00 dB | channel netlist | `python3 channel/gen_channel.py --summary` |
-| CTLE peaking at 6.4 GHz over ctle_code | 5.0 to 15.3 dB | tt | `signoff sim signoff/rusona.toml frontend --corner tt` |
-| Slicer clock to latch output, 20 mV in | 23.6 ps | ss_hot | `signoff sim signoff/rusona.toml slicer --corner ss_hot` |
-| DFE loop delay (budget 55 ps) | 33.3 ps | ss_hot | `signoff sim signoff/rusona.toml dfe_loop --corner ss_hot` |
-| Worst demux register setup and hold | 72.5 ps | ss_hot | `signoff sim signoff/rusona.toml demux_timing --corner ss_hot` |
+| Figure | Value | Corner | From | Run |
+|---|---|---|---|---|
+| PRBS7 bit errors at 12.8 Gb/s through the channel, trained codes | 0 of 200 bits compared at each corner | all five | schematic | lane bench of `signoff run signoff/rusona.toml` in CI; `signoff sim signoff/rusona.toml lane --corner CORNER` |
+| Eye height at the summer output, worst path | 116.4 mVppd (ss_hot), 207.3 mVppd (ss_cold); 140.5 mVppd at tt | slow | schematic | same lane runs |
+| Eye width at the summer output, worst path | 0.926 UI (ss_hot), 0.901 UI (ss_cold) | slow | schematic | same lane runs |
+| Receiver energy, clock buffer included | 0.272 pJ/bit (3.48 mW) | tt | schematic | same lane run |
+| Model against transistors, eye height and width | 3.1% and 0.7% at worst | all five | model and schematic | same lane runs |
+| Trained data level over the summer's 1 dB compression level | 0.61 at worst (ss_cold) | all five | model and schematic | same lane runs |
+| Training from reset to PRBS lock | 10.8 us (16.0 us at ss_cold) | all five | model | model bench of `signoff run signoff/rusona.toml` in CI |
+| Timing margin at an estimated 1e-12 (2 mV rms noise, 0.01 UI rms jitter) | 0.661 UI at worst (ff_hot); 0.695 UI at ss_hot | all five | model | same model runs |
+| Jitter added by the triple-resonance stage, PRBS7 | 0.0043 UI (ss_hot), 0.0006 UI (ss_cold) | slow | schematic | tra bench of `signoff run signoff/rusona.toml` in CI |
+| Triple-resonance bandwidth over R1 alone (stretch, 2.0) | 1.44 to 1.47, not met | all five | schematic | same tra runs |
+| Logic bench: failed checks, cases; unknown bits after reset | 0 of 10 cases; 0 bits | no corner | RTL, C code and model | logic bench of `signoff run signoff/rusona.toml` in CI |
+| Channel loss at 6.4 GHz | 16.00 dB | channel netlist | channel | `python3 channel/gen_channel.py --summary` |
+| Slicer clock to latch output, 20 mV in | 23.6 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml slicer --corner ss_hot` |
+| DFE loop delay (budget 55 ps) | 33.8 ps | ss_hot | schematic | `signoff sim bench/crossed.toml dfe_loop --corner ss_hot` |
 
-The same codes also close the lane at ss_hot, ss_cold, ff_hot and ff_cold with no error over 136 bits (`signoff sim signoff/rusona.toml lane --corner CORNER`, figures in doc/datasheet.md). The specification wants those corners run with codes trained on the model, which is not built yet, so the datasheet lists that as open.
-
-Every figure comes from the transistor schematic (pre-layout, with estimated wire loads) unless it says otherwise; none comes from the model yet. Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons.
+Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the mismatch run, the logic's OpenROAD flow, the doubled-wire lane and the budget, which are the next pieces of work, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
 
 ## Set-up and use
 
-The project needs the `signoff` command, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT` and Python 3.11. Each of these two commands installs the Python packages it needs (requirements.txt) and then runs:
+The project needs the `signoff` command, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5, Icarus Verilog, yosys (with read_slang) and gcc. Each of these two commands installs the Python packages it needs (requirements.txt), builds the testbenches with Verilator, and then runs:
 
 ```
-make lane    # the typical-corner lane on transistors
+make lane    # train on the model at tt, then the typical-corner lane on transistors (about 12 CPU minutes)
 make test    # unit tests, the whole sign-off, then the open items (what CI runs)
 ```
 
-Other targets: `make channel` regenerates the channel netlist and its loss plot, `make frontend tra tra_offset slicer dfe_loop demux_timing` run one block bench at the typical corner, `make review_r1 review_r2 review_r7` run the benches behind the design review at their corners, and `make tra_sweep` sweeps L2/L1 at the slow corners.
+`make lane` reports as it goes (training, then the transient's simulated time against its stop), ends with the figures and the path of the eye plot, and ends 0 when the lane works. Other targets: `make build` builds the Verilator testbenches, `make model_params` regenerates the typical corner's model parameters that the logic bench uses, `make model_plots` draws the training trace and the bathtub, `make crossed` runs the block benches at the crossed corners (about an hour), `make channel` regenerates the channel netlist and its loss plot, `make frontend tra tra_offset slicer dfe_loop demux_timing` run one block bench at the typical corner, `make review_r1 review_r2 review_r7` run the benches behind the design review at their corners, and `make tra_sweep` sweeps L2/L1 at the slow corners.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | analog/ | leaf cells (one block a file) and the levels above |
+| rtl/ | the logic in SystemVerilog, one module a file |
+| sw/ | the C training code |
+| model/ | the characteriser and the real-number SystemVerilog model |
+| tb/ | the Verilator testbench of the logic, the model and the C code, and the Icarus reset test |
 | channel/ | channel generator and the netlist it writes |
 | bench/ | command benches run by signoff, and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
