@@ -179,7 +179,7 @@ The channel plot comes from `python3 channel/gen_channel.py --plot doc/plots/cha
 
 ## Continuous integration
 
-`.ci/run` on a clean clone of the project (commit f9e47db) beside a read-only copy of the shared material, with an empty HOME and CI=true, on the development machine (8 cores, shared with other simulations at the time): exit 0, 278 unit tests passed, `signoff run` ended SIGNOFF OPEN with 20 of 26 spec items met, every failure on the pending list, and the three planted faults caught (tra_inductor_unit by tra_jitter, trim_polarity by training_time, tap_update_sign by logic_bench). Wall time 25 min 5 s, CPU time 121.2 minutes (120.5 user, 0.7 system, the simulators included), within the 150 CPU minutes a 2-core machine allows. The lane costs about 12 CPU minutes a corner with its model steps, the model bench about 1.5.
+`.ci/run` on a clean clone of the project (commit 69de154) beside a read-only copy of the shared material, with an empty HOME and CI=true, on the development machine (8 cores, shared with other simulations for part of the time): exit 0, 281 unit tests passed, `signoff run` ended SIGNOFF OPEN with 20 of 26 spec items met, every failure on the pending list, and the three planted faults caught (tra_inductor_unit by tra_jitter, trim_polarity by training_time, tap_update_sign by logic_bench). Wall time 25 min 39 s, CPU time 125.4 minutes (124.6 user, 0.8 system, the simulators included), within the 150 CPU minutes a 2-core machine allows. The figures above come from the run before it, on commit f9e47db, which differs only in documents, a comment and the lane target of the Makefile; that run gave the same figures at every corner (25 min 5 s, 121.2 CPU minutes). The lane costs about 12 CPU minutes a corner with its model steps, the model bench about 1.5.
 
 ## What is not measured yet
 
