@@ -50,7 +50,7 @@ Budgets are the architecture's. The measured column gives the typical corner and
 | ctle (2 x ctle_stage, 0.9 mA each) | peaking over the code range, linear to 300 mVppd in, output CM 0.45 to 0.60 V | 0.4 to 14.6 dB at 6.4 GHz (top code 12.8 to 16.2 dB over the corners), DC gain -14.8 dB (-13.8 to -16.0 dB), compression at 300 mVppd 0.01 dB (0.16 dB at ss_hot), output CM 0.526 V (0.461 to 0.589 V) | frontend |
 | tra | gain 9 dB, bandwidth 12 GHz and peaking 1.5 dB at the slow corners, added jitter 0.03 UI | see the section against R1 alone | tra |
 | fe_offset DAC | +/-100 mV at the tra input, common mode held | -130.0 to +126.4 mV at 4.07 mV a step at tt; at least -112.6 to +109.5 mV (ff_cold); common mode within 5.4 mV | tra_offset |
-| dfe_summer | linear past the data level, tap settles to 5% within 15 ps, output CM 0.45 to 0.60 V | gain -1.6 dB (-0.8 to -2.9 dB), 1 dB compression at 154 mV out (115 mV at ff_hot to 188 mV at ss_cold), tap 52.7 mV at code 63 (46 to 59 mV), settling 8.6 ps (7.1 to 10.0 ps), output CM 0.535 V (0.479 to 0.593 V) | dfe_loop |
+| dfe_summer | linear past the data level, tap settles to 5% within 15 ps, output CM 0.45 to 0.60 V | gain -1.6 dB (-0.8 to -2.9 dB), 1 dB compression at 154 mV out (115 mV at ff_hot to 188 mV at ss_cold), tap about 60 to 76 mV at code 63 over the corners (characteriser's tap step times 63; the dfe_loop bench's tap_step_mv, 46 to 59 mV, is the step between decisions at code 23, twice the tap there), settling 8.6 ps (7.1 to 10.0 ps), output CM 0.535 V (0.479 to 0.593 V) | dfe_loop |
 | strongarm | 25 ps at the slow corners with 20 mV in, trim +/-70 mV at about 2.5 mV, dlev 0 to 150 mV | 7.1 ps to its output at ss_hot, trim -77.9 to +75.2 mV at 2.43 mV at ss_hot, dlev 153 mV at tt and 138 mV at ss_hot (not met at 0.665 V) | slicer |
 | sr_latch | 10 ps at the slow corners | 12.0 ps at tt, 16.4 ps at ss_hot (not met; slicer plus latch 23.6 ps against 35 ps) | slicer |
 | DFE loop | 55 ps at the slow corners (78.1 ps deadline at 12.8 Gb/s) | 26.3 ps at tt, 33.8 ps at ss_hot, 31.0 ps at ss_cold | dfe_loop |
