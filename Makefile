@@ -5,9 +5,12 @@ CONFIG := signoff/rusona.toml
 PYTHON ?= python3
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 SLOW := ss_hot ss_cold
+comma := ,
+empty :=
+SLOW_LIST := $(subst $(empty) $(empty),$(comma),$(SLOW))
 
 .PHONY: setup build model_params model_plots lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
-        slicer dfe_loop demux_timing review_r1 review_r2 review_r7 crossed clean
+        slicer dfe_loop demux_timing review_r1 review_r2 review_r7 crossed lane_offset eye_res085 wire_margins clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -109,6 +112,58 @@ crossed: setup
 	done; \
 	$(PYTHON) -m bench.crossed --config $(CROSSED_CONFIG) --output doc/crossed_corners.md \
 		$(addprefix build/crossed/,$(CROSSED_BENCHES)) || status=1; \
+	exit $$status
+
+# Slow-corner lane with a three-sigma front-end offset planted and trained away. LANE_PLANT_MV
+# is the offset at the tra input: 3 x 40 mV until the offset bench measures the front end's own
+# sigma there. A plant on the first CTLE stage reaches about 33 mV at ss_hot, so it goes on the
+# tra's input device (LANE_PLANT_SITE=ctle_stage1 picks the CTLE's).
+LANE_PLANT_MV ?= 120
+LANE_PLANT_SITE ?= tra
+LANE_FIGURES := planted_offset_mv plant_delvtrand_mv model_fe_offset_mv trained_fe_offset model_fe_residual_mv \
+        errors bits eye_height_mv eye_width_ui margin_ui
+
+lane_offset: setup build
+	mkdir -p build
+	status=0; \
+	LANE_PLANT_MV=$(LANE_PLANT_MV) LANE_PLANT_SITE=$(LANE_PLANT_SITE) $(SIGNOFF) sim $(CONFIG) lane --corner $(SLOW_LIST) \
+		-j 1 --out build/lane_offset > build/lane_offset.log 2>&1 || status=$$?; \
+	cat build/lane_offset.log; \
+	for corner in $(SLOW); do \
+		echo "lane_offset $$corner:"; \
+		for name in $(LANE_FIGURES); do grep -h "^$$name = " build/lane_offset/spec/lane/$$corner/command.log || echo "$$name missing"; done; \
+	done; \
+	exit $$status
+
+# slow-corner lane with the resistors at their low end (res_scale 0.85) and the rest of the corner kept
+eye_res085: setup build
+	mkdir -p build
+	status=0; \
+	RES_SCALE=0.85 $(SIGNOFF) sim $(CONFIG) lane --corner $(SLOW_LIST) \
+		-j 1 --out build/eye_res085 > build/eye_res085.log 2>&1 || status=$$?; \
+	cat build/eye_res085.log; \
+	for corner in $(SLOW); do \
+		echo "eye_res085 $$corner:"; \
+		grep -h "^res_scale = \|^errors = \|^bits = \|^eye_height_mv = \|^eye_width_ui = " \
+			build/eye_res085/spec/lane/$$corner/command.log || echo "no figures"; \
+	done; \
+	exit $$status
+
+# Datasheet margins at wire_scale 1 and 2: every run that bench/wire_margins.py lists, one at a
+# time, then the table. Expect about two CPU hours, most of it in the three lanes of each scale.
+WIRE_MARGINS_CONFIG := bench/wire_margins.toml
+
+wire_margins: setup build
+	rm -rf build/wire_margins; mkdir -p build/wire_margins
+	$(PYTHON) -m bench.wire_margins --plan > build/wire_margins/plan.txt
+	status=0; \
+	while read folder bench corners scale; do \
+		echo "wire_margins: $$bench at $$corners, wire_scale $$scale"; \
+		WIRE_SCALE=$$scale $(SIGNOFF) sim $(WIRE_MARGINS_CONFIG) $$bench --corner $$corners -j 1 \
+			--out build/wire_margins/$$folder > build/wire_margins/$$folder.log 2>&1 || status=1; \
+		tail -n 4 build/wire_margins/$$folder.log; \
+	done < build/wire_margins/plan.txt; \
+	$(PYTHON) -m bench.wire_margins --output doc/wire_margins.md build/wire_margins || status=1; \
 	exit $$status
 
 clean:

@@ -1,10 +1,13 @@
 """Lane bench: PRBS7 from the bench transmitter through the channel and the whole receiver."""
 
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -16,6 +19,11 @@ BIT_RATE = 1 / UI
 CLOCK_PERIOD = 2 * UI
 BITS = 246
 START = 4 * UI
+
+# The doubled-wire lane needs only the 127 compared bits, not the 20 error samples. 174 UI give
+# 17 words at ss_hot, one word more than 127 bits need, against a corner whose flight is longer.
+SHORT_BITS = 174
+DOUBLE_WIRE_SCALE = 2
 
 # A 2 ps step saves about 15% but stops with "timestep too small" at ff_cold.
 STEP = 1e-12
@@ -113,9 +121,9 @@ def saved_vectors():
     return [f"{probe[2:-1]}#branch" if probe.startswith("i(") else probe for probe in PROBES]
 
 
-def deck(env, codes, bits, wire_scale):
+def deck(env, codes, bits):
     phase = codes["clock_phase_ps"] * 1e-12
-    stop = START + BITS * UI
+    stop = START + len(bits) * UI
     flight = short_flight(CHANNEL.read_text())
     code = code_pins(codes)
     ctle, rest = code[:4], code[4:]
@@ -127,7 +135,7 @@ def deck(env, codes, bits, wire_scale):
     half = CLOCK_PERIOD / 2 - CLOCK_EDGE
     wrapped = "\n+ ".join(" ".join(lane[index:index + 12]) for index in range(0, len(lane), 12))
     return f"""* rusona lane, {env['SIGNOFF_CORNER']}
-{ngspice.header_lines(env, wire_scale)}.include {ROOT}/analog/ctle.sp
+{ngspice.header_lines(env)}.include {ROOT}/analog/ctle.sp
 .include {ROOT}/analog/rx_path.sp
 .include {ROOT}/analog/demux_1to4.sp
 .include {ROOT}/analog/clk_div.sp
@@ -177,6 +185,185 @@ wrdata lane.txt {' '.join(PROBES)}
 .endc
 .end
 """
+
+
+# Front-end offset plant. A site is the block that holds the device and the device's path in
+# it. The plant goes on that device in every instance of the block in a deck, so that the
+# characteriser's front-end decks see it as the lane does.
+PLANT_SITES = {
+    "ctle_stage1": ("ctle", "xstage1.ninp"),
+    "tra": ("tra", "ninp"),
+}
+LANE_BLOCKS = {"ctle": "xctle", "tra": "xtra"}
+PLANT_LIMIT = 0.6
+PLANT_GRID_STEP = 0.02
+PLANT_TOLERANCE = 0.5e-3
+
+
+class Plant(NamedTuple):
+    site: str
+    delvtrand: float
+
+
+def parse_plant(text):
+    """LANE_PLANT's form, "SITE VOLTS": delvtrand in volts on the site's input device."""
+    words = text.split()
+    if len(words) != 2 or words[0] not in PLANT_SITES:
+        raise ValueError(f"LANE_PLANT={text!r}: expected one of {', '.join(PLANT_SITES)} and a delvtrand in volts")
+    try:
+        volts = float(words[1])
+    except ValueError:
+        raise ValueError(f"LANE_PLANT={text!r}: {words[1]!r} is not a number") from None
+    if not (math.isfinite(volts) and abs(volts) <= PLANT_LIMIT):
+        raise ValueError(f"LANE_PLANT={text!r}: delvtrand beyond +/-{PLANT_LIMIT} V")
+    return Plant(words[0], volts)
+
+
+def plant_from_env():
+    text = os.environ.get("LANE_PLANT", "").strip()
+    return parse_plant(text) if text else None
+
+
+def instances(deck_text):
+    """Top-level subcircuit instances of a deck by cell, with the lane's blocks inside rx_lane."""
+    joined = []
+    for line in deck_text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found = {}
+    inside = False
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif head.startswith("x") and not inside:
+            nodes = [word for word in words[1:] if "=" not in word]
+            if not nodes:
+                continue
+            cell = nodes[-1].lower()
+            found.setdefault(cell, []).append(head)
+            if cell == "rx_lane":
+                for block, name in LANE_BLOCKS.items():
+                    found.setdefault(block, []).append(f"{head}.{name}")
+    return found
+
+
+def with_plant(deck_text, plant):
+    """The deck with the plant altered in ahead of its analyses, and the devices it went on."""
+    if plant is None:
+        return deck_text, []
+    cell, device = PLANT_SITES[plant.site]
+    devices = [f"n.{path}.{device}" for path in instances(deck_text).get(cell, [])]
+    if not devices:
+        return deck_text, []
+    lines = deck_text.splitlines(keepends=True)
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(starts) != 1:
+        raise ngspice.SimulationError(f"a deck with {cell} needs one .control block for the plant, it has {len(starts)}")
+    commands = "".join(f"alter @{name}[delvtrand] = {plant.delvtrand:.6g}\n" for name in devices)
+    lines.insert(starts[0] + 1, commands)
+    return "".join(lines), devices
+
+
+def plant_deck(env, values):
+    """The front end at code 0, inputs at their common mode, with the stage-1 plant at each value."""
+    steps = "".join(f"alter @n.xctle.xstage1.ninp[delvtrand] = {value:.6g}\nop\n"
+                    f"let offset = v(ctlep) - v(ctlen)\necho plant{index} = $&offset\n"
+                    for index, value in enumerate(values))
+    return f"""* rusona lane, front-end offset plant, {env['SIGNOFF_CORNER']}
+{ngspice.header_lines(env)}.include {ROOT}/analog/ctle.sp
+
+Vsupply vdd 0 {{vdd}}
+Iref 0 iref 20u
+Xbias iref nbias vcm_in vdd 0 bias
+Xctle vcm_in vcm_in ctlep ctlen 0 0 0 0 nbias vdd 0 ctle
+Xtra ctlep ctlen trap tran 0 0 0 0 0 0 nbias vdd 0 tra
+
+.control
+{steps}.endc
+.end
+"""
+
+
+def stage_offsets(env, workdir, values, name):
+    """Offset at the tra input for each stage-1 delvtrand value, less that with none."""
+    log = ngspice.run(plant_deck(env, [0.0] + list(values)), workdir, name)
+    found = ngspice.measures(log, [f"plant{index}" for index in range(len(values) + 1)])
+    return np.array([found[f"plant{index + 1}"] - found["plant0"] for index in range(len(values))])
+
+
+def plant_value(values, offsets, target):
+    """delvtrand that puts target at the tra input, from offsets on a grid of rising |values|."""
+    values, offsets = np.asarray(values, dtype=float), np.asarray(offsets, dtype=float)
+    if target == 0:
+        return 0.0
+    sign = math.copysign(1.0, target)
+    if len(values) < 2 or np.any(np.diff(np.abs(values)) <= 0) or np.any(values * sign <= 0):
+        raise ValueError("the plant grid must rise away from zero on the target's side")
+    reached = offsets * sign
+    beyond = np.flatnonzero(reached >= abs(target))
+    if len(beyond) == 0:
+        raise ValueError(f"the plant reaches {sign * reached.max() * 1e3:+.1f} mV at the tra input "
+                         f"at most, short of {target * 1e3:+.1f} mV")
+    k = int(beyond[0])
+    if np.any(np.diff(reached[:k + 1]) <= 0):
+        raise ValueError("the offset at the tra input does not rise with the plant")
+    below_value, below_offset = (0.0, 0.0) if k == 0 else (values[k - 1], reached[k - 1])
+    fraction = (abs(target) - below_offset) / (reached[k] - below_offset)
+    return float(below_value + fraction * (values[k] - below_value))
+
+
+def lane_plant(env, workdir):
+    """The plant asked for by LANE_PLANT_MV (and LANE_PLANT_SITE) or LANE_PLANT, and the offset it
+    puts at the tra input. LANE_PLANT is set for the characteriser, which runs as a child."""
+    asked = os.environ.get("LANE_PLANT_MV", "").strip()
+    if asked and os.environ.get("LANE_PLANT", "").strip():
+        raise ValueError("set LANE_PLANT_MV or LANE_PLANT, not both")
+    if not asked:
+        plant = plant_from_env()
+        if plant is None:
+            return None, None
+        return plant, planted_offset(env, workdir, plant)
+    try:
+        target = float(asked) * 1e-3
+    except ValueError:
+        raise ValueError(f"LANE_PLANT_MV={asked!r} is not a number") from None
+    if not math.isfinite(target):
+        raise ValueError(f"LANE_PLANT_MV={asked!r} is not finite")
+    site = os.environ.get("LANE_PLANT_SITE", "").strip() or "ctle_stage1"
+    if site not in PLANT_SITES:
+        raise ValueError(f"LANE_PLANT_SITE={site!r}: expected one of {', '.join(PLANT_SITES)}")
+    if site == "tra":
+        volts = target
+    else:
+        grid = math.copysign(1.0, target or 1.0) * np.arange(PLANT_GRID_STEP, PLANT_LIMIT + 1e-9, PLANT_GRID_STEP)
+        offsets = stage_offsets(env, workdir, grid, "plant_grid")
+        try:
+            volts = plant_value(grid, offsets, target)
+        except ValueError as error:
+            raise ngspice.SimulationError(f"{site} plant for {target * 1e3:+.1f} mV: {error}") from None
+    plant = parse_plant(f"{site} {volts:.6g}")
+    offset = planted_offset(env, workdir, plant)
+    if abs(offset - target) > PLANT_TOLERANCE:
+        raise ngspice.SimulationError(f"the {site} plant of {volts * 1e3:.2f} mV puts {offset * 1e3:+.2f} mV "
+                                      f"at the tra input, not {target * 1e3:+.2f} mV")
+    os.environ["LANE_PLANT"] = f"{plant.site} {plant.delvtrand:.6g}"
+    return plant, offset
+
+
+def planted_offset(env, workdir, plant):
+    """Offset at the tra input that the plant puts there. A tra input device's delvtrand is that
+    offset itself; a stage-1 plant passes through the ctle."""
+    if plant.site == "tra":
+        return plant.delvtrand
+    return float(stage_offsets(env, workdir, [plant.delvtrand], "plant_check")[0])
 
 
 def say(message):
@@ -293,19 +480,45 @@ def plot_eyes(path, time, summer, centres, title):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in ([], ["--model"]):
-        raise ValueError(f"usage: python3 -m bench.lane [--model], not {' '.join(argv)}")
+    if argv not in ([], ["--model"], ["--double"]):
+        raise ValueError(f"usage: python3 -m bench.lane [--model | --double], not {' '.join(argv)}")
     model_only = argv == ["--model"]
+    if os.environ.get("LANE_WIRE_SCALE"):
+        raise ValueError("LANE_WIRE_SCALE is gone; WIRE_SCALE sets the wire loads of every bench and the characteriser")
+    bit_count = BITS
+    if argv == ["--double"]:
+        # the characteriser runs as a child, so it follows through the environment
+        scale = ngspice.scale_from_env("wire_scale")
+        if scale not in (None, DOUBLE_WIRE_SCALE):
+            raise ValueError(f"--double runs at wire_scale {DOUBLE_WIRE_SCALE}, but WIRE_SCALE is {scale:g}")
+        os.environ["WIRE_SCALE"] = str(DOUBLE_WIRE_SCALE)
+        bit_count = SHORT_BITS
     env = ngspice.signoff_env()
     workdir = Path(env["SIGNOFF_DIR"])
     vdd = env["vdd"]
-    wire_scale = float(os.environ.get("LANE_WIRE_SCALE", "1"))
-    bits = measure.prbs7(BITS)
-    stop = START + BITS * UI
+    overrides = ngspice.scale_overrides()
+    if overrides:
+        say("outside the corner: " + ", ".join(f"{name} {value:g}" for name, value in overrides.items()))
+    bits = measure.prbs7(bit_count)
+    stop = START + bit_count * UI
+
+    # front-end offset planted before the model is characterised, so that training corrects it
+    plant, planted = lane_plant(env, workdir)
+    if plant:
+        say(f"{plant.site} input device planted with delvtrand {plant.delvtrand * 1e3:+.2f} mV, "
+            f"{planted * 1e3:+.2f} mV at the tra input")
+        print(f"plant_delvtrand_mv = {plant.delvtrand * 1e3:.3f}")
+        print(f"planted_offset_mv = {planted * 1e3:.3f}")
 
     # codes trained on the model of this corner, or hand-set ones when LANE_CODES names a file
     trained = training.trained_lane(workdir)
     training.report_model(trained)
+    if plant:
+        model_params = trained["params"]
+        print(f"model_fe_offset_mv = {model_params['fe_offset'] * 1e3:.3f}")
+        if trained["codes"] is not None:
+            residual = model_params["fe_offset"] + model_params["fe_step"] * trained["codes"]["fe_offset"]
+            print(f"model_fe_residual_mv = {residual * 1e3:.3f}")
     if model_only:
         return 0
     code_file = os.environ.get("LANE_CODES")
@@ -327,11 +540,17 @@ def main(argv=None):
         "".join(f"{name} = {int(round(value))}\n" for name, value in codes.items()))
     print(f"clock_phase_ps = {codes['clock_phase_ps']:.2f}")
 
-    say(f"{env['SIGNOFF_CORNER']} corner, {source}, {BITS} UI of PRBS7 with "
+    text, planted_devices = with_plant(deck(env, codes, bits), plant)
+    if plant and not planted_devices:
+        raise ngspice.SimulationError(f"the lane deck holds no {plant.site} device for the plant")
+    say(f"{env['SIGNOFF_CORNER']} corner, {source}, {bit_count} UI of PRBS7 with "
         f"{FLIGHT_CUT_UI} UI cut from the channel's flight, {stop * 1e9:.2f} ns at {STEP * 1e12:g} ps steps")
     say("operating point")
-    simulate(deck(env, codes, bits, wire_scale), workdir, stop)
-    say("transient done, reading the waveforms")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulate(text, workdir, stop)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    say(f"transient done in {cpu:.0f} CPU s ({cpu / 60:.1f} CPU min), reading the waveforms")
     time, wave = load(workdir / "lane.txt", stop)
 
     # channel flight and the compared window; the cut part of the T lines is lossless and

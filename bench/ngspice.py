@@ -1,5 +1,6 @@
 """Run ngspice in batch mode on ASAP7 and refuse any run that did not finish cleanly."""
 
+import math
 import os
 import re
 import subprocess
@@ -99,10 +100,49 @@ def read_wrdata(path, columns):
     return time, values
 
 
-def header_lines(env, wire_scale=1):
-    """The corner's header and the cells, as every deck of the project includes them."""
-    return (
-        f".include {env['SIGNOFF_HEADER']}\n"
-        f".param wire_scale={wire_scale}\n"
-        f".include {env['SIGNOFF_NETLIST']}\n"
-    )
+# Scale knobs read from the environment, for runs outside the locked corners: WIRE_SCALE
+# multiplies every wire load (2 stands for the layout step on ASAP7) and RES_SCALE replaces
+# the corner's res_scale.
+SCALE_KNOBS = {"wire_scale": "WIRE_SCALE", "res_scale": "RES_SCALE"}
+_announced = set()
+
+
+def scale_from_env(name):
+    """The knob's value from the environment, None when unset; a garbled value is refused."""
+    text = os.environ.get(SCALE_KNOBS[name], "").strip()
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{SCALE_KNOBS[name]}={text!r} is not a number") from None
+    if not (math.isfinite(value) and 0 < value <= 10):
+        raise SimulationError(f"{SCALE_KNOBS[name]}={text!r} is not a scale between 0 and 10")
+    return value
+
+
+def scale_overrides():
+    """Knobs that differ from the corner's own, each printed once a process as a figure."""
+    found = {name: scale_from_env(name) for name in SCALE_KNOBS}
+    found = {name: value for name, value in found.items()
+             if value is not None and not (name == "wire_scale" and value == 1)}
+    for name, value in found.items():
+        if (name, value) not in _announced:
+            _announced.add((name, value))
+            print(f"{name} = {value:g}", flush=True)
+    return found
+
+
+def header_lines(env, wire_scale=None):
+    """The corner's header and the cells, as every deck of the project includes them.
+
+    wire_scale defaults to WIRE_SCALE (1 when unset). A RES_SCALE override follows the
+    header, because ngspice takes the last .param of a name.
+    """
+    overrides = scale_overrides()
+    if wire_scale is None:
+        wire_scale = overrides.get("wire_scale", 1)
+    text = f".include {env['SIGNOFF_HEADER']}\n.param wire_scale={wire_scale:g}\n"
+    if "res_scale" in overrides:
+        text += f".param res_scale={overrides['res_scale']:g}\n"
+    return text + f".include {env['SIGNOFF_NETLIST']}\n"

@@ -44,9 +44,9 @@ def say(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def run(command, workdir, name):
-    """Run a tool in workdir, keep its output beside it, and fail on a non-zero exit."""
-    done = subprocess.run([str(part) for part in command], cwd=workdir, capture_output=True, text=True)
+def run(command, workdir, name, cwd=None):
+    """Run a tool in workdir (or cwd), keep its output in workdir, and fail on a non-zero exit."""
+    done = subprocess.run([str(part) for part in command], cwd=cwd or workdir, capture_output=True, text=True)
     (workdir / f"{name}.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         tail = (done.stderr or done.stdout).strip().splitlines()[-3:]
@@ -56,7 +56,8 @@ def run(command, workdir, name):
 
 def characterise(workdir):
     out = workdir / "model"
-    run([sys.executable, "-m", "model.characterise", out], ROOT, "characterise")
+    # from the project's root for the module path, its output kept in the run folder
+    run([sys.executable, "-m", "model.characterise", out], workdir, "characterise", cwd=ROOT)
     path = out / "params.txt"
     if not path.is_file():
         raise TrainingError(f"the characteriser wrote no {path}")

@@ -39,6 +39,10 @@ SWEEP_SPAN = 0.4
 SWEEP_STEP = 0.005
 TABLE_POINTS = 81
 
+# offset DAC: the codes measured for its step, and every fourth code for the front end's centre
+DAC_CODES = [0, -32, 31, -1]
+CENTRE_CODES = range(-32, 32, 4)
+
 # channel pulse: the code whose input capacitance loads the channel, and the window
 CHANNEL_CTLE_CODE = 8
 PULSE_START = 2 * UI
@@ -94,6 +98,14 @@ class Log:
     def __call__(self, text):
         self.lines.append(text)
         self.path.write_text("\n".join(self.lines) + "\n")
+
+
+def simulate(deck, workdir, name):
+    """Run a deck with the lane bench's front-end plant, when LANE_PLANT sets one."""
+    deck, planted = lane.with_plant(deck, lane.plant_from_env())
+    if planted:
+        Path(workdir, f"{name}.plant").write_text("".join(f"{device}\n" for device in planted))
+    return ngspice.run(deck, workdir, name)
 
 
 # deck pieces
@@ -177,18 +189,19 @@ def summer_and_slicers(name, inputs, tap, tap_code=0):
             f"Xerror_{name} sump_{name} sumn_{name} 0 ep_{name} en_{name} {' '.join(['0'] * 12)} vdd 0 strongarm\n")
 
 
-def small_signal(env, workdir, log):
+def small_signal(env, workdir, log, held=0):
     vdd = env["vdd"]
     source = (f"dc {lane.TX_COMMON} ac 0.5", f"dc {lane.TX_COMMON} ac -0.5")
     deck = preamble(env, "model characterisation, small signal", ["analog/ctle.sp"])
     deck += pin_sources("c", 0, 4, vdd)
     deck += f"""
-* front end from the bench transmitter at ctle code 0, both summers with their slicers as the tra's load
+* front end from the bench transmitter at ctle code 0 and the held fe_offset code, both summers with
+* their slicers as the tra's load
 {transmitter_lines("tx", (("txsp", "txsn"), ("txp", "txn")), source)}Xterm txp txn inp inn vcm_in 0 vdd 0 rx_term
 Xctle inp inn ctlep ctlen c0 c1 c2 c3 nbias vdd 0 ctle
 Vprobep ctlep trainp 0
 Vproben ctlen trainn 0
-Xtra trainp trainn trap tran 0 0 0 0 0 0 nbias vdd 0 tra
+Xtra trainp trainn trap tran {pins(held, 6, True)} nbias vdd 0 tra
 {summer_and_slicers("even", "trap tran", "0 vdd")}{summer_and_slicers("odd", "trap tran", "0 vdd")}
 * pin loads for the slicer runs: a flop's clock and data pins, the summer's tap gate
 Vflopclk flopclk 0 dc 0 ac 1
@@ -231,7 +244,7 @@ wrdata check.txt check_in check_middle
 """
     for name in ("chain.txt", "pins.txt", "check.txt"):
         (workdir / name).unlink(missing_ok=True)
-    ngspice.run(deck, workdir, "small_signal")
+    simulate(deck, workdir, "small_signal")
 
     result = {}
     frequency, (ctle_in, middle, ctle_out, tra_out, summer_out) = read_complex(workdir / "chain.txt", 5)
@@ -301,7 +314,7 @@ wrdata codes.txt {' '.join(names)}
 .end
 """
     (workdir / "codes.txt").unlink(missing_ok=True)
-    ngspice.run(deck, workdir, "ctle_codes")
+    simulate(deck, workdir, "ctle_codes")
     frequency, responses = read_complex(workdir / "codes.txt", len(names))
     if len(frequency) != len(chain_frequency) or np.any(np.abs(frequency / chain_frequency - 1) > 1e-6):
         raise CharacteriseError("the ctle sweep and the chain sweep have different frequencies")
@@ -334,18 +347,57 @@ def fit_or_fail(name, frequency, response, log):
 
 # DC: transfers of the ctle, tra and summer, the offset DAC and the tap
 
-def direct_current(env, workdir, log):
+def nearest_zero(outputs):
+    """The code whose output lies nearest zero, the smaller code magnitude on a tie."""
+    if not outputs or not all(math.isfinite(value) for value in outputs.values()):
+        raise CharacteriseError(f"no usable outputs over the codes: {outputs}")
+    return min(outputs, key=lambda code: (abs(outputs[code]), abs(code)))
+
+
+def zero_crossing(x, y):
+    """The x at which a rising y crosses zero."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) != len(y) or len(x) < 2 or not np.all(np.diff(y) > 0):
+        raise CharacteriseError("the output does not rise over the sweep")
+    if not y[0] < 0 < y[-1]:
+        raise CharacteriseError(f"the output stays within {y[0] * 1e3:+.1f} to {y[-1] * 1e3:+.1f} mV, off zero")
+    return float(np.interp(0.0, y, x))
+
+
+def centre_code(env, workdir, log):
+    """The fe_offset code that brings the tra output nearest zero at zero input.
+
+    The front end is characterised at this code. It is 0 unless the front end carries an offset
+    beyond about half a code, and it keeps the tra out of limiting when the offset is more than
+    the ctle can drive (about 75 mV at the tra input at the slow corners).
+    """
+    vdd = env["vdd"]
+    deck = preamble(env, "model characterisation, front-end centre", ["analog/ctle.sp"])
+    deck += pin_sources("fe", 0, 6, vdd, signed=True)
+    deck += ("Xctle vcm_in vcm_in ctlep ctlen 0 0 0 0 nbias vdd 0 ctle\n"
+             "Xtra ctlep ctlen trap tran fe0 fe1 fe2 fe3 fe4 fe5 nbias vdd 0 tra\n.control\n")
+    for index, code in enumerate(CENTRE_CODES):
+        deck += (alter_pins("fe", code, 6, vdd, signed=True)
+                 + f"op\nlet out = v(trap) - v(tran)\necho centre{index} = $&out\n")
+    deck += ".endc\n.end\n"
+    found = ngspice.measures(simulate(deck, workdir, "centre"), [f"centre{k}" for k in range(len(CENTRE_CODES))])
+    outputs = {code: found[f"centre{k}"] for k, code in enumerate(CENTRE_CODES)}
+    code = nearest_zero(outputs)
+    log(f"front end characterised at fe_offset code {code}, tra output {outputs[code] * 1e3:+.2f} mV "
+        f"at zero input (code 0: {outputs[0] * 1e3:+.2f} mV)")
+    return code
+
+
+def direct_current(env, workdir, log, held=0):
     vdd = env["vdd"]
     deck = preamble(env, "model characterisation, DC", ["analog/ctle.sp"])
     deck += f"""Vsweep sweep 0 0
 
-* ctle and tra, the ctle input driven about vcm_in; fe5 alone and fe0 to fe4 together
+* ctle and tra, the ctle input driven about vcm_in, the offset DAC on the held code
 Eip ip vcm_in sweep 0 0.5
 Ein in vcm_in sweep 0 -0.5
 Xctle ip in ctlep ctlen 0 0 0 0 nbias vdd 0 ctle
-Vfe5 fe5 0 0
-Vfelow felow 0 0
-Xtra ctlep ctlen trap tran felow felow felow felow felow fe5 nbias vdd 0 tra
+{pin_sources("fe", held, 6, vdd, signed=True)}Xtra ctlep ctlen trap tran fe0 fe1 fe2 fe3 fe4 fe5 nbias vdd 0 tra
 
 * a summer and its slicers on the tra; every tap bit together
 Vtapp tapp 0 0
@@ -363,18 +415,19 @@ let summer_out = v(sump) - v(sumn)
 let tra_cm = (v(trap) + v(tran)) / 2
 let summer_cm = (v(sump) + v(sumn)) / 2
 wrdata sweep.txt ctle_out tra_out summer_out tra_cm summer_cm
-dc vfe5 0 {vdd} {vdd} vfelow 0 {vdd} {vdd}
-let fe_in = v(ctlep) - v(ctlen)
-wrdata offset.txt fe_in
-dc vtapp 0 {vdd} {vdd} vtaps 0 {vdd} {vdd}
+"""
+    for index, code in enumerate(DAC_CODES):
+        deck += (alter_pins("fe", code, 6, vdd, signed=True)
+                 + f"op\nlet fe_in = v(ctlep) - v(ctlen)\necho dac{index} = $&fe_in\n")
+    deck += f"""{alter_pins("fe", held, 6, vdd, signed=True)}dc vtapp 0 {vdd} {vdd} vtaps 0 {vdd} {vdd}
 let tap_out = v(sump) - v(sumn)
 wrdata tap.txt tap_out
 .endc
 .end
 """
-    for name in ("sweep.txt", "offset.txt", "tap.txt"):
+    for name in ("sweep.txt", "tap.txt"):
         (workdir / name).unlink(missing_ok=True)
-    ngspice.run(deck, workdir, "direct_current")
+    output = simulate(deck, workdir, "direct_current")
 
     sweep, (ctle_out, tra_out, summer_out, tra_cm, summer_cm) = read_real(workdir / "sweep.txt", 5)
     if len(sweep) != int(round(2 * SWEEP_SPAN / SWEEP_STEP)) + 1:
@@ -383,22 +436,27 @@ wrdata tap.txt tap_out
     result = {"tra_cm": float(tra_cm[middle]), "summer_cm": float(summer_cm[middle])}
     log(f"common modes: tra output {result['tra_cm']:.4f} V, summer output {result['summer_cm']:.4f} V")
     result["ctle_transfer"] = transfer_table("ctle", sweep, ctle_out, log)
-    result["tra_transfer"] = transfer_table("tra", ctle_out, tra_out, log)
+    # the tra's table is taken about its own zero crossing, which a large planted offset moves
+    # far from zero input
+    try:
+        tra_zero = zero_crossing(ctle_out, tra_out)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"tra at fe_offset code {held}: {error}") from None
+    result["tra_transfer"] = transfer_table("tra", ctle_out - tra_zero, tra_out, log)
     result["summer_transfer"] = transfer_table("summer", tra_out, summer_out, log)
 
-    # offset DAC referred to the tra input, at codes 0, -32 (fe5), 31 (fe0 to fe4) and -1 (all)
-    _, (offset,) = read_real(workdir / "offset.txt", 1)
-    if len(offset) != 4:
-        raise CharacteriseError(f"offset sweep has {len(offset)} points, not 4")
-    codes = [0, -32, 31, -1]
-    slope, intercept = np.polyfit(codes, offset, 1)
-    spread = float(np.max(np.abs(np.polyval([slope, intercept], codes) - offset)))
+    # offset DAC referred to the tra input, at codes 0, -32, 31 and -1
+    found = ngspice.measures(output, [f"dac{k}" for k in range(len(DAC_CODES))])
+    offset = np.array([found[f"dac{k}"] for k in range(len(DAC_CODES))])
+    slope, intercept = np.polyfit(DAC_CODES, offset, 1)
+    spread = float(np.max(np.abs(np.polyval([slope, intercept], DAC_CODES) - offset)))
     # the front end's own offset, referred to the tra input: the ctle's at code 0 and the tra's
     tra_table = result["tra_transfer"]
     result["fe_step"] = float(slope)
-    result["fe_offset"] = float(offset[0] + tra_table["offset"] / tra_table["slope"])
+    result["fe_offset"] = float(offset[0] - tra_zero + tra_table["offset"] / tra_table["slope"])
     log(f"fe_offset: {slope * 1e3:+.3f} mV a code at the tra input, front end's offset there "
-        f"{result['fe_offset'] * 1e3:+.3f} mV, worst deviation from the line {spread * 1e3:.2f} mV")
+        f"{result['fe_offset'] * 1e3:+.3f} mV (tra zero at {tra_zero * 1e3:+.3f} mV in), "
+        f"worst deviation from the line {spread * 1e3:.2f} mV")
     if not 0.5e-3 < abs(slope) < 20e-3:
         raise CharacteriseError(f"fe_offset step {slope * 1e3:.3g} mV is out of range")
 
@@ -470,7 +528,7 @@ wrdata pulse.txt pulse
 """
     for name in ("pulse.txt", "low.txt"):
         (workdir / name).unlink(missing_ok=True)
-    ngspice.run(deck, workdir, "channel_pulse")
+    simulate(deck, workdir, "channel_pulse")
     _, (low,) = read_complex(workdir / "low.txt", 1, rows=1)
     low_gain = float(abs(low[0]))
     time, (pulse,) = read_real(workdir / "pulse.txt", 1)
@@ -578,7 +636,7 @@ wrdata {tag}.txt {' '.join(vectors)}
 .end
 """
     (workdir / f"{tag}.txt").unlink(missing_ok=True)
-    ngspice.run(deck, workdir, tag)
+    simulate(deck, workdir, tag)
     time, columns = read_real(workdir / f"{tag}.txt", len(vectors))
     if time[-1] < stop * 0.999:
         raise CharacteriseError(f"{tag} ended at {time[-1]:.4g} s")
@@ -719,7 +777,7 @@ wrdata timing.txt {' '.join(vectors)}
 .end
 """
     (workdir / "timing.txt").unlink(missing_ok=True)
-    ngspice.run(deck, workdir, "timing")
+    simulate(deck, workdir, "timing")
     time, (ckp, ck, ckb, q_even, q_odd, sum_even, odd_input, tapped) = read_real(
         workdir / "timing.txt", len(vectors))
     if time[-1] < stop * 0.999:
@@ -905,11 +963,17 @@ def main(argv=None):
     log = Log(outdir / "characterise.log")
     log(f"corner {env['SIGNOFF_CORNER']}, vdd {env['vdd']} V, header {env['SIGNOFF_HEADER']}, "
         f"netlist {env['SIGNOFF_NETLIST']}")
+    for name, value in ngspice.scale_overrides().items():
+        log(f"{name} {value:g}, outside the corner")
+    plant = lane.plant_from_env()
+    if plant:
+        log(f"front-end plant: delvtrand {plant.delvtrand * 1e3:+.2f} mV on the {plant.site} input device")
 
     results = {}
     for name, action in (
-        ("DC", lambda: direct_current(env, workdir, log)),
-        ("small signal", lambda: small_signal(env, workdir, log)),
+        ("centre", lambda: centre_code(env, workdir, log)),
+        ("DC", lambda: direct_current(env, workdir, log, results["centre"])),
+        ("small signal", lambda: small_signal(env, workdir, log, results["centre"])),
         ("channel", lambda: channel_pulse(env, workdir, results["small signal"], log)),
         ("thresholds", lambda: thresholds(env, workdir, results["small signal"], results["DC"], log)),
         ("timing", lambda: timing(env, workdir, results["small signal"], results["DC"],
@@ -925,6 +989,9 @@ def main(argv=None):
     header = [f"Generated by `{command}` in signoff's environment at the {env['SIGNOFF_CORNER']} corner; "
               "do not edit, rerun it.",
               f"corner {env['SIGNOFF_CORNER']}, vdd {env['vdd']} V"]
+    header += [f"{name} {value:g}, outside the corner" for name, value in ngspice.scale_overrides().items()]
+    if plant:
+        header.append(f"front-end plant: delvtrand {plant.delvtrand:.6g} V on the {plant.site} input device")
     params.write(outdir / "params.txt", rows, header)
     if args.case:
         params.write(args.case, rows, header)

@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -103,10 +105,20 @@ def test_flight_cut_keeps_the_word_boundary():
     assert lane.FLIGHT_CUT_UI % 8 == 0
 
 
+ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+@pytest.fixture(autouse=True)
+def plain_environment(monkeypatch):
+    # set empty rather than deleted, so that what the bench itself sets is undone afterwards
+    for name in ("WIRE_SCALE", "RES_SCALE", "LANE_WIRE_SCALE", "LANE_PLANT", "LANE_PLANT_MV", "LANE_PLANT_SITE"):
+        monkeypatch.setenv(name, "")
+    monkeypatch.setattr(lane.ngspice, "_announced", set())
+
+
 def test_deck_uses_the_short_flight():
-    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
     codes = lane.measure.read_codes(lane.ROOT / "tests/cases/lane_codes.txt")
-    text = lane.deck(env, codes, lane.measure.prbs7(lane.BITS), 1)
+    text = lane.deck(ENV, codes, lane.measure.prbs7(lane.BITS))
     flight = lane.short_flight(lane.CHANNEL.read_text())
     assert f"Xchannel txp txn rxp rxn channel line_delay={flight:.5e}" in text
     assert float(f"{flight:.5e}") == pytest.approx(flight, rel=1e-9)
@@ -157,3 +169,168 @@ def test_follow_refuses_a_garbled_progress_line():
     lines = ["Initial Transient Solution\n", " Reference value :  1.2x3e-10\n"]
     with pytest.raises(lane.ngspice.SimulationError):
         lane.follow(lines, 1e-9, lambda message: None)
+
+
+def lane_deck(bits=lane.BITS):
+    codes = lane.measure.read_codes(lane.ROOT / "tests/cases/lane_codes.txt")
+    return lane.deck(ENV, codes, lane.measure.prbs7(bits))
+
+
+# wire scale and the doubled-wire lane
+
+def test_deck_follows_wire_scale(monkeypatch, capsys):
+    assert ".param wire_scale=1\n" in lane_deck()
+    monkeypatch.setenv("WIRE_SCALE", "2")
+    assert ".param wire_scale=2\n" in lane_deck()
+    assert capsys.readouterr().out == "wire_scale = 2\n"
+
+
+def test_short_deck_stops_after_its_bits():
+    stop = lane.START + lane.SHORT_BITS * lane.UI
+    assert f" {stop:.4e} 0 1.0e-12\n" in lane_deck(lane.SHORT_BITS)
+    assert f" {lane.START + lane.BITS * lane.UI:.4e} 0 1.0e-12\n" in lane_deck()
+
+
+def test_short_run_keeps_a_word_over_127_bits():
+    # 182 UI compared 18 words at ss_hot with doubled wires, and a word is 8 UI
+    assert lane.SHORT_BITS == 182 - 8
+    assert 16 * 8 >= 127
+
+
+@pytest.mark.parametrize("argv", [["--triple"], ["--model", "--double"], ["double"]])
+def test_main_refuses_unknown_arguments(argv):
+    with pytest.raises(ValueError, match="usage"):
+        lane.main(argv)
+
+
+def test_main_refuses_the_old_wire_scale_name(monkeypatch):
+    monkeypatch.setenv("LANE_WIRE_SCALE", "2")
+    with pytest.raises(ValueError, match="WIRE_SCALE"):
+        lane.main([])
+
+
+def test_double_refuses_another_wire_scale(monkeypatch):
+    monkeypatch.setenv("WIRE_SCALE", "3")
+    with pytest.raises(ValueError, match="wire_scale 2"):
+        lane.main(["--double"])
+
+
+def test_double_sets_wire_scale_for_the_characteriser(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    # stops at signoff's environment, after the wire scale is set
+    with pytest.raises(lane.ngspice.SimulationError, match="not run by signoff"):
+        lane.main(["--double"])
+    assert os.environ["WIRE_SCALE"] == "2"
+
+
+# front-end offset plant
+
+def test_parse_plant():
+    assert lane.parse_plant("ctle_stage1 0.045") == lane.Plant("ctle_stage1", 0.045)
+    assert lane.parse_plant(" tra  -0.12 ") == lane.Plant("tra", -0.12)
+
+
+@pytest.mark.parametrize("text", ["ctle_stage2 0.04", "tra", "tra 0.04 0.05", "tra 40m", "tra nan", "tra 0.7", ""])
+def test_parse_plant_refuses_garbled_text(text):
+    with pytest.raises(ValueError):
+        lane.parse_plant(text)
+
+
+def test_instances_find_the_blocks_inside_the_lane():
+    found = lane.instances(lane_deck())
+    assert found["rx_lane"] == ["xlane"]
+    assert found["ctle"] == ["xlane.xctle"]
+    assert found["tra"] == ["xlane.xtra"]
+    assert found["channel"] == ["xchannel"]
+
+
+def test_rx_lane_holds_the_blocks_by_these_names():
+    lines = [line.split() for line in (lane.ROOT / "analog/rx_lane.sp").read_text().splitlines()]
+    for cell, name in lane.LANE_BLOCKS.items():
+        assert any(words and words[0].lower() == name and words[-1] == cell for words in lines)
+
+
+def test_instances_skip_subcircuit_bodies_and_join_continuations():
+    text = (".subckt wrap a b\nXinner a b ctle\n.ends wrap\n"
+            "Xone p n op on\n+ c0 c1 c2 c3 nbias vdd 0 ctle\nXtwo p n x y 0 0 0 0 nbias vdd 0 ctle gain=2\n")
+    assert lane.instances(text) == {"ctle": ["xone", "xtwo"]}
+
+
+def test_with_plant_alters_every_copy_before_the_analyses():
+    text = ("* deck\nXctle0 a b c d 0 0 0 0 nbias vdd 0 ctle\nXctle1 a b e f 0 0 0 0 nbias vdd 0 ctle\n"
+            "Xtra c d g h 0 0 0 0 0 0 nbias vdd 0 tra\n.control\nop\n.endc\n.end\n")
+    planted, devices = lane.with_plant(text, lane.Plant("ctle_stage1", 0.03))
+    assert devices == ["n.xctle0.xstage1.ninp", "n.xctle1.xstage1.ninp"]
+    assert (".control\nalter @n.xctle0.xstage1.ninp[delvtrand] = 0.03\n"
+            "alter @n.xctle1.xstage1.ninp[delvtrand] = 0.03\nop\n") in planted
+    planted, devices = lane.with_plant(text, lane.Plant("tra", -0.12))
+    assert devices == ["n.xtra.ninp"]
+    assert ".control\nalter @n.xtra.ninp[delvtrand] = -0.12\nop\n" in planted
+
+
+def test_with_plant_in_the_lane_deck():
+    planted, devices = lane.with_plant(lane_deck(), lane.Plant("ctle_stage1", 0.05))
+    assert devices == ["n.xlane.xctle.xstage1.ninp"]
+    assert ".control\nalter @n.xlane.xctle.xstage1.ninp[delvtrand] = 0.05\nset wr_singlescale\n" in planted
+
+
+def test_with_plant_leaves_other_decks_alone():
+    text = "* deck\nXslicer a b ck p n strongarm\n.control\nop\n.endc\n"
+    assert lane.with_plant(text, lane.Plant("tra", 0.1)) == (text, [])
+    assert lane.with_plant(lane_deck(), None) == (lane_deck(), [])
+
+
+def test_with_plant_needs_one_control_block():
+    text = "* deck\nXtra c d g h 0 0 0 0 0 0 nbias vdd 0 tra\n.op\n.end\n"
+    with pytest.raises(lane.ngspice.SimulationError):
+        lane.with_plant(text, lane.Plant("tra", 0.1))
+
+
+def test_plant_value_on_a_line_and_a_saturating_curve():
+    values = 0.02 * np.arange(1, 11)
+    assert lane.plant_value(values, 0.2 * values, 0.01) == pytest.approx(0.05)
+    assert lane.plant_value(-values, -0.2 * values, -0.01) == pytest.approx(-0.05)
+    # within the first step the line runs from zero
+    assert lane.plant_value(values, 0.2 * values, 0.002) == pytest.approx(0.01)
+    curve = 0.03 * np.tanh(values / 0.1)
+    assert lane.plant_value(values, curve, 0.015) == pytest.approx(0.1 * np.arctanh(0.5), rel=0.03)
+    assert lane.plant_value(values, curve, 0.0) == 0.0
+
+
+def test_plant_value_refuses_what_it_cannot_reach():
+    values = 0.02 * np.arange(1, 11)
+    with pytest.raises(ValueError, match="at most"):
+        lane.plant_value(values, 0.2 * values, 0.12)
+    # the wrong sign of offset for the grid
+    with pytest.raises(ValueError):
+        lane.plant_value(values, 0.2 * values, -0.01)
+    with pytest.raises(ValueError, match="does not rise"):
+        lane.plant_value(values, np.array([0.01, 0.005, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08, 0.09]), 0.015)
+
+
+def test_lane_plant_at_the_tra_is_its_own_offset(monkeypatch):
+    monkeypatch.setenv("LANE_PLANT_MV", "-120")
+    monkeypatch.setenv("LANE_PLANT_SITE", "tra")
+    plant, offset = lane.lane_plant(ENV, "unused")
+    assert plant == lane.Plant("tra", -0.12)
+    assert offset == pytest.approx(-0.12)
+    assert os.environ["LANE_PLANT"] == "tra -0.12"
+
+
+def test_lane_plant_is_none_without_a_setting():
+    assert lane.lane_plant(ENV, "unused") == (None, None)
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"LANE_PLANT_MV": "120", "LANE_PLANT": "tra 0.12"}, "not both"),
+    ({"LANE_PLANT_MV": "12O"}, "not a number"),
+    ({"LANE_PLANT_MV": "inf"}, "not finite"),
+    ({"LANE_PLANT_MV": "40", "LANE_PLANT_SITE": "ctle_stage2"}, "LANE_PLANT_SITE"),
+    ({"LANE_PLANT_MV": "700", "LANE_PLANT_SITE": "tra"}, "beyond"),
+])
+def test_lane_plant_refuses_garbled_settings(monkeypatch, settings, message):
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(ValueError, match=message):
+        lane.lane_plant(ENV, "unused")

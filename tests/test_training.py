@@ -81,3 +81,14 @@ def test_phase_for_a_sampling_instant():
         phase = training.phase_steps_for(sample, values)
         assert (phase + 6 - training.LAUNCH - sample) % training.STEPS_PER_UI == 0
     assert training.phase_steps_for(10.0, values) != training.phase_steps_for(11.0, values)
+
+
+def test_run_keeps_its_output_in_the_run_folder(tmp_path):
+    import sys
+
+    work, elsewhere = tmp_path / "run", tmp_path / "root"
+    work.mkdir()
+    elsewhere.mkdir()
+    training.run([sys.executable, "-c", "import os; print(os.getcwd())"], work, "probe", cwd=elsewhere)
+    assert (work / "probe.out").read_text().strip() == str(elsewhere)
+    assert not (elsewhere / "probe.out").exists()

@@ -1,0 +1,33 @@
+import numpy as np
+import pytest
+
+from model import characterise
+
+
+def test_nearest_zero_in_both_orders():
+    assert characterise.nearest_zero({-4: 0.020, 0: 0.26, 4: 0.5}) == -4
+    assert characterise.nearest_zero({-4: -0.5, 0: -0.26, 4: -0.020}) == 4
+    # a tie goes to the smaller code
+    assert characterise.nearest_zero({-4: -0.01, 0: 0.01, 4: 0.03}) == 0
+
+
+@pytest.mark.parametrize("outputs", [{}, {0: float("nan"), 4: 0.01}])
+def test_nearest_zero_refuses_garbled_outputs(outputs):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.nearest_zero(outputs)
+
+
+def test_zero_crossing_of_a_shifted_limiter():
+    x = np.linspace(-0.2, 0.05, 51)
+    assert characterise.zero_crossing(x, 0.2 * np.tanh((x + 0.12) / 0.05)) == pytest.approx(-0.12, abs=1e-4)
+    assert characterise.zero_crossing(x, 0.2 * np.tanh((x - 0.03) / 0.05)) == pytest.approx(0.03, abs=1e-4)
+
+
+@pytest.mark.parametrize("y", [
+    0.2 * np.tanh((np.linspace(-0.07, 0.07, 29) + 0.12) / 0.05),
+    -0.2 * np.tanh(np.linspace(-0.07, 0.07, 29) / 0.05),
+    np.zeros(29),
+])
+def test_zero_crossing_refuses_a_sweep_that_misses_zero_or_falls(y):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.zero_crossing(np.linspace(-0.07, 0.07, 29), y)
