@@ -10,7 +10,7 @@ empty :=
 SLOW_LIST := $(subst $(empty) $(empty),$(comma),$(SLOW))
 
 .PHONY: setup build model_params model_plots lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
-        slicer dfe_loop demux_timing review_r1 review_r2 review_r7 crossed lane_offset eye_res085 wire_margins budget clean
+        slicer dfe_loop demux_timing review_r1 review_r2 review_r7 review_r13 crossed lane_offset eye_res085 wire_margins budget clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -94,6 +94,9 @@ review_r2: setup
 
 review_r7: setup
 	for corner in $(SLOW); do $(SIGNOFF) sim $(CONFIG) dfe_loop --corner $$corner || exit 1; done
+
+review_r13: setup
+	$(SIGNOFF) sim $(CONFIG) summer_offset --corner ss_hot
 
 # jitter and noise budget at the slow corners, outside CI, for the datasheet
 budget: setup build
