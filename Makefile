@@ -10,7 +10,7 @@ empty :=
 SLOW_LIST := $(subst $(empty) $(empty),$(comma),$(SLOW))
 
 .PHONY: setup build model_params model_plots lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
-        slicer dfe_loop demux_timing review_r1 review_r2 review_r7 review_r13 crossed lane_offset eye_res085 wire_margins budget clean
+        slicer dfe_loop demux_timing review_r1 review_r2 review_r7 review_r12 review_r13 offset crossed lane_offset eye_res085 wire_margins budget clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -94,6 +94,23 @@ review_r2: setup
 
 review_r7: setup
 	for corner in $(SLOW); do $(SIGNOFF) sim $(CONFIG) dfe_loop --corner $$corner || exit 1; done
+
+# +10 mV of delvtrand on one threshold-pair finger, then on one input-pair finger; each run
+# prints plant_shift_mv, the threshold shift at the slicer input
+R12_PLANTS := Nauxp0 Ninp0
+
+review_r12: setup
+	for device in $(R12_PLANTS); do \
+		SLICER_PLANT=$$device=0.01 $(SIGNOFF) sim $(CONFIG) slicer --corner ss_hot --out build/review_r12/$$device || exit 1; \
+	done
+
+# the 30-seed mismatch run at every corner, outside CI (10 to 15 CPU minutes a corner)
+OFFSET_CONFIG := bench/offset.toml
+OFFSET_CORNERS ?= tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+offset: setup
+	$(PYTHON) -m pytest -q tests/test_offset_bench.py
+	$(SIGNOFF) sim $(OFFSET_CONFIG) offset --corner $(OFFSET_CORNERS) -j 1 --out build/offset
 
 review_r13: setup
 	$(SIGNOFF) sim $(CONFIG) summer_offset --corner ss_hot

@@ -1,5 +1,7 @@
 """Slicer clock to q, trim range and threshold range at one corner."""
 
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -47,6 +49,67 @@ SEARCHES = [
     ("dlev_max", 0, 63, 0.0, 0.36),
 ]
 
+# SLICER_PLANT="Nauxp=0.01" puts delvtrand (V) on that device of every search slicer. Two
+# more slicers, one planted and one not, each clocked like the lane, give the threshold shift.
+PLANT_VARIABLE = "SLICER_PLANT"
+PLANTED_CELL = "strongarm_planted"
+PLANT_LIMIT = 0.1
+PLANTED_PAIR = [
+    ("planted", 0, 0, -0.1, 0.1),
+    ("unplanted", 0, 0, -0.1, 0.1),
+]
+OWN_CLOCK = ("timing", "planted", "unplanted")
+
+
+def parse_plants(text):
+    """Device name and delvtrand of each comma-separated NAME=VOLTS entry."""
+    plants = {}
+    for entry in text.split(","):
+        name, equals, value = (part.strip() for part in entry.partition("="))
+        if not equals or not re.fullmatch(r"[Nn]\w*", name):
+            raise ValueError(f"{PLANT_VARIABLE} entry {entry.strip()!r} is not NAME=VOLTS on an N device")
+        try:
+            volts = float(value)
+        except ValueError:
+            raise ValueError(f"{PLANT_VARIABLE} entry {entry.strip()!r} has no number") from None
+        # 10 written for 10 mV would be a 10 V plant
+        if not abs(volts) <= PLANT_LIMIT:
+            raise ValueError(f"{PLANT_VARIABLE} entry {entry.strip()!r} is beyond {PLANT_LIMIT} V")
+        if name.lower() in (known.lower() for known in plants):
+            raise ValueError(f"{PLANT_VARIABLE} names {name} twice")
+        plants[name] = volts
+    return plants
+
+
+def planted_cell(netlist_text, plants, cell="strongarm"):
+    """The cell's subcircuit out of the netlist, renamed, with delvtrand on the planted devices."""
+    lines = netlist_text.splitlines()
+    starts = [k for k, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", cell]]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} definitions of subcircuit {cell} in the netlist")
+    start = starts[0]
+    ends = [k for k in range(start + 1, len(lines)) if lines[k].split()[:1] and lines[k].split()[0].lower() == ".ends"]
+    if not ends:
+        raise ValueError(f"subcircuit {cell} has no .ends")
+    body = lines[start : ends[0] + 1]
+    body[0] = " ".join([".subckt", PLANTED_CELL] + body[0].split()[2:])
+    body[-1] = f".ends {PLANTED_CELL}"
+    volts = {name.lower(): value for name, value in plants.items()}
+    found = set()
+    for k, line in enumerate(body):
+        words = line.split()
+        if not words or words[0].lower() not in volts:
+            continue
+        device, _, comment = line.partition("$")
+        if "delvtrand" in device.lower():
+            raise ValueError(f"{words[0]} already carries a delvtrand")
+        body[k] = f"{device.rstrip()} delvtrand={volts[words[0].lower()]:.6g}" + (f" ${comment}" if comment else "")
+        found.add(words[0].lower())
+    missing = [name for name in plants if name.lower() not in found]
+    if missing:
+        raise ValueError(f"no device {', '.join(missing)} in subcircuit {cell}")
+    return "\n".join(body) + "\n"
+
 
 def source(name, levels):
     """Differential PWL input behind INPUT_OHMS a side, each level held for one clock period."""
@@ -64,12 +127,12 @@ def source(name, levels):
     return lines
 
 
-def slicer(name, trim, dlev, clock, lane_loads):
+def slicer(name, trim, dlev, clock, lane_loads, cell="strongarm"):
     """A slicer and its latch; with lane_loads, also the demux flop and the twin slicer."""
     codes = ["vdd" if bit else "0" for bit in bits_of(trim, 6, signed=True)]
     codes += ["vdd" if bit else "0" for bit in bits_of(dlev, 6)]
     lines = [
-        f"Xslicer_{name} inp_{name} inn_{name} {clock} outp_{name} outn_{name} {' '.join(codes)} vdd 0 strongarm",
+        f"Xslicer_{name} inp_{name} inn_{name} {clock} outp_{name} outn_{name} {' '.join(codes)} vdd 0 {cell}",
         f"Xlatch_{name} outn_{name} outp_{name} q_{name} qb_{name} vdd 0 sr_latch",
         f"Ctap_q_{name} q_{name} 0 {{{TAP_LOAD}*cap_scale}}",
         f"Ctap_qb_{name} qb_{name} 0 {{{TAP_LOAD}*cap_scale}}",
@@ -84,8 +147,24 @@ def slicer(name, trim, dlev, clock, lane_loads):
     return lines
 
 
-def simulate(env, workdir, tag, searches, timing_levels=None):
-    """One transient: the search slicers share a clock buffer, the timing slicer has its own."""
+def own_clock(name):
+    """A clock buffer of the slicer's own, loaded like the lane's."""
+    return [
+        f"Rckp_{name} ckp_src ckp_{name} {CLOCK_OHMS}",
+        f"Rckn_{name} ckn_src ckn_{name} {CLOCK_OHMS}",
+        f"Xbuf_{name} ckp_{name} ckn_{name} ck_{name} ckb_{name} vdd 0 clk_buf",
+        f"Cpins_{name} ck_{name} 0 {{{FLOP_PINS}*cap_scale}}",
+    ]
+
+
+def simulate(env, workdir, tag, searches, timing_levels=None, planted=None):
+    """One transient: the search slicers share a clock buffer, and the timing slicer and the
+    planted pair have each their own, clocked like the lane.
+
+    With planted, the subcircuit text of the planted cell, every search slicer is that cell
+    except the one named unplanted. The timing slicer and every twin stay the plain cell,
+    because a plant can move the threshold across the timing slicer's input.
+    """
     vdd = env["vdd"]
     cycles = WARMUP + max([len(levels) for _, _, _, levels in searches] + [len(timing_levels or [])])
     stop = CLOCK_START + (cycles + 0.1) * PERIOD
@@ -93,6 +172,10 @@ def simulate(env, workdir, tag, searches, timing_levels=None):
         f"* slicer run {tag}",
         header_lines(env).rstrip(),
         "",
+    ]
+    if planted:
+        lines += ["* planted slicer", planted.rstrip(), ""]
+    lines += [
         "Vdd vdd 0 {vdd}",
         f"Vckp ckp_src 0 pulse({{vdd}} 0 {CLOCK_FALL} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE} {PERIOD})",
         f"Vckn ckn_src 0 pulse(0 {{vdd}} {CLOCK_FALL} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE} {PERIOD})",
@@ -101,26 +184,23 @@ def simulate(env, workdir, tag, searches, timing_levels=None):
         "Xbuf ckp ckn ck ckb vdd 0 clk_buf",
         "",
     ]
-    slicers = list(searches)
-    if timing_levels:
-        slicers.append(("timing", 0, 0, timing_levels))
-        lines += [
-            "* timing slicer, clocked like the lane",
-            f"Rckp_timing ckp_src ckp_timing {CLOCK_OHMS}",
-            f"Rckn_timing ckn_src ckn_timing {CLOCK_OHMS}",
-            "Xbuf_timing ckp_timing ckn_timing ck_timing ckb_timing vdd 0 clk_buf",
-            f"Cpins_timing ck_timing 0 {{{FLOP_PINS}*cap_scale}}",
-        ]
-        lines += source("timing", timing_levels)
-        lines += slicer("timing", 0, 0, "ck_timing", True)
-        lines.append("")
-    for name, trim, dlev, levels in searches:
-        lines.append(f"* slicer {name}")
+    slicers = ([("timing", 0, 0, timing_levels)] if timing_levels else []) + list(searches)
+    clocks = ["ck"]
+    for name, trim, dlev, levels in slicers:
+        cell = PLANTED_CELL if planted and name not in ("timing", "unplanted") else "strongarm"
+        clock = "ck"
+        if name in OWN_CLOCK:
+            clock = f"ck_{name}"
+            clocks.append(clock)
+            lines.append(f"* slicer {name}, clocked like the lane")
+            lines += own_clock(name)
+        else:
+            lines.append(f"* slicer {name}")
         lines += source(name, levels)
-        lines += slicer(name, trim, dlev, "ck", False)
+        lines += slicer(name, trim, dlev, clock, name in OWN_CLOCK, cell)
         lines.append("")
 
-    vectors = ["v(ck)", "v(ck_timing)" if timing_levels else "v(ck)"]
+    vectors = [f"v({clock})" for clock in clocks]
     for name, _, _, _ in slicers:
         vectors += [f"v(outp_{name})", f"v(outn_{name})", f"v(q_{name})"]
     lines += [
@@ -137,8 +217,8 @@ def simulate(env, workdir, tag, searches, timing_levels=None):
         raise SimulationError(f"{tag} stopped at {t[-1]:.4g} s")
     waves = {}
     for k, (name, _, _, levels) in enumerate(slicers):
-        ck = values[:, 1] if name == "timing" else values[:, 0]
-        outp, outn, q = values[:, 2 + 3 * k : 5 + 3 * k].T
+        ck = values[:, clocks.index(f"ck_{name}") if name in OWN_CLOCK else 0]
+        outp, outn, q = values[:, len(clocks) + 3 * k : len(clocks) + 3 * k + 3].T
         waves[name] = (ck, outp, outn, q, len(levels))
     return t, waves
 
@@ -186,21 +266,31 @@ def main():
     workdir = Path(env["SIGNOFF_DIR"])
     vdd = env["vdd"]
 
-    windows = {name: (low, high) for name, _, _, low, high in SEARCHES}
+    searched = list(SEARCHES)
+    planted = None
+    if os.environ.get(PLANT_VARIABLE, "").strip():
+        plants = parse_plants(os.environ[PLANT_VARIABLE])
+        planted = planted_cell(Path(env["SIGNOFF_NETLIST"]).read_text(), plants)
+        searched += PLANTED_PAIR
+        print("slicer: planted " + ", ".join(f"delvtrand {volts * 1e3:+.2f} mV on {name}" for name, volts in plants.items())
+              + " in every search slicer; the timing slicer, the twins and the slicer named unplanted are plain")
+
+    windows = {name: (low, high) for name, _, _, low, high in searched}
     timing_levels = [TIMING_INPUT if k % 2 == 0 else -TIMING_INPUT for k in range(LEVELS)]
     clk_to_out = clk_to_q = latch = None
 
     # each round tries LEVELS inputs inside every window and keeps the step where the decision turns to 1
     for round_index in range(ROUNDS):
         searches = []
-        for name, trim, dlev, _, _ in SEARCHES:
+        for name, trim, dlev, _, _ in searched:
             levels = search_levels(*windows[name])
             searches.append((name, trim, dlev, levels[::-1] if name == "falling" else levels))
-        t, waves = simulate(env, workdir, f"round{round_index}", searches, timing_levels if round_index == 0 else None)
+        t, waves = simulate(env, workdir, f"round{round_index}", searches, timing_levels if round_index == 0 else None,
+                            planted)
 
         if round_index == 0:
             clk_to_out, clk_to_q, latch = timing(t, waves["timing"], vdd)
-        for name, _, _, _, _ in SEARCHES:
+        for name, _, _, _, _ in searched:
             low, high = windows[name]
             levels = search_levels(low, high)
             bits = decisions(t, waves[name], vdd)[0]
@@ -228,6 +318,8 @@ def main():
     print(f"trim_range_pos_mv = {trim_pos * 1e3:.2f}")
     print(f"dlev_range_mv = {dlev_range * 1e3:.2f}")
     print(f"dlev_step_mv = {dlev_range / 63 * 1e3:.3f}")
+    if planted:
+        print(f"plant_shift_mv = {(threshold['planted'] - threshold['unplanted']) * 1e3:.2f}")
 
 
 if __name__ == "__main__":

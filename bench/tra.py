@@ -469,6 +469,31 @@ def sweep_tag(ratio):
     return "r" + f"{ratio:.1f}".replace(".", "p")
 
 
+def small_signal(figures, point, applied, planted, code, corrected):
+    """Gain, peaking and bandwidth of the stage, of R1 alone and with the offset planted."""
+    gain, peaking, bandwidth = figures["t"]
+    print(f"tra_gain_db = {gain:.3f}")
+    print(f"tra_peaking_db = {peaking:.3f}")
+    print(f"tra_bw_ghz = {bandwidth / 1e9:.3f}")
+    print(f"tra_out_cm_v = {(point['v(trapt)'] + point['v(trant)']) / 2:.4f}")
+    print(f"tra_in_cm_v = {(point['v(ctlept)'] + point['v(ctlent)']) / 2:.4f}")
+    print(f"bandwidth_ratio = {bandwidth / figures['s'][2]:.3f}")
+
+    gain_r1, peaking_r1, bandwidth_r1 = figures["s"]
+    print(f"tra_r1_gain_db = {gain_r1:.3f}")
+    print(f"tra_r1_peaking_db = {peaking_r1:.3f}")
+    print(f"bandwidth_r1_ghz = {bandwidth_r1 / 1e9:.3f}")
+
+    gain_offset, peaking_offset, bandwidth_offset = figures["o"]
+    print(f"offset_planted_mv = {planted * 1e3:.2f}")
+    print(f"offset_applied_mv = {applied * 1e3:.2f}")
+    print(f"offset_code = {code}")
+    print(f"offset_residual_mv = {corrected['in'] * 1e3:.3f}")
+    print(f"tra_gain_offset_db = {gain_offset:.3f}")
+    print(f"tra_peaking_offset_db = {peaking_offset:.3f}")
+    print(f"tra_bw_offset_ghz = {bandwidth_offset / 1e9:.3f}")
+
+
 def main():
     env = signoff_env()
     workdir = Path(env["SIGNOFF_DIR"])
@@ -499,6 +524,16 @@ def main():
     if abs(held - corrected["in"]) > 0.5e-3:
         raise SimulationError(f"offset chain sits at {held * 1e3:.2f} mV, not {corrected['in'] * 1e3:.2f} mV")
     figures = dict(zip([tag for tag, _, _, _ in ac_set], response(workdir, len(ac_set))))
+    small_signal(figures, point, applied, planted, code, corrected)
+
+    # The jitter rows are held at the slow corners alone, so elsewhere the PRBS runs, most of
+    # the bench's time, are left out of CI. TRA_TRANSIENTS=1 runs them at any corner.
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if not process:
+        raise SimulationError("SIGNOFF_PROCESS unset")
+    if process != "ss" and not sweep and os.environ.get("TRA_TRANSIENTS") != "1":
+        print("tra: PRBS runs left out away from the slow corners (TRA_TRANSIENTS=1 runs them)")
+        return
 
     bits = prbs7(WARMUP_BITS + PRBS_BITS + TAIL_BITS).tolist()
     run(tran_deck(env, "t", "tra", bits), workdir, "tra_tran")
@@ -510,33 +545,12 @@ def main():
     run(tran_deck(env, "s", "tra_shorted", bits), workdir, "tra_tran_r1")
     jitter_r1, difference_r1, count_r1 = jitter_from_tran(workdir, "s")
 
-    gain, peaking, bandwidth = figures["t"]
-    print(f"tra_gain_db = {gain:.3f}")
-    print(f"tra_peaking_db = {peaking:.3f}")
-    print(f"tra_bw_ghz = {bandwidth / 1e9:.3f}")
-    print(f"tra_out_cm_v = {(point['v(trapt)'] + point['v(trant)']) / 2:.4f}")
-    print(f"tra_in_cm_v = {(point['v(ctlept)'] + point['v(ctlent)']) / 2:.4f}")
-    print(f"bandwidth_ratio = {bandwidth / figures['s'][2]:.3f}")
     print(f"jitter_ui = {jitter:.4f}")
     print(f"spread_difference_ui = {difference:.4f}")
     print(f"transitions = {count}")
-
-    gain_r1, peaking_r1, bandwidth_r1 = figures["s"]
-    print(f"tra_r1_gain_db = {gain_r1:.3f}")
-    print(f"tra_r1_peaking_db = {peaking_r1:.3f}")
-    print(f"bandwidth_r1_ghz = {bandwidth_r1 / 1e9:.3f}")
     print(f"jitter_r1_ui = {jitter_r1:.4f}")
     print(f"spread_difference_r1_ui = {difference_r1:.4f}")
     print(f"transitions_r1 = {count_r1}")
-
-    gain_offset, peaking_offset, bandwidth_offset = figures["o"]
-    print(f"offset_planted_mv = {planted * 1e3:.2f}")
-    print(f"offset_applied_mv = {applied * 1e3:.2f}")
-    print(f"offset_code = {code}")
-    print(f"offset_residual_mv = {corrected['in'] * 1e3:.3f}")
-    print(f"tra_gain_offset_db = {gain_offset:.3f}")
-    print(f"tra_peaking_offset_db = {peaking_offset:.3f}")
-    print(f"tra_bw_offset_ghz = {bandwidth_offset / 1e9:.3f}")
     print(f"jitter_offset_ui = {jitter_offset:.4f}")
     print(f"spread_difference_offset_ui = {difference_offset:.4f}")
     print(f"transitions_offset = {count_offset}")

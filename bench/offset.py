@@ -1,0 +1,965 @@
+"""Residual slicer offset after calibration, over a 30-seed mismatch run at one corner."""
+
+import csv
+import hashlib
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench.measure import bits_of
+from bench.ngspice import SimulationError, header_lines, read_wrdata, run, signoff_env
+
+# mismatch run
+SEEDS = (
+    4021, 4022, 4023, 4024, 4025, 4026, 4027, 4028, 4029, 4030,
+    4031, 4032, 4033, 4034, 4035, 4036, 4037, 4038, 4039, 4040,
+    4041, 4042, 4043, 4044, 4045, 4046, 4047, 4048, 4049, 4050,
+)
+SIGMA = 0.010
+
+CELLS = ("bias", "ctle_stage", "tra", "dfe_summer", "strongarm", "sr_latch")
+
+# instances of the lane from the CTLE input to the slicer latches, named as in rx_lane
+PATHS = ("even", "odd")
+SLICERS = ("data", "error")
+INSTANCES = (
+    ("xbias", "bias"),
+    ("xctle.xstage1", "ctle_stage"),
+    ("xctle.xstage2", "ctle_stage"),
+    ("xtra", "tra"),
+    ("xeven.xsummer", "dfe_summer"),
+    ("xodd.xsummer", "dfe_summer"),
+    ("xeven.xdata", "strongarm"),
+    ("xeven.xerror", "strongarm"),
+    ("xodd.xdata", "strongarm"),
+    ("xodd.xerror", "strongarm"),
+    ("xeven.xdata_latch", "sr_latch"),
+    ("xeven.xerror_latch", "sr_latch"),
+    ("xodd.xdata_latch", "sr_latch"),
+    ("xodd.xerror_latch", "sr_latch"),
+)
+
+CODE_BITS = 6
+CTLE_BITS = 4
+CODE_LOW = -(1 << (CODE_BITS - 1))
+CODE_HIGH = (1 << (CODE_BITS - 1)) - 1
+RESIDUAL_TAPS = (0, 16, 32, 48, 63)
+CARRIES = tuple((1 << k) - 1 for k in range(CODE_BITS))
+IREF = 20e-6
+
+# decisions a word of each slicer in offset_cal, and the weight of each in the fe_offset sum
+WORD_DECISIONS = {"data": 16, "error": 4}
+FE_WEIGHT = {"data": 1, "error": 4}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def spice_cpu():
+    """CPU seconds used by finished child processes, the ngspice runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# netlist reading
+
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comments removed."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def read_subckts(text):
+    """Every .subckt of a netlist as name -> (pins, body lines)."""
+    subckts = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"nameless .subckt: {line!r}")
+            if current is not None:
+                raise NetlistError(f".subckt {words[1]} inside .subckt {current[0]}")
+            current = (words[1].lower(), words[2:], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(".ends with no .subckt")
+            name, pins, body = current
+            if name in subckts:
+                raise NetlistError(f"subckt {name} defined twice")
+            subckts[name] = (pins, body)
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise NetlistError(f"subckt {current[0]} has no .ends")
+    return subckts
+
+
+# mismatch draws
+
+def mismatch_draw(seed, device):
+    """Standard normal draw of one device, fixed by the seed and its hierarchical name alone."""
+    key = f"{int(seed)}:{device.lower()}".encode()
+    state = int.from_bytes(hashlib.sha256(key).digest()[:8], "little")
+    return float(np.random.default_rng(state).standard_normal())
+
+
+DELVTRAND = re.compile(r"\s+delvtrand\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def with_delvtrand(line, draw):
+    """A device line with delvtrand in units of mismatch_sigma; a planted value is kept as a sum."""
+    planted = DELVTRAND.search(line)
+    value = f"{draw:+.6f}*mismatch_sigma"
+    if planted:
+        line = DELVTRAND.sub("", line)
+        value = planted.group(1).strip("{}'\"") + value
+    return f"{line} delvtrand={{{value}}}"
+
+
+def instance_copy(subckts, cell, seed, path, out, done=None):
+    """Write a renamed copy of cell for one instance of one seed into out; return its name.
+
+    Each device line (N...) gets its own delvtrand draw. A subcircuit call inside the cell is
+    copied the same way under its own hierarchical name, so a cell with children still works.
+    """
+    cell = cell.lower()
+    if cell not in subckts:
+        raise NetlistError(f"cell {cell} is not in the netlist")
+    done = {} if done is None else done
+    name = f"{cell}__s{seed}_{path.replace('.', '_')}"
+    if name in done:
+        return name
+    pins, body = subckts[cell]
+    lines = []
+    for line in body:
+        words = line.split()
+        first = words[0].lower()
+        if first.startswith("n"):
+            lines.append(with_delvtrand(line, mismatch_draw(seed, f"{path}.{first}")))
+        elif first.startswith("x"):
+            nets = [w for w in words[1:] if "=" not in w and w.lower() != "params:"]
+            child = nets[-1]
+            child_name = instance_copy(subckts, child, seed, f"{path}.{first}", out, done)
+            position = len(words) - 1 - words[::-1].index(child)
+            words[position] = child_name
+            lines.append(" ".join(words))
+        elif first.startswith("m"):
+            raise NetlistError(f"{cell}: device line {words[0]} is not an N line")
+        else:
+            lines.append(line)
+    out.append(f".subckt {name} {' '.join(pins)}")
+    out += lines
+    out.append(f".ends {name}")
+    done[name] = True
+    return name
+
+
+def mismatch_library(netlist_text, seeds=SEEDS):
+    """Per-instance copies of the cells, as SPICE text for each seed, and the copies' names."""
+    subckts = read_subckts(netlist_text)
+    missing = [cell for cell in CELLS if cell not in subckts]
+    if missing:
+        raise NetlistError("cells missing from the netlist: " + ", ".join(missing))
+    texts, names = {}, {}
+    for seed in seeds:
+        out = [
+            f"* per-instance cell copies of seed {seed} of the mismatch run, written by bench.offset",
+            "* every device carries delvtrand = draw * mismatch_sigma, one standard normal draw",
+            "* for each seed and hierarchical device name",
+            f".param mismatch_sigma={SIGMA * 1e3:g}m",
+        ]
+        done = {}
+        for path, cell in INSTANCES:
+            names[seed, path] = instance_copy(subckts, cell, seed, path, out, done)
+        texts[seed] = "\n".join(out) + "\n"
+    return texts, names
+
+
+def nfin_of(line):
+    match = re.search(r"\bnfin\s*=\s*\{?([0-9.eE+-]+)", line, re.IGNORECASE)
+    if not match:
+        raise NetlistError(f"no nfin on {line.split()[0]}")
+    return float(match.group(1))
+
+
+def tail_device(subckts, cell="dfe_summer", bias_pin=-3):
+    """The largest device gated by the cell's bias pin, which carries a pair's tail current."""
+    pins, body = subckts[cell]
+    bias = pins[bias_pin].lower()
+    found = [(nfin_of(line), line.split()[0].lower()) for line in body
+             if line[0] in "nN" and line.split()[2].lower() == bias]
+    if not found:
+        raise NetlistError(f"{cell}: no device is gated by {bias}")
+    return max(found)[1]
+
+
+def check_pins(subckts):
+    """The bench instantiates the cells by position, as rx_lane and rx_path do."""
+    expected = {"bias": 5, "ctle_stage": 11, "tra": 13, "dfe_summer": 15, "strongarm": 19, "sr_latch": 6}
+    for cell, count in expected.items():
+        if len(subckts[cell][0]) != count:
+            raise NetlistError(f"{cell} has {len(subckts[cell][0])} pins, the lane connects {count}")
+
+
+# offset_cal emulation
+
+def signed_code(search, width=CODE_BITS):
+    """Two's complement code of an offset-binary search value."""
+    mid = 1 << (width - 1)
+    raw = search ^ mid
+    return raw - (1 << width) if raw & mid else raw
+
+
+def successive_approximation(balance, clear_when, width=CODE_BITS):
+    """offset_cal's search from the middle code, one trial a bit; the final code and its rail flag."""
+    mid = 1 << (width - 1)
+    search = mid
+    trials = []
+    for index in range(width - 1, -1, -1):
+        bit = 1 << index
+        code = signed_code(search, width)
+        value = balance(code)
+        trials.append((code, value))
+        if clear_when(value):
+            search = (search & ~bit) | (bit >> 1)
+        else:
+            search |= bit >> 1
+    rail = search in (0, (1 << width) - 1)
+    return signed_code(search, width), trials, rail
+
+
+def fe_search(balance, width=CODE_BITS):
+    """fe_offset steps down when the four slicers give more ones than zeros."""
+    return successive_approximation(balance, lambda value: value > 0, width)
+
+
+def trim_search(balance, width=CODE_BITS):
+    """A trim steps up on more ones and down otherwise, a tie included."""
+    return successive_approximation(balance, lambda value: value <= 0, width)
+
+
+def word_balance(kind, one):
+    """Ones minus zeros of one slicer over a word, with a static input."""
+    return WORD_DECISIONS[kind] if one else -WORD_DECISIONS[kind]
+
+
+def all_balance(decisions):
+    """all_balance of offset_cal from {(path, kind): decided one} of the four slicers."""
+    if len(decisions) != len(PATHS) * len(SLICERS):
+        raise ValueError(f"{len(decisions)} slicers decided, the lane has {len(PATHS) * len(SLICERS)}")
+    return sum(FE_WEIGHT[kind] * word_balance(kind, one) for (_, kind), one in decisions.items())
+
+
+def threshold_at(code, measured, slope, coarse):
+    """Threshold at a trim code from the thresholds measured at other codes.
+
+    Between measured codes it lies on the line joining the nearest two, and beyond them one
+    trim step a code from the nearest. The coarse trim-0 threshold, (code, threshold), serves
+    only while nothing else is measured, because a line through it and a measured neighbour
+    can slope the wrong way.
+    """
+    if code in measured:
+        return measured[code]
+    if not measured:
+        return coarse[1] + slope * (code - coarse[0])
+    below = [c for c in measured if c < code]
+    above = [c for c in measured if c > code]
+    if below and above:
+        low, high = max(below), min(above)
+        fraction = (code - low) / (high - low)
+        return measured[low] + fraction * (measured[high] - measured[low])
+    nearest = max(below) if below else min(above)
+    return measured[nearest] + slope * (code - nearest)
+
+
+# figures
+
+def worst(values):
+    """The value of largest magnitude, with its sign, and its index."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError("no values to pick the worst from")
+    if not np.all(np.isfinite(array)):
+        raise ValueError("values hold NaN or infinity")
+    index = int(np.argmax(np.abs(array)))
+    return float(array[index]), index
+
+
+def residuals(threshold, summer_offset):
+    """Residual at the slicer input for each tap code: threshold minus the summer's offset."""
+    if not summer_offset:
+        raise ValueError("no summer offsets")
+    if not math.isfinite(threshold):
+        raise ValueError(f"threshold {threshold} is not finite")
+    result = {}
+    for tap, offset in summer_offset.items():
+        if not math.isfinite(offset):
+            raise ValueError(f"summer offset at tap {tap} is not finite")
+        result[tap] = threshold - offset
+    return result
+
+
+def tap_steps_backwards(weight, carries=CARRIES):
+    """Major carries at which the tap weight falls, from {code: weight}."""
+    missing = [c for c in carries if c not in weight or c + 1 not in weight]
+    if missing:
+        raise ValueError(f"tap weights missing around carries {missing}")
+    return [c for c in carries if weight[c + 1] < weight[c]]
+
+
+def null_crossing(codes, output, applied):
+    """Where output crosses zero over the codes, and the applied value there, interpolated.
+
+    A crossing beyond the codes is extrapolated from the two end codes and flagged.
+    """
+    codes = np.asarray(codes, dtype=float)
+    output = np.asarray(output, dtype=float)
+    applied = np.asarray(applied, dtype=float)
+    if not (codes.shape == output.shape == applied.shape) or codes.size < 2:
+        raise ValueError("codes, outputs and applied values must match, two or more")
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(applied))):
+        raise ValueError("outputs hold NaN or infinity")
+    sign = np.sign(output)
+    change = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
+    if len(change):
+        k = change[0]
+        outside = False
+    else:
+        k = 0 if abs(output[0]) < abs(output[-1]) else len(output) - 2
+        outside = True
+    if output[k + 1] == output[k]:
+        raise ValueError("output does not move with the code")
+    fraction = -output[k] / (output[k + 1] - output[k])
+    return applied[k] + fraction * (applied[k + 1] - applied[k]), outside
+
+
+def sigma(values):
+    array = np.asarray(values, dtype=float)
+    if array.size < 2 or not np.all(np.isfinite(array)):
+        raise ValueError("a sigma needs two or more finite values")
+    return float(np.std(array, ddof=1))
+
+
+# front end by DC analysis, slicers as loads with the clock low
+
+PROBE_DRAIN = 0.2
+C4_TAPS = tuple(sorted({c for c in CARRIES} | {c + 1 for c in CARRIES}))
+
+
+class NeedCode(Exception):
+    """A search asked for a code that has not been simulated yet."""
+
+    def __init__(self, code):
+        super().__init__(code)
+        self.code = code
+
+
+def code_nets(code, signed):
+    return ["vdd" if bit else "0" for bit in bits_of(code, CODE_BITS, signed=signed)]
+
+
+def pins_gated_by(subckts, cell, positions):
+    """Devices of a cell whose gate is one of the pins at the given positions."""
+    pins, body = subckts[cell]
+    gates = {pins[k].lower() for k in positions}
+    found = [line.split()[0].lower() for line in body if line[0] in "nN" and line.split()[2].lower() in gates]
+    if not found:
+        raise NetlistError(f"{cell}: no device gated by {', '.join(sorted(gates))}")
+    return found
+
+
+def summer_lines(name, seed, path, names, inputs, gates, tap, loads, trims):
+    """One summer instance, optionally loaded by its path's two slicers with the clock low."""
+    zero = " ".join(["0"] * CODE_BITS)
+    lines = [f"X{name}_summer {inputs} {gates} {name}_sump {name}_sumn {' '.join(code_nets(tap, False))} "
+             f"s{seed}_nbias vdd 0 {names[seed, f'x{path}.xsummer']}"]
+    if loads:
+        for kind in SLICERS:
+            trim = " ".join(code_nets(trims[path, kind], True))
+            lines.append(f"X{name}_{kind} {name}_sump {name}_sumn 0 {name}_{kind}p {name}_{kind}n "
+                         f"{trim} {zero} vdd 0 {names[seed, f'x{path}.x{kind}']}")
+    return lines
+
+
+def seed_lines(seed, names, fe, trims, copies=()):
+    """One seed from the bias cell to the slicers, at one fe_offset code and tap 0.
+
+    Each copy is a further summer on the triple-resonance outputs, which load nothing at DC,
+    at its own tap code and tap gate state, with or without its slicers.
+    """
+    # The probe is a device with no mismatch on the seed's nbias, so its current spreads with
+    # the bias cell alone. The lane's inputs sit at vcm_in in calibration, as rx_term holds them.
+    p = f"s{seed}_"
+    ctle_code = " ".join(["0"] * CTLE_BITS)
+    lines = [
+        f"* seed {seed}, error slicers at dlev 0 as calibration runs them",
+        f"I{p}ref 0 {p}iref {IREF}",
+        f"X{p}bias {p}iref {p}nbias {p}vcm vdd 0 {names[seed, 'xbias']}",
+        f"N{p}probe probe_drain {p}nbias 0 0 nmos_lvt l=20n nfin=4",
+        f"X{p}stage1 {p}vcm {p}vcm {p}middlep {p}middlen {ctle_code} {p}nbias vdd 0 {names[seed, 'xctle.xstage1']}",
+        f"X{p}stage2 {p}middlep {p}middlen {p}ctlep {p}ctlen {ctle_code} {p}nbias vdd 0 {names[seed, 'xctle.xstage2']}",
+        f"X{p}tra {p}ctlep {p}ctlen {p}trap {p}tran {' '.join(code_nets(fe, True))} {p}nbias vdd 0 "
+        f"{names[seed, 'xtra']}",
+    ]
+    for path in PATHS:
+        lines += summer_lines(f"{p}{path}", seed, path, names, f"{p}trap {p}tran", "vdd 0", 0, True, trims)
+    for path, tap, state, loads in copies:
+        gates = "vdd 0" if state == 0 else "0 vdd"
+        lines += summer_lines(copy_name(seed, path, tap, state), seed, path, names, f"{p}trap {p}tran", gates,
+                              tap, loads, trims)
+    return lines
+
+
+def copy_name(seed, path, tap, state):
+    return f"s{seed}_{path}_tap{tap}_{'ab'[state]}"
+
+
+def seed_vectors(seed, tail, tap_pair, copies=()):
+    p = f"s{seed}_"
+    vectors = [f"v({p}ctlep)", f"v({p}ctlen)", f"@n{p}probe[ids]"]
+    for path in PATHS:
+        vectors += [f"v({p}{path}_sump)", f"v({p}{path}_sumn)", f"@n.x{p}{path}_summer.{tail}[ids]"]
+        vectors += [f"@n.x{p}{path}_summer.{device}[ids]" for device in tap_pair]
+    for path, tap, state, _ in copies:
+        name = copy_name(seed, path, tap, state)
+        vectors += [f"v({name}_sump)", f"v({name}_sumn)"]
+        vectors += [f"@n.x{name}_summer.{device}[ids]" for device in tap_pair]
+    return vectors
+
+
+def op_deck(env, libraries, tag, body, vectors, solver):
+    lines = [
+        f"* offset bench {tag}, {env['SIGNOFF_CORNER']}",
+        header_lines(env).rstrip(),
+        *[f".include {path}" for path in libraries],
+        "",
+        "Vdd vdd 0 {vdd}",
+        f"Vprobe probe_drain 0 {PROBE_DRAIN}",
+        "",
+        *body,
+        "",
+        *([".options klu"] if solver == "klu" else []),
+        ".control",
+        "op",
+        f"wrdata {tag}.txt {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_op(path, vectors):
+    """{vector: value} of one operating point written by wrdata; a short or garbled file is refused."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: {exc}") from exc
+    if data.shape != (1, 2 * len(vectors)):
+        raise SimulationError(f"{path}: expected one row of {2 * len(vectors)} columns, got {data.shape}")
+    values = data[0, 1::2]
+    if not np.all(np.isfinite(values)):
+        raise SimulationError(f"{path}: NaN or infinity")
+    return dict(zip(vectors, values))
+
+
+def front_end(env, workdir, library, names, tag, settings, tail, tap_pair, copies=(), seeds_per_deck=None):
+    """Operating points of the given seeds, {seed: (fe code, trims)}, a few seeds a deck.
+
+    KLU solves the 30 seeds of a plain front end in a tenth of Sparse's time, mostly by
+    skipping its reordering, but a deck of every seed with its further summers was still
+    running after 15 CPU minutes, where one seed a deck takes about 5 s. An operating point
+    can fail under KLU, so a failed deck is run again under Sparse, one seed a deck.
+    """
+    seeds = list(settings)
+    size = seeds_per_deck or len(seeds)
+    values = {}
+    for start in range(0, len(seeds), size):
+        group = seeds[start:start + size]
+        part = tag if size >= len(seeds) else f"{tag}_{start // size}"
+        body, vectors = [], []
+        for seed in group:
+            body += seed_lines(seed, names, *settings[seed], copies)
+            vectors += seed_vectors(seed, tail, tap_pair, copies)
+        try:
+            run(op_deck(env, [library[seed] for seed in group], part, body, vectors, "klu"), workdir, part)
+            values.update(read_op(workdir / f"{part}.txt", vectors))
+            continue
+        except SimulationError:
+            # the log says why; its error line is not echoed, since signoff reads this output
+            print(f"offset: {part} did not finish under KLU, see {part}.log; each seed again under Sparse",
+                  flush=True)
+        for seed in group:
+            alone = f"{part}_s{seed}"
+            seed_vector_list = seed_vectors(seed, tail, tap_pair, copies)
+            run(op_deck(env, [library[seed]], alone, seed_lines(seed, names, *settings[seed], copies),
+                        seed_vector_list, "sparse"), workdir, alone)
+            values.update(read_op(workdir / f"{alone}.txt", seed_vector_list))
+    return values
+
+
+# slicer thresholds by transient
+
+UI = 78.125e-12
+PERIOD = 2 * UI
+CLOCK_EDGE = 20e-12
+CLOCK_FALL = 40e-12
+CLOCK_OHMS = 100
+SOURCE_OHMS = 260
+PRESET = 0.15
+PRESET_RELEASE = 60e-12
+WINDOW_START = 60e-12
+WINDOW = 50e-12
+WINDOW_EDGE = 2e-12
+SAMPLE_LEAD = 5e-12
+OUTPUT_STEP = PERIOD / 40
+MAX_STEP = 3e-12
+
+# The threshold moves by up to 4 mV between a 2 ps and a 0.25 ps step, and the error sits in
+# the first 15 ps of each evaluation at tt and the first 25 ps at ss_cold. A 280 GHz burst on
+# a dummy capacitor holds the step near 0.45 ps there, so the rest of the period can run at 3 ps.
+FINE_STEP = 0.5e-12
+FINE_SPAN = 25e-12
+BURST_OMEGA = 0.88 / FINE_STEP
+
+# summer drains, the other slicer's input pair and the wire on each summer output (3.1 fF
+# measured on the summer at tt), and the other path's tap gate and the demux flop on the latch
+SUMMER_LOAD = "3.5f"
+TAP_LOAD = "1f"
+FLOP_D = "0.25f"
+
+# First a search from zero over +/-128 mV to 2 mV at trim 0, then one at each trim code the
+# emulated search ends on, from its predicted threshold over +/-8 mV to 0.5 mV, or +/-4 mV
+# once a nearby code is measured. A threshold outside its search gets one 16 times as wide
+# with four more decisions.
+COARSE = {"decisions": 7, "step": 0.064}
+FINE = {"decisions": 5, "step": 0.004}
+CLOSE = {"decisions": 4, "step": 0.002}
+
+# Slicers decide at different instants, and a deck's step is the least any of them needs, so
+# 123 slicers in one transient cost three times as much each as groups of four.
+GROUP = 4
+
+# decisions that contradict each other by more than this fail the bench (memory in the slicer)
+HYSTERESIS = 0.5e-3
+
+
+def edge_times(count):
+    """Start of each rising clock edge of a search."""
+    return CLOCK_FALL + UI + PERIOD * np.arange(count)
+
+
+def window_pwl(count):
+    """Normalised step of each decision, as a rate held over the window after its edge."""
+    points = [(0.0, 0.0)]
+    for k, edge in enumerate(edge_times(count)):
+        rate = 2.0 ** -k / WINDOW
+        start = edge + WINDOW_START
+        points += [(start, 0.0), (start + WINDOW_EDGE, rate),
+                   (start + WINDOW, rate), (start + WINDOW + WINDOW_EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+
+
+def burst_pwl(count):
+    points = [(0.0, 0)]
+    for edge in edge_times(count):
+        points += [(edge - 1e-12, 0), (edge, 1), (edge + FINE_SPAN, 1), (edge + FINE_SPAN + 1e-12, 0)]
+    return " ".join(f"{t:.6e} {v}" for t, v in points)
+
+
+def slicer_lines(k, entry, vdd):
+    """One slicer and its latch behind a 260 ohm source pair that a decision-driven integrator moves."""
+    trim = " ".join(code_nets(entry["trim"], True))
+    dlev = " ".join(["0"] * CODE_BITS)
+    value = f"{entry['start']:.6e}+v(preset)+v(acc{k})"
+    return [
+        f"* {entry['label']}, trim {entry['trim']}",
+        f"Bsrcp{k} srcp{k} 0 V={entry['cm']:.6f}+0.5*({value})",
+        f"Bsrcn{k} srcn{k} 0 V={entry['cm']:.6f}-0.5*({value})",
+        f"Rsrcp{k} srcp{k} inp{k} {SOURCE_OHMS}",
+        f"Rsrcn{k} srcn{k} inn{k} {SOURCE_OHMS}",
+        f"Cloadp{k} inp{k} 0 {{{SUMMER_LOAD}*cap_scale}}",
+        f"Cloadn{k} inn{k} 0 {{{SUMMER_LOAD}*cap_scale}}",
+        f"Rck{k} ck ck{k} {CLOCK_OHMS}",
+        f"Xslicer{k} inp{k} inn{k} ck{k} outp{k} outn{k} {trim} {dlev} vdd 0 {entry['strongarm']}",
+        f"Xlatch{k} outn{k} outp{k} q{k} qb{k} vdd 0 {entry['latch']}",
+        f"Ctapq{k} q{k} 0 {{{TAP_LOAD}*cap_scale}}",
+        f"Ctapqb{k} qb{k} 0 {{{TAP_LOAD}*cap_scale}}",
+        f"Cflop{k} q{k} 0 {{{FLOP_D}*cap_scale}}",
+        f"Cacc{k} acc{k} 0 1",
+        f"Racc{k} acc{k} 0 1e12",
+        f"Bacc{k} 0 acc{k} I=-{entry['step']:.6e}*v(win)*tanh(8*(v(q{k})-v(qb{k}))/{vdd})",
+    ]
+
+
+def slicer_deck(env, library, entries, decisions, tag):
+    vdd = env["vdd"]
+    stop = edge_times(decisions)[-1] + WINDOW_START + WINDOW + 2 * WINDOW_EDGE + 10e-12
+    seeds = sorted({entry["seed"] for entry in entries if entry["seed"] is not None})
+    lines = [
+        f"* offset bench {tag}, {env['SIGNOFF_CORNER']}, {len(entries)} slicers",
+        header_lines(env).rstrip(),
+        *[f".include {library[seed]}" for seed in seeds],
+        "",
+        "Vdd vdd 0 {vdd}",
+        f"Vck ck 0 pulse({{vdd}} 0 {CLOCK_FALL} {CLOCK_EDGE} {CLOCK_EDGE} {UI - CLOCK_EDGE} {PERIOD})",
+        f"Vpreset preset 0 pwl(0 {PRESET} {PRESET_RELEASE} {PRESET} {PRESET_RELEASE + 10e-12} 0)",
+        f"Vwin win 0 pwl({window_pwl(decisions)})",
+        f"Venvelope envelope 0 pwl({burst_pwl(decisions)})",
+        f"Bburst burst 0 V=v(envelope)*sin({BURST_OMEGA:.4e}*time)",
+        "Cburst burst 0 1p",
+        "",
+        "* error slicers at dlev 0, as calibration runs them; in the lane their threshold is the",
+        "* trained level, which is the lane bench's to check",
+    ]
+    vectors = []
+    for k, entry in enumerate(entries):
+        lines += slicer_lines(k, entry, vdd)
+        vectors += [f"pin{k}", f"v(acc{k})"]
+    lines += [
+        "",
+        ".options interp",
+        f".tran {OUTPUT_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        ".control",
+        "run",
+    ]
+    lines += [f"let pin{k} = v(inp{k}) - v(inn{k})" for k in range(len(entries))]
+    lines += [f"wrdata {tag}.txt {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bracket(trial, moved, expected):
+    """Threshold and bracket width from trial inputs and the integrator's move after each.
+
+    A decision of 1 steps the integrator down, a 0 steps it up. The threshold is the middle
+    of the bracket between the highest input decided 0 and the lowest decided 1, or None
+    when every decision fell the same way.
+    """
+    trial = np.asarray(trial, dtype=float)
+    moved = np.asarray(moved, dtype=float)
+    expected = np.asarray(expected, dtype=float)
+    if not (trial.shape == moved.shape == expected.shape) or trial.ndim != 1 or trial.size < 2:
+        raise ValueError("trial, moved and expected must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(trial)) and np.all(np.isfinite(moved))) or np.any(expected <= 0):
+        raise ValueError("trial inputs or moves hold NaN or infinity, or a step is not positive")
+    ratio = np.abs(moved) / expected
+    if np.any(ratio > 1.05):
+        raise ValueError(f"an integrator moved {ratio.max():.3f} of its step")
+    # a latch still undecided in the window moves its integrator part of a step; its input
+    # lies on the threshold to within the resolution, so it is left out of the bracket
+    settled = ratio > 0.5
+    ones = trial[settled & (moved < 0)]
+    zeros = trial[settled & (moved > 0)]
+    if not len(ones) or not len(zeros):
+        return None
+    low, high = zeros.max(), ones.min()
+    if low > high + HYSTERESIS:
+        raise ValueError(f"input {low * 1e3:.3f} mV decided 0 and {high * 1e3:.3f} mV decided 1")
+    return (low + high) / 2, abs(high - low)
+
+
+def read_thresholds(path, entries, decisions):
+    """(threshold, bracket width) of each slicer, or None where every decision fell one way."""
+    t, values = read_wrdata(path, 2 * len(entries))
+    edges = edge_times(decisions)
+    if t[-1] < edges[-1] + WINDOW_START + WINDOW + 2 * WINDOW_EDGE:
+        raise SimulationError(f"{path} ends at {t[-1]:.4g} s, before the last decision")
+    before = edges - SAMPLE_LEAD
+    after = edges + WINDOW_START + WINDOW + 2 * WINDOW_EDGE
+    results = []
+    for k, entry in enumerate(entries):
+        pin, acc = values[:, 2 * k], values[:, 2 * k + 1]
+        trial = np.interp(before, t, pin)
+        moved = np.interp(after, t, acc) - np.interp(edges + WINDOW_START, t, acc)
+        expected = entry["step"] * 2.0 ** -np.arange(decisions)
+        try:
+            results.append(bracket(trial, moved, expected))
+        except ValueError as exc:
+            raise SimulationError(f"{entry['label']}: {exc}") from exc
+    return results
+
+
+def search_group(env, workdir, library, entries, search, tag):
+    """Thresholds of a few slicers, GROUP a transient; None where the search missed."""
+    found = []
+    for start in range(0, len(entries), GROUP):
+        group = entries[start:start + GROUP]
+        part = f"{tag}_{start // GROUP}"
+        run(slicer_deck(env, library, group, search["decisions"], part), workdir, part)
+        found += read_thresholds(workdir / f"{part}.txt", group, search["decisions"])
+    return found
+
+
+def thresholds(env, workdir, library, entries, search, tag):
+    """Thresholds of the entries; any outside the search get one 16 times as wide."""
+    start = spice_cpu()
+    entries = [dict(entry, step=search["step"]) for entry in entries]
+    found = search_group(env, workdir, library, entries, search, tag)
+    outside = [k for k, result in enumerate(found) if result is None]
+    if outside:
+        wide = {"decisions": search["decisions"] + 4, "step": 16 * search["step"]}
+        retry = [dict(entries[k], step=wide["step"]) for k in outside]
+        for k, result in zip(outside, search_group(env, workdir, library, retry, wide, f"{tag}_wide")):
+            if result is None:
+                raise SimulationError(f"{entries[k]['label']}: threshold beyond +/-{2 * wide['step']:.3f} V")
+            found[k] = result
+    print(f"offset: {tag}, {len(entries)} slicers ({len(outside)} searched again wider), "
+          f"took {spice_cpu() - start:.1f} CPU s", flush=True)
+    return found
+
+
+# the run
+
+MAX_ROUNDS = 8
+
+
+def slicer_label(seed, path, kind):
+    return f"seed {seed} {path} {kind} slicer"
+
+
+def replay(searches):
+    """Run every search on what is measured; return the finished ones and the codes still wanted."""
+    done, wanted = {}, {}
+    for key, search in searches.items():
+        try:
+            done[key] = search()
+        except NeedCode as need:
+            wanted[key] = need.code
+    return done, wanted
+
+
+def main():
+    env = signoff_env()
+    workdir = Path(env["SIGNOFF_DIR"])
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    library_texts, names = mismatch_library(netlist)
+    subckts = read_subckts(netlist)
+    check_pins(subckts)
+    tail = tail_device(subckts)
+    tap_pair = pins_gated_by(subckts, "dfe_summer", (2, 3))
+    library = {seed: workdir / f"mismatch_s{seed}.sp" for seed in SEEDS}
+    for seed, path in library.items():
+        path.write_text(library_texts[seed])
+    slicers = [(seed, path, kind) for seed in SEEDS for path in PATHS for kind in SLICERS]
+    untrimmed = {(path, kind): 0 for path in PATHS for kind in SLICERS}
+
+    # front end per seed and fe_offset code: {seed: {code: operating point}}
+    points = {seed: {} for seed in SEEDS}
+
+    def simulate_codes(wanted, tag):
+        start = spice_cpu()
+        values = front_end(env, workdir, library, names, tag,
+                           {seed: (code, untrimmed) for seed, code in wanted.items()}, tail, tap_pair)
+        print(f"offset: {tag}, {len(wanted)} seeds, took {spice_cpu() - start:.1f} CPU s", flush=True)
+        for seed, code in wanted.items():
+            points[seed][code] = values
+
+    def summer(seed, code, path, values=None):
+        values = points[seed][code] if values is None else values
+        high, low = values[f"v(s{seed}_{path}_sump)"], values[f"v(s{seed}_{path}_sumn)"]
+        return high - low, (high + low) / 2
+
+    def tra_input(seed, code):
+        values = points[seed][code]
+        return values[f"v(s{seed}_ctlep)"] - values[f"v(s{seed}_ctlen)"]
+
+    simulate_codes({seed: 0 for seed in SEEDS}, "front_end_fe0")
+
+    # every slicer at trim 0, and a slicer with no mismatch at both ends of its trim
+    common_mode = float(np.mean([summer(seed, 0, path)[1] for seed in SEEDS for path in PATHS]))
+    entries = [dict(label=slicer_label(*s), seed=s[0], strongarm=names[s[0], f"x{s[1]}.x{s[2]}"],
+                    latch=names[s[0], f"x{s[1]}.x{s[2]}_latch"], trim=0, cm=summer(s[0], 0, s[1])[1],
+                    start=0.0) for s in slicers]
+    nominal = [dict(label=f"slicer with no mismatch at trim {code}", seed=None, strongarm="strongarm",
+                    latch="sr_latch", trim=code, cm=common_mode, start=0.0) for code in (CODE_LOW, 0, CODE_HIGH)]
+    found = thresholds(env, workdir, library, entries + nominal, COARSE, "thresholds_trim0")
+    threshold_zero = {s: found[k][0] for k, s in enumerate(slicers)}
+    trim_low, trim_middle, trim_high = (result[0] for result in found[len(slicers):])
+    slope = (trim_high - trim_low) / (CODE_HIGH - CODE_LOW)
+    if not slope > 0:
+        raise SimulationError(f"trim step {slope * 1e3:.3f} mV is not positive")
+
+    # fe_offset search on the four slicers' decisions, one DC run a trial, and its final code
+    def fe_searcher(seed):
+        def balance(code):
+            if code not in points[seed]:
+                raise NeedCode(code)
+            return all_balance({(path, kind): summer(seed, code, path)[0] > threshold_zero[seed, path, kind]
+                                for path in PATHS for kind in SLICERS})
+
+        def search():
+            code, trials, rail = fe_search(balance)
+            if code not in points[seed]:
+                raise NeedCode(code)
+            return code, trials, rail
+        return search
+
+    searches = {seed: fe_searcher(seed) for seed in SEEDS}
+    for round_index in range(MAX_ROUNDS):
+        done, wanted = replay(searches)
+        if not wanted:
+            break
+        simulate_codes(wanted, f"front_end_trial{round_index + 1}")
+    else:
+        raise SimulationError(f"fe_offset searches unfinished after {MAX_ROUNDS} DC runs")
+    fe_code = {seed: done[seed][0] for seed in SEEDS}
+    fe_rail = {seed: done[seed][2] for seed in SEEDS}
+
+    # trim searches, each on its own slicer, one transient for the final codes still unmeasured
+    measured = {s: {} for s in slicers}
+
+    def trim_searcher(s):
+        level = summer(s[0], fe_code[s[0]], s[1])[0]
+
+        def balance(code):
+            return word_balance(s[2], level > threshold_at(code, measured[s], slope, (0, threshold_zero[s])))
+
+        def search():
+            code, trials, rail = trim_search(balance)
+            if code not in measured[s]:
+                raise NeedCode(code)
+            return code, trials, rail
+        return search
+
+    searches = {s: trim_searcher(s) for s in slicers}
+    for round_index in range(MAX_ROUNDS):
+        done, wanted = replay(searches)
+        if not wanted:
+            break
+        entries = [dict(label=slicer_label(*s), seed=s[0], strongarm=names[s[0], f"x{s[1]}.x{s[2]}"],
+                        latch=names[s[0], f"x{s[1]}.x{s[2]}_latch"], trim=code,
+                        cm=summer(s[0], fe_code[s[0]], s[1])[1],
+                        start=threshold_at(code, measured[s], slope, (0, threshold_zero[s])))
+                   for s, code in wanted.items()]
+        search = FINE if round_index == 0 else CLOSE
+        found = thresholds(env, workdir, library, entries, search, f"thresholds_round{round_index + 1}")
+        for (s, code), result in zip(wanted.items(), found):
+            measured[s][code] = result[0]
+    else:
+        raise SimulationError(f"trim searches unfinished after {MAX_ROUNDS} transients")
+    trim_code = {s: done[s][0] for s in slicers}
+    trim_rail = {s: done[s][2] for s in slicers}
+    threshold_final = {s: measured[s][trim_code[s]] for s in slicers}
+
+    # summers at the calibrated codes, further summers on the same tra at the other tap codes
+    copies = [(path, tap, state, True) for path in PATHS for tap in RESIDUAL_TAPS if tap for state in (0, 1)]
+    copies += [(path, tap, 0, False) for path in PATHS for tap in C4_TAPS if tap not in RESIDUAL_TAPS]
+    settings = {seed: (fe_code[seed], {(path, kind): trim_code[seed, path, kind] for path in PATHS
+                                       for kind in SLICERS}) for seed in SEEDS}
+    start = spice_cpu()
+    final = front_end(env, workdir, library, names, "front_end_final", settings, tail, tap_pair, copies, 1)
+    print(f"offset: front_end_final, {len(SEEDS)} decks, took {spice_cpu() - start:.1f} CPU s", flush=True)
+
+    def copy_output(seed, path, tap, state):
+        if tap == 0:
+            return summer(seed, None, path, final)[0]
+        name = copy_name(seed, path, tap, state)
+        return final[f"v({name}_sump)"] - final[f"v({name}_sumn)"]
+
+    def tap_current(seed, path, tap):
+        name = f"s{seed}_{path}" if tap == 0 else copy_name(seed, path, tap, 0)
+        return sum(final[f"@n.x{name}_summer.{device}[ids]"] for device in tap_pair)
+
+    summer_offset, backwards = {}, {}
+    for seed in SEEDS:
+        for path in PATHS:
+            summer_offset[seed, path] = {tap: (copy_output(seed, path, tap, 0) + copy_output(seed, path, tap, 1)) / 2
+                                         for tap in RESIDUAL_TAPS}
+            backwards[seed, path] = tap_steps_backwards({tap: tap_current(seed, path, tap) for tap in C4_TAPS})
+    residual = {s: residuals(threshold_final[s], summer_offset[s[0], s[1]]) for s in slicers}
+
+    # front-end offset at the tra input, the fe_offset DAC's own measure
+    fe_offset, fe_outside = {}, {}
+    for seed in SEEDS:
+        codes = sorted(points[seed])
+        applied = [tra_input(seed, code) for code in codes]
+        for path in PATHS:
+            outputs = [summer(seed, code, path)[0] for code in codes]
+            at_null, fe_outside[seed, path] = null_crossing(codes, outputs, applied)
+            fe_offset[seed, path] = tra_input(seed, 0) - at_null
+
+    # bias currents at fe_offset 0
+    tail_current = {(seed, path): points[seed][0][f"@n.xs{seed}_{path}_summer.{tail}[ids]"]
+                    for seed in SEEDS for path in PATHS}
+    probe_current = np.array([points[seed][0][f"@ns{seed}_probe[ids]"] for seed in SEEDS])
+    tails = np.array(list(tail_current.values()))
+    if np.any(tails <= 0) or np.any(probe_current <= 0):
+        raise SimulationError("a tail or probe current is not positive")
+
+    before = [threshold_zero[s] - summer(s[0], 0, s[1])[0] for s in slicers]
+    every_residual = [value for s in slicers for value in residual[s].values()]
+    tap_shift = [offset[tap] - offset[0] for offset in summer_offset.values() for tap in RESIDUAL_TAPS]
+    beyond = sum(1 for s in slicers if threshold_zero[s] + (trim_low - trim_middle) > 0
+                 or threshold_zero[s] + (trim_high - trim_middle) < 0)
+    failed = sum(1 for seed in SEEDS if fe_rail[seed] or any(trim_rail[seed, p, k] for p in PATHS for k in SLICERS))
+
+    write_table(workdir / "offset_seeds.csv", slicers, fe_code, fe_rail, fe_offset, fe_outside, trim_code,
+                trim_rail, threshold_zero, before, threshold_final, residual, tail_current, backwards)
+
+    print(f"residual_mv = {abs(worst(every_residual)[0]) * 1e3:.3f}")
+    print(f"residual_tap0_mv = {abs(worst([residual[s][0] for s in slicers])[0]) * 1e3:.3f}")
+    print(f"sigma_before_mv = {sigma(before) * 1e3:.3f}")
+    print(f"slicer_sigma_mv = {sigma(list(threshold_zero.values())) * 1e3:.3f}")
+    print(f"fe_sigma_mv = {sigma(list(fe_offset.values())) * 1e3:.3f}")
+    print(f"fe_worst_mv = {abs(worst(list(fe_offset.values()))[0]) * 1e3:.3f}")
+    print(f"rail_codes = {sum(fe_rail.values()) + sum(trim_rail.values())}")
+    print(f"fe_rail_codes = {sum(fe_rail.values())}")
+    print(f"cal_fail_seeds = {failed}")
+    print(f"trim_worst_code = {max(abs(code) for code in trim_code.values())}")
+    print(f"trim_range_neg_mv = {(trim_low - trim_middle) * 1e3:.3f}")
+    print(f"trim_range_pos_mv = {(trim_high - trim_middle) * 1e3:.3f}")
+    print(f"slicers_beyond_trim = {beyond}")
+    print(f"tap_shift_mv = {abs(worst(tap_shift)[0]) * 1e3:.3f}")
+    print(f"tail_current_spread_pct = {100 * sigma(tails) / np.mean(tails):.3f}")
+    print(f"nbias_current_spread_pct = {100 * sigma(probe_current) / np.mean(probe_current):.3f}")
+    print(f"tap_dac_nonmonotonic = {sum(1 for seed in SEEDS if any(backwards[seed, p] for p in PATHS))}")
+    print(f"cpu_s = {spice_cpu():.1f}")
+
+
+def write_table(path, slicers, fe_code, fe_rail, fe_offset, fe_outside, trim_code, trim_rail, threshold_zero,
+                before, threshold_final, residual, tail_current, backwards):
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["seed", "path", "slicer", "fe_code", "fe_rail", "fe_offset_mv", "fe_beyond_dac",
+                        "trim", "trim_rail", "threshold_trim0_mv", "offset_before_mv", "threshold_final_mv",
+                        "residual_tap0_mv", "residual_worst_mv", "residual_worst_tap", "tail_current_ua",
+                        "tap_carries_backwards"])
+        for k, s in enumerate(slicers):
+            seed, path, kind = s
+            value, index = worst(list(residual[s].values()))
+            table.writerow([
+                seed, path, kind, fe_code[seed], int(fe_rail[seed]), f"{fe_offset[seed, path] * 1e3:.3f}",
+                int(fe_outside[seed, path]), trim_code[s], int(trim_rail[s]), f"{threshold_zero[s] * 1e3:.3f}",
+                f"{before[k] * 1e3:.3f}", f"{threshold_final[s] * 1e3:.3f}", f"{residual[s][0] * 1e3:.3f}",
+                f"{value * 1e3:.3f}", list(residual[s])[index], f"{tail_current[seed, path] * 1e6:.3f}",
+                " ".join(str(c) for c in backwards[seed, path]),
+            ])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as exc:
+        print(f"offset bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,430 @@
+import re
+
+import numpy as np
+import pytest
+
+from bench import offset
+from bench.ngspice import SimulationError
+from bench.offset import (
+    NeedCode,
+    NetlistError,
+    all_balance,
+    bracket,
+    fe_search,
+    instance_copy,
+    mismatch_draw,
+    mismatch_library,
+    null_crossing,
+    read_op,
+    read_subckts,
+    read_thresholds,
+    replay,
+    residuals,
+    tap_steps_backwards,
+    threshold_at,
+    trim_search,
+    with_delvtrand,
+    worst,
+)
+
+CELL = """* two-device cell
+.subckt pair inp inn outp outn vdd vss
+Rload vdd outp {260*res_scale} $ load
+Ninp outn inp tail vss nmos_lvt l=20n
++ nfin=12 $ input device, continued
+Ninn outp inn tail vss nmos_lvt l=20n nfin=12
+.ends pair
+"""
+
+PARENT = CELL + """.subckt stage a b c d vdd vss
+Xfirst a b c d vdd vss pair
+Nbias c a vss vss nmos_lvt l=20n nfin=4
+.ends stage
+"""
+
+DRAW = re.compile(r"delvtrand=\{([-+0-9.]+)\*mismatch_sigma\}")
+
+
+def draws_of(text):
+    return [float(value) for value in DRAW.findall(text)]
+
+
+# netlist reading and the delvtrand writer
+
+def test_read_subckts_joins_continuations_and_drops_comments():
+    subckts = read_subckts(CELL)
+    pins, body = subckts["pair"]
+    assert pins == ["inp", "inn", "outp", "outn", "vdd", "vss"]
+    assert body[1] == "Ninp outn inp tail vss nmos_lvt l=20n nfin=12"
+    assert all("$" not in line for line in body)
+
+
+@pytest.mark.parametrize("text", [".subckt a x\nR1 x 0 1\n", ".ends a\n",
+                                  ".subckt a x\n.subckt b y\n.ends b\n.ends a\n"])
+def test_read_subckts_refuses_broken_nesting(text):
+    with pytest.raises(NetlistError):
+        read_subckts(text)
+
+
+def test_every_device_line_gets_its_own_draw():
+    out = []
+    name = instance_copy(read_subckts(CELL), "pair", 7, "xeven.xsummer", out)
+    text = "\n".join(out)
+    device_lines = [line for line in out if line.startswith("N")]
+    assert name == "pair__s7_xeven_xsummer"
+    assert len(device_lines) == 2
+    assert all(len(DRAW.findall(line)) == 1 for line in device_lines)
+    assert "Rload vdd outp {260*res_scale}" in text
+    first, second = draws_of(text)
+    assert first != second
+
+
+def test_draws_are_reproducible_and_differ_by_seed_and_device():
+    assert mismatch_draw(4021, "xtra.ninp") == mismatch_draw(4021, "XTRA.NINP")
+    values = {mismatch_draw(seed, device) for seed in (4021, 4022) for device in ("xtra.ninp", "xtra.ninn")}
+    assert len(values) == 4
+
+
+def test_a_device_added_elsewhere_leaves_the_other_draws_alone():
+    out = []
+    instance_copy(read_subckts(CELL), "pair", 3, "xodd.xdata", out)
+    grown = CELL.replace("Ninn outp", "Nextra outp inn vss vss nmos_lvt l=20n nfin=1\nNinn outp")
+    out_grown = []
+    instance_copy(read_subckts(grown), "pair", 3, "xodd.xdata", out_grown)
+    before = {line.split()[0]: line for line in out if line.startswith("N")}
+    after = {line.split()[0]: line for line in out_grown if line.startswith("N")}
+    assert before["Ninp"] == after["Ninp"] and before["Ninn"] == after["Ninn"]
+
+
+def test_a_child_cell_is_copied_under_its_own_path():
+    out = []
+    instance_copy(read_subckts(PARENT), "stage", 5, "xtra", out)
+    text = "\n".join(out)
+    assert "Xfirst a b c d vdd vss pair__s5_xtra_xfirst" in text
+    assert ".subckt pair__s5_xtra_xfirst" in text
+    assert draws_of(text)[0] == pytest.approx(mismatch_draw(5, "xtra.xfirst.ninp"), abs=1e-6)
+
+
+def test_a_planted_delvtrand_is_kept_as_a_sum():
+    line = with_delvtrand("N1 d g s b nmos_lvt l=20n nfin=2 delvtrand=0.02", 1.5)
+    assert line.count("delvtrand") == 1
+    assert line.endswith("delvtrand={0.02+1.500000*mismatch_sigma}")
+
+
+def test_an_m_line_is_refused():
+    with pytest.raises(NetlistError):
+        instance_copy(read_subckts(".subckt c a b\nM1 a b 0 0 nmos_lvt\n.ends c\n"), "c", 1, "x", [])
+
+
+def lane_cells():
+    cells = []
+    for cell, pins in (("bias", 5), ("ctle_stage", 11), ("tra", 13), ("dfe_summer", 15), ("strongarm", 19),
+                       ("sr_latch", 6)):
+        names = " ".join(f"p{k}" for k in range(pins))
+        devices = "\n".join(f"N{k} p0 p1 p2 p2 nmos_lvt l=20n nfin=1" for k in range(40))
+        cells.append(f".subckt {cell} {names}\n{devices}\n.ends {cell}\n")
+    return "".join(cells)
+
+
+def test_the_library_states_its_sigma_and_draws_unit_normal_values():
+    texts, names = mismatch_library(lane_cells())
+    assert sorted(texts) == sorted(offset.SEEDS)
+    assert all(".param mismatch_sigma=10m" in text for text in texts.values())
+    assert offset.SIGMA == 0.010
+    assert len(names) == len(offset.SEEDS) * len(offset.INSTANCES)
+    text = "".join(texts.values())
+    values = np.array(draws_of(text))
+    device_lines = [line for line in text.splitlines() if line.startswith("N")]
+    assert len(values) == len(device_lines) == len(offset.SEEDS) * len(offset.INSTANCES) * 40
+    assert abs(values.mean()) < 0.05
+    assert values.std() == pytest.approx(1.0, abs=0.05)
+    again, _ = mismatch_library(lane_cells())
+    assert again == texts
+
+
+def test_the_library_refuses_a_missing_cell():
+    with pytest.raises(NetlistError):
+        mismatch_library(lane_cells().replace("sr_latch", "latch"))
+
+
+# offset_cal emulation
+
+def test_trim_search_ends_on_the_last_code_below_the_input():
+    # threshold rises 1 mV a code from 0; input 5.5 mV; the search keeps a bit while the
+    # slicer still decides 1, so it ends on 5, the highest code with its threshold below
+    def balance(code):
+        return offset.word_balance("data", 5.5e-3 > code * 1e-3)
+
+    code, trials, rail = trim_search(balance)
+    assert code == 5 and not rail
+    assert [c for c, _ in trials] == [0, 16, 8, 4, 6, 5]
+
+
+def test_trim_search_of_an_error_slicer_moves_the_same_way():
+    code, _, rail = trim_search(lambda c: offset.word_balance("error", -7.5e-3 > c * 1e-3))
+    assert code == -8 and not rail
+
+
+@pytest.mark.parametrize("level, code", [(0.1, 31), (-0.1, -32)])
+def test_a_search_ending_on_a_rail_is_a_cal_fail(level, code):
+    found, _, rail = trim_search(lambda c: offset.word_balance("data", level > c * 1e-3))
+    assert found == code and rail
+
+
+def test_fe_search_ends_at_the_last_code_whose_output_is_not_positive():
+    # summer output 12.3 mV + 1 mV a code, all four thresholds at zero
+    def balance(code):
+        one = 12.3e-3 + code * 1e-3 > 0
+        return all_balance({(path, kind): one for path in offset.PATHS for kind in offset.SLICERS})
+
+    code, trials, rail = fe_search(balance)
+    assert code == -13 and not rail
+    assert trials[0][0] == 0 and trials[0][1] == 64
+
+
+def test_fe_search_weights_an_error_decision_four_times():
+    # both data slicers decide 1 and both error slicers 0: 32 - 32 is a tie, which keeps the bit
+    decisions = {("even", "data"): True, ("odd", "data"): True, ("even", "error"): False, ("odd", "error"): False}
+    assert all_balance(decisions) == 0
+    decisions[("odd", "error")] = True
+    assert all_balance(decisions) == 32
+    code, _, rail = fe_search(lambda c: 0)
+    assert code == 31 and rail
+
+
+def test_all_balance_needs_the_four_slicers():
+    with pytest.raises(ValueError):
+        all_balance({("even", "data"): True})
+
+
+def test_replay_collects_the_codes_still_wanted():
+    measured = {0: 1e-3}
+
+    def search():
+        def balance(code):
+            if code not in measured:
+                raise NeedCode(code)
+            return offset.word_balance("data", 5e-3 > measured[code])
+        return trim_search(balance)
+
+    done, wanted = replay({"a": search})
+    assert not done and wanted == {"a": 16}
+    measured[16] = 40e-3
+    done, wanted = replay({"a": search})
+    assert not done and wanted == {"a": 8}
+
+
+def test_threshold_at_uses_measured_codes_and_the_slope():
+    coarse = (0, 1e-3)
+    assert threshold_at(4, {}, 2e-3, coarse) == pytest.approx(9e-3)
+    measured = {10: 30e-3}
+    assert threshold_at(10, measured, 2e-3, coarse) == 30e-3
+    assert threshold_at(5, measured, 2e-3, coarse) == pytest.approx(20e-3)
+    assert threshold_at(12, measured, 2e-3, coarse) == pytest.approx(34e-3)
+    measured[4] = 17e-3
+    assert threshold_at(6, measured, 2e-3, coarse) == pytest.approx(21.333e-3, abs=1e-6)
+    assert threshold_at(0, measured, 2e-3, coarse) == pytest.approx(9e-3)
+
+
+def test_a_coarse_trim_zero_threshold_does_not_turn_the_slope():
+    # trim 0 searched to 4 mV says 6 mV, trim -1 measured 7 mV: code -32 still lies 31 steps below
+    assert threshold_at(-32, {-1: 7e-3}, 2.5e-3, (0, 6e-3)) == pytest.approx(7e-3 - 31 * 2.5e-3)
+
+
+# residuals and the worst of them
+
+@pytest.mark.parametrize("values, picked", [([3e-3, -5e-3], -5e-3), ([-5e-3, 3e-3], -5e-3),
+                                            ([2e-3, 7e-3], 7e-3), ([7e-3, 2e-3], 7e-3)])
+def test_worst_picks_the_largest_magnitude_in_either_order(values, picked):
+    assert worst(values)[0] == picked
+
+
+@pytest.mark.parametrize("values", [[], [1e-3, float("nan")], [[1e-3]]])
+def test_worst_refuses_bad_values(values):
+    with pytest.raises(ValueError):
+        worst(values)
+
+
+def test_residual_is_threshold_minus_summer_offset_at_each_tap():
+    found = residuals(4e-3, {0: 1e-3, 16: 6e-3, 63: -2e-3})
+    assert found == pytest.approx({0: 3e-3, 16: -2e-3, 63: 6e-3})
+    assert worst(list(found.values()))[0] == pytest.approx(6e-3)
+    reordered = residuals(4e-3, {63: -2e-3, 16: 6e-3, 0: 1e-3})
+    assert worst(list(reordered.values()))[0] == pytest.approx(6e-3)
+
+
+def test_residuals_refuse_a_missing_or_broken_offset():
+    with pytest.raises(ValueError):
+        residuals(1e-3, {})
+    with pytest.raises(ValueError):
+        residuals(1e-3, {0: float("nan")})
+
+
+def test_tap_steps_backwards_at_the_carries_only():
+    weight = {code: code * 1e-6 for code in offset.C4_TAPS}
+    assert tap_steps_backwards(weight) == []
+    weight[32] = weight[31] - 1e-7
+    weight[4] = weight[3] - 1e-7
+    assert tap_steps_backwards(weight) == [3, 31]
+    del weight[8]
+    with pytest.raises(ValueError):
+        tap_steps_backwards(weight)
+
+
+def test_null_crossing_interpolates_and_flags_an_extrapolation():
+    codes = [-16, 0, 8, 12]
+    applied = [-64e-3, 0.0, 32e-3, 48e-3]
+    outputs = [-30e-3, -10e-3, 6e-3, 14e-3]
+    at, outside = null_crossing(codes, outputs, applied)
+    assert at == pytest.approx(20e-3) and not outside
+    at, outside = null_crossing(codes, [20e-3, 30e-3, 40e-3, 45e-3], applied)
+    assert at == pytest.approx(-192e-3) and outside
+
+
+# simulator outputs
+
+def test_bracket_finds_the_threshold_between_the_trial_inputs():
+    steps = 64e-3 * 2.0 ** -np.arange(6)
+    trial = [0.0, -64e-3, -32e-3, -16e-3, -24e-3, -20e-3]
+    moved = [-steps[0], steps[1], steps[2], -steps[3], steps[4], -steps[5]]
+    threshold, width = bracket(trial, moved, steps)
+    assert threshold == pytest.approx(-22e-3) and width == pytest.approx(4e-3)
+
+
+def test_bracket_returns_none_when_every_decision_falls_one_way():
+    steps = 64e-3 * 2.0 ** -np.arange(3)
+    assert bracket([0.0, -64e-3, -96e-3], -steps, steps) is None
+
+
+def test_bracket_refuses_contradicting_decisions_and_overlong_moves():
+    steps = np.array([4e-3, 2e-3])
+    with pytest.raises(ValueError):
+        bracket([5e-3, 1e-3], [steps[0], -steps[1]], steps)
+    with pytest.raises(ValueError):
+        bracket([0.0, 1e-3], [-2 * steps[0], steps[1]], steps)
+
+
+def test_read_op_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(SimulationError):
+        read_op(tmp_path / "absent.txt", ["v(a)"])
+    (tmp_path / "short.txt").write_text(" 0 1.0 0 2.0\n")
+    with pytest.raises(SimulationError):
+        read_op(tmp_path / "short.txt", ["v(a)", "v(b)", "v(c)"])
+    (tmp_path / "text.txt").write_text("Error: no such vector\n")
+    with pytest.raises(SimulationError):
+        read_op(tmp_path / "text.txt", ["v(a)"])
+    (tmp_path / "nan.txt").write_text(" 0 nan\n")
+    with pytest.raises(SimulationError):
+        read_op(tmp_path / "nan.txt", ["v(a)"])
+    (tmp_path / "good.txt").write_text(" 0 0.25 0 -1e-6\n")
+    assert read_op(tmp_path / "good.txt", ["v(a)", "@n1[ids]"]) == {"v(a)": 0.25, "@n1[ids]": -1e-6}
+
+
+def test_read_thresholds_refuses_a_missing_or_cut_transient(tmp_path):
+    entries = [{"label": "one", "step": 64e-3}]
+    with pytest.raises(SimulationError):
+        read_thresholds(tmp_path / "absent.txt", entries, 6)
+    t = np.linspace(0, 300e-12, 50)
+    (tmp_path / "cut.txt").write_text("\n".join(f"{x:.6e} 0 {x:.6e} 0" for x in t) + "\n")
+    with pytest.raises(SimulationError):
+        read_thresholds(tmp_path / "cut.txt", entries, 6)
+
+
+# the emulation against offset_cal itself
+
+RTL_BENCH = """`timescale 1ns/1ps
+module offset_cal_case;
+  logic clk = 1'b0, rst_n = 1'b0, run = 1'b0;
+  logic [31:0] word;
+  logic [7:0] error;
+  logic [5:0] fe_offset, trim_de, trim_ee, trim_do, trim_eo;
+  logic done, fail;
+  real even, odd;
+  logic de, dd, ee, eo;
+
+  offset_cal dut (.clk(clk), .rst_n(rst_n), .load(1'b0), .fe_start(6'd0), .trim_de_start(6'd0),
+                  .trim_ee_start(6'd0), .trim_do_start(6'd0), .trim_eo_start(6'd0), .run(run),
+                  .samples(4'd0), .word(word), .error(error), .fe_offset(fe_offset),
+                  .trim_de(trim_de), .trim_ee(trim_ee), .trim_do(trim_do), .trim_eo(trim_eo),
+                  .done(done), .fail(fail));
+
+  always #1 clk = ~clk;
+
+  always_comb begin
+    even = EVEN + GAIN * real'($signed(fe_offset));
+    odd = ODD + GAIN * real'($signed(fe_offset));
+    de = even > DE + STEP * real'($signed(trim_de));
+    ee = even > EE + STEP * real'($signed(trim_ee));
+    dd = odd > DO + STEP * real'($signed(trim_do));
+    eo = odd > EO + STEP * real'($signed(trim_eo));
+    for (int k = 0; k < 16; k++) begin
+      word[2 * k] = de;
+      word[2 * k + 1] = dd;
+    end
+    for (int k = 0; k < 4; k++) begin
+      error[2 * k] = ee;
+      error[2 * k + 1] = eo;
+    end
+  end
+
+  initial begin
+    #5 rst_n = 1'b1;
+    #4 run = 1'b1;
+    wait (done);
+    $display("RESULT %0d %0d %0d %0d %0d %0d", $signed(fe_offset), $signed(trim_de), $signed(trim_ee),
+             $signed(trim_do), $signed(trim_eo), fail);
+    $finish;
+  end
+endmodule
+"""
+
+RTL_CASES = [
+    # summer outputs at fe 0 (even, odd), fe gain, thresholds (de, ee, do, eo), trim step; in mV
+    (40.0, 25.0, 9.5, (12.0, -30.0, 4.0, 22.0), 2.5),
+    (-70.0, -95.0, 10.2, (-3.0, 35.0, -41.0, 8.0), 2.4),
+    (5.0, -8.0, 8.8, (60.0, 75.0, -10.0, 1.0), 2.6),
+    (400.0, 380.0, 9.0, (0.0, 0.0, 0.0, 0.0), 2.5),
+    (12.0, 14.0, 9.0, (100.0, -100.0, 0.0, 0.0), 2.5),
+]
+
+
+def emulate(even, odd, gain, thresholds, step):
+    limits = dict(zip([("even", "data"), ("even", "error"), ("odd", "data"), ("odd", "error")], thresholds))
+    level = {"even": even, "odd": odd}
+
+    def fe_balance(code):
+        return all_balance({key: level[key[0]] + gain * code > limit for key, limit in limits.items()})
+
+    fe, _, fe_rail = fe_search(fe_balance)
+    codes, rails = [], [fe_rail]
+    for key in [("even", "data"), ("even", "error"), ("odd", "data"), ("odd", "error")]:
+        trim, _, rail = trim_search(
+            lambda code, key=key: offset.word_balance(key[1], level[key[0]] + gain * fe > limits[key] + step * code))
+        codes.append(trim)
+        rails.append(rail)
+    return [fe] + codes + [int(any(rails))]
+
+
+@pytest.mark.parametrize("case", RTL_CASES)
+def test_the_emulation_ends_on_the_codes_offset_cal_ends_on(case, tmp_path):
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    even, odd, gain, thresholds, step = case
+    values = dict(EVEN=even, ODD=odd, GAIN=gain, DE=thresholds[0], EE=thresholds[1], DO=thresholds[2],
+                  EO=thresholds[3], STEP=step)
+    text = RTL_BENCH
+    for name, value in values.items():
+        text = re.sub(rf"\b{name}\b", f"({value!r})", text)
+    bench_file = tmp_path / "offset_cal_case.sv"
+    bench_file.write_text(text)
+    rtl = Path(__file__).resolve().parent.parent / "rtl" / "offset_cal.sv"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "case.vvp"), str(rtl), str(bench_file)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "case.vvp")], capture_output=True, text=True, timeout=60)
+    line = next(line for line in result.stdout.splitlines() if line.startswith("RESULT"))
+    found = [int(word) for word in line.split()[1:]]
+    assert found == emulate(even, odd, gain, thresholds, step)

@@ -1,0 +1,58 @@
+# Offset bench
+
+The offset bench (`bench/offset.py`, row offset_residual) calibrates 30 mismatched copies of the lane from the CTLE input to the slicer latches the way offset_cal does, and reports the offset left at each slicer input. Every device of the bias cell, both CTLE stages, the TRA with its offset DAC, both summers, the four StrongARM slicers and their latches gets its own delvtrand, drawn from a normal distribution of 10 mV sigma (`.param mismatch_sigma=10m` in each seed's library). A draw is seeded from the seed number and the device's hierarchical name (`xodd.xerror.nauxp`), so adding a device leaves every other draw where it was. The bench reads the cells from the netlist signoff hands it and writes a renamed copy of each cell for every instance of every seed.
+
+## Method
+
+The front end is solved by DC analysis with the clock low, so each slicer loads its summer through its 40 kohm Rref resistors. The CTLE inputs sit at vcm_in from the bias cell, as rx_term holds them while cal_en is set. Each trial of the fe_offset search is one operating point of all 30 seeds, and the search itself runs in Python, bit for bit as offset_cal does it: the four slicers' decisions are summed as `de + do + 4 (ee + eo)`, the trims stay at 0, and a search that ends on 0 or 63 of its offset-binary range is a calibration failure. A test runs offset_cal itself under Icarus on five sets of summer outputs and thresholds and checks that both end on the same six codes.
+
+A slicer's threshold is measured in one short transient. The slicer and its sr_latch are driven from the summer's DC output level through 260 ohm a side, with 3.5 fF on each input for the summer drains, the other slicer and the wire. After each decision a behavioural integrator moves the differential input down (after a 1) or up (after a 0) by a step that halves every clock period, so the inputs tried close in on the threshold. The threshold is the middle of the bracket between the highest input decided 0 and the lowest decided 1, read at the pins just before each clock edge.
+
+| Search | Start | First step | Decisions | Bracket |
+|---|---|---|---|---|
+| trim 0 | 0 | 64 mV | 7 | 2 mV |
+| first code of a trim search | predicted threshold | 4 mV | 5 | 0.5 mV |
+| further codes | interpolated threshold | 2 mV | 4 | 0.5 mV |
+
+A threshold that falls outside its search is searched again 16 times as wide with four more decisions. The trim search is emulated on the measured thresholds. Codes that are not measured take the threshold of the nearest measured code plus the trim step of a slicer with no mismatch (measured at codes -32 and 31 at the same corner). Whenever the emulated search ends on a code that has not been measured, that code is measured and the search is run again, so every final trim code carries a measured threshold. Two or three transients a slicer are usual.
+
+The residual is the slicer's threshold at its final trim minus its summer's DC output at the final fe_offset code, in mV at the slicer input. Because the summer's dump pair moves the offset with the tap code after calibration at tap 0, the summers are also solved at tap codes 16, 32, 48 and 63 with the tap pair's gates in each decision state, and the two states are averaged. These further summers hang on the TRA outputs, which carry no DC current, so one operating point of each seed covers every tap code. The error slicers run at dlev 0, where calibration holds them; in the lane their threshold is the trained level.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| residual_mv | worst residual over seeds, slicers and tap codes 0, 16, 32, 48 and 63 (the row) |
+| residual_tap0_mv | worst residual at tap 0 |
+| sigma_before_mv | sigma of the slicer-input offset with fe_offset and the trims at 0 |
+| slicer_sigma_mv | sigma of a slicer's own threshold at trim 0 |
+| fe_sigma_mv, fe_worst_mv | front-end offset at the TRA input, where the fe_offset DAC acts (its budget is +/-100 mV) |
+| rail_codes, fe_rail_codes, cal_fail_seeds | codes that end on a rail, and seeds with any of them |
+| trim_worst_code | largest trim code used |
+| trim_range_neg_mv, trim_range_pos_mv | trim range of a slicer with no mismatch |
+| slicers_beyond_trim | slicers whose own threshold at trim 0 lies outside that range |
+| tap_shift_mv | largest move of a summer's offset from tap 0 to another checked tap code |
+| tail_current_spread_pct | relative sigma of a summer tail current (the largest device on nbias) |
+| nbias_current_spread_pct | relative sigma of a device with no mismatch on each seed's nbias, the bias cell's own share |
+| tap_dac_nonmonotonic | seeds in which a summer's tap current falls at a carry from 2^k - 1 to 2^k |
+| cpu_s | CPU seconds of the corner's simulations |
+
+The per-slicer table goes to `offset_seeds.csv` in the run folder.
+
+## Accuracy
+
+A 0.25 ps step is the reference. At tt a 1 ps step moved thresholds by up to 2.5 mV and a 2 ps step by up to 4 mV, and the error sits in the first 15 ps after the clock edge (25 ps at ss_cold). A 280 GHz burst on a dummy capacitor holds the step near 0.45 ps over the first 25 ps of every evaluation and lets the rest of the period run at up to 3 ps. On eight slicers at ff_cold and at ss_cold this setting agreed with the 0.25 ps run to 0.02 mV on 13 of 16 thresholds and by one or two brackets (0.5 to 1 mV) on the other three, where one decision close to the threshold fell the other way. A 5 ps step outside the burst failed with a time step too small at the clock's falling edge.
+
+Against a ladder of 17 levels 0.1 mV apart around each result (tt, eight slicers), the search landed within -0.43 to +0.34 mV of the ladder's transition. The ladder itself shows the slicer's memory: a decision that differs from the one before moves the threshold by a few tenths of a millivolt for several periods, through the 30 fF DAC filter on the threshold pair's gates.
+
+## Cost
+
+Every BSIM-CMG device costs about 8 us a Newton iteration, and that sets the bench's cost. One threshold costs about 1.5 CPU s, and a corner takes about 300 of them (123 at trim 0, then 120 to 200 at the searched codes). The front end costs another 4 CPU minutes. A corner takes about 10 to 11 CPU minutes, against the 3 minutes that were planned. The table below has the measured figures.
+
+## Failures met on the way
+
+A DC sweep over the fe_offset codes fell back to gmin stepping at every code, about 350 iterations a point, because Newton does not converge from the last code's solution once a code flips the DAC's logic; a 64-code sweep cost 70 CPU s a seed. Transients that ramp a code fail the same way (time step too small at the DAC's pmos mirror gate). Sparse took 310 s to reorder the 30-seed matrix of one operating point, against 0.1 s under KLU, and a deck holding all the extra summers was still running after 15 CPU minutes under KLU. The bench therefore solves one operating point per search trial under KLU, with Sparse one seed a deck as the fallback, and puts the tap codes on extra summers, one seed a deck.
+
+All 123 slicers in one transient cost three times as much each as groups of four, because the deck's step is the least that any slicer needs and the slicers regenerate at different instants. The bench runs four slicers a deck.
+
+A line through the coarse trim-0 threshold and a measured neighbour once sloped the wrong way and sent a trim search to code -32 with a prediction 100 mV off. Coarse thresholds now only start a search.
