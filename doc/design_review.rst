@@ -124,17 +124,22 @@ devices on the kit's models.
        by about 14%.
      - medium
      - The CTLE and TRA loads are sized for the measured tail currents, not the mirror ratio. The
-       mismatch part is open: the reference diode is to be split into unit devices when the offset
-       bench exists.
-     - Lane at every corner (prbs_every_corner); offset bench (not covered yet).
+       offset bench measured the nbias current spread at 11.6% (ss_hot) and 15.7% (tt) sigma over
+       30 seeds. The diode drawn as four 1-fin fingers made the lane's operating point fail at
+       tt and ss_cold, so it is one device again and the item stays open (c3_reference_diode).
+     - Lane at every corner (prbs_every_corner); offset bench (nbias_current_spread_pct).
    * - C4
      - The 5 uA unit does not divide the tap DAC's 0.25 mA into 63 steps, and a binary DAC whose
        MSB is one device is non-monotonic in most mismatch draws, which upsets the LMS and the
        binary search.
      - low
      - Steps are set by whole units and the full scale is whatever 63 units give; the summer's load
-       is sized for it. Unit-device DACs with thermometer MSBs wait for the offset bench.
-     - Offset bench and logic bench (not covered yet).
+       is sized for it. The summer_offset bench shows the binary DAC stepping backwards at a major
+       carry in 23 to 29 of 30 seeds (worst -18.8 mV at ff_cold). 1-fin unit devices cut that to 3
+       to 13 seeds but add 122 devices to the lane and double the tra bench, which CI's CPU budget
+       can't carry, so the DAC is left as it is and the item stays open (c4_tap_dac). The tap
+       trains to 0 to 3 codes on this channel, below the carries that step backwards.
+     - ``make review_r13`` (summer_offset); open in signoff/pending.
    * - C5
      - With no decoupling on nbias, the tap pairs' switching kicks every tail by several percent.
      - low
@@ -224,14 +229,20 @@ the last column name the run that shows the fix.
    * - R12
      - The slicer's own offset is larger than its trim.
      - high
-     - The circuit fix and the 30-seed run belong with the offset bench. The logic's code widths
-       are parameters (CTLE_W, TAP_W, DLEV_W, FE_W, TRIM_W), so a wider trim changes one number.
-     - Not covered yet: offset bench (pending).
+     - Shown at ss_hot with +10 mV of delvtrand on one device: the threshold pair moved the
+       threshold by 17.8 mV, an input device by 10.2 mV and a latch device by 21.7 mV, about
+       42 mV sigma a slicer in all. The input, threshold and latch pairs are now fingers of 3 to
+       6 fins, each its own device (2.7, 4.9 and 3.0 mV a finger, about 16 mV sigma), and the
+       trim is -96 to +93 mV at 3.0 mV a step at ss_hot. The fe_offset range (-112.6 to
+       +109.5 mV at least) holds the front end's 24 to 27 mV sigma to 4 sigma.
+     - ``make review_r12`` (slicer bench with one device planted); offset bench (``make offset``).
    * - R13
      - Calibration could run with the DFE loop closed.
      - high
      - rx_seq forces the tap and dlev to 0 in calibration and raises cal_en only once the tap
-       driving the lane reads 0. The dump pair's share of the offset waits for the offset bench.
+       driving the lane reads 0. The dump pair is now three 3-fin fingers a side at a lower
+       gm/Id: the offset change from tap 0 to 63 fell from 2.5 to 4.0 mV sigma to 1.3 to 1.8 mV
+       (worst of 30 seeds 4.1 mV), and the offset bench takes the residual over tap codes 0 to 63.
      - Logic bench case tap_preset: the tap preset to 12 reaches the lane in the bias phase, reads
        0 on every calibration step, and the calibrated codes match a start from 0.
    * - R14
@@ -308,3 +319,60 @@ worked cases through it by hand.
      - The DAC is binary-weighted in 5 uA units; the model uses the step measured at each corner
        (1.09 to 1.25 mV a code at the summer output).
      - Characteriser (tap_step) at every corner.
+
+Review of the mismatch and doubled-wire plan
+--------------------------------------------
+
+One fresh reviewer read only the specification and the plan as changed for the slicer's fingers,
+the summer's dump pair and the new benches, and worked cases through it by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - CI over its CPU budget: lane, lane_double and model at every corner come to 117.5 CPU
+       minutes, and the offset bench with a transient for every search step adds about 60.
+     - high
+     - lane_double runs only at the slow corners, where its rows are. The offset bench took 10 to
+       15 CPU minutes a corner even with the front end by operating points, so it runs outside CI
+       (``make offset``) and offset_residual stays pending. The tra bench runs its PRBS only at the
+       slow corners.
+     - .ci/run printing wall and CPU time.
+   * - M2
+     - The dump pair's 8.2 mV sigma at about 12 /V of gm/Id moves the summer output by 3.7 mV sigma
+       from tap 0 to 63, 9.2 mV worst of 60 summers, 12.2 mV with a trim step.
+     - high
+     - Measured instead of estimated: the summer_offset bench gives 1.3 to 1.8 mV sigma and 4.1 mV
+       worst of 30 seeds at code 63 with the 3-fin fingers, and the trained taps are 0 to 3 codes.
+       No degeneration was added.
+     - ``make review_r13``; offset bench residual over the tap codes.
+   * - M3
+     - 174 UI leaves 133 UI after 41 UI of flight, settling and latency, so 16 words, not 17.
+     - medium
+     - None needed: the lane's compare window starts at the measured channel delay, and the
+       lane_double run at ss_hot compared 136 bits (17 words) with 0 errors.
+     - lane_double in CI (lane_double.bits).
+   * - M4
+     - The budget leaves out the tra's and the CTLE's noise, about 2 mV rms together by hand.
+     - medium
+     - Not fixed: the budget takes the noise ahead of the summer as the specification's 2 mV rms.
+       A .noise of the loaded chain is open (budget_front_end_noise).
+     - Open in signoff/pending.
+   * - M5
+     - A binary tap DAC of one-device bits steps backwards at the 31 to 32 carry in about 43% of
+       summers.
+     - low
+     - As C4: measured at 23 to 29 of 30 seeds; left open for its CPU cost.
+     - ``make review_r13``; c4_tap_dac in signoff/pending.
+   * - M6
+     - No L2/L1 sweep in the plan.
+     - low
+     - None needed: ``make tra_sweep`` sweeps L2/L1 from 1.0 to 3.0 at the slow corners with
+       bandwidth and PRBS7 jitter (datasheet).
+     - ``make tra_sweep``.
