@@ -95,9 +95,9 @@ review_r2: setup
 review_r7: setup
 	for corner in $(SLOW); do $(SIGNOFF) sim $(CONFIG) dfe_loop --corner $$corner || exit 1; done
 
-# +10 mV of delvtrand on one threshold-pair finger, then on one input-pair finger; each run
+# +10 mV of delvtrand on one threshold-pair device, then on one input-pair device; each run
 # prints plant_shift_mv, the threshold shift at the slicer input
-R12_PLANTS := Nauxp0 Ninp0
+R12_PLANTS := Nauxp Ninp
 
 review_r12: setup
 	for device in $(R12_PLANTS); do \

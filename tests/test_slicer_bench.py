@@ -1,5 +1,7 @@
 import pytest
 
+from bench import slicer as slicer_bench
+from bench.ngspice import SimulationError
 from bench.slicer import PLANTED_CELL, parse_plants, planted_cell
 
 NETLIST = """* cells
@@ -57,3 +59,46 @@ def test_a_device_missing_from_the_slicer_fails():
 def test_a_missing_or_garbled_netlist_fails(netlist):
     with pytest.raises(ValueError):
         planted_cell(netlist, {"Ninp": 0.01})
+
+
+# deck of a planted run
+
+def planted_deck(monkeypatch, tmp_path, planted):
+    decks = []
+
+    def capture(text, workdir, name):
+        decks.append(text)
+        raise SimulationError("captured")
+
+    monkeypatch.setattr(slicer_bench, "run", capture)
+    env = {"vdd": 0.7, "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    searches = [(name, 0, 0, [0.0]) for name in ("zero", "planted", "unplanted")]
+    with pytest.raises(SimulationError):
+        slicer_bench.simulate(env, tmp_path, "round0", searches, [0.02, -0.02], planted)
+    return decks[0]
+
+
+def cells_of(deck):
+    return {line.split()[0]: line.split()[-1] for line in deck.splitlines()
+            if line.startswith(("Xslicer_", "Xtwin_"))}
+
+
+def test_a_planted_run_plants_the_search_slicers_only(monkeypatch, tmp_path):
+    deck = planted_deck(monkeypatch, tmp_path, planted_cell(NETLIST, {"Ninp": 0.01}))
+    assert cells_of(deck) == {
+        "Xslicer_timing": "strongarm", "Xtwin_timing": "strongarm",
+        "Xslicer_zero": PLANTED_CELL,
+        "Xslicer_planted": PLANTED_CELL, "Xtwin_planted": "strongarm",
+        "Xslicer_unplanted": "strongarm", "Xtwin_unplanted": "strongarm",
+    }
+    assert f".subckt {PLANTED_CELL}" in deck
+    # the pair each on a clock buffer of its own, the search slicers on the shared one
+    assert "Xbuf_planted ckp_planted ckn_planted ck_planted" in deck
+    assert "Xbuf_unplanted ckp_unplanted ckn_unplanted ck_unplanted" in deck
+    assert "Xslicer_zero inp_zero inn_zero ck " in deck
+
+
+def test_a_run_without_a_plant_has_no_planted_cell(monkeypatch, tmp_path):
+    deck = planted_deck(monkeypatch, tmp_path, None)
+    assert set(cells_of(deck).values()) == {"strongarm"}
+    assert PLANTED_CELL not in deck

@@ -41,17 +41,45 @@ The per-slicer table goes to `offset_seeds.csv` in the run folder.
 
 ## Accuracy
 
-A 0.25 ps step is the reference. At tt a 1 ps step moved thresholds by up to 2.5 mV and a 2 ps step by up to 4 mV, and the error sits in the first 15 ps after the clock edge (25 ps at ss_cold). A 280 GHz burst on a dummy capacitor holds the step near 0.45 ps over the first 25 ps of every evaluation and lets the rest of the period run at up to 3 ps. On eight slicers at ff_cold and at ss_cold this setting agreed with the 0.25 ps run to 0.02 mV on 13 of 16 thresholds and by one or two brackets (0.5 to 1 mV) on the other three, where one decision close to the threshold fell the other way. A 5 ps step outside the burst failed with a time step too small at the clock's falling edge.
+A 0.25 ps step is the reference. At tt a 1 ps step moved thresholds by up to 2.5 mV and a 2 ps step by up to 4 mV, and the error sits in the first 15 ps after the clock edge (25 ps at ss_cold). A 280 GHz burst on a dummy capacitor holds the step near 0.45 ps over the first 25 ps of every evaluation and lets the rest of the period run at up to 3 ps. On eight slicers at ss_cold, seven thresholds agreed with the 0.25 ps run to 0.02 mV and one differed by 1 mV, where a decision close to the threshold fell the other way. A 15 ps burst left three of the eight off by 0.5 to 1 mV at ss_cold (two of eight by 0.5 mV at ff_cold), which is why the burst is 25 ps long. A 5 ps step outside the burst failed with a time step too small at the clock's falling edge.
 
-Against a ladder of 17 levels 0.1 mV apart around each result (tt, eight slicers), the search landed within -0.43 to +0.34 mV of the ladder's transition. The ladder itself shows the slicer's memory: a decision that differs from the one before moves the threshold by a few tenths of a millivolt for several periods, through the 30 fF DAC filter on the threshold pair's gates.
+Against a ladder of 17 levels 0.1 mV apart around each result (tt, eight slicers), the search landed within -0.43 to +0.34 mV of the ladder's transition. The ladder itself shows the slicer's memory: after a run of equal decisions the threshold sits a few tenths of a millivolt away for several periods, probably through the 30 fF filter on the threshold pair's gates, which holds the kickback of past decisions.
+
+## Results
+
+First run, 30 seeds at each corner, cells as committed before the summer's dump pair was split:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| residual_mv (row, at most 12) | 36.6 | 31.5 | 37.1 | 33.0 | 34.4 |
+| residual_tap0_mv | 36.6 | 31.5 | 37.1 | 33.0 | 34.4 |
+| worst residual of slicers off the rails, mV | 13.0 | 8.9 | 13.4 | 9.0 | 15.5 |
+| same at tap 0, mV | 3.3 | 4.3 | 3.2 | 4.0 | 3.7 |
+| sigma_before_mv | 86.8 | 70.4 | 111.5 | 64.1 | 97.5 |
+| slicer_sigma_mv | 40.0 | 41.0 | 36.6 | 44.1 | 40.1 |
+| trim range, mV | -82.9/+79.0 | -79.1/+79.1 | -81.1/+77.1 | -86.7/+82.7 | -84.7/+80.8 |
+| slicers_beyond_trim | 4 | 4 | 4 | 4 | 4 |
+| rail_codes (all trims) | 7 | 8 | 7 | 10 | 6 |
+| cal_fail_seeds | 7 | 7 | 7 | 9 | 6 |
+| fe_sigma_mv | 27.2 | 24.4 | 30.6 | 23.1 | 28.4 |
+| fe_worst_mv | 70.1 | 64.1 | 78.5 | 60.0 | 70.8 |
+| tap_shift_mv | 13.1 | 9.4 | 14.9 | 10.0 | 15.9 |
+| tail_current_spread_pct | 20.5 | 14.3 | 19.5 | 19.4 | 26.7 |
+| nbias_current_spread_pct | 15.7 | 11.6 | 15.8 | 14.4 | 20.2 |
+| tap_dac_nonmonotonic | 30 | 27 | 30 | 30 | 30 |
+| cpu_s | 825 | 888 | 884 | 1074 | 851 |
+
+The row fails at every corner. A slicer's own offset (37 to 44 mV sigma) is about half its trim range, so 6 to 10 trims end on a rail and 6 to 9 seeds of 30 fail calibration. Slicers with a modest offset of their own also reach a rail when their path's summer is left far off zero, since the fe_offset search balances the four slicers together. Off the rails the residual is at most 4.3 mV at tap 0, where offset_cal ends on the code just below the crossing and so leaves up to one trim step, but it grows to 9 to 16 mV at tap 63 as the dump pair's mismatch goes away. The fe_offset DAC is never on a rail. The bias cell alone spreads every tail current by 12 to 20 %, most of the tail's own spread, and almost every seed has a tap DAC that steps backwards at a major carry.
+
+With the dump pair split into three 3-fin fingers a side, at tt, the tap shift fell from 13.1 to 4.8 mV and the worst residual off the rails from 13.0 to 5.4 mV. The rails, and with them the row, are unchanged (37.4 mV).
 
 ## Cost
 
-Every BSIM-CMG device costs about 8 us a Newton iteration, and that sets the bench's cost. One threshold costs about 1.5 CPU s, and a corner takes about 300 of them (123 at trim 0, then 120 to 200 at the searched codes). The front end costs another 4 CPU minutes. A corner takes about 10 to 11 CPU minutes, against the 3 minutes that were planned. The table below has the measured figures.
+Every BSIM-CMG device costs about 8 us a Newton iteration, and that sets the cost. A threshold search costs 1.5 to 2 CPU s, and a corner takes about 300 of them (123 at trim 0, then 120 to 200 at the searched codes). The front end takes another 4 to 9 CPU minutes, because each of its operating points needs gmin stepping. A corner took 825 to 1074 CPU s in the run above, with every core of the machine busy, against the 3 minutes that were planned; the first tt and ss_hot runs, with a 15 ps burst on a quieter machine, took 600 and 657 CPU s. The five corners took 76 minutes one after another.
 
 ## Failures met on the way
 
-A DC sweep over the fe_offset codes fell back to gmin stepping at every code, about 350 iterations a point, because Newton does not converge from the last code's solution once a code flips the DAC's logic; a 64-code sweep cost 70 CPU s a seed. Transients that ramp a code fail the same way (time step too small at the DAC's pmos mirror gate). Sparse took 310 s to reorder the 30-seed matrix of one operating point, against 0.1 s under KLU, and a deck holding all the extra summers was still running after 15 CPU minutes under KLU. The bench therefore solves one operating point per search trial under KLU, with Sparse one seed a deck as the fallback, and puts the tap codes on extra summers, one seed a deck.
+A DC sweep over the fe_offset codes fell back to gmin stepping at every code, about 350 iterations a point, because Newton does not converge from the last code's solution once a code flips the DAC's logic; a 64-code sweep cost 70 CPU s a seed. A transient that ramps a code at a 0.1 ns step fails the same way (time step too small at the DAC's pmos mirror gate). Sparse took 310 s to reorder the 30-seed matrix of one operating point, against 0.1 s under KLU, and a deck holding all the extra summers was still running after 15 CPU minutes under KLU. The bench therefore solves one operating point per search trial under KLU, with Sparse one seed a deck as the fallback, and puts the tap codes on extra summers, one seed a deck.
 
 All 123 slicers in one transient cost three times as much each as groups of four, because the deck's step is the least that any slicer needs and the slicers regenerate at different instants. The bench runs four slicers a deck.
 
