@@ -140,10 +140,10 @@ crossed: setup
 	exit $$status
 
 # Slow-corner lane with a three-sigma front-end offset planted and trained away. LANE_PLANT_MV
-# is the offset at the tra input: 3 x 40 mV until the offset bench measures the front end's own
-# sigma there. A plant on the first CTLE stage reaches about 33 mV at ss_hot, so it goes on the
-# tra's input device (LANE_PLANT_SITE=ctle_stage1 picks the CTLE's).
-LANE_PLANT_MV ?= 120
+# is the offset at the tra input: 3 x 27.2 mV, the offset bench's front-end sigma at tt (the
+# slow corners gave 24.4 and 30.6 mV). A plant on the first CTLE stage reaches about 33 mV at
+# ss_hot, so it goes on the tra's input device (LANE_PLANT_SITE=ctle_stage1 picks the CTLE's).
+LANE_PLANT_MV ?= 82
 LANE_PLANT_SITE ?= tra
 LANE_FIGURES := planted_offset_mv plant_delvtrand_mv model_fe_offset_mv trained_fe_offset model_fe_residual_mv \
         errors bits eye_height_mv eye_width_ui margin_ui

@@ -231,10 +231,12 @@ the last column name the run that shows the fix.
      - high
      - Shown at ss_hot with +10 mV of delvtrand on one device: the threshold pair moved the
        threshold by 17.8 mV, an input device by 10.2 mV and a latch device by 21.7 mV, about
-       42 mV sigma a slicer in all. The input, threshold and latch pairs are now fingers of 3 to
-       6 fins, each its own device (2.7, 4.9 and 3.0 mV a finger, about 16 mV sigma), and the
-       trim is -96 to +93 mV at 3.0 mV a step at ss_hot. The fe_offset range (-112.6 to
-       +109.5 mV at least) holds the front end's 24 to 27 mV sigma to 4 sigma.
+       42 mV sigma a slicer in all. Drawn as fingers of 3 to 6 fins, each its own device (2.7,
+       4.9 and 3.0 mV a finger, about 16 mV sigma, trim -96 to +93 mV at ss_hot), the slicer met
+       the residual in the offset bench at ss_hot (5.55 mV), but the lane's operating point
+       failed with it, so the product keeps the one-device slicer and the item stays open
+       (r12_slicer_fingers). The fe_offset range (-112.6 to +109.5 mV at least) holds the front
+       end's 23 to 31 mV sigma (worst of 30 seeds 78.6 mV).
      - ``make review_r12`` (slicer bench with one device planted); offset bench (``make offset``).
    * - R13
      - Calibration could run with the DFE loop closed.
@@ -324,7 +326,8 @@ Review of the mismatch and doubled-wire plan
 --------------------------------------------
 
 One fresh reviewer read only the specification and the plan as changed for the slicer's fingers,
-the summer's dump pair and the new benches, and worked cases through it by hand.
+the summer's dump pair and the new benches, and worked cases through it by hand. The slicer's
+fingers were later taken out again (R12).
 
 .. list-table::
    :header-rows: 1

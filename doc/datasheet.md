@@ -50,7 +50,7 @@ Budgets are the architecture's. The measured column gives the typical corner and
 | ctle (2 x ctle_stage, 0.9 mA each) | peaking over the code range, linear to 300 mVppd in, output CM 0.45 to 0.60 V | 0.4 to 14.6 dB at 6.4 GHz (top code 12.8 to 16.2 dB over the corners), DC gain -14.8 dB (-13.8 to -16.0 dB), compression at 300 mVppd 0.01 dB (0.16 dB at ss_hot), output CM 0.526 V (0.461 to 0.589 V) | frontend |
 | tra | gain 9 dB, bandwidth 12 GHz and peaking 1.5 dB at the slow corners, added jitter 0.03 UI | see the section against R1 alone | tra |
 | fe_offset DAC | +/-100 mV at the tra input, common mode held | -130.0 to +126.4 mV at 4.07 mV a step at tt; at least -112.6 to +109.5 mV (ff_cold); common mode within 5.4 mV | tra_offset |
-| dfe_summer | linear past the data level, tap settles to 5% within 15 ps, output CM 0.45 to 0.60 V | gain -1.6 dB (-0.8 to -2.9 dB), 1 dB compression at 154 mV out (115 mV at ff_hot to 188 mV at ss_cold), tap about 60 to 76 mV at code 63 over the corners (characteriser's tap step times 63; the dfe_loop bench's tap_step_mv, 46 to 59 mV, is the step between decisions at code 23, twice the tap there), settling 8.6 ps (7.1 to 10.0 ps), output CM 0.535 V (0.479 to 0.593 V) | dfe_loop |
+| dfe_summer | linear past the data level, tap settles to 5% within 15 ps, output CM 0.45 to 0.60 V | gain -1.6 dB (-0.8 to -2.9 dB), 1 dB compression at 154 mV out (115 mV at ff_hot to 188 mV at ss_cold), tap about 60 to 76 mV at code 63 over the corners (characteriser's tap step times 63; the dfe_loop bench's tap_step_mv, 46 to 59 mV, is the step between decisions at code 23, twice the tap there), settling 8.6 ps (7.1 to 10.0 ps), output CM 0.535 V (0.479 to 0.593 V) These figures come from the summer before its dump pair was drawn as three 3-fin fingers a side; with the fingers the summer_offset bench gives an output CM of 0.481 to 0.485 V (ss_hot) and 0.589 V (ff_cold) over every tap code and 64.0 to 67.9 mV of tap at code 63 | dfe_loop, summer_offset |
 | strongarm | 25 ps at the slow corners with 20 mV in, trim +/-70 mV at about 2.5 mV, dlev 0 to 150 mV | 7.1 ps to its output at ss_hot, trim -77.9 to +75.2 mV at 2.43 mV at ss_hot, dlev 153 mV at tt and 138 mV at ss_hot (not met at 0.665 V) | slicer |
 | sr_latch | 10 ps at the slow corners | 12.0 ps at tt, 16.4 ps at ss_hot (not met; slicer plus latch 23.6 ps against 35 ps) | slicer |
 | DFE loop | 55 ps at the slow corners (78.1 ps deadline at 12.8 Gb/s) | 26.3 ps at tt, 33.8 ps at ss_hot, 31.0 ps at ss_cold | dfe_loop |
@@ -168,6 +168,125 @@ The eye plot is the typical lane of that CI run (`make eye_plot` copies it from 
 
 The channel plot comes from `python3 channel/gen_channel.py --plot doc/plots/channel_loss.png`. Its loss is 0.18 dB at DC, 9.9 dB at 3.2 GHz and 16.0 dB at 6.4 GHz; its 1-UI pulse response has a first post-cursor of 50% of the main cursor. The lane instantiates the channel's lossless T lines 48 UI shorter than its bulk delay, which changes nothing but the idle flight (doc/notes/lane-idle-flight.md).
 
+## Mismatch and offset trim
+
+Every device carries its own 10 mV sigma of threshold offset (delvtrand in ngspice), whatever its size, so a pair drawn as one device keeps its whole 14 mV. The offset bench (`make offset`, bench/offset.toml, outside CI) draws that mismatch on every device from the CTLE input to the slicer latches and the bias cell over 30 fixed seeds, runs offset_cal's two-level search on the transistors (the front end by operating points, each slicer threshold by short transients) and reports the residual at each slicer input over the tap codes 0 to 63 (doc/notes/offset-bench.md). It costs 14 to 24 CPU minutes a corner, which CI's budget can't carry at five corners, so offset_residual stays on the pending list.
+
+| Figure (transistor schematic, 30 seeds) | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, slicer as fingers |
+|---|---|---|---|---|---|---|
+| residual, worst over seeds, slicers and tap codes (row 12 mV) | 36.6 mV | 31.5 mV | 37.1 mV | 33.0 mV | 34.4 mV | 5.55 mV |
+| residual at tap 0 | 36.6 mV | 31.5 mV | 37.1 mV | 33.0 mV | 34.4 mV | 3.47 mV |
+| offset sigma at the slicer input before trim | 86.8 mV | 70.4 mV | 111.5 mV | 64.1 mV | 97.5 mV | 60.3 mV |
+| slicer's own threshold sigma | 40.0 mV | 41.0 mV | 36.6 mV | 44.1 mV | 40.1 mV | 16.6 mV |
+| front-end sigma at the tra input (worst) | 27.2 mV (70.1) | 24.4 mV (64.1) | 30.6 mV (78.6) | 23.1 mV (60.0) | 28.4 mV (70.8) | 24.7 mV (63.5) |
+| codes on a rail (fe_offset among them) | 7 (0) | 8 (0) | 7 (0) | 10 (0) | 6 (0) | 0 (0) |
+| seeds whose calibration fails | 7 | 7 | 7 | 9 | 6 | 0 |
+| offset change from tap 0 to the worst tap code | 13.1 mV | 9.4 mV | 14.9 mV | 10.1 mV | 15.9 mV | 3.8 mV |
+| nbias current spread (sigma) | 15.7% | 11.6% | 15.8% | 14.4% | 20.2% | 4.7% |
+| seeds with a tap DAC stepping backwards | 30 | 27 | 30 | 30 | 30 | 27 |
+| CPU | 825 s | 888 s | 884 s | 1074 s | 851 s | 1466 s |
+
+The first five columns come from `signoff sim signoff/rusona.toml offset --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1` on the circuits of commit 7169d8b (one device a pair in the slicer, the summer's dump pair as one 16-fin device a side, one reference diode). The last column comes from `signoff sim bench/offset.toml offset --corner ss_hot` on commit 0379bcd, where the slicer, the summer's dump pair and the reference diode were drawn as fingers. That commit met the row at ss_hot, but the finger-drawn slicer made the lane's operating point fail at tt and the finger-drawn diode made it fail at ss_cold, so both are back to one device a pair in the product (doc/notes/slicer-offset-share.md, doc/notes/bias-diode-fingers.md). The front-end offset never needs more than the fe_offset DAC's +/-100 mV (worst 78.6 mV at ss_cold, over 3 sigma of 30.6 mV), so the DAC's range holds with the CTLE's tail mismatch in it.
+
+### The slicer's own offset (review R12)
+
+The slicer bench with +10 mV of delvtrand planted on one device of the slicer under test (`make review_r12`, `SLICER_PLANT=DEVICE=0.01`, ss_hot, transistor schematic) moved the threshold at the slicer input by:
+
+| Planted on | Slicer in the product (one device a side) | Slicer drawn as fingers (commit ed4a831) |
+|---|---|---|
+| threshold pair | -17.8 mV (24 fins) | -2.7 mV (one 3-fin slvt finger of 4) |
+| input pair | -10.2 mV (12 fins) | -4.9 mV (one 6-fin finger of 2) |
+| latch nmos | -21.7 mV (12 fins) | -3.0 mV (one 3-fin slvt finger of 4) |
+| latch pmos | +3.0 mV | +2.2 mV (unchanged) |
+| precharge | 0.3 mV | below 0.3 mV |
+
+Summed in root-sum-square over both sides, the slicer has about 42 mV sigma (the offset bench measured 37 to 44 mV) against a trim of -77.9 to +75.2 mV, so about 4 of 120 slicers a corner fall beyond it and the row fails. Drawn as fingers it had 15.5 mV, a trim of -96.3 to +93.3 mV at 3.01 mV a step at ss_hot, 158 mV of dlev and 24.4 ps from clock to latch output at ss_hot (`signoff sim signoff/rusona.toml slicer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1`), and it met the residual. It is not in the product until the lane's operating point converges with it (r12_slicer_fingers in signoff/pending).
+
+### The summer's offset against its tap (review R13) and its DAC (C4)
+
+The summer_offset bench (`make review_r13`, and `signoff sim signoff/rusona.toml summer_offset --corner ss_hot,ff_cold -j 1`, transistor schematic, operating points) plants +10 mV on one device or draws 10 mV sigma on every summer device over 30 fixed seeds, and reads the offset change from tap code 0, where calibration runs, to higher codes. The dump pair is now three 3-fin fingers a side at a higher current density.
+
+| Figure | Dump pair as one 16-fin device a side | Dump pair as three 3-fin fingers a side (product) |
+|---|---|---|
+| one dump device +10 mV, offset change at code 63 | 2.1 to 3.4 mV over the corners | 0.49 mV (ss_hot), 0.76 mV (ff_cold) |
+| sigma of the change at code 63, 30 seeds | 2.5 to 4.0 mV | 1.36 mV (ss_hot), 1.82 mV (ff_cold) |
+| worst seed at code 63 | 5.3 to 8.3 mV | 4.1 mV (ss_hot), 4.0 mV (ff_cold) |
+| sigma at codes 16 and 32 | 0.3 and 0.8 mV | 0.13 and 0.33 mV (ss_hot) |
+
+The tap DAC still has one device a bit. Over the same 30 seeds it steps backwards at a major carry in 29 seeds at ff_cold (worst -18.8 mV) and never at the carry from 1 to 2. Drawing every unit as its own 1-fin device cut that to 3 to 13 seeds but added 122 devices to the lane and doubled the tra bench's time, so it was not kept (c4_tap_dac in signoff/pending). The trained taps are 0 to 3 codes on this channel.
+
+### The reference diode (review C3)
+
+With one 4-fin reference diode the offset bench measured nbias's current spread at 11.6 to 20.2% sigma over the corners, and a summer tail's at 14 to 27%. Drawn as four 1-fin fingers, it fell to 4.7% at ss_hot, but the lane's operating point then failed at ss_cold, so the diode is one device again (c3_reference_diode in signoff/pending).
+
+## Every wire load doubled
+
+On ASAP7 no analog block is drawn, so the layout step is the lane with every wire load doubled: each cell's wire capacitors carry wire_scale, which every bench takes from the WIRE_SCALE environment variable (default 1). The lane_double bench characterises the model at wire_scale 2, trains on it and runs the transistor lane at wire_scale 2 for 174 UI, which compares 136 bits. Run: the lane and lane_double benches of `signoff run signoff/rusona.toml` in CI (transistor schematic; margin from the model at each scale).
+
+WIRE_TABLE
+
+`make wire_margins` runs every bench of the full table (tra, dfe_loop, slicer, demux_timing and the offset bench at both scales as well) through bench/wire_margins.toml and writes doc/wire_margins.md; it takes about two CPU hours and has not been run, so the rows above are the ones CI gives (wire_margins in signoff/pending). One slicer bench at ss_hot through that configuration, on the slicer before its fingers, gave clock to output 7.14 ps at wire_scale 1 and 8.25 ps at 2.
+
+## Slow-corner lane with a three-sigma front-end offset
+
+`make lane_offset` plants an offset at the tra input as delvtrand on one tra input device, in every deck the lane bench writes, so the model's characterisation sees it and the fe_offset code that training finds must take it out. The runs planted 82 mV, three times the offset bench's front-end sigma at tt (27.2 mV); the slow corners' sigmas are 24.4 mV (ss_hot) and 30.6 mV (ss_cold). A plant on the first CTLE stage can't reach it, because the CTLE loses about 14 dB at DC and compresses (doc/notes/lane-planted-offset.md).
+
+| Corner, commit | Planted at the tra input | Trained fe_offset, model's residual | Errors / bits | Eye height | Eye width | Model margin |
+|---|---|---|---|---|---|---|
+| ss_cold, 0379bcd | 82 mV | -18, -1.3 mV | 0 / 200 | 199.9 mVppd | 0.885 UI | 0.735 UI |
+| ss_hot, ed4a831 | 82 mV | no lane: the characteriser's summer fit was 2.5% off over the band, against its 2% bound | | | | |
+| ss_hot, 2343c4e | 73 mV | -17, -2.2 mV; the lane's operating point then failed | | | | |
+
+Both commits ran the slicer drawn as fingers, which is not in the product (see the mismatch section), and the ss_hot lane failed twice, for the two causes in the table. The product's slicer has not been run with the plant, so lane_planted_offset stays on the pending list.
+
+## Slow-corner eye with res_scale 0.85
+
+`make eye_res085` runs the slow-corner lane with res_scale 0.85 in place of the corner's 1.15 (the other parameters of the corner kept), with codes trained on the model characterised the same way. Transistor schematic, commit ed4a831, which ran the slicer drawn as fingers (not in the product) and the summer's dump pair as it is now:
+
+| Corner | Errors / bits | Eye height | Eye width | Model margin | Trained ctle, tap, dlev |
+|---|---|---|---|---|---|
+| ss_hot, res_scale 0.85 | 0 / 200 | 63.2 mVppd | 0.910 UI | 0.617 UI | 8, 0, 15 |
+| ss_cold, res_scale 0.85 | 0 / 200 | 118.2 mVppd | 0.918 UI | 0.723 UI | 8, 0, 31 |
+
+Low resistors cut every load and with them the gain, so at ss_hot the eye is 3 mV above the 60 mVppd that the row holds at the locked corners. The crossed corners (ss with passives at 0.85) show the same thin gain (crossed_tra_gain in signoff/pending).
+
+## Jitter and noise budget
+
+The budget bench adds up what closes the eye at the slow corners and sets the sum beside the model's statistical eye. It characterises and trains the model as the model bench does, takes the ISI and the slope of the eye's edges from the model's pulse response at the trained codes, and measures the clock buffer, summer, slicer and TRA on the transistor schematic. Random terms add in root-sum-square and deterministic ones linearly, and every voltage becomes time through the slope of the eye's mean edge where it crosses zero. The margin at an estimated 1e-12 is 1 UI less the deterministic sum and less 2Q times the random sum, with Q = 7.03. An offset counts twice over the slope, because it moves the crossings on both sides of the eye inwards. Run: `make budget`, that is `signoff sim signoff/rusona.toml budget --corner ss_hot,ss_cold -j 1 --out build/budget`, outside CI. It gates nothing and took 203 and 222 CPU seconds. The figures below come from that run on the circuits of commit 7169d8b, before the slicer and the summer's dump pair were drawn as fingers; it has not been run since.
+
+| Term | From | ss_hot | ss_cold |
+|---|---|---|---|
+| Random jitter of the bench | specification | 0.0100 UI rms | 0.0100 UI rms |
+| Clock buffer random jitter at CK | schematic | 163 fs rms (0.0021 UI) | 141 fs rms (0.0018 UI) |
+| ISI, peak to peak over every pattern | model | 0.194 UI | 0.184 UI |
+| TRA added jitter on PRBS7 | schematic | 0.0043 UI | 0.0006 UI |
+| Noise of the bench | specification | 2.00 mV rms | 2.00 mV rms |
+| Summer noise at its output, through the slicer's window | schematic | 1.72 mV rms (2.25 mV at its input) | 1.59 mV rms (1.74 mV at its input) |
+| Slicer noise, input-referred | schematic | 4.21 mV rms | 3.02 mV rms |
+| Residual offset | specification's bound | 12 mV | 12 mV |
+| Slope of the eye's mean edge | model | 190 mV/UI | 372 mV/UI |
+| Random sum, noise as time | | 0.0281 UI rms | 0.0147 UI rms |
+| Deterministic sum | | 0.325 UI | 0.249 UI |
+| Margin of the budget | | 0.280 UI | 0.545 UI |
+| Budget on the model's own terms alone | | 0.602 UI | 0.657 UI |
+| Model's statistical eye (margin_ui) | model | 0.695 UI | 0.738 UI |
+
+Both corners keep more than the 0.20 UI of the timing margin row with every term in. ss_hot is the tight one, because its eye is half as steep as at ss_cold, so each millivolt costs twice the time there. Its largest closures are the slicer's noise (0.31 UI), the ISI (0.19 UI), the bench's noise (0.15 UI), the bench's jitter (0.14 UI) and the offset bound (0.13 UI).
+
+The sum is pessimistic. On the model's own terms alone it gives 0.60 UI at ss_hot, where the statistical eye gives 0.70, because it takes the ISI peak to peak over every pattern and adds it linearly to the Gaussian tail, while the statistical eye weighs each pattern by its probability.
+
+The slicer's noise is about twice the 2 mV rms that the timing margin row assumes. The StrongARM's integrating nodes discharge within a few picoseconds of the clock edge, so it averages its input over a short window (3.4 ps at ss_hot and 2.8 ps at ss_cold for equal noise), a noise bandwidth of 150 to 180 GHz at an input-referred density of 10 and 6.6 nV/√Hz.
+
+We measure the terms as follows.
+- ISI and slope. The ISI is 1 UI less the width of the noiseless eye at zero over every pattern, with the trained tap. The mean edge is a 1 after a 0 with every other bit averaging out.
+- TRA. The tra bench's own deck and measurement (PRBS7, 64 transitions judged), rerun at the corner.
+- Clock buffer. A `.noise` of the whole buffer at its crossing has no usable operating point, because CK moves from rail to rail within 8 mV of input where the cross-coupled pair feeds back. For each node of the CK path, the bench holds the gates that drive it at the level that puts it at mid-rail, integrates its output noise from 1 MHz to 1 THz and divides it by the node's slew at its crossing in the lane's clock edge, with CK loaded by its slicers and flops. The stages add in root-sum-square. This is an upper bound, since a stage has its small-signal gain only while it switches. Noise from the complement chain through the cross-coupled pair is left out.
+- Summer. `.noise` at its operating point with the trained tap, its input at the TRA's output common mode and two slicers as its load. Its output noise reaches about 300 GHz (2.94 mV rms over the whole sweep at ss_hot), so it is taken through the slicer's window.
+- Slicer. A transient of 28 copies of the data slicer, each with a 2 mV input step at its own offset from the clock's crossing, gives the decision's weight on its input in time. A `.noise` of the slicer with its integrating nodes and outputs held at their values in the middle of that window gives the input-referred density, and the noise is that density through the weight. One bias point stands for the whole window, although the pair's transconductance falls as the integrating nodes discharge. The kT/C of the precharged nodes and the latch's own noise during regeneration are left out.
+- Offset. The specification's bound of 12 mV, since the offset bench has not met its row yet. The bench's `--offset-mv` option takes a measured figure instead.
+
+Noise ahead of the summer (termination, CTLE and TRA) is not measured here, and the specification's 2 mV stands for it. The TRA's added jitter is also in the model's pulse response as far as the stage is linear, so it is counted twice, which errs on the safe side by at most 0.004 UI.
+
 ## Runs behind the design review
 
 | Finding | Run | Result |
@@ -175,7 +294,9 @@ The channel plot comes from `python3 channel/gen_channel.py --plot doc/plots/cha
 | R1, front-end offset DAC range | `make review_r1` (tra_offset at every corner), and the tra_offset bench in CI | range at least -112.6 to +109.5 mV at every corner (ff_cold); 100 mV planted and corrected to within 1.4 mV, gain 9.62 dB at ss_hot |
 | R2, demux and divider timing | `make review_r2` (demux_timing at every corner) | setup 78.2 ps and hold 72.4 ps worst, clk_div gap 265.5 ps worst, 0 bit-order errors at every corner (first lane and crossed corners) |
 | R7, DFE loop at the slow corners | dfe_loop at the slow corners through bench/crossed.toml | 33.8 ps at ss_hot and 31.0 ps at ss_cold against 55 ps |
-| R10 to R16 | see doc/design_review.rst | |
+| R12, the slicer's offset against its trim | `make review_r12` (one device planted, ss_hot) and `make offset` | see Mismatch and offset trim |
+| R13 and C4, the summer's offset against its tap and its DAC | `make review_r13` (summer_offset) | see Mismatch and offset trim |
+| R10 to R16, M1 to M6 | see doc/design_review.rst | |
 
 ## Continuous integration
 
@@ -183,4 +304,4 @@ The channel plot comes from `python3 channel/gen_channel.py --plot doc/plots/cha
 
 ## What is not measured yet
 
-The mismatch run (offset bench, offset_residual), the logic's OpenROAD flow and its rows, the lane with every wire load doubled, the Python jitter and noise budget, and the slow-corner lane with a three-sigma front-end offset planted and corrected are not built yet. signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
+The logic's OpenROAD flow and its rows are not built yet. offset_residual is unmet: the offset bench runs outside CI, and the product's one-device slicer leaves slicers beyond their trim, while the finger-drawn slicer that met the row broke the lane's operating point. The full table of margins with doubled wire loads (`make wire_margins`) has not been run, the planted-offset lane has not closed at ss_hot, and the review items on the reference diode (C3), the tap DAC (C4) and the budget's front-end noise (M4) are open. signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).

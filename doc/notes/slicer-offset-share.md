@@ -50,3 +50,7 @@ Slicer bench, five corners, input common mode 0.5 V:
 Before, the same bench gave trim steps of 2.43 to 2.97 mV, about ±76 mV of trim and 138 to 139 mV of dlev at the slow corners, and 7.14 ps and 23.57 ps at ss_hot. Hysteresis read 0 to 0.82 mV in the old slicer's runs, and the bench resolves it to 0.16 mV. dfe_loop gives a loop delay of 34.16 ps at ss_hot and 31.05 ps at ss_cold (33.79 and 30.98 ps before), with the summer's gain and common mode unchanged. The input capacitance stays at 0.27 fF in reset and 0.75 fF in evaluation (tt, 6.4 GHz), and the clock pin falls from 1.3 to 0.9 fF.
 
 The step now depends more on the input common mode. At tt it falls from 3.94 to 2.58 mV from 0.45 to 0.60 V, where it fell from 2.81 to 2.43 mV before, because the stronger DAC pulls the gates further toward vdd/2. The summer's common mode rises with vdd, though, and at its own level in each corner (0.48 V at the slow corners, 0.59 V at the fast ones) the trim step is 2.9 to 3.2 mV and dlev reaches 152 to 170 mV. The characteriser measures the steps at that level. The trim stays monotonic, and the steps measured across its carries from -1 to 0 and 15 to 16 are within 0.2 mV of the average step (ss_hot). The dlev step across 31 to 32 is 2.26 mV against 2.52.
+
+## Taken out again
+
+With the finger-drawn slicer in the lane, the lane's operating point failed at tt in CI ("Timestep too small; initial timepoint: trouble with node iref", after gmin and source stepping both failed) and at ss_hot with 73 mV of front-end offset planted. The same deck converged in 8.5 CPU s with the one-device slicer put back and every other cell unchanged, and a nodeset on the odd path's slicer outputs did not help. At the operating point the odd path's slicers are clocked and see a balanced input, and the finger-drawn latch seems to leave the operating-point search no side to settle on. The product therefore keeps the one-device slicer, and R12 stays open (r12_slicer_fingers in signoff/pending) until the lane's operating point is made robust, for example by starting both clocks in their reset phase.
