@@ -242,9 +242,11 @@ the last column name the run that shows the fix.
      - Calibration could run with the DFE loop closed.
      - high
      - rx_seq forces the tap and dlev to 0 in calibration and raises cal_en only once the tap
-       driving the lane reads 0. The dump pair is now three 3-fin fingers a side at a lower
-       gm/Id: the offset change from tap 0 to 63 fell from 2.5 to 4.0 mV sigma to 1.3 to 1.8 mV
-       (worst of 30 seeds 4.1 mV), and the offset bench takes the residual over tap codes 0 to 63.
+       driving the lane reads 0. The dump pair drawn as three 3-fin fingers a side cut the offset
+       change from tap 0 to 63 from 2.5 to 4.0 mV sigma to 1.3 to 1.8 mV (worst of 30 seeds
+       4.1 mV), but with it the characteriser's slicer search failed at tt in CI, so the summer is
+       the one-device design again and the circuit half stays open (r13_dump_fingers). The offset
+       bench takes the residual over tap codes 0 to 63.
      - Logic bench case tap_preset: the tap preset to 12 reaches the lane in the bias phase, reads
        0 on every calibration step, and the calibrated codes match a start from 0.
    * - R14

@@ -50,7 +50,7 @@ Budgets are the architecture's. The measured column gives the typical corner and
 | ctle (2 x ctle_stage, 0.9 mA each) | peaking over the code range, linear to 300 mVppd in, output CM 0.45 to 0.60 V | 0.4 to 14.6 dB at 6.4 GHz (top code 12.8 to 16.2 dB over the corners), DC gain -14.8 dB (-13.8 to -16.0 dB), compression at 300 mVppd 0.01 dB (0.16 dB at ss_hot), output CM 0.526 V (0.461 to 0.589 V) | frontend |
 | tra | gain 9 dB, bandwidth 12 GHz and peaking 1.5 dB at the slow corners, added jitter 0.03 UI | see the section against R1 alone | tra |
 | fe_offset DAC | +/-100 mV at the tra input, common mode held | -130.0 to +126.4 mV at 4.07 mV a step at tt; at least -112.6 to +109.5 mV (ff_cold); common mode within 5.4 mV | tra_offset |
-| dfe_summer | linear past the data level, tap settles to 5% within 15 ps, output CM 0.45 to 0.60 V | gain -1.6 dB (-0.8 to -2.9 dB), 1 dB compression at 154 mV out (115 mV at ff_hot to 188 mV at ss_cold), tap about 60 to 76 mV at code 63 over the corners (characteriser's tap step times 63; the dfe_loop bench's tap_step_mv, 46 to 59 mV, is the step between decisions at code 23, twice the tap there), settling 8.6 ps (7.1 to 10.0 ps), output CM 0.535 V (0.479 to 0.593 V) These figures come from the summer before its dump pair was drawn as three 3-fin fingers a side; with the fingers the summer_offset bench gives an output CM of 0.481 to 0.485 V (ss_hot) and 0.589 V (ff_cold) over every tap code and 64.0 to 67.9 mV of tap at code 63 | dfe_loop, summer_offset |
+| dfe_summer | linear past the data level, tap settles to 5% within 15 ps, output CM 0.45 to 0.60 V | gain -1.6 dB (-0.8 to -2.9 dB), 1 dB compression at 154 mV out (115 mV at ff_hot to 188 mV at ss_cold), tap about 60 to 76 mV at code 63 over the corners (characteriser's tap step times 63; the dfe_loop bench's tap_step_mv, 46 to 59 mV, is the step between decisions at code 23, twice the tap there), settling 8.6 ps (7.1 to 10.0 ps), output CM 0.535 V (0.479 to 0.593 V) | dfe_loop |
 | strongarm | 25 ps at the slow corners with 20 mV in, trim +/-70 mV at about 2.5 mV, dlev 0 to 150 mV | 7.1 ps to its output at ss_hot, trim -77.9 to +75.2 mV at 2.43 mV at ss_hot, dlev 153 mV at tt and 138 mV at ss_hot (not met at 0.665 V) | slicer |
 | sr_latch | 10 ps at the slow corners | 12.0 ps at tt, 16.4 ps at ss_hot (not met; slicer plus latch 23.6 ps against 35 ps) | slicer |
 | DFE loop | 55 ps at the slow corners (78.1 ps deadline at 12.8 Gb/s) | 26.3 ps at tt, 33.8 ps at ss_hot, 31.0 ps at ss_cold | dfe_loop |
@@ -204,9 +204,9 @@ Summed in root-sum-square over both sides, the slicer has about 42 mV sigma (the
 
 ### The summer's offset against its tap (review R13) and its DAC (C4)
 
-The summer_offset bench (`make review_r13`, and `signoff sim signoff/rusona.toml summer_offset --corner ss_hot,ff_cold -j 1`, transistor schematic, operating points) plants +10 mV on one device or draws 10 mV sigma on every summer device over 30 fixed seeds, and reads the offset change from tap code 0, where calibration runs, to higher codes. The dump pair is now three 3-fin fingers a side at a higher current density.
+The summer_offset bench (`make review_r13`, and `signoff sim signoff/rusona.toml summer_offset --corner ss_hot,ff_cold -j 1`, transistor schematic, operating points) plants +10 mV on one device or draws 10 mV sigma on every summer device over 30 fixed seeds, and reads the offset change from tap code 0, where calibration runs, to higher codes. The finger-drawn dump pair (three 3-fin fingers a side at a higher current density) was in the product until CI on commit bae2e16 failed at tt, where the characteriser's slicer search no longer rose with its input; the summer is the one-device design again (r13_dump_fingers in signoff/pending).
 
-| Figure | Dump pair as one 16-fin device a side | Dump pair as three 3-fin fingers a side (product) |
+| Figure | Dump pair as one 16-fin device a side (product) | Dump pair as three 3-fin fingers a side (commit 5a2184b) |
 |---|---|---|
 | one dump device +10 mV, offset change at code 63 | 2.1 to 3.4 mV over the corners | 0.49 mV (ss_hot), 0.76 mV (ff_cold) |
 | sigma of the change at code 63, 30 seeds | 2.5 to 4.0 mV | 1.36 mV (ss_hot), 1.82 mV (ff_cold) |
@@ -223,7 +223,15 @@ With one 4-fin reference diode the offset bench measured nbias's current spread 
 
 On ASAP7 no analog block is drawn, so the layout step is the lane with every wire load doubled: each cell's wire capacitors carry wire_scale, which every bench takes from the WIRE_SCALE environment variable (default 1). The lane_double bench characterises the model at wire_scale 2, trains on it and runs the transistor lane at wire_scale 2 for 174 UI, which compares 136 bits. Run: the lane and lane_double benches of `signoff run signoff/rusona.toml` in CI (transistor schematic; margin from the model at each scale).
 
-WIRE_TABLE
+| Figure at ss_hot | wire_scale 1 (lane, CI on 69de154) | wire_scale 2 (lane_double on the same circuits, 7169d8b) | Change |
+|---|---|---|---|
+| errors / bits | 0 / 200 | 0 / 136 | |
+| eye height | 116.4 mVppd | 115.0 mVppd | -1.4 mV |
+| eye width | 0.926 UI | 0.928 UI | +0.002 UI |
+| energy | 0.253 pJ/bit | 0.257 pJ/bit | +0.004 pJ/bit |
+| model margin at 1e-12 | 0.695 UI | 0.694 UI | -0.001 UI |
+
+ss_cold at wire_scale 2 has no run on these circuits yet: in CI runs with the finger-drawn dump pair the characteriser's summer fit there sat at 2.0%, its bound, and lane_double stopped.
 
 `make wire_margins` runs every bench of the full table (tra, dfe_loop, slicer, demux_timing and the offset bench at both scales as well) through bench/wire_margins.toml and writes doc/wire_margins.md; it takes about two CPU hours and has not been run, so the rows above are the ones CI gives (wire_margins in signoff/pending). One slicer bench at ss_hot through that configuration, on the slicer before its fingers, gave clock to output 7.14 ps at wire_scale 1 and 8.25 ps at 2.
 
