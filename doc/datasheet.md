@@ -310,7 +310,7 @@ Noise ahead of the summer (termination, CTLE and TRA) is not measured here, and 
 
 `.ci/run` on a clean clone of the project (commit 69de154) beside a read-only copy of the shared material, with an empty HOME and CI=true, on the development machine (8 cores, shared with other simulations for part of the time): exit 0, 281 unit tests passed, `signoff run` ended SIGNOFF OPEN with 20 of 26 spec items met, every failure on the pending list, and the three planted faults caught (tra_inductor_unit by tra_jitter, trim_polarity by training_time, tap_update_sign by logic_bench). Wall time 25 min 39 s, CPU time 125.4 minutes (124.6 user, 0.8 system, the simulators included), within the 150 CPU minutes a 2-core machine allows. The figures above come from the run before it, on commit f9e47db, which differs only in documents, a comment and the lane target of the Makefile; that run gave the same figures at every corner (25 min 5 s, 121.2 CPU minutes). The lane costs about 12 CPU minutes a corner with its model steps, the model bench about 1.5.
 
-The lane, model and tra tables above come from that run, on the circuits that the project has again now. The work on mismatch since then ran `.ci/run` four more times, and none was green. On commit 0379bcd the finger-drawn slicer broke the tt lane's operating point and the finger-drawn reference diode the characteriser's at ss_cold (32 min 9 s wall, 104.5 CPU minutes, lanes stopped early). On 2343c4e the tt lane failed the same way. On bae2e16, with the one-device slicer and the finger-drawn dump pair, the characteriser's slicer search failed at tt. The last of them, on 5a2184b, stopped on files that an earlier run left in its build folder. Each change was taken out again, so the circuits match commit 7169d8b; a run on the commit that restored them was not finished when this was written.
+The lane, model and tra tables above come from that run, on the circuits that the project has again now. The work on mismatch since then ran `.ci/run` four more times, and none was green. On commit 0379bcd the finger-drawn slicer broke the tt lane's operating point and the finger-drawn reference diode the characteriser's at ss_cold (32 min 9 s wall, 104.5 CPU minutes, lanes stopped early). On 2343c4e the tt lane failed the same way. On bae2e16, with the one-device slicer and the finger-drawn dump pair, the characteriser's slicer search failed at tt. A run on 5a2184b, between those two, stopped on files that an earlier run left in its build folder. Each change was taken out again, so the circuits match commit 7169d8b; a run on the commit that restored them was not finished when this was written.
 
 ## What is not measured yet
 
