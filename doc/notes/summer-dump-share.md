@@ -20,7 +20,7 @@ The 30-seed run (10 mV sigma on every summer device, seeds 1 to 30) gave a sprea
 
 ## The fix for the dump pair
 
-Each side of the dump pair is now 9 fins instead of 16, drawn as three 3-fin fingers, each its own device, as the kit draws wide devices. At code 0 the pair runs at 17 uA a fin, close to the tap pair's density at code 63. This puts the dump node at 0.22 V at ss_hot (it was 0.30 V). The tap node already sits at 0.20 V at code 63, so the DAC keeps the same headroom it has there. The higher density lowers the pair's gm/Id to about 0.7 of what it was, and three fingers average three independent thresholds.
+In the fix that was tried, each side of the dump pair is 9 fins instead of 16, drawn as three 3-fin fingers, each its own device, as the kit draws wide devices. At code 0 the pair runs at 17 uA a fin, close to the tap pair's density at code 63. This puts the dump node at 0.22 V at ss_hot (it was 0.30 V). The tap node already sits at 0.20 V at code 63, so the DAC keeps the same headroom it has there. The higher density lowers the pair's gm/Id to about 0.7 of what it was, and three fingers average three independent thresholds.
 
 | figure (mV) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -36,14 +36,14 @@ What is left at code 63 comes from the dump fingers (about 1.2 mV at ss_hot) and
 
 Each bit used to be one device, and 10 mV on one device moved its current by 9% (ss_hot) to 18% (ff_cold). That is about 6 units on the MSB at ff_cold, and the DAC stepped backwards at a major carry in 23 to 27 of the 30 seeds. The worst backward step was 3.5 to 8.0 mV.
 
-Every unit is now its own 1-fin device, and each bit keeps its one pair of switches. We also tried cheaper splits at the two extreme corners.
+In a trial every unit was its own 1-fin device, each bit keeping its one pair of switches, and cheaper splits were tried at the two extreme corners.
 
 | units drawn as | devices a summer | ss_hot | ff_cold | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | one device a bit (before) | 38 | 23 | 27 | 26 | 26 | 25 |
 | 4-fin devices | 53 | 13 | 19 | | | |
 | 2-fin devices | 68 | 6 | 18 | | | |
-| 1-fin devices (now) | 99 | 3 | 13 | 8 | 7 | 5 |
+| 1-fin devices (trial) | 99 | 3 | 13 | 8 | 7 | 5 |
 
 The table gives the seeds of 30 that step backwards at any major carry. Only the 1-fin units leave most seeds monotonic at ff_cold, the corner where the units run closest to weak inversion. The worst backward step is now 0.16 mV (ss_hot) to 0.97 mV (ff_cold), under one code.
 
@@ -54,3 +54,7 @@ The summer grows from 38 to 99 devices, so the lane with its two summers gains 1
 ## Bench runtime
 
 The first version stepped the code on sources through one DC sweep. Every point fell back to gmin stepping (about 300 iterations a point), and the bench took 80 to 130 CPU seconds at ss_hot. The bench now places one summer instance for each code and decision state, with the pins tied to the rails, and solves them all in one operating point with KLU. Only the outputs are saved, because `print` searches every saved vector for each name. A 1 Gohm leak on every node keeps the floating dump and tap nodes from tripling the iterations, and moves the outputs by under 5 uV. A corner now takes 50 to 54 CPU seconds, most of it the 720 summer instances of the seed run.
+
+## Taken out again
+
+Neither change is in the product. The summer kept one device a DAC bit from the start, because the 1-fin units cost 122 lane devices and doubled the tra bench (c4_tap_dac in signoff/pending), so the table's 1-fin row and the unit-device paragraphs above describe a trial, not the cell. The finger-drawn dump pair was in the product for a while, but CI on commit bae2e16 then failed at tt, where the characteriser's slicer trim search gave decisions that did not rise with the input ([1, 0, 1, 1, 1, 1, 1, 1]). The summer is the one-device design of commit 7169d8b again, and R13's circuit half stays open (r13_dump_fingers). The cause of the characteriser failure was not found.
