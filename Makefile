@@ -97,20 +97,19 @@ review_r7: setup
 
 # +10 mV of delvtrand on one threshold-pair device, then on one input-pair device; each run
 # prints plant_shift_mv, the threshold shift at the slicer input
-R12_PLANTS := Nauxp Ninp
+R12_PLANTS := Nauxp0 Ninp0
 
 review_r12: setup
 	for device in $(R12_PLANTS); do \
 		SLICER_PLANT=$$device=0.01 $(SIGNOFF) sim $(CONFIG) slicer --corner ss_hot --out build/review_r12/$$device || exit 1; \
 	done
 
-# the 30-seed mismatch run at every corner, outside CI (10 to 15 CPU minutes a corner)
-OFFSET_CONFIG := bench/offset.toml
+# the 30-seed mismatch run, as CI runs it at every corner
 OFFSET_CORNERS ?= tt,ss_hot,ss_cold,ff_hot,ff_cold
 
 offset: setup
 	$(PYTHON) -m pytest -q tests/test_offset_bench.py
-	$(SIGNOFF) sim $(OFFSET_CONFIG) offset --corner $(OFFSET_CORNERS) -j 1 --out build/offset
+	$(SIGNOFF) sim $(CONFIG) offset --corner $(OFFSET_CORNERS) -j 1 --out build/offset
 
 review_r13: setup
 	$(SIGNOFF) sim $(CONFIG) summer_offset --corner ss_hot

@@ -2,7 +2,12 @@
 .subckt bias iref nbias vcm_in vdd vss
 
 * reference diode, gate filtered
-Ndiode iref nbias vss vss nmos_lvt l=20n nfin=4 $ 5 uA/fin from the 20 uA reference
+* The diode sets every tail current in the lane, so it is drawn as four 1-fin fingers, each its
+* own device: their thresholds average, and the spread of every current halves.
+Ndiode0 iref nbias vss vss nmos_lvt l=20n nfin=1 $ 5 uA/fin from the 20 uA reference
+Ndiode1 iref nbias vss vss nmos_lvt l=20n nfin=1 $ matches Ndiode0
+Ndiode2 iref nbias vss vss nmos_lvt l=20n nfin=1 $ matches Ndiode0
+Ndiode3 iref nbias vss vss nmos_lvt l=20n nfin=1 $ matches Ndiode0
 Rfilter iref nbias {20k*res_scale} $ no dc current, so nbias equals the diode voltage
 Cnbias nbias vss {2p*cap_scale} $ 4 MHz with 20k, holds nbias against tail kickback
 

@@ -19,8 +19,16 @@ Ntapn outn tapn tapnode vss nmos_slvt l=20n nfin=16 $ matches Ntapp
 
 * The DAC current that the code does not send to the tap pair is split evenly between the
 * loads through this always-on pair, so the output common mode does not move with the code.
-Ndumpp outp vdd dump vss nmos_slvt l=20n nfin=16 $ as the tap pair
-Ndumpn outn vdd dump vss nmos_slvt l=20n nfin=16 $ matches Ndumpp
+* The pair's mismatch offsets the output by a share of that current, which is gone at code 63,
+* so it would move the offset calibrated at tap 0 as the tap trains. The pair runs near the
+* tap pair's density at code 63, where the DAC already has its least headroom, and each side
+* is three fingers, each its own device.
+Ndumpp0 outp vdd dump vss nmos_slvt l=20n nfin=3 $ 17 uA/fin at code 0, 0.7 of the gm/Id that 16 fins had
+Ndumpp1 outp vdd dump vss nmos_slvt l=20n nfin=3 $ matches Ndumpp0
+Ndumpp2 outp vdd dump vss nmos_slvt l=20n nfin=3 $ matches Ndumpp0
+Ndumpn0 outn vdd dump vss nmos_slvt l=20n nfin=3 $ matches Ndumpp0
+Ndumpn1 outn vdd dump vss nmos_slvt l=20n nfin=3 $ matches Ndumpp0
+Ndumpn2 outn vdd dump vss nmos_slvt l=20n nfin=3 $ matches Ndumpp0
 
 * tap DAC, 5 uA units, each bit steered to the tap pair when set and to the dump pair when clear
 Ninv0p tap0b tap0 vdd vdd pmos_lvt l=20n nfin=1 $ static inverter

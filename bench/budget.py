@@ -12,7 +12,7 @@ import numpy as np
 from scipy.special import erfcinv
 
 from bench import margin, tra, training
-from bench.measure import bits_of, crossings, prbs7
+from bench.measure import bits_of, crossings, prbs7, slicer_code_pins
 from bench.ngspice import SimulationError, header_lines, read_wrdata, run, signoff_env
 
 UI = training.UI
@@ -341,7 +341,7 @@ def held_stage(subckt, node, name):
 
 def clock_loads(clock, flops, tag, common_mode):
     """The lane's pins on one buffered clock: a path's data and error slicers and its flops."""
-    zero = " ".join(["0"] * 12)
+    zero = slicer_code_pins()
     lines = [f"Vload_{tag}p load_{tag}p 0 {common_mode + LOAD_SLICER_INPUT / 2:.4f}",
              f"Vload_{tag}n load_{tag}n 0 {common_mode - LOAD_SLICER_INPUT / 2:.4f}"]
     for slicer in ("data", "error"):
@@ -494,7 +494,7 @@ def clock_jitter(env, workdir, common_mode):
 
 def summer_deck(env, tra_cm, tap_code):
     tap = " ".join("vdd" if bit else "0" for bit in bits_of(tap_code, 6))
-    zero = " ".join(["0"] * 12)
+    zero = slicer_code_pins()
     return f"""* budget, summer noise at its operating point, {env['SIGNOFF_CORNER']}
 {header_lines(env)}
 Vsupply vdd 0 {{vdd}}
@@ -524,7 +524,7 @@ wrdata summer_noise.txt onoise_spectrum
 def tra_output_deck(env, codes):
     fe = " ".join("vdd" if bit else "0" for bit in bits_of(codes["fe_offset"], 6, signed=True))
     tap = " ".join("vdd" if bit else "0" for bit in bits_of(codes["dfe_tap"], 6))
-    zero = " ".join(["0"] * 12)
+    zero = slicer_code_pins()
     slicers = "".join(f"X{slicer}_{path} {path}p {path}n 0 {slicer}p_{path} {slicer}n_{path} {zero} vdd 0 strongarm\n"
                       for path in ("even", "odd") for slicer in ("data", "error"))
     return f"""* budget, front end operating point, {env['SIGNOFF_CORNER']}
@@ -615,7 +615,7 @@ def slicer_steps_deck(env, common_mode, clock_ramp, latch_load):
     Each slicer output carries the latch's input capacitance rather than a latch, because the
     copies' bistable latches stop the operating point at the tight tolerance this run needs.
     """
-    zero = " ".join(["0"] * 12)
+    zero = slicer_code_pins()
     # The run starts with the clock high, where the operating point converges at the tight
     # tolerance, and then precharges for as long as the lane's clock is low.
     fall = SENSE_CLOCK_FALL
@@ -659,7 +659,7 @@ def slicer_steps_deck(env, common_mode, clock_ramp, latch_load):
 def slicer_noise_deck(env, cell, common_mode, bias):
     """The slicer at its bias in the middle of its decision window, integrating nodes and outputs
     held, and the held nodes' currents as the noise output."""
-    zero = " ".join(["0"] * 12)
+    zero = slicer_code_pins()
     return f"""* budget, slicer noise at the middle of its decision window, {env['SIGNOFF_CORNER']}
 {header_lines(env)}
 {cell}

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.measure import bits_of, crossings
+from bench.measure import bits_of, crossings, slicer_code_pins
 from bench.ngspice import SimulationError, header_lines, measures, read_wrdata, run, signoff_env
 from bench.tra import compression_point
 
@@ -49,7 +49,7 @@ WIRE = "0.5f"
 def circuit(env, source, clocks):
     """Bias, clock buffer and both paths, with the given input source and clock sources."""
     vdd = env["vdd"]
-    zero = " ".join(["0"] * 12)
+    zero = slicer_code_pins()
     tap = " ".join("vdd" if bit else "0" for bit in bits_of(TAP_CODE, 6))
     return "\n".join([
         header_lines(env).rstrip(),

@@ -89,11 +89,14 @@ def transmitter(bits, side):
     return f"pwl({lines})"
 
 
+# the logic drives these codes with their complements, which follow each code's bits
+COMPLEMENTED = ("dlev", "trde", "tree", "trdo", "treo")
+
+
 def code_pins(codes):
     pins = []
     for prefix, (name, width, signed) in CODES.items():
-        bits = measure.bits_of(codes[name], width, signed)
-        pins += ["vdd" if bit else "0" for bit in bits]
+        pins += measure.code_levels(codes[name], width, signed, prefix in COMPLEMENTED)
     return pins
 
 
@@ -121,6 +124,16 @@ def saved_vectors():
     return [f"{probe[2:-1]}#branch" if probe.startswith("i(") else probe for probe in PROBES]
 
 
+def clock_sources(delay):
+    """The bench's clock pair. CKN is held low for its first 25 ps, so both paths sit in reset
+    at the operating point: a clocked latch on a balanced input left the operating-point search
+    no side to settle on, and it failed at ss_hot."""
+    half = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    return (f"Vckp cksp 0 pulse(0 {{vdd}} {delay:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.5e} {CLOCK_PERIOD:.5e})\n"
+            f"Vckn cksm 0 pulse({{vdd}} 0 {delay:.5e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.5e} {CLOCK_PERIOD:.5e})\n"
+            "Vckn_start cksn cksm pwl(0 {-vdd} 5p {-vdd} 25p 0)")
+
+
 def deck(env, codes, bits):
     phase = codes["clock_phase_ps"] * 1e-12
     stop = START + len(bits) * UI
@@ -132,7 +145,6 @@ def deck(env, codes, bits):
         ["rxp", "rxn", "ckp", "ckn", "iref", cal] + ctle + rest
         + [f"d{index}" for index in range(8)] + ["e0", "e1", "clk_div", "vdd", "0"]
     )
-    half = CLOCK_PERIOD / 2 - CLOCK_EDGE
     wrapped = "\n+ ".join(" ".join(lane[index:index + 12]) for index in range(0, len(lane), 12))
     return f"""* rusona lane, {env['SIGNOFF_CORNER']}
 {ngspice.header_lines(env)}.include {ROOT}/analog/ctle.sp
@@ -155,8 +167,7 @@ Ctxn txn 0 {PAD}
 Xchannel txp txn rxp rxn channel line_delay={flight:.5e}
 
 * clocks, rail to rail behind 100 ohm
-Vckp cksp 0 pulse(0 {{vdd}} {phase:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.4e} {CLOCK_PERIOD:.4e})
-Vckn cksn 0 pulse({{vdd}} 0 {phase:.4e} {CLOCK_EDGE} {CLOCK_EDGE} {half:.4e} {CLOCK_PERIOD:.4e})
+{clock_sources(phase)}
 Rckp cksp ckp 100
 Rckn cksn ckn 100
 

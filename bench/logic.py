@@ -41,7 +41,9 @@ CASES = [
     Case("adapt_timeout"),
     Case("lock_timeout"),
     Case("unmapped", max_us=5),
-    Case("tap_preset", max_us=200),
+    # Its two trainings draw different slicer noise, which decides a trim that sits on a half
+    # code, so the case runs without noise and any code that moves is moved by the preset.
+    Case("tap_preset", max_us=200, planted=(("slicer_noise_rms", "slicer_noise_rms", 0),)),
 ]
 
 

@@ -251,3 +251,16 @@ def bits_of(value, width, signed=False):
 
     raw = value & ((1 << width) - 1)
     return [(raw >> k) & 1 for k in range(width)]
+
+
+def code_levels(code, width, signed=False, complement=False):
+    """Pin levels of a code, LSB first, followed by its complement when asked."""
+    levels = ["vdd" if bit else "0" for bit in bits_of(code, width, signed)]
+    if complement:
+        levels += ["0" if level == "vdd" else "vdd" for level in levels]
+    return levels
+
+
+def slicer_code_pins(trim=0, dlev=0):
+    """A strongarm's code pins: trim and its complement, then dlev and its complement."""
+    return " ".join(code_levels(trim, 6, True, True) + code_levels(dlev, 6, False, True))

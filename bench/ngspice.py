@@ -133,6 +133,9 @@ def scale_overrides():
     return found
 
 
+RSHUNT = 1e12
+
+
 def header_lines(env, wire_scale=None):
     """The corner's header and the cells, as every deck of the project includes them.
 
@@ -142,7 +145,12 @@ def header_lines(env, wire_scale=None):
     overrides = scale_overrides()
     if wire_scale is None:
         wire_scale = overrides.get("wire_scale", 1)
-    text = f".include {env['SIGNOFF_HEADER']}\n.param wire_scale={wire_scale:g}\n"
+    # BSIM-CMG devices start their operating point at zero bias with no conductance, so the
+    # first Newton step meets a singular matrix and the lane's op leans on gmin stepping, which
+    # fails on some netlists. A 1e12 ohm shunt on every node lets source stepping finish, and
+    # moves no node by more than a microvolt.
+    text = (f".include {env['SIGNOFF_HEADER']}\n.options rshunt={RSHUNT:g}\n"
+            f".param wire_scale={wire_scale:g}\n")
     if "res_scale" in overrides:
         text += f".param res_scale={overrides['res_scale']:g}\n"
     return text + f".include {env['SIGNOFF_NETLIST']}\n"

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.measure import bits_of
+from bench.measure import bits_of, slicer_code_pins
 from bench.ngspice import SimulationError, header_lines, read_wrdata, run, signoff_env
 
 # mismatch run
@@ -214,7 +214,7 @@ def tail_device(subckts, cell="dfe_summer", bias_pin=-3):
 
 def check_pins(subckts):
     """The bench instantiates the cells by position, as rx_lane and rx_path do."""
-    expected = {"bias": 5, "ctle_stage": 11, "tra": 13, "dfe_summer": 15, "strongarm": 19, "sr_latch": 6}
+    expected = {"bias": 5, "ctle_stage": 11, "tra": 13, "dfe_summer": 15, "strongarm": 31, "sr_latch": 6}
     for cell, count in expected.items():
         if len(subckts[cell][0]) != count:
             raise NetlistError(f"{cell} has {len(subckts[cell][0])} pins, the lane connects {count}")
@@ -387,16 +387,44 @@ def pins_gated_by(subckts, cell, positions):
     return found
 
 
+# At DC with its clock low a slicer loads the summer through its Rref resistors and the trim
+# and dlev DAC behind them. Its devices touch the summer and the code pins only at gates, which
+# draw a few pA of tunnelling current, so the front-end decks load each summer with the cell's
+# resistors alone. With the devices in, a reset slicer's tail floats and the operating-point
+# search failed on some seeds (ff_cold).
+SLICER_DC = "strongarm_dc"
+
+
+def slicer_dc_cell(subckts, cell="strongarm"):
+    """The slicer's resistors and capacitors under the slicer's pins, as SPICE text."""
+    pins, body = subckts[cell]
+    lower = [pin.lower() for pin in pins]
+    loaded = set(lower[:2]) | {pin for pin in lower if pin.startswith(("trim", "dlev"))}
+    kept = []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "n":
+            if {words[1].lower(), words[3].lower()} & loaded:
+                raise NetlistError(f"{cell}: {words[0]} has a drain or source on a loaded pin")
+        elif kind in "rc":
+            kept.append(line)
+        else:
+            raise NetlistError(f"{cell}: {words[0]} is neither a device, a resistor nor a capacitor")
+    if not any(line[0] in "rR" for line in kept):
+        raise NetlistError(f"{cell}: no resistor loads the summer")
+    return "\n".join([f".subckt {SLICER_DC} {' '.join(pins)}", *kept, f".ends {SLICER_DC}"]) + "\n"
+
+
 def summer_lines(name, seed, path, names, inputs, gates, tap, loads, trims):
     """One summer instance, optionally loaded by its path's two slicers with the clock low."""
-    zero = " ".join(["0"] * CODE_BITS)
     lines = [f"X{name}_summer {inputs} {gates} {name}_sump {name}_sumn {' '.join(code_nets(tap, False))} "
              f"s{seed}_nbias vdd 0 {names[seed, f'x{path}.xsummer']}"]
     if loads:
         for kind in SLICERS:
-            trim = " ".join(code_nets(trims[path, kind], True))
+            codes = slicer_code_pins(trims[path, kind], 0)
             lines.append(f"X{name}_{kind} {name}_sump {name}_sumn 0 {name}_{kind}p {name}_{kind}n "
-                         f"{trim} {zero} vdd 0 {names[seed, f'x{path}.x{kind}']}")
+                         f"{codes} vdd 0 {SLICER_DC}")
     return lines
 
 
@@ -446,7 +474,7 @@ def seed_vectors(seed, tail, tap_pair, copies=()):
     return vectors
 
 
-def op_deck(env, libraries, tag, body, vectors, solver):
+def op_deck(env, libraries, tag, body, vectors, search):
     lines = [
         f"* offset bench {tag}, {env['SIGNOFF_CORNER']}",
         header_lines(env).rstrip(),
@@ -457,14 +485,28 @@ def op_deck(env, libraries, tag, body, vectors, solver):
         "",
         *body,
         "",
-        *([".options klu"] if solver == "klu" else []),
         ".control",
+        OP_SEARCHES[search],
         "op",
         f"wrdata {tag}.txt {' '.join(vectors)}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+# How ngspice looks for an operating point: source stepping alone, or its own sequence of
+# gmin stepping and then source stepping. Either way its last resort, a transient, is cut to
+# 2 ps, and a point that comes from it is refused. At ss_hot gmin stepping took 150 to 1300
+# iterations on some seeds where source stepping took about 80, and at the cold corners
+# source stepping failed on most seeds where gmin stepping took a few tenths of a second, so
+# each deck starts with the search that found the last operating point. KLU failed source
+# stepping on half the seeds at tt, so the decks run under Sparse.
+OP_SEARCHES = {"source": "optran 0 0 1 1p 2p 0", "default": "optran 1 1 1 1p 2p 0"}
+search_order = ["source", "default"]
+
+# a failed search, or one that fell back on a transient, gives no operating point
+OP_FAILED = re.compile(r"source stepping failed|transient op started|timestep too small", re.IGNORECASE)
 
 
 def read_op(path, vectors):
@@ -484,38 +526,35 @@ def read_op(path, vectors):
     return dict(zip(vectors, values))
 
 
-def front_end(env, workdir, library, names, tag, settings, tail, tap_pair, copies=(), seeds_per_deck=None):
-    """Operating points of the given seeds, {seed: (fe code, trims)}, a few seeds a deck.
+def front_end(env, workdir, library, names, tag, settings, tail, tap_pair, copies=()):
+    """Operating points of the given seeds, {seed: (fe code, trims)}, one seed a deck.
 
-    KLU solves the 30 seeds of a plain front end in a tenth of Sparse's time, mostly by
-    skipping its reordering, but a deck of every seed with its further summers was still
-    running after 15 CPU minutes, where one seed a deck takes about 5 s. An operating point
-    can fail under KLU, so a failed deck is run again under Sparse, one seed a deck.
+    The BSIM-CMG devices start at zero bias with no conductance, so a first Newton step meets
+    a singular matrix. In one deck of every seed gmin stepping took about 600 iterations at
+    0.1 s each, because it moved every seed at once.
     """
-    seeds = list(settings)
-    size = seeds_per_deck or len(seeds)
+    loads = Path(workdir) / f"{SLICER_DC}.sp"
     values = {}
-    for start in range(0, len(seeds), size):
-        group = seeds[start:start + size]
-        part = tag if size >= len(seeds) else f"{tag}_{start // size}"
-        body, vectors = [], []
-        for seed in group:
-            body += seed_lines(seed, names, *settings[seed], copies)
-            vectors += seed_vectors(seed, tail, tap_pair, copies)
-        try:
-            run(op_deck(env, [library[seed] for seed in group], part, body, vectors, "klu"), workdir, part)
-            values.update(read_op(workdir / f"{part}.txt", vectors))
-            continue
-        except SimulationError:
-            # the log says why; its error line is not echoed, since signoff reads this output
-            print(f"offset: {part} did not finish under KLU, see {part}.log; each seed again under Sparse",
-                  flush=True)
-        for seed in group:
-            alone = f"{part}_s{seed}"
-            seed_vector_list = seed_vectors(seed, tail, tap_pair, copies)
-            run(op_deck(env, [library[seed]], alone, seed_lines(seed, names, *settings[seed], copies),
-                        seed_vector_list, "sparse"), workdir, alone)
-            values.update(read_op(workdir / f"{alone}.txt", seed_vector_list))
+    for seed in settings:
+        part = f"{tag}_s{seed}"
+        vectors = seed_vectors(seed, tail, tap_pair, copies)
+        body = seed_lines(seed, names, *settings[seed], copies)
+        for attempt, search in enumerate(list(search_order)):
+            name = f"{part}_{search}"
+            try:
+                run_log = run(op_deck(env, [library[seed], loads], name, body, vectors, search), workdir, name)
+                failed = OP_FAILED.search(run_log)
+                if failed:
+                    raise SimulationError(f"{name}: {failed.group(0)}")
+                values.update(read_op(workdir / f"{name}.txt", vectors))
+                search_order.remove(search)
+                search_order.insert(0, search)
+                break
+            except SimulationError:
+                if attempt == len(search_order) - 1:
+                    raise
+                # the log says why; its error line is not echoed, since signoff reads this output
+                print(f"offset: {name} found no operating point, see {name}.log; trying the other search", flush=True)
     return values
 
 
@@ -549,12 +588,12 @@ SUMMER_LOAD = "3.5f"
 TAP_LOAD = "1f"
 FLOP_D = "0.25f"
 
-# First a search from zero over +/-128 mV to 2 mV at trim 0, then one at each trim code the
-# emulated search ends on, from its predicted threshold over +/-8 mV to 0.5 mV, or +/-4 mV
-# once a nearby code is measured. A threshold outside its search gets one 16 times as wide
-# with four more decisions.
-COARSE = {"decisions": 7, "step": 0.064}
-FINE = {"decisions": 5, "step": 0.004}
+# First a search from zero over +/-64 mV to 2 mV at trim 0, then one at each trim code the
+# emulated search ends on, from its predicted threshold over +/-8 mV to 1 mV, or +/-4 mV to
+# 0.5 mV once a nearby code is measured. A threshold outside its search gets one 16 times as
+# wide with four more decisions.
+COARSE = {"decisions": 6, "step": 0.032}
+FINE = {"decisions": 4, "step": 0.004}
 CLOSE = {"decisions": 4, "step": 0.002}
 
 # Slicers decide at different instants, and a deck's step is the least any of them needs, so
@@ -589,9 +628,11 @@ def burst_pwl(count):
 
 
 def slicer_lines(k, entry, vdd):
-    """One slicer and its latch behind a 260 ohm source pair that a decision-driven integrator moves."""
-    trim = " ".join(code_nets(entry["trim"], True))
-    dlev = " ".join(["0"] * CODE_BITS)
+    """One slicer and its latch behind a 260 ohm source pair that a decision-driven integrator moves.
+
+    The latch stays in: a mismatched latch in place of one with none moved thresholds by
+    about 2 mV sigma at ss_hot, through the kick of its input inverters on the slicer's outputs.
+    """
     value = f"{entry['start']:.6e}+v(preset)+v(acc{k})"
     return [
         f"* {entry['label']}, trim {entry['trim']}",
@@ -602,7 +643,7 @@ def slicer_lines(k, entry, vdd):
         f"Cloadp{k} inp{k} 0 {{{SUMMER_LOAD}*cap_scale}}",
         f"Cloadn{k} inn{k} 0 {{{SUMMER_LOAD}*cap_scale}}",
         f"Rck{k} ck ck{k} {CLOCK_OHMS}",
-        f"Xslicer{k} inp{k} inn{k} ck{k} outp{k} outn{k} {trim} {dlev} vdd 0 {entry['strongarm']}",
+        f"Xslicer{k} inp{k} inn{k} ck{k} outp{k} outn{k} {slicer_code_pins(entry['trim'], 0)} vdd 0 {entry['strongarm']}",
         f"Xlatch{k} outn{k} outp{k} q{k} qb{k} vdd 0 {entry['latch']}",
         f"Ctapq{k} q{k} 0 {{{TAP_LOAD}*cap_scale}}",
         f"Ctapqb{k} qb{k} 0 {{{TAP_LOAD}*cap_scale}}",
@@ -758,6 +799,7 @@ def main():
     check_pins(subckts)
     tail = tail_device(subckts)
     tap_pair = pins_gated_by(subckts, "dfe_summer", (2, 3))
+    (workdir / f"{SLICER_DC}.sp").write_text(slicer_dc_cell(subckts))
     library = {seed: workdir / f"mismatch_s{seed}.sp" for seed in SEEDS}
     for seed, path in library.items():
         path.write_text(library_texts[seed])
@@ -868,7 +910,7 @@ def main():
     settings = {seed: (fe_code[seed], {(path, kind): trim_code[seed, path, kind] for path in PATHS
                                        for kind in SLICERS}) for seed in SEEDS}
     start = spice_cpu()
-    final = front_end(env, workdir, library, names, "front_end_final", settings, tail, tap_pair, copies, 1)
+    final = front_end(env, workdir, library, names, "front_end_final", settings, tail, tap_pair, copies)
     print(f"offset: front_end_final, {len(SEEDS)} decks, took {spice_cpu() - start:.1f} CPU s", flush=True)
 
     def copy_output(seed, path, tap, state):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.measure import bits_of, crossings
+from bench.measure import crossings, slicer_code_pins
 from bench.ngspice import SimulationError, header_lines, read_wrdata, run, signoff_env
 
 UI = 78.125e-12
@@ -129,10 +129,8 @@ def source(name, levels):
 
 def slicer(name, trim, dlev, clock, lane_loads, cell="strongarm"):
     """A slicer and its latch; with lane_loads, also the demux flop and the twin slicer."""
-    codes = ["vdd" if bit else "0" for bit in bits_of(trim, 6, signed=True)]
-    codes += ["vdd" if bit else "0" for bit in bits_of(dlev, 6)]
     lines = [
-        f"Xslicer_{name} inp_{name} inn_{name} {clock} outp_{name} outn_{name} {' '.join(codes)} vdd 0 {cell}",
+        f"Xslicer_{name} inp_{name} inn_{name} {clock} outp_{name} outn_{name} {slicer_code_pins(trim, dlev)} vdd 0 {cell}",
         f"Xlatch_{name} outn_{name} outp_{name} q_{name} qb_{name} vdd 0 sr_latch",
         f"Ctap_q_{name} q_{name} 0 {{{TAP_LOAD}*cap_scale}}",
         f"Ctap_qb_{name} qb_{name} 0 {{{TAP_LOAD}*cap_scale}}",
@@ -140,7 +138,7 @@ def slicer(name, trim, dlev, clock, lane_loads, cell="strongarm"):
     if lane_loads:
         lines += [
             f"Xflop_{name} q_{name} {clock} fq_{name} fqb_{name} vdd 0 dff",
-            f"Xtwin_{name} inp_{name} inn_{name} {clock} twinp_{name} twinn_{name} " + " ".join(["0"] * 12) + " vdd 0 strongarm",
+            f"Xtwin_{name} inp_{name} inn_{name} {clock} twinp_{name} twinn_{name} " + slicer_code_pins() + " vdd 0 strongarm",
         ]
     else:
         lines.append(f"Cflop_{name} q_{name} 0 {{{FLOP_D}*cap_scale}}")

@@ -125,8 +125,9 @@ devices on the kit's models.
      - medium
      - The CTLE and TRA loads are sized for the measured tail currents, not the mirror ratio. The
        offset bench measured the nbias current spread at 11.6% (ss_hot) and 15.7% (tt) sigma over
-       30 seeds. The diode drawn as four 1-fin fingers made the lane's operating point fail at
-       tt and ss_cold, so it is one device again and the item stays open (c3_reference_diode).
+       30 seeds with one diode. The diode is now four 1-fin fingers, which cut it to 4.7% at
+       ss_hot; the fingers first made the operating point fail, which the shunt on every node and
+       the lane's clocks starting low mended (doc/notes/lane-operating-point.md).
      - Lane at every corner (prbs_every_corner); offset bench (nbias_current_spread_pct).
    * - C4
      - The 5 uA unit does not divide the tap DAC's 0.25 mA into 63 steps, and a binary DAC whose
@@ -231,24 +232,24 @@ the last column name the run that shows the fix.
      - high
      - Shown at ss_hot with +10 mV of delvtrand on one device: the threshold pair moved the
        threshold by 17.8 mV, an input device by 10.2 mV and a latch device by 21.7 mV, about
-       42 mV sigma a slicer in all. Drawn as fingers of 3 to 6 fins, each its own device (2.7,
-       4.9 and 3.0 mV a finger, about 16 mV sigma, trim -96 to +93 mV at ss_hot), the slicer met
-       the residual in the offset bench at ss_hot (5.55 mV), but the lane's operating point
-       failed with it, so the product keeps the one-device slicer and the item stays open
-       (r12_slicer_fingers). The fe_offset range (-112.6 to +109.5 mV at least) holds the front
-       end's 23 to 31 mV sigma (worst of 30 seeds 78.6 mV).
-     - ``make review_r12`` (slicer bench with one device planted); offset bench (``make offset``).
+       42 mV sigma a slicer in all. The slicer is now drawn as fingers of 3 to 6 fins, each its
+       own device (2.7, 4.9 and 3.0 mV a finger, about 16 mV sigma), with a trim of -97.1 to
+       +93.8 mV at 3.03 mV a step at ss_hot, and its code complements come from the logic. The
+       lane's operating point, which first failed with the fingers, converges with a shunt on
+       every node and both clocks starting low. The fe_offset range (-112.6 to +109.5 mV at
+       least) holds the front end's 23 to 31 mV sigma (worst of 30 seeds 78.6 mV).
+     - ``make review_r12`` (slicer bench with one device planted); offset bench in CI
+       (offset_residual at every corner).
    * - R13
      - Calibration could run with the DFE loop closed.
      - high
      - rx_seq forces the tap and dlev to 0 in calibration and raises cal_en only once the tap
-       driving the lane reads 0. The dump pair drawn as three 3-fin fingers a side cut the offset
-       change from tap 0 to 63 from 2.5 to 4.0 mV sigma to 1.3 to 1.8 mV (worst of 30 seeds
-       4.1 mV), but with it the characteriser's slicer search failed at tt in CI, so the summer is
-       the one-device design again and the circuit half stays open (r13_dump_fingers). The offset
-       bench takes the residual over tap codes 0 to 63.
+       driving the lane reads 0. The dump pair is drawn as three 3-fin fingers a side, which cut
+       the offset change from tap 0 to 63 from 2.5 to 4.0 mV sigma to 1.3 to 1.8 mV (worst of 30
+       seeds 4.1 mV). The offset bench takes the residual over tap codes 0 to 63.
      - Logic bench case tap_preset: the tap preset to 12 reaches the lane in the bias phase, reads
-       0 on every calibration step, and the calibrated codes match a start from 0.
+       0 on every calibration step, and the calibrated codes match a start from 0; offset bench
+       (tap_shift_mv, residual_mv).
    * - R14
      - CI would not fit a 2-core machine: the lane cost about 15 CPU minutes a corner.
      - medium
@@ -329,7 +330,7 @@ Review of the mismatch and doubled-wire plan
 
 One fresh reviewer read only the specification and the plan as changed for the slicer's fingers,
 the summer's dump pair and the new benches, and worked cases through it by hand. The slicer's
-fingers were later taken out again (R12).
+fingers were taken out for a while and are back (R12).
 
 .. list-table::
    :header-rows: 1
@@ -345,9 +346,9 @@ fingers were later taken out again (R12).
        minutes, and the offset bench with a transient for every search step adds about 60.
      - high
      - lane_double runs only at the slow corners, where its rows are. The offset bench took 10 to
-       15 CPU minutes a corner even with the front end by operating points, so it runs outside CI
-       (``make offset``) and offset_residual stays pending. The tra bench runs its PRBS only at the
-       slow corners.
+       15 CPU minutes a corner at first; one seed a deck, a shorter search and the slicer's code
+       complements moved into the logic cut it to 4 to 7, and it runs in CI at every corner. The
+       tra bench runs its PRBS only at the slow corners.
      - .ci/run printing wall and CPU time.
    * - M2
      - The dump pair's 8.2 mV sigma at about 12 /V of gm/Id moves the summer output by 3.7 mV sigma
@@ -381,3 +382,123 @@ fingers were later taken out again (R12).
      - None needed: ``make tra_sweep`` sweeps L2/L1 from 1.0 to 3.0 at the slow corners with
        bandwidth and PRBS7 jitter (datasheet).
      - ``make tra_sweep``.
+
+Review of the complement pins and the finger-drawn cells
+--------------------------------------------------------
+
+The slicer, the summer's dump pair and the reference diode went back to fingers once the lane's
+operating point was made to converge (doc/notes/lane-operating-point.md), the slicer's code
+complements moved out of the cell into rx_logic, and the offset bench moved into CI. One fresh
+reviewer read only the specification and the plan so changed, and worked cases through it by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - K1
+     - Read as written, "each bit and its complement through equal resistors" is an offset-binary
+       DAC: trim 0 sits 31.5 steps off, dlev 0 at -78.75 mV, and an error slicer calibrated at
+       dlev 0 has 15.75 mV of trim left.
+     - high
+     - The plan did not say what the cell does. Two resistor pairs to the rails remove the
+       offset-binary offset of each DAC, and the trim's sign bit drives the gates the other way
+       round (weight -32). At ss_hot the slicer bench gives 0.16 mV at trim 0 and dlev 0, trim
+       -97.1 to +93.8 mV, monotonic, and dlev 0 to 159.1 mV. The plan now states it.
+     - Slicer bench (offset_mv, trim_range_neg_mv, trim_range_pos_mv, dlev_range_mv); the
+       characteriser's signed steps in every model run.
+   * - K2
+     - No bench would see a complement pin driven from the wrong code or bit-reversed: the model
+       reads only the code, and the lane deck makes its own complements.
+     - high
+     - rx_logic drives every complement as the inverse of the register it belongs to. The logic
+       bench checks on every step of every case that each complement equals the inverse of its
+       code, and the lane deck takes both from the same codes (bench.lane.code_pins). The model
+       still reads the code alone.
+     - Logic bench, check "complements" in each of the ten cases; tests/test_lane_bench.py.
+   * - K3
+     - A complement pin left open or tied to its own code in a deck gives no error.
+     - medium
+     - Every deck builds a slicer's code pins with one function (bench.measure.slicer_code_pins,
+       tested against hand-written levels), the offset bench checks each cell's pin count, and
+       a port of a block that nothing inside uses fails a test.
+     - tests/test_offset_bench.py, tests/test_cell_nets.py.
+   * - K4
+     - The 1e12 ohm shunt lets a misspelt or dangling net settle at 0 V without a word from
+       ngspice, and moves a node behind more than 1.4 Mohm by more than 1 uV.
+     - medium
+     - A test reads every block and fails on an internal net with no drain, source or resistor on
+       it, or with a single connection that is not an instance's output. The microvolt claim is
+       for driven nodes. The highest-impedance nodes, the rx_term inputs behind the open series
+       switches, are held at vcm_in whenever they are isolated.
+     - tests/test_cell_nets.py.
+   * - K5
+     - The residual is measured on a re-implementation of offset_cal, which might count decisions
+       made before a code change settles, and cannot use slicer decisions before it has measured
+       the thresholds.
+     - medium
+     - The bench measures every slicer's threshold at trim 0 by transient first and searches
+       fe_offset on those thresholds. offset_cal waits 8 words (SETTLE_WORDS, 20 ns) after each
+       trial code before it counts decisions, longer than the demux and deserialiser latency and
+       the DAC's 0.4 ns settling, and a test runs offset_cal under Icarus on five sets of summer outputs and
+       thresholds and checks that it ends on the bench's six codes.
+     - tests/test_offset_bench.py; offset bench in CI at every corner.
+   * - K6
+     - The offset bench at five corners may not fit CI's CPU budget.
+     - medium
+     - Measured: one seed a deck with source stepping and shorter searches cut a corner from 638 to
+       about 400 CPU s at ss_hot. .ci/run prints the whole of CI's wall and CPU time.
+     - .ci/run.
+   * - K7
+     - The 16 mV slicer sigma rests on counting each finger as its own 10 mV device.
+     - medium
+     - That is the specification's rule (a 10 mV sigma offset per device), applied to every
+       device instance alike, tails included. The offset bench draws it on every device and
+       measured 15.9 to 16.7 mV at ss_hot.
+     - Offset bench (slicer_sigma_mv).
+   * - K8
+     - The tap DAC's full scale cannot be 0.25 mA from 5 uA units.
+     - low
+     - As C4: the steps are whole units, and the summer's load is sized for what 63 units give.
+     - dfe_loop bench.
+   * - K9
+     - The CTLE's stacked tails sit on the single diode's gate voltage.
+     - low
+     - As C3: the CTLE and TRA loads are sized for the measured tail currents.
+     - Frontend bench.
+   * - K10
+     - 174 UI cannot hold 136 bits after 41 UI of flight, settling and latency.
+     - low
+     - As M3: the compare window starts at the measured channel delay, and lane_double compares
+       136 bits.
+     - lane_double (lane_double.bits).
+   * - K11
+     - The slicer DAC now follows the logic's output level and drive, and its current is not in
+       the energy figure.
+     - low
+     - The true bits came from the logic before the change as well. The DAC's units are 6.0 to
+       16 Mohm against a few kohm of driver, and its current, a few uA a slicer, is under 1% of the
+       lane's 3.5 mW. Not counted.
+     - None.
+   * - K12
+     - A symmetric latch, such as the Johnson counter's flops, can start at its metastable point.
+     - low
+     - The lane fails a run with no clk_div edge in its compare window, and the logic aligns
+       words whatever state the counter starts in.
+     - Lane bench.
+   * - K13
+     - The dump pair's offset scales with its current, which is largest at tap 0 where calibration
+       runs, so it moves with the tap code whatever its fingers.
+     - low
+     - Measured, not claimed: the offset bench takes the residual over tap codes 0 to 63 and
+       prints the largest move (tap_shift_mv).
+     - Offset bench.
+   * - K14
+     - The logic bench does not name the case in which calibration cannot succeed.
+     - low
+     - It does: cal_fail and trim_fail plant an offset one step beyond the DAC's end code.
+     - Logic bench.

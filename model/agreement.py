@@ -40,10 +40,9 @@ def transistor_deck(env, codes, bits, phase):
     stop = lane.START + len(bits) * UI
     waves = (lane.transmitter(bits, +1), lane.transmitter(bits, -1))
     pins = lane.code_pins(codes)
-    ctle, fe, tap, dlev = pins[:4], pins[4:10], pins[10:16], pins[16:22]
-    trims = [pins[22 + 6 * k:28 + 6 * k] for k in range(4)]
+    ctle, fe, tap, dlev = pins[:4], pins[4:10], pins[10:16], pins[16:28]
+    trims = [pins[28 + 12 * k:40 + 12 * k] for k in range(4)]
     delay = phase * STEP - lane.CLOCK_EDGE / 2
-    half = lane.CLOCK_PERIOD / 2 - lane.CLOCK_EDGE
     cal = "vdd" if codes["cal_en"] else "0"
 
     def path(name, clock, tap_in, outputs, trim_data, trim_error):
@@ -58,8 +57,7 @@ Xctle inp inn ctlep ctlen {' '.join(ctle)} nbias vdd 0 ctle
 Xtra ctlep ctlen trap tran {' '.join(fe)} nbias vdd 0 tra
 
 * clocks as in the lane bench
-Vckp cksp 0 pulse(0 {vdd} {delay:.5e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} {half:.5e} {lane.CLOCK_PERIOD:.5e})
-Vckn cksn 0 pulse({vdd} 0 {delay:.5e} {lane.CLOCK_EDGE} {lane.CLOCK_EDGE} {half:.5e} {lane.CLOCK_PERIOD:.5e})
+{lane.clock_sources(delay)}
 Rckp cksp ckp 100
 Rckn cksn ckn 100
 Xclock ckp ckn ck ckb vdd 0 clk_buf

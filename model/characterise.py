@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from bench import lane, ngspice
-from bench.measure import bits_of, crossings
+from bench.measure import bits_of, code_levels, crossings, slicer_code_pins
 from model import fit, params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -139,9 +139,9 @@ def path_instance(name, inputs, tap, clock, outputs, tap_code, trim_data=0, trim
     """One rx_path: summer, data and error slicers with their latches."""
     return (f"X{name} {inputs} {tap} {clock} {outputs}\n"
             f"+ {pins(tap_code, 6)}\n"
-            f"+ {pins(trim_data, 6, True)}\n"
-            f"+ {pins(trim_error, 6, True)}\n"
-            f"+ {pins(dlev, 6)}\n"
+            f"+ {' '.join(code_levels(trim_data, 6, True, True))}\n"
+            f"+ {' '.join(code_levels(trim_error, 6, True, True))}\n"
+            f"+ {' '.join(code_levels(dlev, 6, False, True))}\n"
             f"+ nbias vdd 0 rx_path\n")
 
 
@@ -185,8 +185,8 @@ def summer_and_slicers(name, inputs, tap, tap_code=0):
     because a latch holding between two precharged inputs drags the operating point into
     gmin stepping, and the slicers' input load does not depend on them."""
     return (f"Xsum_{name} {inputs} {tap} sump_{name} sumn_{name} {pins(tap_code, 6)} nbias vdd 0 dfe_summer\n"
-            f"Xdata_{name} sump_{name} sumn_{name} 0 dp_{name} dn_{name} {' '.join(['0'] * 12)} vdd 0 strongarm\n"
-            f"Xerror_{name} sump_{name} sumn_{name} 0 ep_{name} en_{name} {' '.join(['0'] * 12)} vdd 0 strongarm\n")
+            f"Xdata_{name} sump_{name} sumn_{name} 0 dp_{name} dn_{name} {slicer_code_pins()} vdd 0 strongarm\n"
+            f"Xerror_{name} sump_{name} sumn_{name} 0 ep_{name} en_{name} {slicer_code_pins()} vdd 0 strongarm\n")
 
 
 def small_signal(env, workdir, log, held=0):
@@ -214,10 +214,10 @@ Vlatchin latchin 0 dc 0 ac 1
 Xlatchin latchin vdd lq lqb vdd 0 sr_latch
 Vsaclk saclk 0 dc 0 ac 1
 Vsain sain 0 dc {0.75 * vdd:.4f}
-Xsaclk sain sain saclk sap san {' '.join(['0'] * 12)} vdd 0 strongarm
+Xsaclk sain sain saclk sap san {slicer_code_pins()} vdd 0 strongarm
 Vsainp sainp 0 dc {0.75 * vdd:.4f} ac 1
 Vsainn sainn 0 dc {0.75 * vdd:.4f} ac -1
-Xsain sainp sainn 0 sbp sbn {' '.join(['0'] * 12)} vdd 0 strongarm
+Xsain sainp sainn 0 sbp sbn {slicer_code_pins()} vdd 0 strongarm
 .control
 {AC_SWEEP}
 let ctle_in = v(inp) - v(inn)
@@ -404,8 +404,8 @@ Vtapp tapp 0 0
 Etapn tapn 0 vdd tapp 1
 Vtaps taps 0 0
 Xsum trap tran tapp tapn sump sumn taps taps taps taps taps taps nbias vdd 0 dfe_summer
-Xdata sump sumn 0 dp dn {' '.join(['0'] * 12)} vdd 0 strongarm
-Xerror sump sumn 0 ep en {' '.join(['0'] * 12)} vdd 0 strongarm
+Xdata sump sumn 0 dp dn {slicer_code_pins()} vdd 0 strongarm
+Xerror sump sumn 0 ep en {slicer_code_pins()} vdd 0 strongarm
 
 .control
 dc vsweep {-SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}
@@ -623,7 +623,7 @@ def search_round(env, workdir, small, dc, windows, tag):
         deck += f"\n* slicer {name}, trim {trim}, dlev {dlev}\n"
         deck += differential_sources(name, points, dc["summer_cm"], SEARCH_SOURCE_OHMS)
         deck += (f"X{name} inp_{name} inn_{name} {clock_name} outp_{name} outn_{name} "
-                 f"{pins(trim, 6, True)} {pins(dlev, 6)} vdd 0 strongarm\n"
+                 f"{slicer_code_pins(trim, dlev)} vdd 0 strongarm\n"
                  f"Coutp_{name} outp_{name} 0 {small['latch_input_c']:.5e}\n"
                  f"Coutn_{name} outn_{name} 0 {small['latch_input_c']:.5e}\n")
         vectors += [f"v(outp_{name})", f"v(outn_{name})"]
@@ -747,16 +747,16 @@ Cflops_ckb ckb 0 {CKB_FLOPS * small['flop_clk_c'] + small['slicer_clk_c']:.5e}
 
 * even path, its tap off
 {differential_sources("even", even_points, dc["tra_cm"], SEARCH_SOURCE_OHMS)}Xsum inp_even inn_even 0 vdd sump sumn {pins(0, 6)} nbias vdd 0 dfe_summer
-Xdata sump sumn ck dp dn {' '.join(['0'] * 12)} vdd 0 strongarm
+Xdata sump sumn ck dp dn {slicer_code_pins()} vdd 0 strongarm
 Xlatch dn dp qe qbe vdd 0 sr_latch
 Cqe qe 0 {flop_c + gate_c:.5e}
 Cqbe qbe 0 {gate_c:.5e}
-Xerror sump sumn ck ep en {' '.join(['0'] * 12)} vdd 0 strongarm
+Xerror sump sumn ck ep en {slicer_code_pins()} vdd 0 strongarm
 Cep ep 0 {latch_c:.5e}
 Cen en 0 {latch_c:.5e}
 
 * odd data slicer and latch
-{differential_sources("odd", odd_points, dc["summer_cm"], SEARCH_SOURCE_OHMS)}Xodd inp_odd inn_odd ckb op on {' '.join(['0'] * 12)} vdd 0 strongarm
+{differential_sources("odd", odd_points, dc["summer_cm"], SEARCH_SOURCE_OHMS)}Xodd inp_odd inn_odd ckb op on {slicer_code_pins()} vdd 0 strongarm
 Xodd_latch on op qo qbo vdd 0 sr_latch
 Cqo qo 0 {flop_c:.5e}
 

@@ -32,6 +32,11 @@ module rx_logic #(
   output logic [TRIM_W-1:0] trim_ee,
   output logic [TRIM_W-1:0] trim_do,
   output logic [TRIM_W-1:0] trim_eo,
+  output logic [DLEV_W-1:0] dlev_b,     // complements for the slicers' resistor DACs
+  output logic [TRIM_W-1:0] trim_de_b,
+  output logic [TRIM_W-1:0] trim_ee_b,
+  output logic [TRIM_W-1:0] trim_do_b,
+  output logic [TRIM_W-1:0] trim_eo_b,
   output logic [31:0]       rx_word,    // bit 0 oldest, on word_clk
   output logic              prbs_lock
 );
@@ -164,6 +169,14 @@ module rx_logic #(
     .prbs_errors  (prbs_errors),
     .prbs_words   (prbs_words)
   );
+
+  // Each slicer DAC bit drives one threshold gate and its complement the other, so the
+  // register's inverted outputs leave with the codes and the slicers hold no inverters.
+  assign dlev_b    = ~dlev;
+  assign trim_de_b = ~trim_de;
+  assign trim_ee_b = ~trim_ee;
+  assign trim_do_b = ~trim_do;
+  assign trim_eo_b = ~trim_eo;
 
   // Sequencer. The signal check's dlev sits far above slicer noise and the residual offsets
   // after trim, and far below a data level.

@@ -6,7 +6,7 @@ module reset_tb;
   localparam int RESET_CYCLES  = 8;
   localparam int SETTLE_CYCLES = 64;
   localparam int CHECK_CYCLES  = 64;
-  localparam int OUTPUT_BITS   = 115;
+  localparam int OUTPUT_BITS   = 145;
 
   logic              clk_div;
   logic              rst_n;
@@ -25,6 +25,7 @@ module reset_tb;
   logic [5:0]        trim_ee;
   logic [5:0]        trim_do;
   logic [5:0]        trim_eo;
+  logic [5:0]        dlev_b, trim_de_b, trim_ee_b, trim_do_b, trim_eo_b;
   logic [31:0]       rx_word;
   logic              prbs_lock;
 
@@ -58,6 +59,11 @@ module reset_tb;
     .trim_ee  (trim_ee),
     .trim_do  (trim_do),
     .trim_eo  (trim_eo),
+    .dlev_b   (dlev_b),
+    .trim_de_b(trim_de_b),
+    .trim_ee_b(trim_ee_b),
+    .trim_do_b(trim_do_b),
+    .trim_eo_b(trim_eo_b),
     .rx_word  (rx_word),
     .prbs_lock(prbs_lock)
   );
@@ -66,7 +72,8 @@ module reset_tb;
   logic [OUTPUT_BITS-1:0] unknown;
 
   assign outputs = {word_clk, prdata, pready, pslverr, cal_en, ctle_code, fe_offset, dfe_tap, dlev,
-                    trim_de, trim_ee, trim_do, trim_eo, rx_word, prbs_lock};
+                    trim_de, trim_ee, trim_do, trim_eo, dlev_b, trim_de_b, trim_ee_b, trim_do_b, trim_eo_b,
+                    rx_word, prbs_lock};
 
   // A bit counts once if it is X or Z at any sample, taken on both clock edges
   task automatic sample();

@@ -9,7 +9,7 @@
 #include "tb_cases.h"
 
 /* Code steps at the summer output, from the datasheet's block table */
-#define DLEV_UV_PER_CODE 2400
+#define DLEV_UV_PER_CODE 2500
 #define TAP_UV_FULL_SCALE 80000
 #define DLEV_MIN 8
 

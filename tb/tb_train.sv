@@ -69,6 +69,7 @@ module tb_train (
   logic [3:0] ctle_code;
   logic [5:0] fe_offset, dfe_tap, dlev;
   logic [5:0] trim_de, trim_ee, trim_do, trim_eo;
+  logic [5:0] dlev_b, trim_de_b, trim_ee_b, trim_do_b, trim_eo_b;
   logic [7:0] d;
   logic [1:0] e;
   logic       clk_div;
@@ -130,6 +131,11 @@ module tb_train (
     .trim_ee  (trim_ee),
     .trim_do  (trim_do),
     .trim_eo  (trim_eo),
+    .dlev_b   (dlev_b),
+    .trim_de_b(trim_de_b),
+    .trim_ee_b(trim_ee_b),
+    .trim_do_b(trim_do_b),
+    .trim_eo_b(trim_eo_b),
     .rx_word  (rx_word),
     .prbs_lock(prbs_lock)
   );
@@ -260,6 +266,25 @@ module tb_train (
     bias_tap       = '0;
   end
 
+  // The slicer DACs take each code and its complement, so a complement that is not the
+  // code's inverse moves a threshold on the transistors while the model still trains.
+  longint code_steps;
+  longint complement_steps;
+
+  initial begin
+    code_steps       = 0;
+    complement_steps = 0;
+  end
+
+  always_ff @(posedge step_clk) begin
+    if (rst_n) begin
+      code_steps <= code_steps + 1;
+      if (dlev_b !== ~dlev || trim_de_b !== ~trim_de || trim_ee_b !== ~trim_ee ||
+          trim_do_b !== ~trim_do || trim_eo_b !== ~trim_eo)
+        complement_steps <= complement_steps + 1;
+    end
+  end
+
   always_ff @(posedge step_clk) begin
     if (rst_n && prbs_lock && lock_step < 0) lock_step <= steps_run;
     if (rst_n && cal_en) begin
@@ -298,6 +323,9 @@ module tb_train (
         $display("case %s %s lock_time %.3f us, limit %.1f us", case_name,
                  lock_us <= LOCK_LIMIT_US ? "PASS" : "FAIL", lock_us, LOCK_LIMIT_US);
       end
+      $display("case %s %s complements a complement pin off its code's inverse on %0d of %0d steps",
+               case_name, complement_steps == 0 && code_steps > 0 ? "PASS" : "FAIL", complement_steps,
+               code_steps);
       if (cal_steps > 0)
         $display("case %s %s cal_codes dfe_tap or dlev nonzero on %0d of %0d calibration steps, tap up to %0d before",
                  case_name, cal_code_steps == 0 ? "PASS" : "FAIL", cal_code_steps, cal_steps, bias_tap);

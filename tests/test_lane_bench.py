@@ -43,10 +43,13 @@ def test_code_pins_follow_the_code_widths():
     codes = {"ctle_code": 6, "fe_offset": -1, "dfe_tap": 12, "dlev": 40,
              "trim_de": 0, "trim_ee": 31, "trim_do": -32, "trim_eo": 0}
     pins = lane.code_pins(codes)
-    assert len(pins) == 4 + 7 * 6
+    # dlev and the four trims carry their complements
+    assert len(pins) == 4 + 2 * 6 + 5 * 12
     assert pins[:4] == ["0", "vdd", "vdd", "0"]
     assert pins[4:10] == ["vdd"] * 6
-    assert pins[-12:-6] == ["0"] * 5 + ["vdd"]
+    assert pins[16:28] == ["0", "0", "0", "vdd", "0", "vdd", "vdd", "vdd", "vdd", "0", "vdd", "0"]
+    assert pins[-24:-12] == ["0"] * 5 + ["vdd"] + ["vdd"] * 5 + ["0"]
+    assert pins[-12:] == ["0"] * 6 + ["vdd"] * 6
 
 
 def test_code_pins_refuse_a_code_out_of_range():
@@ -334,3 +337,11 @@ def test_lane_plant_refuses_garbled_settings(monkeypatch, settings, message):
         monkeypatch.setenv(name, value)
     with pytest.raises(ValueError, match=message):
         lane.lane_plant(ENV, "unused")
+
+
+def test_both_clocks_start_low_so_no_slicer_is_clocked_at_the_operating_point():
+    lines = lane.clock_sources(136.48e-12).splitlines()
+    assert lines[0].startswith("Vckp cksp 0 pulse(0 {vdd} 1.36480e-10 ")
+    assert lines[1].startswith("Vckn cksm 0 pulse({vdd} 0 1.36480e-10 ")
+    # ckn = vdd - vdd at t = 0, back to the pulse by 25 ps, well before the first edge
+    assert lines[2] == "Vckn_start cksn cksm pwl(0 {-vdd} 5p {-vdd} 25p 0)"

@@ -13,7 +13,7 @@ def plain_environment(monkeypatch):
 
 
 def test_corner_as_it_is(capsys):
-    assert ngspice.header_lines(ENV) == (".include /run/header.spice\n.param wire_scale=1\n"
+    assert ngspice.header_lines(ENV) == (".include /run/header.spice\n.options rshunt=1e+12\n.param wire_scale=1\n"
                                          ".include /run/cells.spice\n")
     assert capsys.readouterr().out == ""
 
@@ -39,7 +39,7 @@ def test_argument_wins_over_the_environment(monkeypatch):
 def test_res_scale_follows_the_header(monkeypatch, capsys):
     monkeypatch.setenv("RES_SCALE", "0.85")
     lines = ngspice.header_lines(ENV).splitlines()
-    assert lines == [".include /run/header.spice", ".param wire_scale=1", ".param res_scale=0.85",
+    assert lines == [".include /run/header.spice", ".options rshunt=1e+12", ".param wire_scale=1", ".param res_scale=0.85",
                      ".include /run/cells.spice"]
     assert capsys.readouterr().out == "res_scale = 0.85\n"
 

@@ -118,7 +118,7 @@ def test_an_m_line_is_refused():
 
 def lane_cells():
     cells = []
-    for cell, pins in (("bias", 5), ("ctle_stage", 11), ("tra", 13), ("dfe_summer", 15), ("strongarm", 19),
+    for cell, pins in (("bias", 5), ("ctle_stage", 11), ("tra", 13), ("dfe_summer", 15), ("strongarm", 31),
                        ("sr_latch", 6)):
         names = " ".join(f"p{k}" for k in range(pins))
         devices = "\n".join(f"N{k} p0 p1 p2 p2 nmos_lvt l=20n nfin=1" for k in range(40))
@@ -428,3 +428,94 @@ def test_the_emulation_ends_on_the_codes_offset_cal_ends_on(case, tmp_path):
     line = next(line for line in result.stdout.splitlines() if line.startswith("RESULT"))
     found = [int(word) for word in line.split()[1:]]
     assert found == emulate(even, odd, gain, thresholds, step)
+
+
+@pytest.mark.parametrize("log", [
+    "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n",
+    "Note: Transient op started\nNote: Transient op finished successfully\n",
+    "Error: Timestep too small; initial timepoint: trouble with node iref\n",
+])
+def test_a_failed_or_transient_operating_point_is_refused(log):
+    assert offset.OP_FAILED.search(log)
+
+
+def test_gmin_stepping_that_hands_over_to_source_stepping_is_accepted():
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert not offset.OP_FAILED.search(log)
+
+
+
+def test_a_threshold_slicer_keeps_its_latch_and_both_code_rails():
+    entry = dict(label="seed 1 even data slicer", strongarm="strongarm__s1_xeven_xdata",
+                 latch="sr_latch__s1_xeven_xdata_latch", trim=-3, cm=0.48, start=0.002, step=0.004)
+    lines = offset.slicer_lines(2, entry, 0.7)
+    assert "Xlatch2 outn2 outp2 q2 qb2 vdd 0 sr_latch__s1_xeven_xdata_latch" in lines
+    assert lines[-1].endswith("tanh(8*(v(q2)-v(qb2))/0.7)")
+    # trim -3 and its complement, then dlev 0 and its complement
+    assert ("vdd 0 vdd vdd vdd vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd 0 "
+            "strongarm__s1_xeven_xdata") in "\n".join(lines)
+
+
+def test_an_operating_point_deck_names_its_search_before_the_op():
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice"}
+    for search, command in (("source", "optran 0 0 1 1p 2p 0"), ("default", "optran 1 1 1 1p 2p 0")):
+        lines = offset.op_deck(env, [], "deck", [], ["v(a)"], search).splitlines()
+        assert lines[lines.index("op") - 1] == command
+        assert ".options klu" not in lines
+
+
+SLICER_NETLIST = """.subckt strongarm inp inn clk outp outn trim0 trim0b dlev0 dlev0b vdd vss
+Ninp xp inp tail vss nmos_lvt l=20n nfin=6
+Ntail tail clk vss vss nmos_lvt l=20n nfin=12
+Rrefnp gn inp {40k*res_scale}
+Rtrim0n gn trim0 {6.0meg*res_scale}
+Cdecn gn vss {30f*cap_scale}
+.ends strongarm
+"""
+
+
+def test_the_slicer_load_keeps_the_resistors_and_capacitors_under_the_same_pins():
+    text = offset.slicer_dc_cell(read_subckts(SLICER_NETLIST))
+    lines = text.splitlines()
+    assert lines[0] == ".subckt strongarm_dc inp inn clk outp outn trim0 trim0b dlev0 dlev0b vdd vss"
+    assert lines[1:-1] == ["Rrefnp gn inp {40k*res_scale}", "Rtrim0n gn trim0 {6.0meg*res_scale}",
+                           "Cdecn gn vss {30f*cap_scale}"]
+    assert lines[-1] == ".ends strongarm_dc"
+
+
+@pytest.mark.parametrize("line", ["Nshunt inp trim0 vss vss nmos_lvt l=20n nfin=1",
+                                  "Nleak xp clk inn vss nmos_lvt l=20n nfin=1",
+                                  "Xbuffer inp xp vdd vss inverter",
+                                  "Vprobe gn inp 0"])
+def test_the_slicer_load_refuses_a_cell_whose_devices_load_the_summer(line):
+    netlist = SLICER_NETLIST.replace(".ends strongarm", line + "\n.ends strongarm")
+    with pytest.raises(NetlistError):
+        offset.slicer_dc_cell(read_subckts(netlist))
+
+
+def test_a_failed_search_is_retried_and_the_search_that_worked_goes_first(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(text, workdir, name):
+        tried.append(name)
+        return "Warning: source stepping failed\n" if name.endswith("_source") else "ok\n"
+
+    monkeypatch.setattr(offset, "run", fake_run)
+    monkeypatch.setattr(offset, "read_op", lambda path, vectors: {"v(x)": 0.0})
+    monkeypatch.setattr(offset, "seed_lines", lambda *args: [])
+    monkeypatch.setattr(offset, "seed_vectors", lambda *args: ["v(x)"])
+    monkeypatch.setattr(offset, "search_order", ["source", "default"])
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
+    offset.front_end(env, tmp_path, {1: "a.sp", 2: "b.sp"}, {}, "fe", {1: (0, {}), 2: (0, {})}, "t", [])
+    assert tried == ["fe_s1_source", "fe_s1_default", "fe_s2_default"]
+
+
+def test_a_deck_that_no_search_solves_fails_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(offset, "run", lambda text, workdir, name: "Note: Transient op started\n")
+    monkeypatch.setattr(offset, "seed_lines", lambda *args: [])
+    monkeypatch.setattr(offset, "seed_vectors", lambda *args: ["v(x)"])
+    monkeypatch.setattr(offset, "search_order", ["source", "default"])
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
+    with pytest.raises(offset.SimulationError, match="(?i)transient op"):
+        offset.front_end(env, tmp_path, {1: "a.sp"}, {}, "fe", {1: (0, {})}, "t", [])

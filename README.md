@@ -31,7 +31,7 @@ The receiver trains itself on a real-number model of the lane characterised at e
 | Slicer clock to latch output, 20 mV in | 23.6 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml slicer --corner ss_hot` |
 | DFE loop delay (budget 55 ps) | 33.8 ps | ss_hot | schematic | `signoff sim bench/crossed.toml dfe_loop --corner ss_hot` |
 
-Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the offset residual (the mismatch run is built but runs outside CI, and the one-device slicer's offset exceeds its trim), the logic's OpenROAD flow, the full table of margins with doubled wire loads, review items on the reference diode, the tap DAC and the budget's front-end noise, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
+Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the logic's OpenROAD flow, the slow-corner lane with a planted front-end offset, the full table of margins with doubled wire loads, review items on the tap DAC and the budget's front-end noise, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
 
 ## Set-up and use
 
@@ -42,7 +42,7 @@ make lane    # train on the model at tt, then the typical-corner lane on transis
 make test    # unit tests, the whole sign-off, then the open items (what CI runs)
 ```
 
-`make lane` reports as it goes (training, then the transient's simulated time against its stop), ends with the figures and the path of the eye plot, and ends 0 when the lane works. Other targets: `make build` builds the Verilator testbenches, `make model_params` regenerates the typical corner's model parameters that the logic bench uses, `make model_plots` draws the training trace and the bathtub, `make crossed` runs the block benches at the crossed corners (about an hour), `make channel` regenerates the channel netlist and its loss plot, `make frontend tra tra_offset slicer dfe_loop demux_timing` run one block bench at the typical corner, `make review_r1 review_r2 review_r7` run the benches behind the design review at their corners, `make tra_sweep` sweeps L2/L1 at the slow corners, `make offset` runs the 30-seed mismatch run at every corner (14 to 24 CPU minutes a corner), `make review_r12 review_r13` plant mismatch on one slicer or summer device, `make lane_offset` runs the slow-corner lane with a three-sigma front-end offset planted, `make eye_res085` the slow-corner lane with res_scale 0.85, `make budget` the jitter and noise budget, and `make wire_margins` every margin at wire_scale 1 and 2 (about two CPU hours). WIRE_SCALE=2 doubles every wire load in any bench.
+`make lane` reports as it goes (training, then the transient's simulated time against its stop), ends with the figures and the path of the eye plot, and ends 0 when the lane works. Other targets: `make build` builds the Verilator testbenches, `make model_params` regenerates the typical corner's model parameters that the logic bench uses, `make model_plots` draws the training trace and the bathtub, `make crossed` runs the block benches at the crossed corners (about an hour), `make channel` regenerates the channel netlist and its loss plot, `make frontend tra tra_offset slicer dfe_loop demux_timing` run one block bench at the typical corner, `make review_r1 review_r2 review_r7` run the benches behind the design review at their corners, `make tra_sweep` sweeps L2/L1 at the slow corners, `make offset` runs the 30-seed mismatch run at every corner as CI does (4 to 7 CPU minutes a corner), `make review_r12 review_r13` plant mismatch on one slicer or summer device, `make lane_offset` runs the slow-corner lane with a three-sigma front-end offset planted, `make eye_res085` the slow-corner lane with res_scale 0.85, `make budget` the jitter and noise budget, and `make wire_margins` every margin at wire_scale 1 and 2 (about two CPU hours). WIRE_SCALE=2 doubles every wire load in any bench.
 
 ## Layout of the repository
 

@@ -28,14 +28,14 @@ Leaf blocks are the cells that signoff lists. Levels above (ctle, rx_path, demux
 | rx_term | rxp rxn inp inn vcm_in cal_en vdd vss | 150 fF pad and ESD per side, 2 x 50 ohm to an AC-grounded centre tap, AC coupling with its corner at 200 kHz or below into inp/inn biased at vcm_in. cal_en opens series switches after the coupling capacitors and ties inp and inn to vcm_in. |
 | ctle_stage | inp inn outp outn code0..code3 nbias vdd vss | NMOS pair with split tails, 1720 ohm of degeneration and a 4-bit C bank (17 fF a side per LSB). Each tail is a stack of two nmos_lvt on nbias, so its output resistance holds the gain at cold. Two in series: stage 1 on ctle_code does all the peaking, stage 2 sits on code 0 as a flat attenuator, because any bank capacitance there pushes the first post-cursor negative before stage 1 has zeroed the second. About -7.5 dB a stage at DC, so the front end loses about 14 dB at low frequency and every later stage stays linear. Output CM 0.45 to 0.60 V at every corner. |
 | tra | inp inn outp outn fe0..fe5 nbias vdd vss | Pair with split tails (0.1 mA a side, 120 ohm between them) and R1 = 1820 ohm + L1 = 7.1 nH to vdd and L2 = 2 L1 in series to the summers' gates (8.6 fF a side). The current is the least that keeps 12 GHz at the slow corners, where R1 alone gives about 8.6 GHz. Gain 9 dB or more, peaking 1.5 dB at most, added jitter 0.03 UI at most. A signed 6-bit push-pull DAC inside the cell sources current into one of its inputs and sinks the same from the other. The inputs are the CTLE stage-2 load nodes, so the front end's offset (+/-100 mV) is cancelled ahead of the pair, code 0 draws nothing, and the common mode holds. |
-| dfe_summer | inp inn tapp tapn outp outn tap0..tap5 nbias vdd vss | 260 ohm loads shared by a main pair and a tap pair. The main pair has split tails (0.5 mA a side) with 300 ohm between them, so it compresses by 1 dB only at 130 to 200 mV out over the corners, well above the data level that training finds. The tap pair takes 0 to 0.25 mA from a 6-bit DAC. With tapp high the output moves down by the tap. Settles to 5% within 15 ps of a tap step. |
-| strongarm | inp inn clk outp outn trim0..trim5 dlev0..dlev5 vdd vss | StrongARM, outputs precharged high while clk is low. Threshold dlev x 2.4 mV + trim x 2.5 mV (trim two's complement, at least +/-70 mV). outn falls when inp - inn is above the threshold. Clock to output 25 ps or less at the slow corners with 20 mV in. |
+| dfe_summer | inp inn tapp tapn outp outn tap0..tap5 nbias vdd vss | 260 ohm loads shared by a main pair and a tap pair. The main pair has split tails (0.5 mA a side) with 300 ohm between them, so it compresses by 1 dB only at 130 to 200 mV out over the corners, well above the data level that training finds. The tap pair takes 0 to 0.25 mA from a 6-bit DAC, whose clear bits steer their current into a dump pair on the outputs, drawn as three 3-fin fingers a side so that the offset it adds changes little with the tap code. With tapp high the output moves down by the tap. Settles to 5% within 15 ps of a tap step. |
+| strongarm | inp inn clk outp outn trim0..trim5 trim0b..trim5b dlev0..dlev5 dlev0b..dlev5b vdd vss | StrongARM, outputs precharged high while clk is low. Threshold dlev x 2.5 mV + trim x 3.0 mV at the slow corners (trim two's complement, at least +/-90 mV). outn falls when inp - inn is above the threshold. Clock to output 25 ps or less at the slow corners with 20 mV in. The input, threshold and latch pairs are drawn as fingers, each its own device, so their mismatch averages to about 16 mV sigma at the input. A resistor DAC sets the threshold pair's gates, each bit and its complement through equal resistors, and the codes' complements come from the logic, so the cell holds no inverters. |
 | sr_latch | s r q qb vdd vss | Set-reset latch with active-low s and r behind one inverter each, 10 ps or less. A plain NAND latch loads the slicer outputs unequally with the stored bit. s is the slicer's outn, so q is 1 for a bit decided 1. |
 | dff | d clk q qb vdd vss | Static transmission-gate master-slave flop with both outputs, working at 8 GHz at the slow corners. |
 | clk_buf | ckp ckn ck ckb vdd vss | Cross-coupled inverter chains from the bench's 6.4 GHz pair to CK and CKB. Skew and duty error 2 ps or less, edges 20 ps or less. |
-| bias | iref nbias vcm_in vdd vss | iref into a diode-connected nmos_lvt of 4 fins gives nbias, 5 uA per fin. Every tail and current DAC is an nmos_lvt slave of nbias at 5 uA per fin, so the lane's currents scale with iref. vcm_in comes from a replica of a CTLE tail and input device. |
+| bias | iref nbias vcm_in vdd vss | iref into a diode-connected nmos_lvt of four 1-fin fingers gives nbias, 5 uA per fin; the fingers average the diode's mismatch, which every current in the lane follows. Every tail and current DAC is an nmos_lvt slave of nbias at 5 uA per fin, so the lane's currents scale with iref. vcm_in comes from a replica of a CTLE tail and input device. |
 
-Top-level ports of rx_lane: rxp rxn ckp ckn iref cal_en, the codes (ctle_code[3:0], fe_offset[5:0], dfe_tap[5:0], dlev[5:0], trim_de, trim_ee, trim_do, trim_eo, each [5:0]), the outputs d[7:0], e[1:0] and clk_div, and vdd vss. Codes are static pins driven by the logic's registers. Both error slicers share dlev.
+Top-level ports of rx_lane: rxp rxn ckp ckn iref cal_en, the codes (ctle_code[3:0], fe_offset[5:0], dfe_tap[5:0], dlev[5:0], trim_de, trim_ee, trim_do, trim_eo, each [5:0]), the complements of dlev and the four trims (dlev_b and trim_de_b to trim_eo_b, each [5:0], following each code's pins), the outputs d[7:0], e[1:0] and clk_div, and vdd vss. Codes are static pins driven by the logic's registers, and rx_logic drives the complements from the same registers. Both error slicers share dlev.
 
 ## Clocking, DFE loop and demultiplexers
 
@@ -92,12 +92,14 @@ The model bench characterises the corner, finds the sampling phase from the mode
 | dfe_loop | slicer, latch, tap and summer at the slow corners | loop delay against 55 ps |
 | demux_timing | clock buffer, divider and both demuxes at every corner | worst setup and hold, distance to clk_div, bit order |
 | lane_double | the lane bench with every wire load doubled (wire_scale 2), codes trained on the model characterised at wire_scale 2, 174 UI so that 136 bits are compared | errors, bits, eye, energy, margin_ui |
-| offset | 30 fixed seeds, delvtrand of 10 mV sigma on every device from the CTLE input to the slicers and the bias cell, the two-level search of offset_cal on the transistors (front end by operating points, each slicer threshold by a short transient), residual at each slicer input over the tap codes | residual_mv, offset sigma before trim, codes on a rail |
+| offset | 30 fixed seeds, delvtrand of 10 mV sigma on every device from the CTLE input to the slicers and the bias cell, the two-level search of offset_cal on the transistors (front end by operating points, one seed a deck, each slicer threshold by a short transient), residual at each slicer input over the tap codes, at every corner in CI | residual_mv, offset sigma before trim, codes on a rail |
 | summer_offset | the summer's offset change between tap codes by operating points, planted and over 30 seeds, and the DAC's steps at its carries | shift sigma, backward carries |
 | budget | the jitter and noise budget at the slow corners: the model's ISI and margin, the clock buffer's and the summer's noise from .noise, the slicer's noise through its decision window | margin_ui beside the model's |
 | flow | later | as its rows |
 
 The lane runs 246 UI at 1 ps per step: about 6 UI of flight, 20 UI of settling, 15 UI of demux latency and 25 compared words (200 bits). The channel's T lines are instantiated 48 UI (six clk_div periods) shorter than the channel's own bulk delay. They are lossless and matched, and the transmitter holds zero differential until its first bit, so the cut part carried nothing, and the clock phase, path split and word boundary stay where they were against the data. The transmitter holds zero differential through the operating point and until its first bit, so the coupling capacitors start at the data's mean. Bits are compared at the lag of fewest errors, and a run that ends early or aborts fails. Energy is the mean supply current over the compared words times vdd, over 12.8 Gb/s. Eye height and width are taken at each summer output over that path's bits, worst path. With dlev set inside the signal range, e[1:0] is compared with the summer voltage at the sampling instant of the bit it belongs to.
+
+Every deck carries a 1e12 ohm shunt from each node to ground (ngspice's rshunt). The BSIM-CMG devices start the operating point at zero bias with no conductance, so the first Newton step meets a singular matrix and the lane's operating point leans on gmin stepping, which failed on some netlists; with the shunt, source stepping finishes. No node moves by more than a microvolt.
 
 ## Faults
 

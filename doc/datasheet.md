@@ -13,14 +13,15 @@ Rusona receives 12.8 Gb/s NRZ over 25 cm of board trace and 0.5 m of cable (16 d
 | ctle_code[3:0] | in | CTLE stage-1 peaking, 0 (least) to 15 |
 | fe_offset[5:0] | in | front-end offset, two's complement, positive raises the output |
 | dfe_tap[5:0] | in | DFE tap current, 0 to 63 units |
-| dlev[5:0] | in | error slicer threshold, about 2.4 mV a step, shared by both paths |
+| dlev[5:0] | in | error slicer threshold, about 2.5 mV a step, shared by both paths |
 | trim_de, trim_ee, trim_do, trim_eo [5:0] | in | slicer trims (data and error, even and odd), two's complement, positive raises the threshold |
+| dlev_b, trim_de_b, trim_ee_b, trim_do_b, trim_eo_b [5:0] | in | the inverse of each slicer code, bit for bit, for the slicers' resistor DACs |
 | d[7:0] | out | decisions, valid around the rising edge of clk_div |
 | e[1:0] | out | error samples, 1 when the summer output was above +dlev |
 | clk_div | out | 1.6 GHz clock for the logic |
 | vdd, vss | supply | 0.7 V +/-5% |
 
-Every code pin is static and driven to vdd or vss. The bits of one clk_div cycle leave in this order:
+Every code pin is static and driven to vdd or vss. rx_logic drives each slicer code and its inverse from the same register. The bits of one clk_div cycle leave in this order:
 
 | Output | Bit in time order (0 oldest) |
 |---|---|

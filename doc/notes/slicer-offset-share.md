@@ -51,6 +51,6 @@ Before, the same bench gave trim steps of 2.43 to 2.97 mV, about ±76 mV of trim
 
 The step now depends more on the input common mode. At tt it falls from 3.94 to 2.58 mV from 0.45 to 0.60 V, where it fell from 2.81 to 2.43 mV before, because the stronger DAC pulls the gates further toward vdd/2. The summer's common mode rises with vdd, though, and at its own level in each corner (0.48 V at the slow corners, 0.59 V at the fast ones) the trim step is 2.9 to 3.2 mV and dlev reaches 152 to 170 mV. The characteriser measures the steps at that level. The trim stays monotonic, and the steps measured across its carries from -1 to 0 and 15 to 16 are within 0.2 mV of the average step (ss_hot). The dlev step across 31 to 32 is 2.26 mV against 2.52.
 
-## Taken out again
+## Back in the product
 
-With the finger-drawn slicer in the lane, the lane's operating point failed at tt in CI ("Timestep too small; initial timepoint: trouble with node iref", after gmin and source stepping both failed) and at ss_hot with 73 mV of front-end offset planted. The same deck converged in 8.5 CPU s with the one-device slicer put back and every other cell unchanged, and a nodeset on the odd path's slicer outputs did not help. At the operating point the odd path's slicers are clocked and see a balanced input, and the finger-drawn latch seems to leave the operating-point search no side to settle on. The product therefore keeps the one-device slicer, and R12 stays open (r12_slicer_fingers in signoff/pending) until the lane's operating point is made robust, for example by starting both clocks in their reset phase.
+With the finger-drawn slicer the lane's operating point first failed at tt and at ss_hot with an offset planted ("Timestep too small; initial timepoint: trouble with node iref"), and the slicer went back to one device a pair for a while. The cause was the operating-point search, not the slicer (doc/notes/lane-operating-point.md): every deck now carries a 1e12 ohm shunt on each node and the lane's clocks both start low, and with both the lane converged at every corner on the finger-drawn slicer. The slicer's code inverters have since moved into the logic (doc/notes/slicer-code-complements.md), which left the steps within 1% of the table above.

@@ -55,6 +55,6 @@ The summer grows from 38 to 99 devices, so the lane with its two summers gains 1
 
 The first version stepped the code on sources through one DC sweep. Every point fell back to gmin stepping (about 300 iterations a point), and the bench took 80 to 130 CPU seconds at ss_hot. The bench now places one summer instance for each code and decision state, with the pins tied to the rails, and solves them all in one operating point with KLU. Only the outputs are saved, because `print` searches every saved vector for each name. A 1 Gohm leak on every node keeps the floating dump and tap nodes from tripling the iterations, and moves the outputs by under 5 uV. A corner now takes 50 to 54 CPU seconds, most of it the 720 summer instances of the seed run.
 
-## Taken out again
+## In the product
 
-Neither change is in the product. The summer kept one device a DAC bit from the start, because the 1-fin units cost 122 lane devices and doubled the tra bench (c4_tap_dac in signoff/pending), so the table's 1-fin row and the unit-device paragraphs above describe a trial, not the cell. The finger-drawn dump pair was in the product for a while, but CI on commit bae2e16 then failed at tt, where the characteriser's slicer trim search gave decisions that did not rise with the input ([1, 0, 1, 1, 1, 1, 1, 1]). The summer is the one-device design of commit 7169d8b again, and R13's circuit half stays open (r13_dump_fingers). The cause of the characteriser failure was not found.
+The summer keeps one device a DAC bit, because the 1-fin units cost 122 lane devices and doubled the tra bench (c4_tap_dac in signoff/pending), so the table's 1-fin row and the unit-device paragraphs above describe a trial, not the cell. The finger-drawn dump pair is in the product. It was taken out for a while after CI on commit bae2e16 failed at tt, where the characteriser's slicer trim search gave decisions that did not rise with the input ([1, 0, 1, 1, 1, 1, 1, 1]). That failure was not met again once the operating points were made to converge (doc/notes/lane-operating-point.md): the tt lane with the finger-drawn dump pair trained and ran with 0 errors, first with the slicer's code inverters still in the cell and again with the complement pins. Its cause was not found.
