@@ -11,6 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from bench import lane, ngspice
+from bench.offset import SLICER_DC, read_subckts, slicer_dc_cell
 from bench.measure import bits_of, code_levels, crossings, slicer_code_pins
 from model import fit, params
 
@@ -390,7 +391,10 @@ def centre_code(env, workdir, log):
 
 def direct_current(env, workdir, log, held=0):
     vdd = env["vdd"]
-    deck = preamble(env, "model characterisation, DC", ["analog/ctle.sp"])
+    # At DC the slicers load the summer through their resistors alone. With their devices in, a
+    # reset slicer's tail floats, and the operating point failed at ss_cold.
+    loads = slicer_dc_cell(read_subckts(Path(env["SIGNOFF_NETLIST"]).read_text()))
+    deck = preamble(env, "model characterisation, DC", ["analog/ctle.sp"]) + loads
     deck += f"""Vsweep sweep 0 0
 
 * ctle and tra, the ctle input driven about vcm_in, the offset DAC on the held code
@@ -404,8 +408,8 @@ Vtapp tapp 0 0
 Etapn tapn 0 vdd tapp 1
 Vtaps taps 0 0
 Xsum trap tran tapp tapn sump sumn taps taps taps taps taps taps nbias vdd 0 dfe_summer
-Xdata sump sumn 0 dp dn {slicer_code_pins()} vdd 0 strongarm
-Xerror sump sumn 0 ep en {slicer_code_pins()} vdd 0 strongarm
+Xdata sump sumn 0 dp dn {slicer_code_pins()} vdd 0 {SLICER_DC}
+Xerror sump sumn 0 ep en {slicer_code_pins()} vdd 0 {SLICER_DC}
 
 .control
 dc vsweep {-SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}

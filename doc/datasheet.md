@@ -43,7 +43,7 @@ The registers that drive the codes are in doc/register_map.md.
 
 ## Blocks
 
-Budgets are the architecture's. The measured column gives the typical corner and the range over the five locked corners, transistor schematic, from the bench in the last column: the dfe_loop, frontend and slicer and demux figures from `signoff sim bench/crossed.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1` (the crossed configuration adds corners only, and gives the locked corners the figures of signoff/rusona.toml), the tra and tra_offset figures from `signoff run signoff/rusona.toml` in CI.
+Budgets are the architecture's. The measured column gives the typical corner and the range over the five locked corners, transistor schematic, from the bench in the last column: the frontend and demux figures from `signoff sim bench/crossed.toml BENCH --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1` (the crossed configuration adds corners only, and gives the locked corners the figures of signoff/rusona.toml), the dfe_summer figures from the dfe_loop bench of the same run (before the summer's dump pair was drawn as fingers, which moved its gain by 0.1 to 0.3 dB), the slicer and DFE loop figures from `signoff sim signoff/rusona.toml slicer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` and `signoff sim signoff/rusona.toml dfe_loop --corner ss_hot,ss_cold` on the circuits of commit 56ab958, and the tra and tra_offset figures from `signoff run signoff/rusona.toml` in CI.
 
 | Block | Budget | Measured | Bench |
 |---|---|---|---|
@@ -52,27 +52,27 @@ Budgets are the architecture's. The measured column gives the typical corner and
 | tra | gain 9 dB, bandwidth 12 GHz and peaking 1.5 dB at the slow corners, added jitter 0.03 UI | see the section against R1 alone | tra |
 | fe_offset DAC | +/-100 mV at the tra input, common mode held | -130.0 to +126.4 mV at 4.07 mV a step at tt; at least -112.6 to +109.5 mV (ff_cold); common mode within 5.4 mV | tra_offset |
 | dfe_summer | linear past the data level, tap settles to 5% within 15 ps, output CM 0.45 to 0.60 V | gain -1.6 dB (-0.8 to -2.9 dB), 1 dB compression at 154 mV out (115 mV at ff_hot to 188 mV at ss_cold), tap about 60 to 76 mV at code 63 over the corners (characteriser's tap step times 63; the dfe_loop bench's tap_step_mv, 46 to 59 mV, is the step between decisions at code 23, twice the tap there), settling 8.6 ps (7.1 to 10.0 ps), output CM 0.535 V (0.479 to 0.593 V) | dfe_loop |
-| strongarm | 25 ps at the slow corners with 20 mV in, trim +/-70 mV at about 2.5 mV, dlev 0 to 150 mV | 7.1 ps to its output at ss_hot, trim -77.9 to +75.2 mV at 2.43 mV at ss_hot, dlev 153 mV at tt and 138 mV at ss_hot (not met at 0.665 V) | slicer |
-| sr_latch | 10 ps at the slow corners | 12.0 ps at tt, 16.4 ps at ss_hot (not met; slicer plus latch 23.6 ps against 35 ps) | slicer |
-| DFE loop | 55 ps at the slow corners (78.1 ps deadline at 12.8 Gb/s) | 26.3 ps at tt, 33.8 ps at ss_hot, 31.0 ps at ss_cold | dfe_loop |
+| strongarm | 25 ps at the slow corners with 20 mV in, trim +/-70 mV at about 2.5 mV, dlev 0 to 150 mV | 8.85 ps to its output at ss_hot (5.05 to 8.85 ps), trim -97.1 to +93.8 mV at 3.03 mV at ss_hot (-121.3 to +116.7 mV at ff_cold), dlev 159 mV at ss_hot (176.5 mV at tt, 158.8 to 198.8 mV over the corners), hysteresis 0.33 mV at ss_hot and 0 elsewhere | slicer |
+| sr_latch | 10 ps at the slow corners | 11.2 ps at tt, 15.5 ps at ss_hot (not met; slicer plus latch 24.4 ps against 35 ps) | slicer |
+| DFE loop | 55 ps at the slow corners (78.1 ps deadline at 12.8 Gb/s) | 34.7 ps at ss_hot, 31.1 ps at ss_cold | dfe_loop |
 | dff | toggles at 8 GHz at the slow corners | toggles at 8 GHz at every corner, 38 ps clock to q at ss_hot | scratch divide-by-2 deck of the first lane |
 | clk_buf | skew and duty error 2 ps, edges 20 ps | 0.26 ps, 0.19 ps, 8.2 ps at ss_hot | demux_timing |
 | demux registers | setup and hold against their chains, no change within 200 ps of clk_div | 72.5 ps worst, 265.5 ps worst, bit order correct at every corner | demux_timing |
 | bias | vcm_in tracking Vt | 0.440 V (0.420 to 0.459 V) | frontend |
 
-The CTLE's DC gain is far below the first plan's -6 to 0 dB on purpose: with the old gain the summers limited on every bit (review R10), and the front end now loses about 14 dB at low frequency so that every stage after it stays linear. The sr_latch misses its own 10 ps because it puts an inverter ahead of each input to remove the hysteresis of a NAND latch (doc/notes); the loop it sits in has 44 ps of slack at 12.8 Gb/s. dlev reaches only 136 to 141 mV at 0.665 V, which still covers the trained data levels (at most 126 mV, at ss_cold).
+The CTLE's DC gain is far below the first plan's -6 to 0 dB on purpose: with the old gain the summers limited on every bit (review R10), and the front end now loses about 14 dB at low frequency so that every stage after it stays linear. The sr_latch misses its own 10 ps because it puts an inverter ahead of each input to remove the hysteresis of a NAND latch (doc/notes); the loop it sits in has 44 ps of slack at 12.8 Gb/s. dlev now reaches 159 mV at the slow corners, above the trained data levels (at most 126 mV, at ss_cold).
 
 ## Training on the model
 
-The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS7 lock through the logic and the C training code in Verilator, and takes the timing margin from the statistical eye of the model's pulse response at the trained codes (2 mV rms noise, 0.01 UI rms random jitter, estimated 1e-12). Run: the model bench of `signoff run signoff/rusona.toml` in CI (model).
+The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS7 lock through the logic and the C training code in Verilator, and takes the timing margin from the statistical eye of the model's pulse response at the trained codes (2 mV rms noise, 0.01 UI rms random jitter, estimated 1e-12). Run: the model bench of `signoff run signoff/rusona.toml` in CI on commit 56ab958 (model). At ss_hot the sequencer took 23.65 us to reach lock, where the other corners took 10.85 us; the row allows 50 us.
 
 | Corner | Training to PRBS lock | Timing margin at 1e-12 (estimate) | ctle_code | dfe_tap | dlev | fe_offset | trims de, ee, do, eo | Clock phase |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.85 us | 0.726 UI | 8 | 0 | 36 | 0 | -1, -1, -1, -1 | 30 steps |
-| ss_hot | 10.85 us | 0.695 UI | 6 | 3 | 29 | 0 | -1, -1, -1, -1 | 30 steps |
-| ss_cold | 15.97 us | 0.738 UI | 6 | 3 | 57 | -1 | -8, -8, -8, -8 | 29 steps |
-| ff_hot | 10.85 us | 0.661 UI | 11 | 0 | 19 | 0 | -1, -1, -1, -1 | 31 steps |
-| ff_cold | 10.85 us | 0.739 UI | 11 | 0 | 38 | 0 | -1, -1, -1, -1 | 30 steps |
+| tt | 10.85 us | 0.727 UI | 8 | 0 | 32 | -1 | -5, -4, -5, -4 | 30 steps |
+| ss_hot | 23.65 us | 0.698 UI | 6 | 2 | 26 | 0 | -1, -1, -1, -1 | 30 steps |
+| ss_cold | 10.85 us | 0.738 UI | 6 | 3 | 46 | -1 | -6, -6, -6, -6 | 29 steps |
+| ff_hot | 10.85 us | 0.666 UI | 11 | 0 | 19 | 0 | -1, -1, -1, -1 | 31 steps |
+| ff_cold | 10.85 us | 0.740 UI | 11 | 0 | 37 | -1 | -5, -5, -5, -5 | 30 steps |
 
 ![Training trace at tt](plots/training_tt.png)
 
@@ -82,15 +82,15 @@ Both plots come from `make model_plots` (model bench at tt, ss_hot and ss_cold, 
 
 ## Lane at every corner, trained codes
 
-The lane bench trains as the model bench does and then sends 246 UI of PRBS7 from the bench transmitter (800 mVppd open circuit behind 50 ohm per side, 15 ps edges, 150 fF pads) through the channel into the whole receiver on transistors, at the trained codes and with the bench clock at the model's eye centre. It compares 200 bits at d[7:0] and then runs the model on the same bits, phase and eye code. Run: the lane bench of `signoff run signoff/rusona.toml` in CI (transistor schematic, and model for the last three columns).
+The lane bench trains as the model bench does and then sends 246 UI of PRBS7 from the bench transmitter (800 mVppd open circuit behind 50 ohm per side, 15 ps edges, 150 fF pads) through the channel into the whole receiver on transistors, at the trained codes and with the bench clock at the model's eye centre. It compares 208 bits at d[7:0] and then runs the model on the same bits, phase and eye code. Run: the lane bench of `signoff run signoff/rusona.toml` in CI on commit 56ab958 (transistor schematic, and model for the last three columns).
 
 | Corner | Errors / bits | Eye height | Eye width | Energy | Error samples checked / wrong | Data level / summer 1 dB level | Model height, width | Height, width error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 / 200 | 140.5 mVppd | 0.924 UI | 0.272 pJ/bit | 24 / 0 | 79.7 / 173.2 mV (0.46) | 140.5 mV, 0.924 UI | 0.0%, 0.0% |
-| ss_hot | 0 / 200 | 116.4 mVppd | 0.926 UI | 0.253 pJ/bit | 24 / 0 | 63.9 / 145.9 mV (0.44) | 113.8 mV, 0.920 UI | 2.3%, 0.7% |
-| ss_cold | 0 / 200 | 207.3 mVppd | 0.901 UI | 0.245 pJ/bit | 29 / 0 | 122.6 / 202.1 mV (0.61) | 210.8 mV, 0.895 UI | 1.6%, 0.7% |
-| ff_hot | 0 / 200 | 77.2 mVppd | 0.929 UI | 0.307 pJ/bit | 24 / 0 | 44.4 / 105.2 mV (0.42) | 74.8 mV, 0.924 UI | 3.1%, 0.5% |
-| ff_cold | 0 / 200 | 149.9 mVppd | 0.922 UI | 0.293 pJ/bit | 24 / 0 | 85.2 / 168.1 mV (0.51) | 150.2 mV, 0.922 UI | 0.2%, 0.1% |
+| tt | 0 / 208 | 142.2 mVppd | 0.925 UI | 0.270 pJ/bit | 20 / 0 | 80.8 / 182.0 mV (0.44) | 142.9 mV, 0.924 UI | 0.6%, 0.0% |
+| ss_hot | 0 / 208 | 118.5 mVppd | 0.925 UI | 0.251 pJ/bit | 20 / 0 | 69.2 / 151.6 mV (0.46) | 117.4 mV, 0.920 UI | 0.9%, 0.5% |
+| ss_cold | 0 / 208 | 209.6 mVppd | 0.890 UI | 0.244 pJ/bit | 23 / 0 | 123.2 / 213.0 mV (0.58) | 214.9 mV, 0.886 UI | 2.5%, 0.4% |
+| ff_hot | 0 / 208 | 79.3 mVppd | 0.930 UI | 0.305 pJ/bit | 20 / 0 | 46.2 / 108.5 mV (0.43) | 76.9 mV, 0.923 UI | 3.0%, 0.8% |
+| ff_cold | 0 / 208 | 150.4 mVppd | 0.915 UI | 0.291 pJ/bit | 20 / 0 | 86.2 / 173.8 mV (0.50) | 151.4 mV, 0.916 UI | 0.7%, 0.1% |
 
 Where the summer stays within 1 dB of its small-signal gain over everything the stages ahead of it can drive, the summer level in the table is the largest output measured, a lower bound of its 1 dB level, and the ratio is an upper bound.
 
@@ -109,20 +109,20 @@ At ff_hot the eye is 77 mVppd, short of the plan's sizing target of 120 mVppd at
 
 ## Triple-resonance stage against R1 alone
 
-The tra bench drives the stage from a CTLE stage with PRBS7 and loads it with two summers, then runs the same pair with R1 alone at the same current and loads. Run: the tra bench of `signoff run signoff/rusona.toml` in CI, transistor schematic.
+The tra bench drives the stage from a CTLE stage with PRBS7 and loads it with two summers, then runs the same pair with R1 alone at the same current and loads. Run: the tra bench of `signoff run signoff/rusona.toml` in CI on commit 56ab958, transistor schematic. The PRBS runs, and so the added jitter, are at the slow corners only, where the jitter rows are.
 
 | Corner | Stage | Gain | Bandwidth | Peaking | Added jitter |
 |---|---|---|---|---|---|
-| ss_hot | TRA | 9.64 dB | 12.77 GHz | 0.00 dB | 0.0043 UI |
-| ss_hot | R1 alone | 9.36 dB | 8.70 GHz | 0.00 dB | 0.0087 UI |
-| ss_cold | TRA | 12.37 dB | 12.43 GHz | 0.00 dB | 0.0006 UI |
-| ss_cold | R1 alone | 12.07 dB | 8.51 GHz | 0.00 dB | 0.0038 UI |
-| tt | TRA | 10.89 dB | 13.73 GHz | 0.04 dB | 0.0007 UI |
-| tt | R1 alone | 10.60 dB | 9.43 GHz | 0.00 dB | 0.0026 UI |
-| ff_hot | TRA | 8.60 dB | 15.41 GHz | 0.24 dB | 0.0049 UI |
-| ff_hot | R1 alone | 8.33 dB | 10.71 GHz | 0.00 dB | 0.0050 UI |
-| ff_cold | TRA | 11.59 dB | 14.89 GHz | 0.17 dB | 0.0010 UI |
-| ff_cold | R1 alone | 11.30 dB | 10.35 GHz | 0.00 dB | 0.0012 UI |
+| ss_hot | TRA | 9.64 dB | 12.66 GHz | 0.00 dB | 0.0045 UI |
+| ss_hot | R1 alone | 9.36 dB | 8.63 GHz | 0.00 dB | 0.0090 UI |
+| ss_cold | TRA | 12.37 dB | 12.37 GHz | 0.00 dB | 0.0006 UI |
+| ss_cold | R1 alone | 12.07 dB | 8.47 GHz | 0.00 dB | 0.0040 UI |
+| tt | TRA | 10.89 dB | 13.66 GHz | 0.03 dB | not run in CI (0.0007 UI on 69de154) |
+| tt | R1 alone | 10.60 dB | 9.38 GHz | 0.00 dB | not run in CI (0.0026 UI on 69de154) |
+| ff_hot | TRA | 8.60 dB | 15.31 GHz | 0.23 dB | not run in CI (0.0049 UI on 69de154) |
+| ff_hot | R1 alone | 8.34 dB | 10.64 GHz | 0.00 dB | not run in CI (0.0050 UI on 69de154) |
+| ff_cold | TRA | 11.59 dB | 14.85 GHz | 0.17 dB | not run in CI (0.0010 UI on 69de154) |
+| ff_cold | R1 alone | 11.30 dB | 10.33 GHz | 0.00 dB | not run in CI (0.0012 UI on 69de154) |
 
 Bandwidth ratio (stretch row, 2.0): 1.46 at tt, 1.47 at ss_hot, 1.46 at ss_cold, 1.44 at ff_hot, 1.44 at ff_cold. Not met: the inductors add about half again to the bandwidth of R1 alone, not twice, because the pair's drains and the coils' 10 ohm per nH load the resonances.
 
@@ -171,29 +171,32 @@ The channel plot comes from `python3 channel/gen_channel.py --plot doc/plots/cha
 
 ## Mismatch and offset trim
 
-Every device carries its own 10 mV sigma of threshold offset (delvtrand in ngspice), whatever its size, so a pair drawn as one device keeps its whole 14 mV. The offset bench (`make offset`, bench/offset.toml, outside CI) draws that mismatch on every device from the CTLE input to the slicer latches and the bias cell over 30 fixed seeds, runs offset_cal's two-level search on the transistors (the front end by operating points, each slicer threshold by short transients) and reports the residual at each slicer input over the tap codes 0 to 63 (doc/notes/offset-bench.md). It costs 14 to 24 CPU minutes a corner, which CI's budget can't carry at five corners, so offset_residual stays on the pending list.
+Every device carries its own 10 mV sigma of threshold offset (delvtrand in ngspice), whatever its size, so a pair drawn as one device keeps its whole 14 mV, and the slicer, the summer's dump pair and the reference diode are drawn as fingers, each its own device. The offset bench (offset_residual, in CI at every corner; `make offset`) draws that mismatch on every device from the CTLE input to the slicers, their latches and the bias cell over 30 fixed seeds, runs offset_cal's two-level search on the transistors (the front end by operating points, one seed a deck, each slicer threshold by short transients) and reports the residual at each slicer input over the tap codes 0 to 63 (doc/notes/offset-bench.md). Run: the offset bench of `signoff run signoff/rusona.toml` in CI on commit 56ab958 (transistor schematic).
 
-| Figure (transistor schematic, 30 seeds) | tt | ss_hot | ss_cold | ff_hot | ff_cold | ss_hot, slicer as fingers |
-|---|---|---|---|---|---|---|
-| residual, worst over seeds, slicers and tap codes (row 12 mV) | 36.6 mV | 31.5 mV | 37.1 mV | 33.0 mV | 34.4 mV | 5.55 mV |
-| residual at tap 0 | 36.6 mV | 31.5 mV | 37.1 mV | 33.0 mV | 34.4 mV | 3.47 mV |
-| offset sigma at the slicer input before trim | 86.8 mV | 70.4 mV | 111.5 mV | 64.1 mV | 97.5 mV | 60.3 mV |
-| slicer's own threshold sigma | 40.0 mV | 41.0 mV | 36.6 mV | 44.1 mV | 40.1 mV | 16.6 mV |
-| front-end sigma at the tra input (worst) | 27.2 mV (70.1) | 24.4 mV (64.1) | 30.6 mV (78.6) | 23.1 mV (60.0) | 28.4 mV (70.8) | 24.7 mV (63.5) |
-| codes on a rail (fe_offset among them) | 7 (0) | 8 (0) | 7 (0) | 10 (0) | 6 (0) | 0 (0) |
-| seeds whose calibration fails | 7 | 7 | 7 | 9 | 6 | 0 |
-| offset change from tap 0 to the worst tap code | 13.1 mV | 9.4 mV | 14.9 mV | 10.1 mV | 15.9 mV | 3.8 mV |
-| nbias current spread (sigma) | 15.7% | 11.6% | 15.8% | 14.4% | 20.2% | 4.7% |
-| seeds with a tap DAC stepping backwards | 30 | 27 | 30 | 30 | 30 | 27 |
-| CPU | 825 s | 888 s | 884 s | 1074 s | 851 s | 1466 s |
+| Figure (30 seeds, 120 slicers) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| residual, worst over seeds, slicers and tap codes (row: at most 12 mV) | 5.98 mV | 5.68 mV | 8.26 mV | 5.39 mV | 7.18 mV |
+| residual at tap 0 | 3.84 mV | 4.11 mV | 4.35 mV | 3.88 mV | 3.42 mV |
+| offset sigma at the slicer input before trim | 78.7 mV | 60.4 mV | 108.8 mV | 48.5 mV | 89.6 mV |
+| slicer's own threshold sigma | 15.4 mV | 16.7 mV | 15.1 mV | 16.2 mV | 14.4 mV |
+| front-end sigma at the tra input (worst) | 27.4 mV (69.1) | 24.7 mV (63.5) | 31.1 mV (77.8) | 23.1 mV (59.0) | 28.7 mV (69.6) |
+| codes on a rail, seeds whose calibration fails | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| largest trim code used; trim range of a slicer with no mismatch | 16; -100.6/+98.6 mV | 18; -104.7/+102.7 mV | 16; -106.7/+104.7 mV | 18; -96.4/+94.5 mV | 19; -92.5/+92.5 mV |
+| offset change from tap 0 to the worst tap code | 4.4 mV | 3.8 mV | 4.8 mV | 3.9 mV | 5.6 mV |
+| nbias current spread (sigma) | 6.4% | 4.7% | 6.4% | 5.9% | 8.3% |
+| summer tail current spread (sigma) | 12.8% | 9.1% | 12.4% | 12.0% | 16.6% |
+| seeds with a tap DAC stepping backwards | 30 | 27 | 30 | 29 | 30 |
+| CPU | 403 s | 350 s | 478 s | 289 s | 446 s |
 
-The first five columns come from `signoff sim signoff/rusona.toml offset --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1` on the circuits of commit 7169d8b (one device a pair in the slicer, the summer's dump pair as one 16-fin device a side, one reference diode). The last column comes from `signoff sim bench/offset.toml offset --corner ss_hot` on commit 0379bcd, where the slicer, the summer's dump pair and the reference diode were drawn as fingers. That commit met the row at ss_hot, but the finger-drawn slicer made the lane's operating point fail at tt and the finger-drawn diode made it fail at ss_cold, so both are back to one device a pair in the product (doc/notes/slicer-offset-share.md, doc/notes/bias-diode-fingers.md). The front-end offset never needs more than the fe_offset DAC's +/-100 mV (worst 78.6 mV at ss_cold, over 3 sigma of 30.6 mV), so the DAC's range holds with the CTLE's tail mismatch in it.
+The residual at tap 0 is what offset_cal leaves, up to one trim step because the search ends on the code just below the crossing. The rest comes from the summer's offset moving with the tap code after calibration, worst at ff_cold. The front-end offset never needs more than the fe_offset DAC's +/-100 mV (worst 77.8 mV at ss_cold, 2.5 sigma of 31.1 mV), so the DAC's range holds with the CTLE's tail mismatch in it. The CPU figures come from a CI run with every core busy.
+
+Before the fingers, on the circuits of commit 7169d8b (one device a pair), the same bench gave 31.5 to 37.1 mV over the corners, with 6 to 10 codes on a rail and 6 to 9 seeds whose calibration failed, because the slicer's own 37 to 44 mV sigma was about half its +/-79 mV trim (`signoff sim signoff/rusona.toml offset --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1`, 825 to 1074 CPU s a corner on the bench's first version).
 
 ### The slicer's own offset (review R12)
 
 The slicer bench with +10 mV of delvtrand planted on one device of the slicer under test (`make review_r12`, `SLICER_PLANT=DEVICE=0.01`, ss_hot, transistor schematic) moved the threshold at the slicer input by:
 
-| Planted on | Slicer in the product (one device a side) | Slicer drawn as fingers (commit ed4a831) |
+| Planted on | Slicer as one device a side (commit 7169d8b) | Slicer drawn as fingers (commit ed4a831, as in the product) |
 |---|---|---|
 | threshold pair | -17.8 mV (24 fins) | -2.7 mV (one 3-fin slvt finger of 4) |
 | input pair | -10.2 mV (12 fins) | -4.9 mV (one 6-fin finger of 2) |
@@ -201,24 +204,24 @@ The slicer bench with +10 mV of delvtrand planted on one device of the slicer un
 | latch pmos | +3.0 mV | +2.2 mV (unchanged) |
 | precharge | 0.3 mV | below 0.3 mV |
 
-Summed in root-sum-square over both sides, the slicer has about 42 mV sigma (the offset bench measured 37 to 44 mV) against a trim of -77.9 to +75.2 mV, so about 4 of 120 slicers a corner fall beyond it and the row fails. Drawn as fingers it had 15.5 mV, a trim of -96.3 to +93.3 mV at 3.01 mV a step at ss_hot, 158 mV of dlev and 24.4 ps from clock to latch output at ss_hot (`signoff sim signoff/rusona.toml slicer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1`), and it met the residual. It is not in the product until the lane's operating point converges with it (r12_slicer_fingers in signoff/pending).
+Summed in root-sum-square over both sides, the one-device slicer had about 42 mV sigma against a trim of -77.9 to +75.2 mV, and the finger-drawn one 15.5 mV, which the offset bench confirms (14.4 to 16.7 mV over the corners). With its code complements now from the logic, the slicer bench gives a trim of -97.1 to +93.8 mV at 3.03 mV a step and 159 mV of dlev at ss_hot, and 24.4 ps from clock to latch output (`signoff sim signoff/rusona.toml slicer --corner ss_hot` on the circuits of commit 56ab958). The finger-drawn slicer first made the lane's operating point fail; a 1e12 ohm shunt on every node and clocks that start low mended that (doc/notes/lane-operating-point.md).
 
 ### The summer's offset against its tap (review R13) and its DAC (C4)
 
-The summer_offset bench (`make review_r13`, and `signoff sim signoff/rusona.toml summer_offset --corner ss_hot,ff_cold -j 1`, transistor schematic, operating points) plants +10 mV on one device or draws 10 mV sigma on every summer device over 30 fixed seeds, and reads the offset change from tap code 0, where calibration runs, to higher codes. The finger-drawn dump pair (three 3-fin fingers a side at a higher current density) was in the product until CI on commit bae2e16 failed at tt, where the characteriser's slicer search no longer rose with its input; the summer is the one-device design again (r13_dump_fingers in signoff/pending).
+The summer_offset bench (`make review_r13`, and `signoff sim signoff/rusona.toml summer_offset --corner ss_hot,ff_cold -j 1`, transistor schematic, operating points) plants +10 mV on one device or draws 10 mV sigma on every summer device over 30 fixed seeds, and reads the offset change from tap code 0, where calibration runs, to higher codes. The dump pair is drawn as three 3-fin fingers a side at a higher current density.
 
-| Figure | Dump pair as one 16-fin device a side (product) | Dump pair as three 3-fin fingers a side (commit 5a2184b) |
+| Figure | Dump pair as one 16-fin device a side (commit 7169d8b) | Dump pair as three 3-fin fingers a side (product) |
 |---|---|---|
 | one dump device +10 mV, offset change at code 63 | 2.1 to 3.4 mV over the corners | 0.49 mV (ss_hot), 0.76 mV (ff_cold) |
 | sigma of the change at code 63, 30 seeds | 2.5 to 4.0 mV | 1.36 mV (ss_hot), 1.82 mV (ff_cold) |
 | worst seed at code 63 | 5.3 to 8.3 mV | 4.1 mV (ss_hot), 4.0 mV (ff_cold) |
 | sigma at codes 16 and 32 | 0.3 and 0.8 mV | 0.13 and 0.33 mV (ss_hot) |
 
-The tap DAC still has one device a bit. Over the same 30 seeds it steps backwards at a major carry in 29 seeds at ff_cold (worst -18.8 mV) and never at the carry from 1 to 2. Drawing every unit as its own 1-fin device cut that to 3 to 13 seeds but added 122 devices to the lane and doubled the tra bench's time, so it was not kept (c4_tap_dac in signoff/pending). The trained taps are 0 to 3 codes on this channel.
+In the offset bench the worst change from tap 0 over all 60 summers of a corner is 3.8 to 5.6 mV (table above), against 9.4 to 15.9 mV with the one-device dump pair. The tap DAC still has one device a bit. Over the same 30 seeds it steps backwards at a major carry in 29 seeds at ff_cold (worst -18.8 mV) and never at the carry from 1 to 2. Drawing every unit as its own 1-fin device cut that to 3 to 13 seeds but added 122 devices to the lane and doubled the tra bench's time, so it was not kept (c4_tap_dac in signoff/pending). The trained taps are 0 to 4 codes on this channel.
 
 ### The reference diode (review C3)
 
-With one 4-fin reference diode the offset bench measured nbias's current spread at 11.6 to 20.2% sigma over the corners, and a summer tail's at 14 to 27%. Drawn as four 1-fin fingers, it fell to 4.7% at ss_hot, but the lane's operating point then failed at ss_cold, so the diode is one device again (c3_reference_diode in signoff/pending).
+With one 4-fin reference diode the offset bench measured nbias's current spread at 11.6 to 20.2% sigma over the corners, and a summer tail's at 14 to 27%. Drawn as four 1-fin fingers it is 4.7 to 8.3% and 9.1 to 16.6% (table above).
 
 ## Every wire load doubled
 

@@ -1,17 +1,17 @@
 # Offset bench
 
-The offset bench (`bench/offset.py`, row offset_residual) calibrates 30 mismatched copies of the lane from the CTLE input to the slicer latches the way offset_cal does, and reports the offset left at each slicer input. Every device of the bias cell, both CTLE stages, the TRA with its offset DAC, both summers, the four StrongARM slicers and their latches gets its own delvtrand, drawn from a normal distribution of 10 mV sigma (`.param mismatch_sigma=10m` in each seed's library). A draw is seeded from the seed number and the device's hierarchical name (`xodd.xerror.nauxp`), so adding a device leaves every other draw where it was. The bench reads the cells from the netlist signoff hands it and writes a renamed copy of each cell for every instance of every seed.
+The offset bench (`bench/offset.py`, row offset_residual) calibrates 30 mismatched copies of the lane from the CTLE input to the slicer latches the way offset_cal does, at every corner in CI,, and reports the offset left at each slicer input. Every device of the bias cell, both CTLE stages, the TRA with its offset DAC, both summers, the four StrongARM slicers and their latches gets its own delvtrand, drawn from a normal distribution of 10 mV sigma (`.param mismatch_sigma=10m` in each seed's library). A draw is seeded from the seed number and the device's hierarchical name (`xodd.xerror.nauxp`), so adding a device leaves every other draw where it was. The bench reads the cells from the netlist signoff hands it and writes a renamed copy of each cell for every instance of every seed.
 
 ## Method
 
-The front end is solved by DC analysis with the clock low, so each slicer loads its summer through its 40 kohm Rref resistors. The CTLE inputs sit at vcm_in from the bias cell, as rx_term holds them while cal_en is set. Each trial of the fe_offset search is one operating point of all 30 seeds, and the search itself runs in Python, bit for bit as offset_cal does it: the four slicers' decisions are summed as `de + do + 4 (ee + eo)`, the trims stay at 0, and a search that ends on 0 or 63 of its offset-binary range is a calibration failure. A test runs offset_cal itself under Icarus on five sets of summer outputs and thresholds and checks that both end on the same six codes.
+The front end is solved by DC analysis with the clock low, where each slicer loads its summer only through its 40 kohm Rref resistors and the trim and dlev DAC behind them. Its devices touch the summer and the code pins only at gates, so the front-end decks load each summer with a copy of the slicer that holds its resistors and capacitors alone (strongarm_dc, built from the netlist, which refuses a device with a drain or source on those pins). The CTLE inputs sit at vcm_in from the bias cell, as rx_term holds them while cal_en is set. Each trial of the fe_offset search is one operating point a seed, and the search itself runs in Python, bit for bit as offset_cal does it: the four slicers' decisions are summed as `de + do + 4 (ee + eo)`, the trims stay at 0, and a search that ends on 0 or 63 of its offset-binary range is a calibration failure. A test runs offset_cal itself under Icarus on five sets of summer outputs and thresholds and checks that both end on the same six codes.
 
 A slicer's threshold is measured in one short transient. The slicer and its sr_latch are driven from the summer's DC output level through 260 ohm a side, with 3.5 fF on each input for the summer drains, the other slicer and the wire. After each decision a behavioural integrator moves the differential input down (after a 1) or up (after a 0) by a step that halves every clock period, so the inputs tried close in on the threshold. The threshold is the middle of the bracket between the highest input decided 0 and the lowest decided 1, read at the pins just before each clock edge.
 
 | Search | Start | First step | Decisions | Bracket |
 |---|---|---|---|---|
-| trim 0 | 0 | 64 mV | 7 | 2 mV |
-| first code of a trim search | predicted threshold | 4 mV | 5 | 0.5 mV |
+| trim 0 | 0 | 32 mV | 6 | 2 mV |
+| first code of a trim search | predicted threshold | 4 mV | 4 | 1 mV |
 | further codes | interpolated threshold | 2 mV | 4 | 0.5 mV |
 
 A threshold that falls outside its search is searched again 16 times as wide with four more decisions. The trim search is emulated on the measured thresholds. Codes that are not measured take the threshold of the nearest measured code plus the trim step of a slicer with no mismatch (measured at codes -32 and 31 at the same corner). Whenever the emulated search ends on a code that has not been measured, that code is measured and the search is run again, so every final trim code carries a measured threshold. Two or three transients a slicer are usual.
@@ -75,9 +75,22 @@ With the dump pair split into three 3-fin fingers a side, at tt, the tap shift f
 
 ## Cost
 
-Every BSIM-CMG device costs about 8 us a Newton iteration, and that sets the cost. A threshold search costs 1.5 to 2 CPU s, and a corner takes about 300 of them (123 at trim 0, then 120 to 200 at the searched codes). The front end takes another 4 to 9 CPU minutes, because each of its operating points needs gmin stepping. A corner took 825 to 1074 CPU s in the run above, with every core of the machine busy, against the 3 minutes that were planned; the first tt and ss_hot runs, with a 15 ps burst on a quieter machine, took 600 and 657 CPU s. The five corners took 76 minutes one after another.
+Every BSIM-CMG device costs about 8 us a Newton iteration, and that sets the cost. The first version took 825 to 1074 CPU s a corner on the one-device slicer and 1466 s at ss_hot on the finger-drawn one, about half of it in the front end's operating points and half in about 270 threshold searches of 1.5 to 2 CPU s. Four changes brought a corner to about 400 CPU s at ss_hot:
+
+| Change | Front end | Thresholds |
+|---|---|---|
+| one seed a deck, where one deck held all 30 and gmin stepping moved them all at once | 550 to 145 s for the search's trials | |
+| source stepping first, the search that worked last first, Sparse | 145 to about 40 s | |
+| the slicers' code inverters moved into the logic | | about a fifth less |
+| 6 decisions from 32 mV at trim 0 and 4 from 4 mV at the searched code | | 1 and 2 decisions fewer |
+
+The figures of every corner are in the datasheet, from CI.
 
 ## Failures met on the way
+
+Reading the slicer's outputs in its evaluation phase, behind the latch's input capacitance, cut the threshold searches by a third, but it moved thresholds by 1.8 mV sigma (worst 5.9 mV) at ss_hot against the decks with the latch. With the same decks, a latch with no mismatch in place of the mismatched one moved them by about 2 mV sigma, so the latch's own mismatch reaches the threshold through the kick of its input inverters on the slicer's outputs. The latch stays in.
+
+KLU failed source stepping on half the seeds at tt and ran the transient fallback for about 50 s each, and at the cold corners source stepping failed on most seeds under Sparse too, where gmin stepping took a few tenths of a second. At ff_cold one seed found no operating point by any search while the reset slicers were in the deck, their tails floating at -40 C; with the slicers' resistors alone it converges.
 
 A DC sweep over the fe_offset codes fell back to gmin stepping at every code, about 350 iterations a point, because Newton does not converge from the last code's solution once a code flips the DAC's logic; a 64-code sweep cost 70 CPU s a seed. A transient that ramps a code at a 0.1 ns step fails the same way (time step too small at the DAC's pmos mirror gate). Sparse took 310 s to reorder the 30-seed matrix of one operating point, against 0.1 s under KLU, and a deck holding all the extra summers was still running after 15 CPU minutes under KLU. The bench therefore solves one operating point per search trial under KLU, with Sparse one seed a deck as the fallback, and puts the tap codes on extra summers, one seed a deck.
 
