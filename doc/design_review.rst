@@ -450,8 +450,10 @@ reviewer read only the specification and the plan so changed, and worked cases t
    * - K6
      - The offset bench at five corners may not fit CI's CPU budget.
      - medium
-     - Measured: one seed a deck with source stepping and shorter searches cut a corner from 638 to
-       about 400 CPU s at ss_hot. .ci/run prints the whole of CI's wall and CPU time.
+     - Measured: one seed a deck, the search that worked last first, shorter searches and the
+       slicer's inverters moved into the logic cut a corner from 1466 to 289 to 478 CPU s in CI
+       (32.8 CPU minutes for five corners), and CI took 123.8 CPU minutes with it. .ci/run prints
+       the whole of CI's wall and CPU time.
      - .ci/run.
    * - K7
      - The 16 mV slicer sigma rests on counting each finger as its own 10 mV device.

@@ -16,20 +16,21 @@ The receiver trains itself on a real-number model of the lane characterised at e
 
 | Figure | Value | Corner | From | Run |
 |---|---|---|---|---|
-| PRBS7 bit errors at 12.8 Gb/s through the channel, trained codes | 0 of 200 bits compared at each corner | all five | schematic | lane bench of `signoff run signoff/rusona.toml` in CI; `signoff sim signoff/rusona.toml lane --corner CORNER` |
-| Eye height at the summer output, worst path | 116.4 mVppd (ss_hot), 207.3 mVppd (ss_cold); 140.5 mVppd at tt | slow | schematic | same lane runs |
-| Eye width at the summer output, worst path | 0.926 UI (ss_hot), 0.901 UI (ss_cold) | slow | schematic | same lane runs |
-| Receiver energy, clock buffer included | 0.272 pJ/bit (3.48 mW) | tt | schematic | same lane run |
-| Model against transistors, eye height and width | 3.1% and 0.7% at worst | all five | model and schematic | same lane runs |
-| Trained data level over the summer's 1 dB compression level | 0.61 at worst (ss_cold) | all five | model and schematic | same lane runs |
-| Training from reset to PRBS lock | 10.8 us (16.0 us at ss_cold) | all five | model | model bench of `signoff run signoff/rusona.toml` in CI |
-| Timing margin at an estimated 1e-12 (2 mV rms noise, 0.01 UI rms jitter) | 0.661 UI at worst (ff_hot); 0.695 UI at ss_hot | all five | model | same model runs |
-| Jitter added by the triple-resonance stage, PRBS7 | 0.0043 UI (ss_hot), 0.0006 UI (ss_cold) | slow | schematic | tra bench of `signoff run signoff/rusona.toml` in CI |
+| PRBS7 bit errors at 12.8 Gb/s through the channel, trained codes | 0 of 208 bits compared at each corner | all five | schematic | lane bench of `signoff run signoff/rusona.toml` in CI; `signoff sim signoff/rusona.toml lane --corner CORNER` |
+| Eye height at the summer output, worst path | 118.5 mVppd (ss_hot), 209.6 mVppd (ss_cold); 142.2 mVppd at tt | slow | schematic | same lane runs |
+| Eye width at the summer output, worst path | 0.925 UI (ss_hot), 0.890 UI (ss_cold) | slow | schematic | same lane runs |
+| Receiver energy, clock buffer included | 0.270 pJ/bit (3.46 mW) | tt | schematic | same lane run |
+| Model against transistors, eye height and width | 3.0% and 0.8% at worst | all five | model and schematic | same lane runs |
+| Trained data level over the summer's 1 dB compression level | 0.58 at worst (ss_cold) | all five | model and schematic | same lane runs |
+| Training from reset to PRBS lock | 10.85 us (23.65 us at ss_hot) | all five | model | model bench of `signoff run signoff/rusona.toml` in CI |
+| Timing margin at an estimated 1e-12 (2 mV rms noise, 0.01 UI rms jitter) | 0.666 UI at worst (ff_hot); 0.698 UI at ss_hot | all five | model | same model runs |
+| Residual slicer offset after trim, worst of 30 seeds (at most 12 mV) | 8.26 mV at worst (ss_cold); 5.98 mV at tt | all five | schematic | offset bench of `signoff run signoff/rusona.toml` in CI |
+| Jitter added by the triple-resonance stage, PRBS7 | 0.0045 UI (ss_hot), 0.0006 UI (ss_cold) | slow | schematic | tra bench of `signoff run signoff/rusona.toml` in CI |
 | Triple-resonance bandwidth over R1 alone (stretch, 2.0) | 1.44 to 1.47, not met | all five | schematic | same tra runs |
 | Logic bench: failed checks, cases; unknown bits after reset | 0 of 10 cases; 0 bits | no corner | RTL, C code and model | logic bench of `signoff run signoff/rusona.toml` in CI |
 | Channel loss at 6.4 GHz | 16.00 dB | channel netlist | channel | `python3 channel/gen_channel.py --summary` |
-| Slicer clock to latch output, 20 mV in | 23.6 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml slicer --corner ss_hot` |
-| DFE loop delay (budget 55 ps) | 33.8 ps | ss_hot | schematic | `signoff sim bench/crossed.toml dfe_loop --corner ss_hot` |
+| Slicer clock to latch output, 20 mV in | 24.4 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml slicer --corner ss_hot` |
+| DFE loop delay (budget 55 ps) | 34.7 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml dfe_loop --corner ss_hot` |
 
 Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the logic's OpenROAD flow, the slow-corner lane with a planted front-end offset, the full table of margins with doubled wire loads, review items on the tap DAC and the budget's front-end noise, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
 

@@ -96,7 +96,7 @@ Where the summer stays within 1 dB of its small-signal gain over everything the 
 
 ## What the DFE tap does at ss_hot
 
-The same lane at ss_hot with the trained codes, once with the trained tap (3) and once with dfe_tap set to 0 (`LANE_TAP=0 signoff sim signoff/rusona.toml lane --corner ss_hot`, transistor schematic):
+The same lane at ss_hot with the trained codes, once with the trained tap (3) and once with dfe_tap set to 0 (`LANE_TAP=0 signoff sim signoff/rusona.toml lane --corner ss_hot`, transistor schematic, on the circuits of commit 69de154, before the mismatch work; not run since):
 
 | Tap | Errors / bits | Eye height | Eye width |
 |---|---|---|---|
@@ -227,17 +227,18 @@ With one 4-fin reference diode the offset bench measured nbias's current spread 
 
 On ASAP7 no analog block is drawn, so the layout step is the lane with every wire load doubled: each cell's wire capacitors carry wire_scale, which every bench takes from the WIRE_SCALE environment variable (default 1). The lane_double bench characterises the model at wire_scale 2, trains on it and runs the transistor lane at wire_scale 2 for 174 UI, which compares 136 bits. Run: the lane and lane_double benches of `signoff run signoff/rusona.toml` in CI (transistor schematic; margin from the model at each scale).
 
-| Figure at ss_hot | wire_scale 1 (lane, CI on 69de154) | wire_scale 2 (lane_double on the same circuits, 7169d8b) | Change |
+| Figure at ss_hot | wire_scale 1 (lane) | wire_scale 2 (lane_double) | Change |
 |---|---|---|---|
-| errors / bits | 0 / 200 | 0 / 136 | |
-| eye height | 116.4 mVppd | 115.0 mVppd | -1.4 mV |
-| eye width | 0.926 UI | 0.928 UI | +0.002 UI |
-| energy | 0.253 pJ/bit | 0.257 pJ/bit | +0.004 pJ/bit |
-| model margin at 1e-12 | 0.695 UI | 0.694 UI | -0.001 UI |
+| errors / bits | 0 / 208 | 0 / 136 | |
+| eye height | 118.5 mVppd | 118.0 mVppd | -0.6 mV |
+| eye width | 0.925 UI | 0.926 UI | +0.002 UI |
+| energy | 0.251 pJ/bit | 0.255 pJ/bit | +0.004 pJ/bit |
+| model margin at 1e-12 | 0.698 UI | 0.696 UI | -0.002 UI |
+| trained ctle, tap, dlev | 6, 2, 26 | 6, 2, 25 | |
 
-ss_cold at wire_scale 2 has no run on these circuits yet: in CI runs with the finger-drawn dump pair the characteriser's summer fit there sat at 2.0%, its bound, and lane_double stopped.
+Both columns come from CI on commit 56ab958. At ss_cold lane_double stops in the characteriser: its summer fit is 2.0% off over the band, at its 2% bound, as in the CI runs on commits 2343c4e and b3e7981, so the stretch rows prbs_doubled_wires and prbs_bits_doubled_wires have no value there. The worst error sits at 40 GHz, the top of the fitted band. Fits of order 2 and 4 to 8 match within 0.05 to 0.8%, but each rises to 3.9 to 17.6 times the response's peak between 40 GHz and the model's Nyquist frequency, which the fit refuses because the model would ring; orders 1 and 3 stay flat there and miss by 2.6 and 2.0%. No change has been made for it, so the rows stay unmeasured at ss_cold.
 
-`make wire_margins` runs every bench of the full table (tra, dfe_loop, slicer, demux_timing and the offset bench at both scales as well) through bench/wire_margins.toml and writes doc/wire_margins.md; it takes about two CPU hours and has not been run, so the rows above are the ones CI gives (wire_margins in signoff/pending). One slicer bench at ss_hot through that configuration, on the slicer before its fingers, gave clock to output 7.14 ps at wire_scale 1 and 8.25 ps at 2.
+doc/wire_margins.md has the whole table of margins at wire_scale 1 and 2, written by bench/wire_margins.py (`make wire_margins`) on commit f5d582a. Its wire_scale 1 lane, model and offset columns are CI's runs on that commit; the other runs are those of the make target's plan, run side by side, and lane_double, model and offset at wire_scale 2 were run again on the corners that work, because signoff writes no row for a bench whose corners did not all give a value. With every wire load doubled the slicer's clock to output and the DFE loop slow down by 19% (loop delay 41.4 ps at ss_hot, still inside the 55 ps budget), the TRA loses 5% of its bandwidth (12.01 GHz at ss_hot and 11.73 GHz at ss_cold, under the 12 GHz budget there), and the eye, the model's margin, the demultiplexer timing and the residual offset move by under 1%. Three cells are missing: the lane and the margin at ss_cold, where the characteriser's summer fit stops at 2.0%, and the residual offset at ss_hot, where the offset bench stopped on its own consistency check (one slicer decided 0 at 6.871 mV and 1 at 6.252 mV, 0.62 mV apart against the 0.5 mV it allows, so its memory grew with the doubled wires). wire_margins stays on the pending list for these gaps.
 
 ## Slow-corner lane with a three-sigma front-end offset
 
@@ -248,12 +249,14 @@ ss_cold at wire_scale 2 has no run on these circuits yet: in CI runs with the fi
 | ss_cold, 0379bcd | 82 mV | -18, -1.3 mV | 0 / 200 | 199.9 mVppd | 0.885 UI | 0.735 UI |
 | ss_hot, ed4a831 | 82 mV | no lane: the characteriser's summer fit was 2.5% off over the band, against its 2% bound | | | | |
 | ss_hot, 2343c4e | 73 mV | -17, -2.2 mV; the lane's operating point then failed | | | | |
+| ss_hot, 56ab958 | 82 mV | no lane: the characteriser's summer fit was 2.5% off, against its 2% bound | | | | |
+| ss_cold, 56ab958 | 82 mV | -18; the model's training ended in adapt_timeout (adaptation from 5.8 to 35.8 us, then ctle 6, tap 4, dlev 43, trims -2) | | | | 0 UI |
 
-Both commits ran the slicer drawn as fingers, which is not in the product (see the mismatch section), and the ss_hot lane failed twice, for the two causes in the table. The product's slicer has not been run with the plant, so lane_planted_offset stays on the pending list.
+The first three runs were on earlier versions of the finger-drawn slicer. On the product (commit 56ab958, `make lane_offset`) neither slow corner closed: at ss_hot the planted offset leaves the summer's response 2.5% off the characteriser's best fit, and at ss_cold the training's adaptation ran into its time-out with 82 mV taken out by fe_offset -18 and trims of -2. These are the third recorded runs at each corner, so lane_planted_offset stays on the pending list as unmet.
 
 ## Slow-corner eye with res_scale 0.85
 
-`make eye_res085` runs the slow-corner lane with res_scale 0.85 in place of the corner's 1.15 (the other parameters of the corner kept), with codes trained on the model characterised the same way. Transistor schematic, commit ed4a831, which ran the slicer drawn as fingers (not in the product) and the summer's dump pair as it is now:
+`make eye_res085` runs the slow-corner lane with res_scale 0.85 in place of the corner's 1.15 (the other parameters of the corner kept), with codes trained on the model characterised the same way. Transistor schematic, commit ed4a831, which ran the slicer drawn as fingers with its code inverters still in the cell and the summer's dump pair drawn as fingers; it has not been run on the product since:
 
 | Corner | Errors / bits | Eye height | Eye width | Model margin | Trained ctle, tap, dlev |
 |---|---|---|---|---|---|
@@ -264,30 +267,30 @@ Low resistors cut every load and with them the gain, so at ss_hot the eye is 3 m
 
 ## Jitter and noise budget
 
-The budget bench adds up what closes the eye at the slow corners and sets the sum beside the model's statistical eye. It characterises and trains the model as the model bench does, takes the ISI and the slope of the eye's edges from the model's pulse response at the trained codes, and measures the clock buffer, summer, slicer and TRA on the transistor schematic. Random terms add in root-sum-square and deterministic ones linearly, and every voltage becomes time through the slope of the eye's mean edge where it crosses zero. The margin at an estimated 1e-12 is 1 UI less the deterministic sum and less 2Q times the random sum, with Q = 7.03. An offset counts twice over the slope, because it moves the crossings on both sides of the eye inwards. Run: `make budget`, that is `signoff sim signoff/rusona.toml budget --corner ss_hot,ss_cold -j 1 --out build/budget`, outside CI. It gates nothing and took 203 and 222 CPU seconds. The figures below come from that run on the circuits of commit 7169d8b, before the slicer and the summer's dump pair were drawn as fingers; it has not been run since.
+The budget bench adds up what closes the eye at the slow corners and sets the sum beside the model's statistical eye. It characterises and trains the model as the model bench does, takes the ISI and the slope of the eye's edges from the model's pulse response at the trained codes, and measures the clock buffer, summer, slicer and TRA on the transistor schematic. Random terms add in root-sum-square and deterministic ones linearly, and every voltage becomes time through the slope of the eye's mean edge where it crosses zero. The margin at an estimated 1e-12 is 1 UI less the deterministic sum and less 2Q times the random sum, with Q = 7.03. An offset counts twice over the slope, because it moves the crossings on both sides of the eye inwards. Run: `make budget`, that is `signoff sim signoff/rusona.toml budget --corner ss_hot,ss_cold -j 1 --out build/budget`, outside CI. It gates nothing and took 155 and 157 CPU seconds. The figures below come from that run on the circuits of commit f5d582a (the product's finger-drawn slicer, dump pair and diode).
 
 | Term | From | ss_hot | ss_cold |
 |---|---|---|---|
 | Random jitter of the bench | specification | 0.0100 UI rms | 0.0100 UI rms |
-| Clock buffer random jitter at CK | schematic | 163 fs rms (0.0021 UI) | 141 fs rms (0.0018 UI) |
-| ISI, peak to peak over every pattern | model | 0.194 UI | 0.184 UI |
-| TRA added jitter on PRBS7 | schematic | 0.0043 UI | 0.0006 UI |
+| Clock buffer random jitter at CK | schematic | 0.0020 UI rms | 0.0018 UI rms |
+| ISI, peak to peak over every pattern | model | 0.195 UI | 0.184 UI |
+| TRA added jitter on PRBS7 | schematic | 0.0045 UI | 0.0006 UI |
 | Noise of the bench | specification | 2.00 mV rms | 2.00 mV rms |
-| Summer noise at its output, through the slicer's window | schematic | 1.72 mV rms (2.25 mV at its input) | 1.59 mV rms (1.74 mV at its input) |
-| Slicer noise, input-referred | schematic | 4.21 mV rms | 3.02 mV rms |
+| Summer noise at its output, through the slicer's window | schematic | 1.55 mV rms | 1.39 mV rms |
+| Slicer noise, input-referred | schematic | 3.45 mV rms | 2.38 mV rms |
 | Residual offset | specification's bound | 12 mV | 12 mV |
-| Slope of the eye's mean edge | model | 190 mV/UI | 372 mV/UI |
-| Random sum, noise as time | | 0.0281 UI rms | 0.0147 UI rms |
-| Deterministic sum | | 0.325 UI | 0.249 UI |
-| Margin of the budget | | 0.280 UI | 0.545 UI |
-| Budget on the model's own terms alone | | 0.602 UI | 0.657 UI |
-| Model's statistical eye (margin_ui) | model | 0.695 UI | 0.738 UI |
+| Slope of the eye's mean edge | model | 196 mV/UI | 374 mV/UI |
+| Random sum, noise as time | | 0.0241 UI rms | 0.0136 UI rms |
+| Deterministic sum | | 0.322 UI | 0.249 UI |
+| Margin of the budget | | 0.340 UI | 0.559 UI |
+| Budget on the model's own terms alone | | 0.604 UI | 0.657 UI |
+| Model's statistical eye (margin_ui) | model | 0.698 UI | 0.738 UI |
 
-Both corners keep more than the 0.20 UI of the timing margin row with every term in. ss_hot is the tight one, because its eye is half as steep as at ss_cold, so each millivolt costs twice the time there. Its largest closures are the slicer's noise (0.31 UI), the ISI (0.19 UI), the bench's noise (0.15 UI), the bench's jitter (0.14 UI) and the offset bound (0.13 UI).
+Both corners keep more than the 0.20 UI of the timing margin row with every term in. ss_hot is the tight one, because its eye is half as steep as at ss_cold, so each millivolt costs twice the time there. Its largest closures are the slicer's noise (0.25 UI), the ISI (0.19 UI), the bench's noise (0.14 UI), the bench's jitter (0.14 UI) and the offset bound (0.12 UI). The one-device slicer, on the circuits of commit 7169d8b, had 4.21 mV rms of noise at ss_hot and left a margin of 0.280 UI.
 
 The sum is pessimistic. On the model's own terms alone it gives 0.60 UI at ss_hot, where the statistical eye gives 0.70, because it takes the ISI peak to peak over every pattern and adds it linearly to the Gaussian tail, while the statistical eye weighs each pattern by its probability.
 
-The slicer's noise is about twice the 2 mV rms that the timing margin row assumes. The StrongARM's integrating nodes discharge within a few picoseconds of the clock edge, so it averages its input over a short window (3.4 ps at ss_hot and 2.8 ps at ss_cold for equal noise), a noise bandwidth of 150 to 180 GHz at an input-referred density of 10 and 6.6 nV/√Hz.
+The slicer's noise is up to 1.7 times the 2 mV rms that the timing margin row assumes. The StrongARM's integrating nodes discharge within a few picoseconds of the clock edge, so it averages its input over a short window (4.6 ps at ss_hot and 4.0 ps at ss_cold for equal noise), a noise bandwidth of 110 to 125 GHz at an input-referred density of 9.8 and 6.4 nV/√Hz.
 
 We measure the terms as follows.
 - ISI and slope. The ISI is 1 UI less the width of the noiseless eye at zero over every pattern, with the trained tap. The mean edge is a 1 after a 0 with every other bit averaging out.
@@ -295,7 +298,7 @@ We measure the terms as follows.
 - Clock buffer. A `.noise` of the whole buffer at its crossing has no usable operating point, because CK moves from rail to rail within 8 mV of input where the cross-coupled pair feeds back. For each node of the CK path, the bench holds the gates that drive it at the level that puts it at mid-rail, integrates its output noise from 1 MHz to 1 THz and divides it by the node's slew at its crossing in the lane's clock edge, with CK loaded by its slicers and flops. The stages add in root-sum-square. This is an upper bound, since a stage has its small-signal gain only while it switches. Noise from the complement chain through the cross-coupled pair is left out.
 - Summer. `.noise` at its operating point with the trained tap, its input at the TRA's output common mode and two slicers as its load. Its output noise reaches about 300 GHz (2.94 mV rms over the whole sweep at ss_hot), so it is taken through the slicer's window.
 - Slicer. A transient of 28 copies of the data slicer, each with a 2 mV input step at its own offset from the clock's crossing, gives the decision's weight on its input in time. A `.noise` of the slicer with its integrating nodes and outputs held at their values in the middle of that window gives the input-referred density, and the noise is that density through the weight. One bias point stands for the whole window, although the pair's transconductance falls as the integrating nodes discharge. The kT/C of the precharged nodes and the latch's own noise during regeneration are left out.
-- Offset. The specification's bound of 12 mV, since the offset bench has not met its row yet. The bench's `--offset-mv` option takes a measured figure instead.
+- Offset. The specification's bound of 12 mV, which the offset bench now meets with 8.3 mV at worst. The bench's `--offset-mv` option takes a measured figure instead.
 
 Noise ahead of the summer (termination, CTLE and TRA) is not measured here, and the specification's 2 mV stands for it. The TRA's added jitter is also in the model's pulse response as far as the stage is linear, so it is counted twice, which errs on the safe side by at most 0.004 UI.
 
@@ -312,10 +315,15 @@ Noise ahead of the summer (termination, CTLE and TRA) is not measured here, and 
 
 ## Continuous integration
 
-`.ci/run` on a clean clone of the project (commit 69de154) beside a read-only copy of the shared material, with an empty HOME and CI=true, on the development machine (8 cores, shared with other simulations for part of the time): exit 0, 281 unit tests passed, `signoff run` ended SIGNOFF OPEN with 20 of 26 spec items met, every failure on the pending list, and the three planted faults caught (tra_inductor_unit by tra_jitter, trim_polarity by training_time, tap_update_sign by logic_bench). Wall time 25 min 39 s, CPU time 125.4 minutes (124.6 user, 0.8 system, the simulators included), within the 150 CPU minutes a 2-core machine allows. The figures above come from the run before it, on commit f9e47db, which differs only in documents, a comment and the lane target of the Makefile; that run gave the same figures at every corner (25 min 5 s, 121.2 CPU minutes). The lane costs about 12 CPU minutes a corner with its model steps, the model bench about 1.5.
+Each run is `.ci/run` on a clean clone of the project beside a read-only copy of the shared material, with an empty HOME and CI=true, on the development machine (8 cores).
 
-The lane, model and tra tables above come from that run, on the circuits that the project has again now. The work on mismatch since then ran `.ci/run` four more times, and none was green. On commit 0379bcd the finger-drawn slicer broke the tt lane's operating point and the finger-drawn reference diode the characteriser's at ss_cold (32 min 9 s wall, 104.5 CPU minutes, lanes stopped early). On 2343c4e the tt lane failed the same way. On bae2e16, with the one-device slicer and the finger-drawn dump pair, the characteriser's slicer search failed at tt. A run on 5a2184b, between those two, stopped on files that an earlier run left in its build folder. Each change was taken out again, so the circuits match commit 7169d8b; a run on the commit that restored them was not finished when this was written.
+| Commit | Result | Wall | CPU (user + system, simulators included) | Other work on the machine |
+|---|---|---|---|---|
+| 56ab958 | exit 2, SIGNOFF FAIL: spec OPEN with 21 of 26 items met (the five flow rows pending), faults 2 of 3, because the trim-polarity fault made the characteriser's DC deck fail at ss_cold, so training_time had no value there | 23 min 44 s | 123.8 min (122.9 + 0.9) | one planted-offset lane and two block benches for part of the time |
+| f5d582a | exit 0, SIGNOFF OPEN: spec 21 of 26 met, faults 3 of 3 (tra_inductor_unit by tra_jitter, trim_polarity by training_time, tap_update_sign by logic_bench) | 33 min 19 s | 152.9 min (151.8 + 1.1) | two benches of the wire-margin table the whole time |
+
+The second run's CPU time is over the 150 CPU minutes that a 2-core machine allows, with the machine shared; the same work took 123.8 minutes in the first run. Both runs gave the same figures for every lane, model, tra and offset corner, and the tables above cite them. The offset bench costs 289 to 478 CPU s a corner, the lane about 11 CPU minutes a corner for its transient.
 
 ## What is not measured yet
 
-The logic's OpenROAD flow and its rows are not built yet. offset_residual is unmet: the offset bench runs outside CI, and the product's one-device slicer leaves slicers beyond their trim, while the finger-drawn slicer that met the row broke the lane's operating point. The full table of margins with doubled wire loads (`make wire_margins`) has not been run, the planted-offset lane has not closed at ss_hot, and the review items on the reference diode (C3), the tap DAC (C4) and the budget's front-end noise (M4) are open. signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
+The logic's OpenROAD flow and its rows are not built yet. The slow-corner lane with a three-sigma front-end offset planted has not closed on the product after three recorded runs (lane_planted_offset), and at ss_cold the model characterised at wire_scale 2 stops on its summer fit, so the doubled-wire stretch rows and the ss_cold lane and margin of the wire-margin table have no value there; the table also lacks the residual offset at ss_hot with doubled wires. The review items on the tap DAC (C4) and the budget's front-end noise (M4) are open, and the budget, the eye at res_scale 0.85 and the planted-slicer runs of R12 were last run on earlier circuits (named in their sections). signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).

@@ -47,6 +47,18 @@ Against a ladder of 17 levels 0.1 mV apart around each result (tt, eight slicers
 
 ## Results
 
+On the product (slicer, summer dump pair and reference diode drawn as fingers, the slicer's code complements from the logic), in CI on commit 56ab958:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| residual_mv (row, at most 12) | 5.98 | 5.68 | 8.26 | 5.39 | 7.18 |
+| residual_tap0_mv | 3.84 | 4.11 | 4.35 | 3.88 | 3.42 |
+| slicer_sigma_mv | 15.4 | 16.7 | 15.1 | 16.2 | 14.4 |
+| rail_codes, cal_fail_seeds | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| tap_shift_mv | 4.4 | 3.8 | 4.8 | 3.9 | 5.6 |
+| nbias_current_spread_pct | 6.4 | 4.7 | 6.4 | 5.9 | 8.3 |
+| cpu_s | 403 | 350 | 478 | 289 | 446 |
+
 First run, 30 seeds at each corner, cells as committed before the summer's dump pair was split:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
