@@ -44,6 +44,12 @@ HOLD_FINE = 0.0005
 
 # noise sweeps, and the frequency whose gain refers a noise to the input
 NOISE_SWEEP = "dec 20 1e6 1e12"
+
+# the chain's gain is read where the channel's loss is least and the CTLE flat, inside the
+# coupling's passband; bench source as the lane's
+FRONT_END_FREQUENCY = 100e6
+TX_COMMON = 0.35
+PAD = 150e-15
 GAIN_FREQUENCY = 1e6
 
 # slicer decision against input steps about the clock's mid-rail crossing
@@ -568,6 +574,62 @@ def summer_noise(env, workdir, codes, window):
             "whole_band": math.sqrt(integrate_spectrum(frequency, density ** 2))}
 
 
+def front_end_deck(env, codes):
+    """The loaded chain from the termination to the summer output at the trained codes, for its noise.
+
+    The bench source's 50 ohm resistors carry no noise, so the figure is the receiver's own:
+    the termination, the CTLE, the tra and the summer, with the other summer and four slicers
+    as the tra's and the summers' loads.
+    """
+    ctle = " ".join("vdd" if bit else "0" for bit in bits_of(codes["ctle_code"], 4))
+    fe = " ".join("vdd" if bit else "0" for bit in bits_of(codes["fe_offset"], 6, signed=True))
+    tap = " ".join("vdd" if bit else "0" for bit in bits_of(codes["dfe_tap"], 6))
+    zero = slicer_code_pins()
+    slicers = "".join(f"X{slicer}_{path} {path}p {path}n 0 {slicer}p_{path} {slicer}n_{path} {zero} vdd 0 strongarm\n"
+                      for path in ("even", "odd") for slicer in ("data", "error"))
+    return f"""* budget, front end noise at the summer output, {env['SIGNOFF_CORNER']}
+{header_lines(env)}.include {training.ROOT / 'analog/ctle.sp'}
+Vsupply vdd 0 {{vdd}}
+Iref 0 iref 20u
+Xbias iref nbias vcm_in vdd 0 bias
+Vcm txcm 0 dc {TX_COMMON}
+Vdiff diff 0 dc 0 ac 1
+Etxp txsp txcm diff 0 0.5
+Etxn txsn txcm diff 0 -0.5
+Rtxp txsp txp 50 noisy=0
+Rtxn txsn txn 50 noisy=0
+Ctxp txp 0 {PAD:g}
+Ctxn txn 0 {PAD:g}
+Xterm txp txn inp inn vcm_in 0 vdd 0 rx_term
+Xctle inp inn ctlep ctlen {ctle} nbias vdd 0 ctle
+Xtra ctlep ctlen trap tran {fe} nbias vdd 0 tra
+Xeven trap tran 0 vdd evenp evenn {tap} nbias vdd 0 dfe_summer
+Xodd trap tran 0 vdd oddp oddn {tap} nbias vdd 0 dfe_summer
+{slicers}.control
+op
+print v(evenp) v(evenn)
+ac lin 1 {FRONT_END_FREQUENCY:g} {FRONT_END_FREQUENCY:g}
+let gain = mag(v(evenp) - v(evenn))
+print gain
+noise v(evenp, evenn) vdiff {NOISE_SWEEP}
+setplot noise1
+wrdata front_end_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def front_end_noise(env, workdir, codes, window):
+    """Noise of the loaded chain at a summer output as the slicer's decision weighs it."""
+    text = run(front_end_deck(env, codes), workdir, "front_end_noise")
+    values = printed(text, ["v(evenp)", "v(evenn)", "gain"])
+    frequency, (density,) = read_spectrum(workdir / "front_end_noise.txt", 1)
+    if not values["gain"] > 0.01:
+        raise SimulationError(f"front-end gain {values['gain']:.4g} at {FRONT_END_FREQUENCY:g} Hz is too small")
+    return {"output": math.sqrt(windowed_noise(frequency, density ** 2, *window)), "gain": values["gain"],
+            "whole_band": math.sqrt(integrate_spectrum(frequency, density ** 2))}
+
+
 def summer_common_mode(env, workdir, codes):
     """Output common mode of a summer on the front end at rest, where the slicers sit."""
     text = run(tra_output_deck(env, codes), workdir, "front_end_op")
@@ -802,6 +864,8 @@ def main(argv=None):
     slicer = timed("slicer", lambda: slicer_noise(env, spice, summer_cm, ramp))
     say("summer")
     summer = timed("summer", lambda: summer_noise(env, spice, codes, slicer["weight"]))
+    say("front end")
+    front = timed("front end", lambda: front_end_noise(env, spice, codes, slicer["weight"]))
     say("triple-resonance stage on PRBS7")
     tra_pp, transitions = timed("tra", lambda: tra_jitter(env, spice))
 
@@ -813,7 +877,9 @@ def main(argv=None):
         Term("ISI", "dj", isi, "model, pulse response at the trained codes, every pattern"),
         Term("tra added jitter", "dj", tra_pp, f"schematic, the tra bench's PRBS7 run, {transitions} transitions"),
         Term("bench noise", "noise", BENCH_NOISE, "specification's assumption"),
-        Term("summer noise", "noise", summer["output"], "schematic, .noise at its output through the slicer's window"),
+        Term("front end and summer noise", "noise", front["output"],
+             "schematic, .noise of the loaded chain from the termination at the summer output, "
+             "through the slicer's window"),
         Term("slicer noise", "noise", slicer["noise"], "schematic, .noise mid-window through the slicer's window"),
         Term("residual offset", "offset", offset, offset_source),
     ]
@@ -847,6 +913,9 @@ def main(argv=None):
         f"summer: gain {summer['gain']:.3f} at {GAIN_FREQUENCY:g} Hz, input common mode {summer['tra_cm']:.4f} V, "
         f"output common mode {summer_cm:.4f} V, output noise {summer['whole_band'] * 1e3:.3f} mV rms over "
         f"the whole sweep and {summer['output'] * 1e3:.3f} mV rms through the slicer's window",
+        f"front end: gain {front['gain']:.3f} from the pads to a summer output at {FRONT_END_FREQUENCY:g} Hz, noise "
+        f"{front['whole_band'] * 1e3:.3f} mV rms over the whole sweep and {front['output'] * 1e3:.3f} mV rms "
+        f"through the slicer's window, the summer's own included",
         f"slicer: equal-noise window {slicer['window'] * 1e12:.2f} ps centred {slicer['centre_after'] * 1e12:.2f} ps "
         f"after the clock crossing, read {slicer['read_after'] * 1e12:.1f} ps after it, linearity "
         f"{slicer['linearity']:.3f}, input density {slicer['density_at_window'] * 1e9:.2f} nV/rtHz at 1/window; "
@@ -870,6 +939,7 @@ def main(argv=None):
     print(f"clk_jitter_fs_rms = {clock_total * 1e15:.1f}")
     print(f"slicer_noise_uv_rms = {slicer['noise'] * 1e6:.1f}")
     print(f"summer_noise_uv_rms = {summer['input'] * 1e6:.1f}")
+    print(f"front_end_noise_uv_rms = {front['output'] * 1e6:.1f}")
     print(f"summer_output_noise_uv_rms = {summer['output'] * 1e6:.1f}")
     print(f"noise_mv_rms = {result['noise_rms'] * 1e3:.3f}")
     print(f"offset_mv = {offset * 1e3:.2f}")

@@ -367,9 +367,11 @@ fingers were taken out for a while and are back (R12).
    * - M4
      - The budget leaves out the tra's and the CTLE's noise, about 2 mV rms together by hand.
      - medium
-     - Not fixed: the budget takes the noise ahead of the summer as the specification's 2 mV rms.
-       A .noise of the loaded chain is open (budget_front_end_noise).
-     - Open in signoff/pending.
+     - The budget now runs a .noise of the loaded chain from the termination to a summer output at
+       the trained codes: 3.10 mV rms at ss_hot and 3.72 mV rms at ss_cold through the slicer's
+       window, the summer's own 1.55 and 1.39 mV included, which takes the budget's margin to
+       0.289 and 0.520 UI. The specification's 2 mV stays in beside it.
+     - ``make budget`` (front_end_noise_uv_rms).
    * - M5
      - A binary tap DAC of one-device bits steps backwards at the 31 to 32 carry in about 43% of
        summers.

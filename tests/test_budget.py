@@ -348,3 +348,15 @@ def test_bad_offset_fails(argv):
 def test_unreadable_offset_fails():
     with pytest.raises(SystemExit):
         budget.main(["--offset-mv", "twelve"])
+
+
+def test_the_front_end_deck_holds_the_trained_codes_and_a_noiseless_source():
+    env = {"SIGNOFF_CORNER": "ss_hot", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice"}
+    codes = {"ctle_code": 6, "fe_offset": -3, "dfe_tap": 2}
+    lines = budget.front_end_deck(env, codes).splitlines()
+    assert "Xctle inp inn ctlep ctlen 0 vdd vdd 0 nbias vdd 0 ctle" in lines
+    assert "Xtra ctlep ctlen trap tran vdd 0 vdd vdd vdd vdd nbias vdd 0 tra" in lines
+    assert "Xeven trap tran 0 vdd evenp evenn 0 vdd 0 0 0 0 nbias vdd 0 dfe_summer" in lines
+    assert "Rtxp txsp txp 50 noisy=0" in lines and "Rtxn txsn txn 50 noisy=0" in lines
+    assert "noise v(evenp, evenn) vdiff dec 20 1e6 1e12" in lines
+    assert sum(line.endswith(" strongarm") for line in lines) == 4

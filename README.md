@@ -12,7 +12,7 @@ Rusona is a 12.8 Gb/s NRZ receiver slice for a chip-to-chip port, from the pads 
 
 ## Results
 
-The receiver trains itself on a real-number model of the lane characterised at each corner, and the transistor lane then closes every corner on those codes. The CI run is `.ci/run` on a clean clone of commit f9e47db (25 min wall, 121 CPU minutes), repeated on 69de154 with the same figures (26 min, 125 CPU minutes). Each figure names the command that made it, run from the project's root; "schematic" is the transistor schematic (pre-layout, estimated wire loads), "model" the real-number model.
+The receiver trains itself on a real-number model of the lane characterised at each corner, and the transistor lane then closes every corner on those codes. The CI run is `.ci/run` on a clean clone of commit 7e1cd05, alone on the machine (24 min wall, 119 CPU minutes); runs on 56ab958 and f5d582a gave the same figures. Each figure names the command that made it, run from the project's root; "schematic" is the transistor schematic (pre-layout, estimated wire loads), "model" the real-number model.
 
 | Figure | Value | Corner | From | Run |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The receiver trains itself on a real-number model of the lane characterised at e
 | Slicer clock to latch output, 20 mV in | 24.4 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml slicer --corner ss_hot` |
 | DFE loop delay (budget 55 ps) | 34.7 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml dfe_loop --corner ss_hot` |
 
-Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the logic's OpenROAD flow, the slow-corner lane with a planted front-end offset, the full table of margins with doubled wire loads, review items on the tap DAC and the budget's front-end noise, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
+Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the logic's OpenROAD flow, the slow-corner lane with a planted front-end offset, the full table of margins with doubled wire loads, the review item on the tap DAC, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
 
 ## Set-up and use
 

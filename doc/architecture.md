@@ -94,7 +94,7 @@ The model bench characterises the corner, finds the sampling phase from the mode
 | lane_double | the lane bench with every wire load doubled (wire_scale 2), codes trained on the model characterised at wire_scale 2, 174 UI so that 136 bits are compared | errors, bits, eye, energy, margin_ui |
 | offset | 30 fixed seeds, delvtrand of 10 mV sigma on every device from the CTLE input to the slicers and the bias cell, the two-level search of offset_cal on the transistors (front end by operating points, one seed a deck, each slicer threshold by a short transient), residual at each slicer input over the tap codes, at every corner in CI | residual_mv, offset sigma before trim, codes on a rail |
 | summer_offset | the summer's offset change between tap codes by operating points, planted and over 30 seeds, and the DAC's steps at its carries | shift sigma, backward carries |
-| budget | the jitter and noise budget at the slow corners: the model's ISI and margin, the clock buffer's and the summer's noise from .noise, the slicer's noise through its decision window | margin_ui beside the model's |
+| budget | the jitter and noise budget at the slow corners: the model's ISI and margin, the clock buffer's noise and the loaded chain's from the termination to the summer from .noise, the slicer's noise through its decision window | margin_ui beside the model's |
 | flow | later | as its rows |
 
 The lane runs 246 UI at 1 ps per step: about 6 UI of flight, 20 UI of settling, 15 UI of demux latency and 25 compared words (200 bits). The channel's T lines are instantiated 48 UI (six clk_div periods) shorter than the channel's own bulk delay. They are lossless and matched, and the transmitter holds zero differential until its first bit, so the cut part carried nothing, and the clock phase, path split and word boundary stay where they were against the data. The transmitter holds zero differential through the operating point and until its first bit, so the coupling capacitors start at the data's mean. Bits are compared at the lag of fewest errors, and a run that ends early or aborts fails. Energy is the mean supply current over the compared words times vdd, over 12.8 Gb/s. Eye height and width are taken at each summer output over that path's bits, worst path. With dlev set inside the signal range, e[1:0] is compared with the summer voltage at the sampling instant of the bit it belongs to.

@@ -267,7 +267,7 @@ Low resistors cut every load and with them the gain, so at ss_hot the eye is 3 m
 
 ## Jitter and noise budget
 
-The budget bench adds up what closes the eye at the slow corners and sets the sum beside the model's statistical eye. It characterises and trains the model as the model bench does, takes the ISI and the slope of the eye's edges from the model's pulse response at the trained codes, and measures the clock buffer, summer, slicer and TRA on the transistor schematic. Random terms add in root-sum-square and deterministic ones linearly, and every voltage becomes time through the slope of the eye's mean edge where it crosses zero. The margin at an estimated 1e-12 is 1 UI less the deterministic sum and less 2Q times the random sum, with Q = 7.03. An offset counts twice over the slope, because it moves the crossings on both sides of the eye inwards. Run: `make budget`, that is `signoff sim signoff/rusona.toml budget --corner ss_hot,ss_cold -j 1 --out build/budget`, outside CI. It gates nothing and took 155 and 157 CPU seconds. The figures below come from that run on the circuits of commit f5d582a (the product's finger-drawn slicer, dump pair and diode).
+The budget bench adds up what closes the eye at the slow corners and sets the sum beside the model's statistical eye. It characterises and trains the model as the model bench does, takes the ISI and the slope of the eye's edges from the model's pulse response at the trained codes, and measures the clock buffer, summer, slicer and TRA on the transistor schematic. Random terms add in root-sum-square and deterministic ones linearly, and every voltage becomes time through the slope of the eye's mean edge where it crosses zero. The margin at an estimated 1e-12 is 1 UI less the deterministic sum and less 2Q times the random sum, with Q = 7.03. An offset counts twice over the slope, because it moves the crossings on both sides of the eye inwards. Run: `make budget`, that is `signoff sim signoff/rusona.toml budget --corner ss_hot,ss_cold -j 1 --out build/budget`, outside CI. It gates nothing and took 124 and 119 CPU seconds. The figures below come from that run on the circuits of commit f5d582a (the product's finger-drawn slicer, dump pair and diode) with the front end's noise measured.
 
 | Term | From | ss_hot | ss_cold |
 |---|---|---|---|
@@ -276,17 +276,17 @@ The budget bench adds up what closes the eye at the slow corners and sets the su
 | ISI, peak to peak over every pattern | model | 0.195 UI | 0.184 UI |
 | TRA added jitter on PRBS7 | schematic | 0.0045 UI | 0.0006 UI |
 | Noise of the bench | specification | 2.00 mV rms | 2.00 mV rms |
-| Summer noise at its output, through the slicer's window | schematic | 1.55 mV rms | 1.39 mV rms |
+| Front end and summer noise at the summer output, through the slicer's window | schematic | 3.10 mV rms (summer alone 1.55) | 3.72 mV rms (summer alone 1.39) |
 | Slicer noise, input-referred | schematic | 3.45 mV rms | 2.38 mV rms |
 | Residual offset | specification's bound | 12 mV | 12 mV |
 | Slope of the eye's mean edge | model | 196 mV/UI | 374 mV/UI |
-| Random sum, noise as time | | 0.0241 UI rms | 0.0136 UI rms |
+| Random sum, noise as time | | 0.0277 UI rms | 0.0165 UI rms |
 | Deterministic sum | | 0.322 UI | 0.249 UI |
-| Margin of the budget | | 0.340 UI | 0.559 UI |
+| Margin of the budget | | 0.289 UI | 0.520 UI |
 | Budget on the model's own terms alone | | 0.604 UI | 0.657 UI |
 | Model's statistical eye (margin_ui) | model | 0.698 UI | 0.738 UI |
 
-Both corners keep more than the 0.20 UI of the timing margin row with every term in. ss_hot is the tight one, because its eye is half as steep as at ss_cold, so each millivolt costs twice the time there. Its largest closures are the slicer's noise (0.25 UI), the ISI (0.19 UI), the bench's noise (0.14 UI), the bench's jitter (0.14 UI) and the offset bound (0.12 UI). The one-device slicer, on the circuits of commit 7169d8b, had 4.21 mV rms of noise at ss_hot and left a margin of 0.280 UI.
+Both corners keep more than the 0.20 UI of the timing margin row with every term in. ss_hot is the tight one, because its eye is half as steep as at ss_cold, so each millivolt costs twice the time there. Its largest closures are the slicer's noise (0.25 UI), the front end's and summer's noise (0.22 UI), the ISI (0.19 UI), the bench's noise (0.14 UI), the bench's jitter (0.14 UI) and the offset bound (0.12 UI). Without the front end, with the summer's noise alone, the same run gave 0.340 and 0.559 UI. The one-device slicer, on the circuits of commit 7169d8b, had 4.21 mV rms of noise at ss_hot.
 
 The sum is pessimistic. On the model's own terms alone it gives 0.60 UI at ss_hot, where the statistical eye gives 0.70, because it takes the ISI peak to peak over every pattern and adds it linearly to the Gaussian tail, while the statistical eye weighs each pattern by its probability.
 
@@ -296,11 +296,11 @@ We measure the terms as follows.
 - ISI and slope. The ISI is 1 UI less the width of the noiseless eye at zero over every pattern, with the trained tap. The mean edge is a 1 after a 0 with every other bit averaging out.
 - TRA. The tra bench's own deck and measurement (PRBS7, 64 transitions judged), rerun at the corner.
 - Clock buffer. A `.noise` of the whole buffer at its crossing has no usable operating point, because CK moves from rail to rail within 8 mV of input where the cross-coupled pair feeds back. For each node of the CK path, the bench holds the gates that drive it at the level that puts it at mid-rail, integrates its output noise from 1 MHz to 1 THz and divides it by the node's slew at its crossing in the lane's clock edge, with CK loaded by its slicers and flops. The stages add in root-sum-square. This is an upper bound, since a stage has its small-signal gain only while it switches. Noise from the complement chain through the cross-coupled pair is left out.
-- Summer. `.noise` at its operating point with the trained tap, its input at the TRA's output common mode and two slicers as its load. Its output noise reaches about 300 GHz (2.94 mV rms over the whole sweep at ss_hot), so it is taken through the slicer's window.
+- Front end and summer. `.noise` of the loaded chain at the trained codes, from the termination (driven by a 50 ohm source a side whose resistors carry no noise) through both CTLE stages and the tra to one summer output, with the other summer and four slicers as loads. The noise reaches about 300 GHz (4.0 mV rms over the whole sweep at ss_hot), so it is taken through the slicer's window. The summer alone, with its input at the TRA's output common mode, is printed beside it.
 - Slicer. A transient of 28 copies of the data slicer, each with a 2 mV input step at its own offset from the clock's crossing, gives the decision's weight on its input in time. A `.noise` of the slicer with its integrating nodes and outputs held at their values in the middle of that window gives the input-referred density, and the noise is that density through the weight. One bias point stands for the whole window, although the pair's transconductance falls as the integrating nodes discharge. The kT/C of the precharged nodes and the latch's own noise during regeneration are left out.
 - Offset. The specification's bound of 12 mV, which the offset bench now meets with 8.3 mV at worst. The bench's `--offset-mv` option takes a measured figure instead.
 
-Noise ahead of the summer (termination, CTLE and TRA) is not measured here, and the specification's 2 mV stands for it. The TRA's added jitter is also in the model's pulse response as far as the stage is linear, so it is counted twice, which errs on the safe side by at most 0.004 UI.
+The specification's 2 mV rms of bench noise stays in beside the measured front end, which counts noise twice where the specification meant the 2 mV to stand for the receiver's own, so the sum errs on the safe side. The TRA's added jitter is also in the model's pulse response as far as the stage is linear, so it is counted twice, which errs on the safe side by at most 0.004 UI.
 
 ## Runs behind the design review
 
@@ -321,9 +321,10 @@ Each run is `.ci/run` on a clean clone of the project beside a read-only copy of
 |---|---|---|---|---|
 | 56ab958 | exit 2, SIGNOFF FAIL: spec OPEN with 21 of 26 items met (the five flow rows pending), faults 2 of 3, because the trim-polarity fault made the characteriser's DC deck fail at ss_cold, so training_time had no value there | 23 min 44 s | 123.8 min (122.9 + 0.9) | one planted-offset lane and two block benches for part of the time |
 | f5d582a | exit 0, SIGNOFF OPEN: spec 21 of 26 met, faults 3 of 3 (tra_inductor_unit by tra_jitter, trim_polarity by training_time, tap_update_sign by logic_bench) | 33 min 19 s | 152.9 min (151.8 + 1.1) | two benches of the wire-margin table the whole time |
+| 7e1cd05 (documents on f5d582a) | exit 0, SIGNOFF OPEN: spec 21 of 26 met (the five flow rows pending), faults 3 of 3 | 23 min 50 s | 118.7 min (117.9 + 0.9) | none |
 
-The second run's CPU time is over the 150 CPU minutes that a 2-core machine allows, with the machine shared; the same work took 123.8 minutes in the first run. Both runs gave the same figures for every lane, model, tra and offset corner, and the tables above cite them. The offset bench costs 289 to 478 CPU s a corner, the lane about 11 CPU minutes a corner for its transient.
+The second run's CPU time is over the 150 CPU minutes that a 2-core machine allows, because the machine was shared; the third, alone, took 118.7. All three gave the same figures for every lane, model, tra and offset corner, and the tables above cite them. The offset bench cost 284 to 456 CPU s a corner in the third run, the lane about 11 CPU minutes a corner for its transient.
 
 ## What is not measured yet
 
-The logic's OpenROAD flow and its rows are not built yet. The slow-corner lane with a three-sigma front-end offset planted has not closed on the product after three recorded runs (lane_planted_offset), and at ss_cold the model characterised at wire_scale 2 stops on its summer fit, so the doubled-wire stretch rows and the ss_cold lane and margin of the wire-margin table have no value there; the table also lacks the residual offset at ss_hot with doubled wires. The review items on the tap DAC (C4) and the budget's front-end noise (M4) are open, and the budget, the eye at res_scale 0.85 and the planted-slicer runs of R12 were last run on earlier circuits (named in their sections). signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
+The logic's OpenROAD flow and its rows are not built yet. The slow-corner lane with a three-sigma front-end offset planted has not closed on the product after three recorded runs (lane_planted_offset), and at ss_cold the model characterised at wire_scale 2 stops on its summer fit, so the doubled-wire stretch rows and the ss_cold lane and margin of the wire-margin table have no value there; the table also lacks the residual offset at ss_hot with doubled wires. The review item on the tap DAC (C4) is open, and the eye at res_scale 0.85 and the planted-slicer runs of R12 were last run on earlier circuits (named in their sections). signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
