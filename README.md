@@ -12,7 +12,7 @@ Rusona is a 12.8 Gb/s NRZ receiver slice for a chip-to-chip port, from the pads 
 
 ## Results
 
-The receiver trains itself on a real-number model of the lane characterised at each corner, and the transistor lane then closes every corner on those codes. The CI run is `.ci/run` on a clean clone of commit 7e1cd05, alone on the machine (24 min wall, 119 CPU minutes); runs on 56ab958 and f5d582a gave the same figures. Each figure names the command that made it, run from the project's root; "schematic" is the transistor schematic (pre-layout, estimated wire loads), "model" the real-number model.
+The receiver trains itself on a real-number model of the lane characterised at each corner, and the transistor lane then closes every corner on those codes. The CI run is `.ci/run` on a clean clone of commit 7e1cd05, alone on the machine (24 min wall, 119 CPU minutes); runs on 56ab958, f5d582a and 9c03403 gave the same figures, the last at 160 CPU minutes on a slower machine (datasheet, Continuous integration). Each figure names the command that made it, run from the project's root; "schematic" is the transistor schematic (pre-layout, estimated wire loads), "model" the real-number model.
 
 | Figure | Value | Corner | From | Run |
 |---|---|---|---|---|
