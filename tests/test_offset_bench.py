@@ -519,3 +519,16 @@ def test_a_deck_that_no_search_solves_fails_the_bench(monkeypatch, tmp_path):
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
     with pytest.raises(offset.SimulationError, match="(?i)transient op"):
         offset.front_end(env, tmp_path, {1: "a.sp"}, {}, "fe", {1: (0, {})}, "t", [])
+
+
+@pytest.mark.parametrize("trim, dlev", [(32, 0), (-33, 0), (0, 64), (0, -1), (1.5, 0)])
+def test_slicer_code_pins_refuse_a_code_out_of_range_or_not_an_integer(trim, dlev):
+    with pytest.raises(ValueError):
+        offset.slicer_code_pins(trim, dlev)
+
+
+def test_slicer_code_pins_put_each_complement_after_its_code_in_either_order_of_values():
+    assert offset.slicer_code_pins(1, 62).split() == (["vdd"] + ["0"] * 5 + ["0"] + ["vdd"] * 5
+                                                     + ["0"] + ["vdd"] * 5 + ["vdd"] + ["0"] * 5)
+    assert offset.slicer_code_pins(-2, 1).split() == (["0"] + ["vdd"] * 5 + ["vdd"] + ["0"] * 5
+                                                     + ["vdd"] + ["0"] * 5 + ["0"] + ["vdd"] * 5)

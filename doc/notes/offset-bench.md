@@ -100,6 +100,8 @@ The figures of every corner are in the datasheet, from CI.
 
 ## Failures met on the way
 
+With every wire load doubled (WIRE_SCALE=2, `make wire_margins`'s runs), the bench stopped at ss_hot on its own consistency check: one slicer decided 0 at 6.871 mV and 1 at 6.252 mV, 0.62 mV apart against the 0.5 mV (HYSTERESIS) it allows, so the slicer's memory grows with the wire loads. The check was left as it is, and the table of margins has no residual at ss_hot with doubled wires. At tt and ss_cold the bench ran (5.95 and 7.24 mV).
+
 Reading the slicer's outputs in its evaluation phase, behind the latch's input capacitance, cut the threshold searches by a third, but it moved thresholds by 1.8 mV sigma (worst 5.9 mV) at ss_hot against the decks with the latch. With the same decks, a latch with no mismatch in place of the mismatched one moved them by about 2 mV sigma, so the latch's own mismatch reaches the threshold through the kick of its input inverters on the slicer's outputs. The latch stays in.
 
 KLU failed source stepping on half the seeds at tt and ran the transient fallback for about 50 s each, and at the cold corners source stepping failed on most seeds under Sparse too, where gmin stepping took a few tenths of a second. At ff_cold one seed found no operating point by any search while the reset slicers were in the deck, their tails floating at -40 C; with the slicers' resistors alone it converges.
