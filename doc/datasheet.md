@@ -323,8 +323,9 @@ Each run is `.ci/run` on a clean clone of the project beside a read-only copy of
 | f5d582a | exit 0, SIGNOFF OPEN: spec 21 of 26 met, faults 3 of 3 (tra_inductor_unit by tra_jitter, trim_polarity by training_time, tap_update_sign by logic_bench) | 33 min 19 s | 152.9 min (151.8 + 1.1) | two benches of the wire-margin table the whole time |
 | 7e1cd05 (documents on f5d582a) | exit 0, SIGNOFF OPEN: spec 21 of 26 met (the five flow rows pending), faults 3 of 3 | 23 min 50 s | 118.7 min (117.9 + 0.9) | none |
 | 9c03403 (the budget's front-end noise, which CI does not run) | exit 0, SIGNOFF OPEN: spec 21 of 26 met, faults 3 of 3 | 30 min 48 s | 160.0 min (158.9 + 1.1) | none of ours; every simulation ran 35 to 40% slower than in the run before (a lane transient 803 to 889 CPU s against 601 to 644) |
+| c1e7890 (notes and tests) | exit 0, SIGNOFF OPEN: spec 21 of 26 met, faults 3 of 3 | 32 min 26 s | 163.1 min (162.0 + 1.1) | a `make lane` beside it (nice 19); the lane transients took 848 to 912 CPU s |
 
-The second and fourth runs' CPU times are over the 150 CPU minutes that a 2-core machine allows: the second because the machine was shared, the fourth on a machine that ran the same simulations about 38% slower with nothing else of ours on it. The third, alone, took 118.7. CI has about 25% of headroom on a machine as fast as the third run's, and none on one as slow as the fourth's. All three gave the same figures for every lane, model, tra and offset corner, and the tables above cite them. The offset bench cost 284 to 456 CPU s a corner in the third run, the lane about 11 CPU minutes a corner for its transient.
+The second, fourth and fifth runs' CPU times are over the 150 CPU minutes that a 2-core machine allows: the second because the machine was shared, the fourth and fifth on a machine that ran the same simulations about 40% slower. The third, alone, took 118.7. CI has about 25% of headroom on a machine as fast as the third run's, and none on one as slow as the fourth's. All three gave the same figures for every lane, model, tra and offset corner, and the tables above cite them. The offset bench cost 284 to 456 CPU s a corner in the third run, the lane about 11 CPU minutes a corner for its transient.
 
 ## What is not measured yet
 
