@@ -138,24 +138,30 @@ crossed: setup
 		$(addprefix build/crossed/,$(CROSSED_BENCHES)) || status=1; \
 	exit $$status
 
-# Slow-corner lane with a three-sigma front-end offset planted and trained away. LANE_PLANT_MV
-# is the offset at the tra input: 3 x 27.2 mV, the offset bench's front-end sigma at tt (the
-# slow corners gave 24.4 and 30.6 mV). A plant on the first CTLE stage reaches about 33 mV at
-# ss_hot, so it goes on the tra's input device (LANE_PLANT_SITE=ctle_stage1 picks the CTLE's).
-LANE_PLANT_MV ?= 82
+# Slow-corner lane with a three-sigma front-end offset planted and trained away. The plant is
+# three times each corner's own front-end sigma at the tra input from the offset bench (24.7 mV at
+# ss_hot, 31.1 mV at ss_cold). A plant on the first CTLE stage reaches about 33 mV at ss_hot, so it
+# goes on the tra's input device (LANE_PLANT_SITE=ctle_stage1 picks the CTLE's).
+LANE_PLANT_MV_ss_hot ?= 74
+LANE_PLANT_MV_ss_cold ?= 93
 LANE_PLANT_SITE ?= tra
 LANE_FIGURES := planted_offset_mv plant_delvtrand_mv model_fe_offset_mv trained_fe_offset model_fe_residual_mv \
-        errors bits eye_height_mv eye_width_ui margin_ui
+        train_time_us errors bits eye_height_mv eye_width_ui margin_ui
 
 lane_offset: setup build
-	mkdir -p build
+	rm -rf build/lane_offset; mkdir -p build/lane_offset
 	status=0; \
-	LANE_PLANT_MV=$(LANE_PLANT_MV) LANE_PLANT_SITE=$(LANE_PLANT_SITE) $(SIGNOFF) sim $(CONFIG) lane --corner $(SLOW_LIST) \
-		-j 1 --out build/lane_offset > build/lane_offset.log 2>&1 || status=$$?; \
-	cat build/lane_offset.log; \
+	for corner in $(SLOW); do \
+		case $$corner in ss_hot) plant=$(LANE_PLANT_MV_ss_hot);; ss_cold) plant=$(LANE_PLANT_MV_ss_cold);; esac; \
+		LANE_PLANT_MV=$$plant LANE_PLANT_SITE=$(LANE_PLANT_SITE) $(SIGNOFF) sim $(CONFIG) lane --corner $$corner \
+			-j 1 --out build/lane_offset/$$corner > build/lane_offset/$$corner.log 2>&1 || status=1; \
+		cat build/lane_offset/$$corner.log; \
+	done; \
 	for corner in $(SLOW); do \
 		echo "lane_offset $$corner:"; \
-		for name in $(LANE_FIGURES); do grep -h "^$$name = " build/lane_offset/spec/lane/$$corner/command.log || echo "$$name missing"; done; \
+		for name in $(LANE_FIGURES); do \
+			grep -h "^$$name = " build/lane_offset/$$corner/spec/lane/$$corner/command.log || echo "$$name missing"; \
+		done; \
 	done; \
 	exit $$status
 

@@ -124,6 +124,8 @@ The tra bench drives the stage from a CTLE stage with PRBS7 and loads it with tw
 | ff_cold | TRA | 11.59 dB | 14.85 GHz | 0.17 dB | not run in CI (0.0010 UI on 69de154) |
 | ff_cold | R1 alone | 11.30 dB | 10.33 GHz | 0.00 dB | not run in CI (0.0012 UI on 69de154) |
 
+The stage's coils are L1 = 7.1 nH and L2 = 14.2 nH on each side (times ind_scale), 42.6 nH for the whole stage, each with its 10 ohm per nH in series. They are ideal inductors as the specification allows, so their self-resonance and their capacitance to the substrate are not modelled.
+
 Bandwidth ratio (stretch row, 2.0): 1.46 at tt, 1.47 at ss_hot, 1.46 at ss_cold, 1.44 at ff_hot, 1.44 at ff_cold. Not met: the inductors add about half again to the bandwidth of R1 alone, not twice, because the pair's drains and the coils' 10 ohm per nH load the resonances.
 
 Gain with 100 mV of front-end offset planted and corrected (project row tra_gain_with_offset, 9 dB at the slow corners): 10.88 dB at tt, 9.62 dB at ss_hot, 12.38 dB at ss_cold, 8.56 dB at ff_hot, 11.59 dB at ff_cold.
