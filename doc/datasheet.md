@@ -198,10 +198,10 @@ Before the fingers, on the circuits of commit 7169d8b (one device a pair), the s
 
 The slicer bench with +10 mV of delvtrand planted on one device of the slicer under test (`make review_r12`, `SLICER_PLANT=DEVICE=0.01`, ss_hot, transistor schematic) moved the threshold at the slicer input by:
 
-| Planted on | Slicer as one device a side (commit 7169d8b) | Slicer drawn as fingers (commit ed4a831, as in the product) |
+| Planted on | Slicer as one device a side (commit 7169d8b) | Slicer drawn as fingers (commit ed4a831; the first two rows again on the product, commit 527e537) |
 |---|---|---|
-| threshold pair | -17.8 mV (24 fins) | -2.7 mV (one 3-fin slvt finger of 4) |
-| input pair | -10.2 mV (12 fins) | -4.9 mV (one 6-fin finger of 2) |
+| threshold pair | -17.8 mV (24 fins) | -2.74 mV (one 3-fin slvt finger of 4) |
+| input pair | -10.2 mV (12 fins) | -4.94 mV (one 6-fin finger of 2) |
 | latch nmos | -21.7 mV (12 fins) | -3.0 mV (one 3-fin slvt finger of 4) |
 | latch pmos | +3.0 mV | +2.2 mV (unchanged) |
 | precharge | 0.3 mV | below 0.3 mV |
@@ -331,4 +331,4 @@ The second, fourth and fifth runs' CPU times are over the 150 CPU minutes that a
 
 ## What is not measured yet
 
-The logic's OpenROAD flow and its rows are not built yet. The slow-corner lane with a three-sigma front-end offset planted has not closed on the product after three recorded runs (lane_planted_offset), and at ss_cold the model characterised at wire_scale 2 stops on its summer fit, so the doubled-wire stretch rows and the ss_cold lane and margin of the wire-margin table have no value there; the table also lacks the residual offset at ss_hot with doubled wires. The review item on the tap DAC (C4) is open, and the eye at res_scale 0.85 and the planted-slicer runs of R12 were last run on earlier circuits (named in their sections). signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
+The logic's OpenROAD flow and its rows are not built yet. The slow-corner lane with a three-sigma front-end offset planted has not closed on the product after three recorded runs (lane_planted_offset), and at ss_cold the model characterised at wire_scale 2 stops on its summer fit, so the doubled-wire stretch rows and the ss_cold lane and margin of the wire-margin table have no value there; the table also lacks the residual offset at ss_hot with doubled wires. The review item on the tap DAC (C4) is open, and the eye at res_scale 0.85 was last run on earlier circuits (named in its section). signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
