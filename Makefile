@@ -41,12 +41,20 @@ lane: setup build
 	if [ -n "$$pending" ]; then echo "lane: rows with no value yet, listed in signoff/pending:$$pending"; fi; \
 	echo "lane: works at tt, eye plot in $$plot"
 
-# the typical corner's model parameters that the logic bench runs on
+# Model parameters of every corner, for the logic bench. The model bench at a corner writes the
+# header and netlist that the characteriser needs, and the characteriser then writes the case file.
+MODEL_PARAMS_SIM := build/model_params/sim
+
 model_params: setup build
-	$(SIGNOFF) sim $(CONFIG) model --corner tt
-	run=build/signoff/$(basename $(notdir $(CONFIG))).sim.model/spec/model/tt; \
-	SIGNOFF_DIR=$$PWD/build/model_params SIGNOFF_HEADER=$$PWD/$$run/header.spice SIGNOFF_NETLIST=$$PWD/$$run/cells.spice \
-	SIGNOFF_CORNER=tt SIGNOFF_VDD=0.70 $(PYTHON) -m model.characterise build/model_params --case tests/cases/model_tt.params
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 --out $(MODEL_PARAMS_SIM) || exit 1; \
+		run=$$PWD/$(MODEL_PARAMS_SIM)/spec/model/$$corner; \
+		vdd=$$(sed -n 's/^\.param vdd=//p' $$run/header.spice); \
+		if [ -z "$$vdd" ]; then echo "model_params: no vdd in $$run/header.spice"; exit 1; fi; \
+		SIGNOFF_DIR=$$PWD/build/model_params/$$corner SIGNOFF_HEADER=$$run/header.spice SIGNOFF_NETLIST=$$run/cells.spice \
+		SIGNOFF_CORNER=$$corner SIGNOFF_VDD=$$vdd \
+			$(PYTHON) -m model.characterise build/model_params/$$corner --case tests/cases/model_$$corner.params || exit 1; \
+	done
 
 # training trace at tt and bathtub at the slow corners, from the model bench, for the datasheet
 model_plots: setup build

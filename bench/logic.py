@@ -6,19 +6,32 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bench import measure
+import numpy as np
+
+from bench import measure, training
 from bench.reset_test import unknown_bits
 from model import params as model_params
 from model.agreement import phase_steps
 
 ROOT = Path(__file__).resolve().parent.parent
 VTRAIN = ROOT / "build/tb/Vtrain"
-PARAMS = ROOT / "tests/cases/model_tt.params"
 LANE_CODES = ROOT / "tests/cases/lane_codes.txt"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+CTLE_CODES = 16
+
+# the second post-cursor lies two UI after the main cursor
+H2_STEPS = 2 * training.STEPS_PER_UI
+
+# three times the offset bench's front-end sigma at ss_cold (31.1 mV), at the tra input
+FE_OFFSET_3SIGMA = 0.093
 
 STATUSES = {"locked", "no_signal", "cal_fail", "cal_timeout", "adapt_timeout", "lock_timeout", "sw_error"}
 CODES = ("ctle_code", "dfe_tap", "dlev", "fe_offset", "trim_de", "trim_ee", "trim_do", "trim_eo")
 VERDICTS = ("PASS", "FAIL")
+
+
+def params_path(corner):
+    return ROOT / f"tests/cases/model_{corner}.params"
 
 
 @dataclass(frozen=True)
@@ -27,6 +40,15 @@ class Case:
     pattern: int = 7
     max_us: int = 100
     planted: tuple = ()    # (parameter, step parameter, steps)
+    program: str = ""      # case of the training code, the bench case's name when empty
+    corner: str = "tt"
+    offset: tuple = ()     # (parameter, volts)
+    eye_phase: bool = False
+    h2_between: bool = False
+
+    @property
+    def run_name(self):
+        return self.program or self.name
 
 
 # Offsets are planted one step beyond the reach of their DAC's end code (-32), the smallest
@@ -46,6 +68,16 @@ CASES = [
     Case("tap_preset", max_us=200, planted=(("slicer_noise_rms", "slicer_noise_rms", 0),)),
 ]
 
+# Training at every corner's parameters, at the sampling phase that the model bench finds there,
+# then with the channel's second post-cursor moved so that its zero falls half-way between two
+# CTLE codes, and with a three-sigma front-end offset at ss_cold.
+CASES += [Case(f"model_{corner}", program="corner", corner=corner, eye_phase=True) for corner in CORNERS]
+CASES += [Case(f"h2_between_{corner}", program="h2_between", corner=corner, eye_phase=True, h2_between=True)
+          for corner in CORNERS]
+CASES += [Case(f"fe_offset_{sign}_ss_cold", program="fe_offset", corner="ss_cold", eye_phase=True,
+               offset=(("planted_fe_offset", scale * FE_OFFSET_3SIGMA),))
+          for sign, scale in (("plus", 1), ("minus", -1))]
+
 
 class BenchError(RuntimeError):
     pass
@@ -55,6 +87,7 @@ class BenchError(RuntimeError):
 class Run:
     status: str | None = None
     time_us: float | None = None
+    ctle_held: int | None = None
     codes: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
 
@@ -69,6 +102,10 @@ def parse_output(text, case_name):
                 if run.status is not None:
                     raise ValueError("a second status")
                 run.status = words[2]
+            elif words[:2] == ["train", "ctle_held"] and len(words) == 3 and words[2] in ("0", "1"):
+                if run.ctle_held is not None:
+                    raise ValueError("a second ctle_held")
+                run.ctle_held = int(words[2])
             elif words[:2] == ["train", "time_us"] and len(words) == 3:
                 if run.time_us is not None:
                     raise ValueError("a second lock time")
@@ -86,8 +123,10 @@ def parse_output(text, case_name):
         except ValueError as error:
             raise ValueError(f"line {number} of case {case_name}: {error}: {line!r}") from None
 
-    if run.status is None and (run.codes or run.time_us is not None):
-        raise ValueError(f"case {case_name} printed codes or a lock time without a status")
+    if run.status is None and (run.codes or run.time_us is not None or run.ctle_held is not None):
+        raise ValueError(f"case {case_name} printed codes, a lock time or ctle_held without a status")
+    if run.status is not None and run.ctle_held is None:
+        raise ValueError(f"case {case_name} printed a status without ctle_held")
     if run.status is not None and set(run.codes) != set(CODES):
         missing = ", ".join(sorted(set(CODES) - set(run.codes)))
         raise ValueError(f"case {case_name} printed a status without {missing}")
@@ -107,11 +146,66 @@ def failures(run, returncode):
 
 
 def plants(case, values):
-    """Planted parameter values of a case, from the step sizes in the params file."""
+    """Planted parameter values of a case, from the step sizes in the params file, and its offsets in volts."""
     try:
-        return {name: steps * values[step] for name, step, steps in case.planted}
+        planted = {name: steps * values[step] for name, step, steps in case.planted}
     except KeyError as error:
         raise BenchError(f"params file has no {error.args[0]}") from None
+    for name, volts in case.offset:
+        if name not in values:
+            raise BenchError(f"params file has no {name}")
+        planted[name] = volts
+    return planted
+
+
+def cursors(pulse, offset):
+    """Main cursor and the two after it of a pulse sampled at offset + k UI, in steps after the launch."""
+    pulse = np.asarray(pulse, dtype=float)
+    steps = training.STEPS_PER_UI
+    if pulse.ndim != 1 or len(pulse) < 4 * steps or not np.all(np.isfinite(pulse)):
+        raise BenchError("pulse response too short or not finite")
+    instants = offset % steps + steps * np.arange((len(pulse) - 1) // steps)
+    values = np.interp(instants, np.arange(len(pulse)), pulse)
+    main = int(np.argmax(values))
+    if main + 2 >= len(values):
+        raise BenchError("pulse response ends before its second post-cursor")
+    return values[main], values[main + 1], values[main + 2]
+
+
+def h2_pair(main, second):
+    """Codes (low, high) around which the zero of h2 is to fall, and the scale of a pulse copy two UI late.
+
+    main and second hold the main cursor and h2 at each CTLE code. The code nearest the zero of h2,
+    interpolated between codes, and the code below it make the pair. A copy of the channel's pulse
+    two UI late, scaled by alpha, adds alpha times the main cursor to h2, and alpha is chosen so that
+    h2 at the two codes comes out equal and opposite.
+    """
+    main = np.asarray(main, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if main.shape != second.shape or main.ndim != 1 or len(main) < 2:
+        raise BenchError("h2 pair needs the main cursor and h2 at two codes or more")
+    if not np.all(np.isfinite(main)) or not np.all(np.isfinite(second)) or np.any(main <= 0):
+        raise BenchError("h2 pair needs finite cursors and a positive main cursor")
+    crossings = np.flatnonzero(np.sign(second[:-1]) * np.sign(second[1:]) <= 0)
+    if len(crossings) == 0:
+        raise BenchError("h2 keeps one sign over every CTLE code")
+    low = int(crossings[0])
+    zero = low + second[low] / (second[low] - second[low + 1]) if second[low] != second[low + 1] else low
+    nearest = max(1, int(round(zero)))
+    pair = (nearest - 1, nearest)
+    alpha = -(second[pair[0]] + second[pair[1]]) / (main[pair[0]] + main[pair[1]])
+    return pair, float(alpha)
+
+
+def delayed_copy(values, alpha, delay=H2_STEPS):
+    """Channel parameters with a copy of the pulse, delay steps late and scaled by alpha, added."""
+    pulse = model_params.array(values, "channel_pulse")
+    changed = {}
+    for index in range(delay, len(pulse)):
+        changed[f"channel_pulse[{index}]"] = pulse[index] + alpha * pulse[index - delay]
+    # the copy's own tail runs delay steps behind the original's
+    changed["channel_tail_gain"] = values["channel_tail_gain"] * (1 + alpha * values["channel_tail_pole"] ** -delay)
+    return changed
 
 
 def planted_params(text, planted):
@@ -125,15 +219,82 @@ def planted_params(text, planted):
     return "\n".join(lines) + "\n"
 
 
+def pulse_offset(values, phase):
+    """Sampling instant of the slicers, in steps after a pulse's launch, modulo one UI."""
+    delay = (values["clk_buf_delay"] + values["slicer_aperture"]) / training.STEP
+    return (phase + delay - training.LAUNCH) % training.STEPS_PER_UI
+
+
+def centre_phase(params_file, values, workdir):
+    """Bench clock phase at the eye centre of the start codes, found as the model bench finds it."""
+    codes = dict(training.START_CODES)
+    pulse = training.pulse_response(params_file, codes, workdir, "eye")
+    _, _, _, sample = training.eye_of_pulse(pulse, values, codes)
+    return training.phase_steps_for(sample, values)
+
+
+def code_cursors(params_file, offset, codes, workdir, tag):
+    """(main cursor, h2) of the summer's pulse response at each CTLE code given."""
+    start = dict(training.START_CODES)
+    found = []
+    for code in codes:
+        start["ctle_code"] = code
+        pulse = training.pulse_response(params_file, start, workdir, f"{tag}_ctle{code}")
+        main, _, second = cursors(pulse, offset)
+        found.append((main, second))
+    return found
+
+
+def move_h2(case, params_text, values, phase, workdir):
+    """Parameters with the zero of h2 half-way between two CTLE codes, and the check that it is."""
+    pulses = workdir / f"{case.name}_pulse"
+    original = pulses / "original.params"
+    pulses.mkdir(exist_ok=True)
+    original.write_text(params_text)
+    offset = pulse_offset(values, phase)
+    found = code_cursors(original, offset, range(CTLE_CODES), pulses, "original")
+    pair, alpha = h2_pair([main for main, _ in found], [second for _, second in found])
+    moved_text = planted_params(params_text, delayed_copy(values, alpha))
+    moved = pulses / "moved.params"
+    moved.write_text(moved_text)
+    (low_main, low_h2), (high_main, high_h2) = code_cursors(moved, offset, pair, pulses, "moved")
+    shift = alpha * (found[pair[0]][0] + found[pair[1]][0]) / 2
+    check = (("PASS" if low_h2 * high_h2 < 0 else "FAIL"),
+             f"h2_between h2 {low_h2 * 1e3:+.3f} mV at CTLE code {pair[0]}, {high_h2 * 1e3:+.3f} mV at {pair[1]}, "
+             f"moved by {shift * 1e3:+.3f} mV")
+    return moved_text, check
+
+
+def fe_residual_check(case, values, run):
+    """The front-end offset left after calibration must be within one fe_offset step."""
+    planted = dict(case.offset).get("planted_fe_offset")
+    if planted is None or run.status is None:
+        return None
+    residual = planted + values["fe_offset"] + values["fe_step"] * run.codes["fe_offset"]
+    verdict = "PASS" if abs(residual) <= values["fe_step"] else "FAIL"
+    return verdict, (f"fe_residual {residual * 1e3:+.2f} mV at the tra input after {planted * 1e3:+.1f} mV, "
+                     f"fe_offset {run.codes['fe_offset']}, one step {values['fe_step'] * 1e3:.2f} mV")
+
+
 def run_case(case, workdir, params_text, values, phase):
+    extra = []
+    text = planted_params(params_text, plants(case, values))
+    if case.h2_between:
+        text, check = move_h2(case, text, values, phase, workdir)
+        extra.append(check)
     params = workdir / f"{case.name}.params"
-    params.write_text(planted_params(params_text, plants(case, values)))
-    command = [str(VTRAIN), f"+case={case.name}", f"+params={params}", f"+pattern={case.pattern}",
+    params.write_text(text)
+    command = [str(VTRAIN), f"+case={case.run_name}", f"+params={params}", f"+pattern={case.pattern}",
                f"+phase_steps={phase}", f"+max_us={case.max_us}", f"+trace={workdir / (case.name + '.trace')}"]
     with open(workdir / f"{case.name}.stderr", "w") as stderr:
         done = subprocess.run(command, cwd=workdir, stdout=subprocess.PIPE, stderr=stderr, text=True, check=False)
     (workdir / f"{case.name}.stdout").write_text(done.stdout)
-    return done.returncode, parse_output(done.stdout, case.name)
+    run = parse_output(done.stdout, case.run_name)
+    residual = fe_residual_check(case, values, run)
+    if residual:
+        extra.append(residual)
+    run.checks = extra + run.checks
+    return done.returncode, run
 
 
 def main():
@@ -141,23 +302,39 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     if not VTRAIN.is_file():
         raise BenchError(f"missing {VTRAIN.relative_to(ROOT)}; run make build")
-    for path in (PARAMS, LANE_CODES):
+    corners = sorted({case.corner for case in CASES}, key=CORNERS.index)
+    for path in [LANE_CODES] + [params_path(corner) for corner in corners]:
         if not path.is_file():
-            raise BenchError(f"missing {path.relative_to(ROOT)}")
-    params_text = PARAMS.read_text()
-    values = model_params.read(PARAMS)
+            raise BenchError(f"missing {path.relative_to(ROOT)}; make model_params writes the params files")
+    texts = {corner: params_path(corner).read_text() for corner in corners}
+    values = {corner: model_params.read(params_path(corner)) for corner in corners}
 
     # the lane's bench clock phase, taken as the model's agreement run takes it
-    phase = phase_steps(measure.read_codes(LANE_CODES))
-    print(f"logic: model params {PARAMS.relative_to(ROOT)}, clock phase {phase} steps")
+    lane_phase = phase_steps(measure.read_codes(LANE_CODES))
+    print(f"logic: lane clock phase {lane_phase} steps")
+    eye_phases = {}
+    for corner in corners:
+        if any(case.eye_phase and case.corner == corner for case in CASES):
+            eye_phases[corner] = centre_phase(params_path(corner), values[corner], workdir / "eye" / corner)
+            print(f"logic: {corner} eye centre at clock phase {eye_phases[corner]} steps")
 
     total = 0
+    misses = []
     for case in CASES:
-        returncode, run = run_case(case, workdir, params_text, values, phase)
+        phase = eye_phases[case.corner] if case.eye_phase else lane_phase
+        returncode, run = run_case(case, workdir, texts[case.corner], values[case.corner], phase)
         failed = failures(run, returncode)
         total += failed
+        if failed:
+            misses.append(case.name)
         ending = "" if returncode == 0 else f", Vtrain exit code {returncode}"
-        print(f"logic case {case.name}: {len(run.checks)} checks, {failed} failed{ending}")
+        trained = f", {run.status}" if run.status else ""
+        if run.time_us is not None:
+            trained += f" in {run.time_us:.3f} us"
+        if run.ctle_held:
+            trained += ", CTLE held"
+        print(f"logic case {case.name} ({case.corner}, phase {phase}): {len(run.checks)} checks, "
+              f"{failed} failed{trained}{ending}")
         for verdict, reason in run.checks:
             if verdict == "FAIL":
                 print(f"logic   FAIL {case.name}: {reason}")
@@ -170,6 +347,7 @@ def main():
     if not isinstance(unknown, int) or unknown < 0:
         raise BenchError(f"reset test returned {unknown!r}")
 
+    print(f"logic misses: {' '.join(misses) if misses else 'none'}")
     print(f"failures = {total}")
     print(f"cases = {len(CASES)}")
     print(f"reset_unknown_bits = {unknown}")

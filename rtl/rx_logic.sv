@@ -107,6 +107,7 @@ module rx_logic #(
   logic [3:0]        result;
   logic              failed_cal;
   logic              seq_done;
+  logic              ctle_hold;
   logic [31:0]       prbs_errors;
   logic [31:0]       prbs_words;
 
@@ -158,6 +159,7 @@ module rx_logic #(
     .cal_fail     (failed_cal),
     .prbs_lock    (prbs_lock),
     .done         (seq_done),
+    .ctle_held    (ctle_hold),
     .ctle_code    (ctle_code),
     .dfe_tap      (dfe_tap),
     .dlev         (dlev),
@@ -229,6 +231,7 @@ module rx_logic #(
     .cal_en     (seq_cal_en),
     .cal_run    (cal_run),
     .lms_run    (lms_run),
+    .ctle_hold  (ctle_hold),
     .check_run  (check_run),
     .phase      (phase),
     .result     (result),
@@ -281,6 +284,7 @@ module rx_logic #(
     .tap_start (tap_start),
     .dlev_start(dlev_start),
     .run       (lms_run),
+    .hold_ctle (ctle_hold),
     .adapt_dlev(adapt_dlev),
     .adapt_tap (adapt_tap),
     .adapt_ctle(adapt_ctle),

@@ -59,6 +59,7 @@ module rx_regs #(
   input  logic              cal_fail,
   input  logic              prbs_lock,
   input  logic              done,
+  input  logic              ctle_held,
   input  logic [CTLE_W-1:0] ctle_code,
   input  logic [TAP_W-1:0]  dfe_tap,
   input  logic [DLEV_W-1:0] dlev,
@@ -202,7 +203,7 @@ module rx_regs #(
     read_value = '0;
     case (paddr)
       ADDR_CTRL:        read_value = {25'b0, adapt_ctle, adapt_tap, adapt_dlev, manual, pattern, 2'b0};
-      ADDR_STATUS:      read_value = {21'b0, done, prbs_lock, cal_fail, result, 1'b0, phase};
+      ADDR_STATUS:      read_value = {20'b0, ctle_held, done, prbs_lock, cal_fail, result, 1'b0, phase};
       ADDR_CTLE_CODE:   read_value = 32'(ctle_code);
       ADDR_DFE_TAP:     read_value = 32'(dfe_tap);
       ADDR_DLEV:        read_value = 32'(dlev);

@@ -4,6 +4,10 @@
 // after the tap driving the lane reads 0. Adaptation first looks for a signal with dlev at a
 // detection level, once the offsets are trimmed, and then ends once a whole window of 1024
 // word clocks leaves every enabled code within one step of where the window began.
+// One CTLE step moves dlev and the tap by two or three steps, so a CTLE whose best setting
+// falls between two codes would keep them moving forever. We therefore hold the CTLE at the
+// first window end where it sits within one step of its mark, once it has reversed or a
+// whole window has passed, and judge the tap and dlev alone from there on.
 module rx_seq #(
   parameter int CTLE_W = 4,
   parameter int TAP_W  = 6,
@@ -38,6 +42,7 @@ module rx_seq #(
   output logic              cal_en,
   output logic              cal_run,
   output logic              lms_run,
+  output logic              ctle_hold,     // CTLE loop stopped, adaptation goes on
   output logic              check_run,
   output logic [2:0]        phase,
   output logic [3:0]        result,
@@ -80,6 +85,17 @@ module rx_seq #(
   logic [TAP_W-1:0]  tap_mark;
   logic [DLEV_W-1:0] dlev_mark;
 
+  // CTLE settling
+  logic              ctle_held;
+  logic              first_window;
+  logic [CTLE_W-1:0] ctle_last;
+  logic              ctle_moved;
+  logic              ctle_rising;
+  logic              ctle_reversed;
+  logic              ctle_up;
+  logic              window_end;
+  logic              may_hold;
+
   // Convergence over one window
   logic ctle_still;
   logic tap_still;
@@ -98,6 +114,10 @@ module rx_seq #(
                        (DLEV_W+1)'(dlev_mark) <= (DLEV_W+1)'(dlev) + 1'b1);
   assign converged  = ctle_still && tap_still && dlev_still;
 
+  assign ctle_up    = ctle_code > ctle_last;
+  assign window_end = window_count == 10'(WINDOW_WORDS - 1);
+  assign may_hold   = adapt_ctle && !ctle_held && ctle_still && (ctle_reversed || !first_window);
+
   // A signal puts error samples above the detection level and data 0s in the same window.
   // Slicer noise on a dead line toggles the data decisions, but never reaches that level.
   logic any_zero;
@@ -112,6 +132,7 @@ module rx_seq #(
   assign cal_en       = phase == PHASE_CAL && tap_cleared;
   assign cal_run      = cal_en;
   assign lms_run      = phase == PHASE_ADAPT && signal_seen;
+  assign ctle_hold    = ctle_held;
   assign check_run  = phase == PHASE_LOCK || (phase == PHASE_DONE && result == RESULT_LOCKED);
   assign done       = phase == PHASE_DONE;
 
@@ -132,6 +153,12 @@ module rx_seq #(
       ctle_mark      <= '0;
       tap_mark       <= '0;
       dlev_mark      <= '0;
+      ctle_held      <= 1'b0;
+      first_window   <= 1'b0;
+      ctle_last      <= '0;
+      ctle_moved     <= 1'b0;
+      ctle_rising    <= 1'b0;
+      ctle_reversed  <= 1'b0;
     end else begin
       load_codes <= 1'b0;
       if (timer != '1) timer <= timer + 24'd1;
@@ -140,11 +167,13 @@ module rx_seq #(
         phase      <= PHASE_IDLE;
         result     <= RESULT_NONE;
         failed_cal <= 1'b0;
+        ctle_held  <= 1'b0;
       end else begin
         case (phase)
           PHASE_IDLE, PHASE_DONE: begin
             if (start_pulse) begin
               phase          <= PHASE_BIAS;
+              ctle_held      <= 1'b0;
               result         <= RESULT_NONE;
               failed_cal     <= 1'b0;
               load_codes     <= 1'b1;
@@ -201,6 +230,11 @@ module rx_seq #(
               ctle_mark    <= ctle_code;
               tap_mark     <= dfe_tap;
               dlev_mark    <= dlev;
+              ctle_held     <= 1'b0;
+              first_window  <= 1'b1;
+              ctle_last     <= ctle_code;
+              ctle_moved    <= 1'b0;
+              ctle_reversed <= 1'b0;
             end else if (activity_count == 7'(SETTLE_WORDS + ACTIVITY_WORDS - 1)) begin
               phase  <= PHASE_DONE;
               result <= RESULT_NO_SIGNAL;
@@ -211,13 +245,22 @@ module rx_seq #(
             end
           end else begin
             window_count <= window_count + 10'd1;
-            if (window_count == 10'(WINDOW_WORDS - 1)) begin
-              ctle_mark <= ctle_code;
-              tap_mark  <= dfe_tap;
-              dlev_mark <= dlev;
+            if (ctle_code != ctle_last) begin
+              ctle_last   <= ctle_code;
+              ctle_moved  <= 1'b1;
+              ctle_rising <= ctle_up;
+              if (ctle_moved && ctle_up != ctle_rising) ctle_reversed <= 1'b1;
             end
 
-            if (window_count == 10'(WINDOW_WORDS - 1) && converged) begin
+            if (window_end) begin
+              ctle_mark    <= ctle_code;
+              tap_mark     <= dfe_tap;
+              dlev_mark    <= dlev;
+              first_window <= 1'b0;
+              if (may_hold) ctle_held <= 1'b1;
+            end
+
+            if (window_end && converged) begin
               phase <= PHASE_LOCK;
               timer <= '0;
             end else if (timer >= t_adapt) begin

@@ -3,6 +3,7 @@
 // was above dlev) is summed into dlev's accumulator, s times the previous bit into the
 // tap's and s times the bit before that into the CTLE's. An accumulator that reaches
 // +/-2^gain moves its code one step that way and clears, and codes stop at their rails.
+// The sequencer can hold the CTLE code while the tap and dlev go on adapting.
 module sslms #(
   parameter int CTLE_W = 4,
   parameter int TAP_W  = 6,
@@ -15,6 +16,7 @@ module sslms #(
   input  logic [TAP_W-1:0]  tap_start,
   input  logic [DLEV_W-1:0] dlev_start,
   input  logic              run,
+  input  logic              hold_ctle,    // CTLE code kept while the others adapt
   input  logic              adapt_dlev,
   input  logic              adapt_tap,
   input  logic              adapt_ctle,
@@ -78,7 +80,7 @@ module sslms #(
     .rst_n     (rst_n),
     .load      (load),
     .code_start(ctle_start),
-    .run       (run && adapt_ctle),
+    .run       (run && adapt_ctle && !hold_ctle),
     .gain      (gain_ctle),
     .product   (ctle_sum),
     .code      (ctle_code)

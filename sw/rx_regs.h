@@ -40,6 +40,7 @@
 #define RX_STATUS_CAL_FAIL   (1u << 8)
 #define RX_STATUS_PRBS_LOCK  (1u << 9)
 #define RX_STATUS_DONE       (1u << 10)
+#define RX_STATUS_CTLE_HELD  (1u << 11)
 
 enum rx_phase {
     RX_PHASE_IDLE = 0,

@@ -164,6 +164,7 @@ enum rx_train_status rx_train(const struct rx_train_settings *settings, struct r
 
     check_settings(settings);
     result->waited_clocks = 0;
+    result->ctle_held = 0;
 
     assert(read_register(RX_ID) == RX_ID_VALUE);
 
@@ -211,6 +212,7 @@ enum rx_train_status rx_train(const struct rx_train_settings *settings, struct r
         assert(code >= RX_TRAIN_LOCKED && code <= RX_TRAIN_LOCK_TIMEOUT);
         assert(RX_STATUS_PHASE(status) == RX_PHASE_DONE);
         result->status = (enum rx_train_status)code;
+        result->ctle_held = (status & RX_STATUS_CTLE_HELD) != 0;
     }
 
     rx_read_codes(&result->codes);

@@ -44,6 +44,7 @@ struct rx_codes {
 struct rx_train_result {
     enum rx_train_status status;
     struct rx_codes codes;
+    int ctle_held;
     uint32_t waited_clocks;
 };
 

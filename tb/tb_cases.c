@@ -35,6 +35,7 @@ static void verdict(const struct tb_case *self, int pass, const char *format, ..
 static void report(const struct rx_train_result *result)
 {
     printf("train status %s\n", rx_train_status_name(result->status));
+    printf("train ctle_held %d\n", result->ctle_held);
     for (int index = 0; index < RX_CODE_COUNT; index++)
         printf("train code %s %d\n", rx_code_fields[index].name, result->codes.value[index]);
 }
@@ -232,6 +233,9 @@ static const struct tb_case cases[] = {
     {"lock_timeout", 0, run_lock_timeout},
     {"unmapped", 0, run_unmapped},
     {"tap_preset", 0, run_tap_preset},
+    {"corner", 0, run_train},
+    {"h2_between", 0, run_train},
+    {"fe_offset", 0, run_train},
 };
 
 const struct tb_case *tb_find_case(const char *name)

@@ -1,9 +1,11 @@
+import numpy as np
 import pytest
 
 from bench import logic
 
 LOCKED = """\
 train status locked
+train ctle_held 1
 train code ctle_code 9
 train code dfe_tap 14
 train code dlev 38
@@ -29,6 +31,7 @@ def test_parse_reads_status_time_codes_and_verdicts():
     assert run.codes["trim_eo"] == 5
     assert run.checks[1] == ("FAIL", "rails dfe_tap=63")
     assert len(run.checks) == 4
+    assert run.ctle_held == 1
 
 
 def test_failures_count_fail_verdicts_and_a_bad_exit():
@@ -59,6 +62,10 @@ def test_a_timeout_case_needs_no_lock_time():
     LOCKED.replace("case train PASS prbs", "case train MAYBE prbs"),
     LOCKED.replace("case train PASS prbs", "case prbs31 PASS prbs"),
     LOCKED + "train code dlev 40\n",
+    LOCKED.replace("train ctle_held 1\n", ""),
+    LOCKED.replace("ctle_held 1", "ctle_held 2"),
+    LOCKED + "train ctle_held 0\n",
+    "train ctle_held 0\n",
     LOCKED + "- tb/tb_train.sv:300: Verilog $finish\n",
     LOCKED + "\n",
     LOCKED + "case train FAIL\n",
@@ -91,7 +98,94 @@ def test_plants_scale_the_step_of_their_own_dac():
         logic.plants(case, {"fe_step": 0.004})
 
 
+def test_offsets_are_planted_in_volts():
+    case = logic.Case("offset", offset=(("planted_fe_offset", -0.093),))
+    assert logic.plants(case, {"planted_fe_offset": 0.0}) == {"planted_fe_offset": -0.093}
+    with pytest.raises(logic.BenchError):
+        logic.plants(case, {"fe_step": 0.004})
+
+
+# A pulse whose cursors sit exactly on the samples of an offset of 5 steps
+def sampled_pulse(cursors, offset=5, steps=16):
+    time = np.arange(steps * (len(cursors) + 4))
+    instants = offset + steps * np.arange(len(cursors))
+    return np.interp(time, instants, cursors, left=0.0, right=0.0)
+
+
+def test_cursors_take_the_main_cursor_and_the_two_after_it():
+    pulse = sampled_pulse([0.0, 0.01, 0.08, -0.004, 0.002, 0.001])
+    main, first, second = logic.cursors(pulse, 5)
+    assert main == pytest.approx(0.08)
+    assert first == pytest.approx(-0.004)
+    assert second == pytest.approx(0.002)
+    # half a step late interpolates between the samples
+    assert logic.cursors(pulse, 5.5)[0] == pytest.approx(0.08 + (-0.004 - 0.08) / 32)
+
+
+@pytest.mark.parametrize("pulse", [np.zeros(10), np.full(100, np.nan), sampled_pulse([0.0, 0.01, 0.08])[:40]])
+def test_cursors_refuse_a_short_or_broken_pulse(pulse):
+    with pytest.raises(logic.BenchError):
+        logic.cursors(pulse, 5)
+
+
+def test_h2_pair_puts_the_zero_half_way_below_the_nearest_code():
+    main = [0.07, 0.072, 0.074, 0.076, 0.078, 0.08]
+    second = [0.003, 0.002, 0.001, 0.0002, -0.0008, -0.0018]
+    pair, alpha = logic.h2_pair(main, second)
+    assert pair == (2, 3)
+    assert alpha == pytest.approx(-0.0012 / 0.15)
+    moved = [s + alpha * m for m, s in zip(main, second)]
+    assert moved[2] == pytest.approx(-moved[3])
+    assert moved[2] > 0
+
+
+def test_h2_pair_follows_an_h2_that_rises_with_the_code():
+    main = [0.08, 0.08, 0.08, 0.08]
+    second = [-0.0021, -0.0011, -0.0001, 0.0009]
+    pair, alpha = logic.h2_pair(main, second)
+    assert pair == (1, 2)
+    assert alpha == pytest.approx(0.0012 / 0.16)
+
+
+@pytest.mark.parametrize("main, second", [
+    ([0.08, 0.08, 0.08], [0.003, 0.002, 0.001]),
+    ([0.08, 0.08], [0.001]),
+    ([0.08, float("nan")], [0.001, -0.001]),
+    ([0.08, 0.0], [0.001, -0.001]),
+])
+def test_h2_pair_refuses_one_sign_or_broken_cursors(main, second):
+    with pytest.raises(logic.BenchError):
+        logic.h2_pair(main, second)
+
+
+def test_delayed_copy_adds_a_scaled_pulse_two_ui_late():
+    pulse = {f"channel_pulse[{index}]": float(index + 1) for index in range(40)}
+    values = dict(pulse, channel_tail_gain=0.5, channel_tail_pole=0.5)
+    changed = logic.delayed_copy(values, -0.1)
+    assert "channel_pulse[31]" not in changed
+    assert changed["channel_pulse[32]"] == pytest.approx(33 - 0.1 * 1)
+    assert changed["channel_pulse[39]"] == pytest.approx(40 - 0.1 * 8)
+    assert changed["channel_tail_gain"] == pytest.approx(0.5 * (1 - 0.1 * 2.0 ** 32))
+    with pytest.raises(ValueError):
+        logic.delayed_copy({"channel_tail_gain": 0.5, "channel_tail_pole": 0.5}, -0.1)
+
+
+def test_fe_residual_is_judged_against_one_step_with_its_sign():
+    values = {"fe_offset": 0.001, "fe_step": 0.004}
+    plus = logic.Case("plus", offset=(("planted_fe_offset", 0.093),))
+    minus = logic.Case("minus", offset=(("planted_fe_offset", -0.093),))
+    run = logic.Run(status="locked", codes={"fe_offset": -23})
+    verdict, reason = logic.fe_residual_check(plus, values, run)
+    assert verdict == "PASS" and "+2.00 mV" in reason
+    assert logic.fe_residual_check(minus, values, run)[0] == "FAIL"
+    run.codes["fe_offset"] = 23
+    assert logic.fe_residual_check(minus, values, run)[0] == "PASS"
+    run.codes["fe_offset"] = 21
+    assert logic.fe_residual_check(minus, values, run)[0] == "FAIL"
+    assert logic.fe_residual_check(logic.Case("train"), values, run) is None
+
+
 def test_every_case_has_a_verdict_in_the_testbench():
     source = (logic.ROOT / "tb/tb_cases.c").read_text()
     for case in logic.CASES:
-        assert f'{{"{case.name}",' in source
+        assert f'{{"{case.run_name}",' in source

@@ -91,9 +91,12 @@ int main(int argc, char **argv)
         lane[RX_DFE_TAP / 4] = 0x40;
     else if (!strcmp(scenario, "bad_gain"))
         settings.gain_tap = 16;
+    else if (!strcmp(scenario, "held"))
+        final_status |= RX_STATUS_CTLE_HELD;
 
     rx_train(&settings, &result);
     printf("status %s\n", rx_train_status_name(result.status));
+    printf("ctle_held %d\n", result.ctle_held);
     printf("ctrl 0x%X\n", registers[RX_CTRL / 4]);
     printf("lms_gain 0x%X\n", registers[RX_LMS_GAIN / 4]);
     printf("clocks %u budget %u\n", clocks, rx_poll_budget(&settings));
@@ -164,6 +167,14 @@ def test_a_locked_run_reports_codes_with_their_signs(fake):
     assert "code trim_eo 31" in done.stdout
     assert "code ctle_code 11" in done.stdout
     assert "abort" not in done.stdout
+
+
+def test_the_ctle_hold_is_read_from_status_bit_11(fake):
+    _, lines = train(fake, "locked")
+    assert lines["ctle_held"] == "0"
+    _, lines = train(fake, "held")
+    assert lines["status"] == "locked"
+    assert lines["ctle_held"] == "1"
 
 
 def test_the_control_word_starts_the_sequencer_with_prbs7_and_every_loop(fake):
