@@ -90,6 +90,7 @@ class Run:
     ctle_held: int | None = None
     codes: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
+    bench_checks: int = 0    # leading checks made by the bench rather than Vtrain
 
 
 def parse_output(text, case_name):
@@ -294,6 +295,7 @@ def run_case(case, workdir, params_text, values, phase):
     if residual:
         extra.append(residual)
     run.checks = extra + run.checks
+    run.bench_checks = len(extra)
     return done.returncode, run
 
 
@@ -335,9 +337,9 @@ def main():
             trained += ", CTLE held"
         print(f"logic case {case.name} ({case.corner}, phase {phase}): {len(run.checks)} checks, "
               f"{failed} failed{trained}{ending}")
-        for verdict, reason in run.checks:
-            if verdict == "FAIL":
-                print(f"logic   FAIL {case.name}: {reason}")
+        for index, (verdict, reason) in enumerate(run.checks):
+            if verdict == "FAIL" or index < run.bench_checks:
+                print(f"logic   {verdict} {case.name}: {reason}")
         if returncode != 0:
             said = (workdir / f"{case.name}.stderr").read_text().strip().splitlines()
             print(f"logic   Vtrain said: {said[-1] if said else 'nothing'}")
