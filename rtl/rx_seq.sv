@@ -1,13 +1,10 @@
 // Bring-up sequencer: bias wait, offset calibration, LMS adaptation and PRBS lock.
-// A start loads the start codes and walks the phases in order, and every phase has its own
-// time-out, so each run ends in the done phase with a result code. Calibration begins only
-// after the tap driving the lane reads 0. Adaptation first looks for a signal with dlev at a
-// detection level, once the offsets are trimmed, and then ends once a whole window of 1024
-// word clocks leaves every enabled code within one step of where the window began.
-// One CTLE step moves dlev and the tap by two or three steps, so a CTLE whose best setting
-// falls between two codes would keep them moving forever. We therefore hold the CTLE at the
-// first window end where it sits within one step of its mark, once it has reversed or a
-// whole window has passed, and judge the tap and dlev alone from there on.
+// A start loads the start codes and walks the phases in order, each with its own time-out, so
+// every run ends in the done phase with a result code. Adaptation looks for a signal once the
+// offsets are trimmed, and ends at a window of 1024 word clocks that leaves every enabled code
+// within one step of where the window began. The CTLE is held as soon as it has settled, because
+// one CTLE step drags dlev and the tap by two or three steps, and a CTLE whose best setting falls
+// between two codes would otherwise keep them moving for good.
 module rx_seq #(
   parameter int CTLE_W = 4,
   parameter int TAP_W  = 6,
@@ -116,6 +113,7 @@ module rx_seq #(
 
   assign ctle_up    = ctle_code > ctle_last;
   assign window_end = window_count == 10'(WINDOW_WORDS - 1);
+  // Hold at a window end near the mark, once the CTLE has reversed or a whole window has passed
   assign may_hold   = adapt_ctle && !ctle_held && ctle_still && (ctle_reversed || !first_window);
 
   // A signal puts error samples above the detection level and data 0s in the same window.
