@@ -22,17 +22,25 @@ PERIOD = 2 * UI
 CTLE_CODES = range(16)
 CHECK_CODE = 15
 
-# small-signal sweep and the band the fits must match
-AC_START = 1e7
-AC_STOP = 4e10
+# small-signal sweep and the bands the fits must match: the ctle and the tra alone up to
+# BLOCK_STOP, and the tra and summer together up to CASCADE_STOP, since the summer's only input is
+# the tra. Its last point lies just below the model's Nyquist frequency.
 AC_POINTS_PER_DECADE = 30
+AC_START = 1e7
+BLOCK_STOP = 4e10
+CASCADE_STOP = 8e10
+AC_STOP = 1e11
 FIT_TOLERANCE = 0.02
 PROBE_FREQUENCY = 6.4e9
 
-# one sweep serves the coupling corner below COUPLING_STOP and the fits from AC_START on
+# One sweep of the chain serves the coupling corner below COUPLING_STOP and the fits. The ctle
+# codes and the check code are swept over the ctle's band alone, ending on a point of the chain's
+# grid, because ngspice spreads a decade sweep's points evenly between its ends.
 COUPLING_START = 1e3
 COUPLING_STOP = 1e8
-AC_SWEEP = f"ac dec {AC_POINTS_PER_DECADE} {COUPLING_START:g} {AC_STOP:g}"
+CHAIN_SWEEP = f"ac dec {AC_POINTS_PER_DECADE} {COUPLING_START:g} {AC_STOP:g}"
+CODE_STOP = 10 ** (math.floor(math.log10(BLOCK_STOP) * AC_POINTS_PER_DECADE + 1e-6) / AC_POINTS_PER_DECADE)
+CODE_SWEEP = f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {CODE_STOP:.10g}"
 LOW_FREQUENCY = 3e7
 
 # DC transfer of the front end and the summer, differential volts at the input
@@ -56,6 +64,7 @@ SEARCH_WINDOW = 0.3
 SEARCH_LEVELS = 8
 SEARCH_ROUNDS = 3
 SEARCH_SOURCE_OHMS = 50
+SEARCH_READ = 0.35
 WARMUP = 2
 CLOCK_FALL = 40e-12
 CLOCK_START = CLOCK_FALL + UI
@@ -111,10 +120,15 @@ def simulate(deck, workdir, name):
 
 # deck pieces
 
-def preamble(env, title, includes=()):
+def preamble(env, title, includes=(), gmin_first=False):
     text = f"* {title}, {env['SIGNOFF_CORNER']}\n{ngspice.header_lines(env)}"
     for name in includes:
         text += f".include {ROOT / name}\n"
+    if gmin_first:
+        # Newton from zero fails on the front end after its 100 iterations and gmin stepping then
+        # finds the point, so the operating point starts with gmin stepping. The slicer transients
+        # keep Newton first, because their latches start decided and could settle the other way.
+        text += ".options noopiter\n"
     return text + """
 Vsupply vdd 0 {vdd}
 Iref 0 iref 20u
@@ -193,7 +207,7 @@ def summer_and_slicers(name, inputs, tap, tap_code=0):
 def small_signal(env, workdir, log, held=0):
     vdd = env["vdd"]
     source = (f"dc {lane.TX_COMMON} ac 0.5", f"dc {lane.TX_COMMON} ac -0.5")
-    deck = preamble(env, "model characterisation, small signal", ["analog/ctle.sp"])
+    deck = preamble(env, "model characterisation, small signal", ["analog/ctle.sp"], gmin_first=True)
     deck += pin_sources("c", 0, 4, vdd)
     deck += f"""
 * front end from the bench transmitter at ctle code 0 and the held fe_offset code, both summers with
@@ -220,7 +234,7 @@ Vsainp sainp 0 dc {0.75 * vdd:.4f} ac 1
 Vsainn sainn 0 dc {0.75 * vdd:.4f} ac -1
 Xsain sainp sainn 0 sbp sbn {slicer_code_pins()} vdd 0 strongarm
 .control
-{AC_SWEEP}
+{CHAIN_SWEEP}
 let ctle_in = v(inp) - v(inn)
 let ctle_middle = v(xctle.middlep) - v(xctle.middlen)
 let ctle_out = v(ctlep) - v(ctlen)
@@ -236,7 +250,7 @@ let tra_current = i(vprobep)
 let tra_voltage = v(ctlep)
 wrdata chain.txt ctle_in ctle_middle ctle_out tra_out summer_out
 wrdata pins.txt clk_pin d_pin tap_pin latch_pin slicer_clk slicer_in tra_current tra_voltage
-{alter_pins("c", CHECK_CODE, 4, vdd)}{AC_SWEEP}
+{alter_pins("c", CHECK_CODE, 4, vdd)}{CODE_SWEEP}
 let check_in = v(inp) - v(inn)
 let check_middle = v(xctle.middlep) - v(xctle.middlen)
 wrdata check.txt check_in check_middle
@@ -276,13 +290,20 @@ wrdata check.txt check_in check_middle
         log(f"{name} = {result[name] * 1e15:.3f} fF")
 
     result["tra"] = fit_or_fail("tra", frequency, tra_out / ctle_out, log)[:2]
-    result["summer"] = fit_or_fail("summer", frequency, summer_out / tra_out, log)[:2]
+    result["summer"] = cascade_or_fail(frequency, tra_out / ctle_out, summer_out / tra_out, result["tra"], log)
     checked, (check_in, check_middle) = read_complex(workdir / "check.txt", 2)
-    if len(checked) != len(frequency):
-        raise CharacteriseError("the check sweep and the chain sweep differ")
-    result["ctle"] = ctle_codes(env, workdir, result, frequency, middle / ctle_in, check_middle / check_in,
-                                ctle_out / middle, log)
+    band = code_band(frequency, checked)
+    result["ctle"] = ctle_codes(env, workdir, result, frequency[band], middle[band] / ctle_in[band],
+                                check_middle / check_in, ctle_out[band] / middle[band], log)
     return result
+
+
+def code_band(frequency, subset):
+    """Where the chain's sweep holds the points of a sweep over the fitted band alone."""
+    band = (frequency >= AC_START * (1 - 1e-9)) & (frequency <= BLOCK_STOP * (1 + 1e-9))
+    if np.count_nonzero(band) != len(subset) or np.any(np.abs(frequency[band] / subset - 1) > 1e-6):
+        raise CharacteriseError("the chain's sweep and the sweep over the fitted band have different frequencies")
+    return band
 
 
 def ctle_codes(env, workdir, small, chain_frequency, first_stage, check_stage, second_stage, log):
@@ -294,7 +315,7 @@ def ctle_codes(env, workdir, small, chain_frequency, first_stage, check_stage, s
     corrects every code, and the chain at CHECK_CODE checks it."""
     vdd = env["vdd"]
     source = (f"dc {lane.TX_COMMON} ac 0.5", f"dc {lane.TX_COMMON} ac -0.5")
-    deck = preamble(env, "model characterisation, ctle codes", ["analog/ctle.sp"])
+    deck = preamble(env, "model characterisation, ctle codes", ["analog/ctle.sp"], gmin_first=True)
     lets, names = [], []
     for code in CTLE_CODES:
         deck += f"\n* code {code}\n"
@@ -308,7 +329,7 @@ def ctle_codes(env, workdir, small, chain_frequency, first_stage, check_stage, s
         names.append(f"code{code}")
     deck += f"""
 .control
-{AC_SWEEP}
+{CODE_SWEEP}
 {chr(10).join(lets)}
 wrdata codes.txt {' '.join(names)}
 .endc
@@ -318,7 +339,7 @@ wrdata codes.txt {' '.join(names)}
     simulate(deck, workdir, "ctle_codes")
     frequency, responses = read_complex(workdir / "codes.txt", len(names))
     if len(frequency) != len(chain_frequency) or np.any(np.abs(frequency / chain_frequency - 1) > 1e-6):
-        raise CharacteriseError("the ctle sweep and the chain sweep have different frequencies")
+        raise CharacteriseError("the ctle sweep and the chain's fitted band have different frequencies")
 
     correction = first_stage / responses[0]
     raw = float(np.max(np.abs(correction - 1)))
@@ -334,7 +355,7 @@ wrdata codes.txt {' '.join(names)}
 
 def fit_or_fail(name, frequency, response, log):
     try:
-        b, a, error = fit.fit_block(frequency, response, (AC_START, AC_STOP), tolerance=FIT_TOLERANCE)
+        b, a, error = fit.fit_block(frequency, response, (AC_START, BLOCK_STOP), tolerance=FIT_TOLERANCE)
     except fit.FitError as exc:
         raise CharacteriseError(f"{name}: {exc}") from exc
     gain = float(np.sum(b) / np.sum(a))
@@ -344,6 +365,33 @@ def fit_or_fail(name, frequency, response, log):
     if not (0.01 < abs(gain) < 100):
         raise CharacteriseError(f"{name}: DC gain {gain:.3g} is out of range")
     return b, a, error
+
+
+def cascade_or_fail(frequency, tra, summer, tra_filter, log):
+    """The summer fitted and judged behind the tra's fit, on the cascade the model steps."""
+    try:
+        b, a, error = fit.fit_cascade(frequency, tra, summer, tra_filter, (AC_START, CASCADE_STOP),
+                                      tolerance=FIT_TOLERANCE)
+    except fit.FitError as exc:
+        raise CharacteriseError(f"summer behind the tra: {exc}") from exc
+    gain = float(np.sum(b) / np.sum(a))
+    cascade = tra * summer
+    stepped = fit.difference_response(*tra_filter, frequency) * fit.difference_response(b, a, frequency)
+    peak = float(np.max(np.abs(cascade)))
+    top = frequency > CASCADE_STOP
+    beyond = float(np.max(np.abs(stepped[top] - cascade[top])) / peak) if np.any(top) else math.nan
+    dense = np.linspace(0.0, fit.NYQUIST, 2001)
+    rise = float(np.max(np.abs(fit.difference_response(b, a, dense))) / abs(gain))
+
+    # The summer alone has a 2% bound only on the cascade: near 40 GHz it lags by about a quarter
+    # of a model step, which low orders cannot follow, while the tra there has a sixth of its gain.
+    log(f"summer: order {len(a) - 1}, worst error on the tra and summer cascade {error * 100:.2f}% of its peak "
+        f"up to {CASCADE_STOP / 1e9:.0f} GHz ({beyond * 100:.2f}% from there to {AC_STOP / 1e9:.0f} GHz, "
+        f"not judged), DC gain {20 * math.log10(abs(gain)):.2f} dB, its own gain up to "
+        f"{rise:.2f} times its DC gain below the Nyquist frequency")
+    if not (0.01 < abs(gain) < 100):
+        raise CharacteriseError(f"summer: DC gain {gain:.3g} is out of range")
+    return b, a
 
 
 # DC: transfers of the ctle, tra and summer, the offset DAC and the tap
@@ -373,7 +421,7 @@ def centre_code(env, workdir, log):
     the ctle can drive (about 75 mV at the tra input at the slow corners).
     """
     vdd = env["vdd"]
-    deck = preamble(env, "model characterisation, front-end centre", ["analog/ctle.sp"])
+    deck = preamble(env, "model characterisation, front-end centre", ["analog/ctle.sp"], gmin_first=True)
     deck += pin_sources("fe", 0, 6, vdd, signed=True)
     deck += ("Xctle vcm_in vcm_in ctlep ctlen 0 0 0 0 nbias vdd 0 ctle\n"
              "Xtra ctlep ctlen trap tran fe0 fe1 fe2 fe3 fe4 fe5 nbias vdd 0 tra\n.control\n")
@@ -394,7 +442,7 @@ def direct_current(env, workdir, log, held=0):
     # At DC the slicers load the summer through their resistors alone. With their devices in, a
     # reset slicer's tail floats, and the operating point failed at ss_cold.
     loads = slicer_dc_cell(read_subckts(Path(env["SIGNOFF_NETLIST"]).read_text()))
-    deck = preamble(env, "model characterisation, DC", ["analog/ctle.sp"]) + loads
+    deck = preamble(env, "model characterisation, DC", ["analog/ctle.sp"], gmin_first=True) + loads
     deck += f"""Vsweep sweep 0 0
 
 * ctle and tra, the ctle input driven about vcm_in, the offset DAC on the held code
@@ -611,7 +659,8 @@ def search_round(env, workdir, small, dc, windows, tag):
     """
     vdd = env["vdd"]
     cycles = WARMUP + SEARCH_LEVELS
-    stop = CLOCK_START + (cycles + 0.7) * PERIOD
+    # the run ends a tenth of a period after the last read
+    stop = source_edges(cycles, "ckb")[-1] + (SEARCH_READ + 0.1) * PERIOD
     edge = lane.CLOCK_EDGE
     deck = preamble(env, f"model characterisation, slicer thresholds {tag}")
     deck += (f"Vck ck_source 0 pulse({vdd} 0 {CLOCK_FALL:.4e} {edge:.4e} {edge:.4e} {UI - edge:.4e} {PERIOD:.4e})\n"
@@ -650,7 +699,7 @@ wrdata {tag}.txt {' '.join(vectors)}
         edges = clock_edges(time, clocks[clock_name], vdd, clock_name)
         if len(edges) < cycles:
             raise CharacteriseError(f"{tag}: {len(edges)} {clock_name} edges for {cycles} decisions")
-        read = edges[WARMUP:cycles] + 0.35 * PERIOD
+        read = edges[WARMUP:cycles] + SEARCH_READ * PERIOD
         outp = np.interp(read, time, columns[2 + 2 * index])
         outn = np.interp(read, time, columns[3 + 2 * index])
         if np.any(np.abs(outp - outn) < 0.6 * vdd):

@@ -7,6 +7,9 @@ import numpy as np
 UI = 78.125e-12
 STEPS_PER_UI = 16
 STEP = UI / STEPS_PER_UI
+NYQUIST = 0.5 / STEP
+ORDERS = (1, 2, 3, 4, 5, 6, 7, 8)
+RINGING = 1.2
 
 
 class FitError(ValueError):
@@ -104,18 +107,24 @@ def _residues(z, response, weight, poles):
     return np.array(full_poles), np.array(residues), float(solution[-1])
 
 
-def vector_fit(frequency, response, order, step=STEP, iterations=20):
+def vector_fit(frequency, response, order, step=STEP, iterations=20, weight=None):
     """Poles, residues and direct term of H(z) = d + sum r/(z - p) fitted to a measured response.
 
     z is exp(j 2 pi f step), so the difference equation matches the block's response at every
-    fitted frequency, which is what a band-limited input needs. The weight is the inverse of
-    the response's magnitude floored at a tenth of its peak, so the band where the block has
-    gain counts evenly and the roll-off does not dominate.
+    fitted frequency, which is what a band-limited input needs. The default weight is the
+    inverse of the response's magnitude floored at a tenth of its peak, so the band where the
+    block has gain counts evenly and the roll-off does not dominate.
     """
     frequency = _finite("frequency", frequency)
     response = _finite("response", response, complex)
     if len(frequency) != len(response):
         raise FitError(f"{len(frequency)} frequencies against {len(response)} responses")
+    peak = np.max(np.abs(response))
+    if weight is None:
+        weight = 1.0 / np.maximum(np.abs(response), 0.1 * peak)
+    weight = _finite("weight", weight)
+    if len(weight) != len(frequency) or not np.all(weight > 0):
+        raise FitError("the weight must be positive at every frequency")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise FitError("frequencies must be positive and increasing")
     if frequency[-1] >= 0.5 / step:
@@ -124,8 +133,6 @@ def vector_fit(frequency, response, order, step=STEP, iterations=20):
         raise FitError(f"order {order} needs more than {len(frequency)} points")
 
     z = np.exp(2j * np.pi * frequency * step)
-    peak = np.max(np.abs(response))
-    weight = 1.0 / np.maximum(np.abs(response), 0.1 * peak)
 
     # start from complex pairs spread over the band, and one real pole when the order is odd
     pairs = order // 2
@@ -187,7 +194,7 @@ def filter_steps(b, a, x):
     return y
 
 
-def fit_block(frequency, response, band, orders=(1, 2, 3, 4, 5, 6, 7, 8), tolerance=0.02):
+def fit_block(frequency, response, band, orders=ORDERS, tolerance=0.02):
     """The lowest order whose difference equation matches the response within tolerance of its peak.
 
     The fit uses the points inside band. Returns (b, a, error), where error is the worst
@@ -195,6 +202,8 @@ def fit_block(frequency, response, band, orders=(1, 2, 3, 4, 5, 6, 7, 8), tolera
     """
     frequency = _finite("frequency", frequency)
     response = _finite("response", response, complex)
+    if len(frequency) != len(response):
+        raise FitError(f"{len(frequency)} frequencies against {len(response)} responses")
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if np.count_nonzero(inside) < 10:
         raise FitError(f"fewer than 10 points between {band[0]:.3g} and {band[1]:.3g} Hz")
@@ -210,8 +219,8 @@ def fit_block(frequency, response, band, orders=(1, 2, 3, 4, 5, 6, 7, 8), tolera
         error = float(np.max(np.abs(difference_response(b, a, frequency) - response)) / peak)
 
         # a fit that buys its match with gain between the band and the Nyquist frequency would ring
-        above = np.linspace(band[1], 0.5 / STEP, 50)
-        if np.max(np.abs(difference_response(b, a, above))) > 1.2 * peak:
+        above = np.linspace(band[1], NYQUIST, 50)
+        if np.max(np.abs(difference_response(b, a, above))) > RINGING * peak:
             continue
         if best is None or error < best[2]:
             best = (b, a, error)
@@ -220,6 +229,61 @@ def fit_block(frequency, response, band, orders=(1, 2, 3, 4, 5, 6, 7, 8), tolera
     if best is None:
         raise FitError("no order could be fitted")
     raise FitError(f"best fit is {best[2] * 100:.1f}% off over the band, over {tolerance * 100:.0f}%")
+
+
+def fit_cascade(frequency, first, second, first_filter, band, orders=ORDERS, tolerance=0.02):
+    """The second block's difference equation, fitted so that it behind the first block's fit
+    matches the measured cascade first x second.
+
+    This is what the model steps when the second block's only input is the first, so the
+    bounds hold on the cascade: the worst deviation over the band within tolerance of the
+    cascade's peak, and the stepped cascade nowhere above RINGING times that peak up to the
+    Nyquist frequency. The second block alone is free to rise where the first has little gain.
+    Returns (b, a, error) of the lowest order that meets both.
+    """
+    frequency = _finite("frequency", frequency)
+    first = _finite("first", first, complex)
+    second = _finite("second", second, complex)
+    if not len(frequency) == len(first) == len(second):
+        raise FitError(f"{len(frequency)} frequencies against {len(first)} and {len(second)} responses")
+    first_b = _finite("first block's b", first_filter[0])
+    first_a = _finite("first block's a", first_filter[1])
+    if band[1] >= NYQUIST:
+        raise FitError(f"the band ends at {band[1]:.3g} Hz, above the model's Nyquist frequency")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 10:
+        raise FitError(f"fewer than 10 points between {band[0]:.3g} and {band[1]:.3g} Hz")
+    frequency = frequency[inside]
+    cascade = first[inside] * second[inside]
+    peak = np.max(np.abs(cascade))
+    if not peak > 0:
+        raise FitError("the cascade's response is zero")
+    stepped_first = difference_response(first_b, first_a, frequency)
+    if np.min(np.abs(stepped_first)) < 1e-6 * np.max(np.abs(stepped_first)):
+        raise FitError("the first block's fit has a zero inside the band")
+
+    # weighted so that the fit's error is the cascade's, floored at a tenth of its peak
+    target = cascade / stepped_first
+    weight = np.abs(stepped_first) / np.maximum(np.abs(cascade), 0.1 * peak)
+    dense = np.linspace(0.0, NYQUIST, 2001)
+    dense_first = difference_response(first_b, first_a, dense)
+    best = None
+    for order in orders:
+        try:
+            poles, residues, direct = vector_fit(frequency, target, order, weight=weight)
+            b, a = to_difference(poles, residues, direct)
+        except (FitError, np.linalg.LinAlgError):
+            continue
+        error = float(np.max(np.abs(stepped_first * difference_response(b, a, frequency) - cascade)) / peak)
+        if np.max(np.abs(dense_first * difference_response(b, a, dense))) > RINGING * peak:
+            continue
+        if best is None or error < best[2]:
+            best = (b, a, error)
+        if error <= tolerance:
+            return best
+    if best is None:
+        raise FitError("no order could be fitted")
+    raise FitError(f"best fit is {best[2] * 100:.1f}% off the cascade over the band, over {tolerance * 100:.0f}%")
 
 
 # static transfer

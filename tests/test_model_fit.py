@@ -161,3 +161,115 @@ def test_coupling_time_constant_from_a_high_pass():
     assert fit.fit_coupling(frequency, gain) == pytest.approx(tau, rel=0.01)
     with pytest.raises(fit.FitError):
         fit.fit_coupling(frequency[150:], gain[150:])
+
+
+# a block behind another: the summer behind the tra
+
+CASCADE_BAND = (1e7, 8e10)
+CASCADE_FREQUENCY = np.geomspace(CASCADE_BAND[0], 1e11, 240)
+TRA = ([3.5], [1 / (2 * np.pi * 20e9) ** 2, 1 / (0.8 * 2 * np.pi * 20e9), 1.0])
+SUMMER_POLE = [1 / (2 * np.pi * 150e9), 1.0]
+SUMMER_DELAY = 1.25e-12
+
+
+def summer_response(gain, delay, frequency=CASCADE_FREQUENCY):
+    omega = 2 * np.pi * frequency
+    return gain * np.exp(-1j * omega * delay) / (1j * omega * SUMMER_POLE[0] + 1)
+
+
+def tra_fit():
+    _, response = signal.freqs(*TRA, 2 * np.pi * CASCADE_FREQUENCY)
+    b, a, _ = fit.fit_block(CASCADE_FREQUENCY, response, (1e7, 4e10))
+    return response, (b, a)
+
+
+def cascade_step(gain, delay, steps=300, oversample=20):
+    """The continuous tra and summer's response to a smooth step, at the model's steps."""
+    numerator = gain * np.polymul(TRA[0], [1.0])
+    denominator = np.polymul(TRA[1], SUMMER_POLE)
+    time = np.arange(steps * oversample) * STEP / oversample
+    drive = smooth_step(time, 100e-12)
+    _, response, _ = signal.lsim(signal.lti(numerator, denominator), drive, time)
+    return drive[::oversample], np.interp(time - delay, time, response)[::oversample]
+
+
+def test_summer_behind_the_tra_follows_the_stepped_cascade():
+    tra, tra_filter = tra_fit()
+    b, a, error = fit.fit_cascade(CASCADE_FREQUENCY, tra, summer_response(0.85, SUMMER_DELAY), tra_filter,
+                                  CASCADE_BAND)
+    assert error < 0.02
+    assert np.sum(b) / np.sum(a) == pytest.approx(0.85, rel=0.02)
+    drive, expected = cascade_step(0.85, SUMMER_DELAY)
+    stepped = fit.filter_steps(b, a, fit.filter_steps(*tra_filter, drive))
+    peak = np.max(np.abs(expected))
+    assert np.max(np.abs(stepped - expected)) < 0.02 * peak
+
+    # twice the delay or twice the gain is told apart
+    _, late = cascade_step(0.85, 2 * SUMMER_DELAY)
+    assert np.max(np.abs(stepped - late)) > 0.05 * peak
+    _, doubled = cascade_step(1.7, SUMMER_DELAY)
+    assert np.max(np.abs(stepped - doubled)) > 0.5 * peak
+
+
+def test_inverting_summer_keeps_its_sign_on_the_cascade():
+    tra, tra_filter = tra_fit()
+    b, a, error = fit.fit_cascade(CASCADE_FREQUENCY, tra, summer_response(-0.85, SUMMER_DELAY), tra_filter,
+                                  CASCADE_BAND)
+    assert error < 0.02
+    assert np.sum(b) / np.sum(a) == pytest.approx(-0.85, rel=0.02)
+    drive, expected = cascade_step(-0.85, SUMMER_DELAY)
+    stepped = fit.filter_steps(b, a, fit.filter_steps(*tra_filter, drive))
+    assert stepped[-1] == pytest.approx(-0.85 * 3.5, rel=0.02)
+    assert np.max(np.abs(stepped - expected)) < 0.02 * np.max(np.abs(expected))
+
+
+def test_cascade_error_is_the_worst_over_the_band_wherever_it_lies():
+    tra, tra_filter = tra_fit()
+    summer = summer_response(0.85, SUMMER_DELAY)
+    inside = CASCADE_FREQUENCY <= CASCADE_BAND[1]
+    errors = []
+    for where in (1e8, 6e10):
+        # a narrow notch that no low order follows, once near the bottom and once near the top
+        notch = 1 - 0.5 * np.exp(-0.5 * (np.log(CASCADE_FREQUENCY / where) / 0.02) ** 2)
+        with pytest.raises(fit.FitError):
+            fit.fit_cascade(CASCADE_FREQUENCY, tra, summer * notch, tra_filter, CASCADE_BAND, orders=(1, 2))
+        b, a, error = fit.fit_cascade(CASCADE_FREQUENCY, tra, summer * notch, tra_filter, CASCADE_BAND,
+                                      orders=(1, 2), tolerance=1.0)
+        cascade = (tra * summer * notch)[inside]
+        stepped = (fit.difference_response(*tra_filter, CASCADE_FREQUENCY[inside])
+                   * fit.difference_response(b, a, CASCADE_FREQUENCY[inside]))
+        assert error == pytest.approx(np.max(np.abs(stepped - cascade)) / np.max(np.abs(cascade)), rel=1e-9)
+        errors.append(error)
+    # the notch counts by the cascade's level there, which the tra brings down at 60 GHz
+    assert errors[0] > 0.3 and 0.02 < errors[1] < 0.1
+
+
+def test_cascade_that_rings_above_the_band_is_refused():
+    # a first block whose stepped filter peaks at 90 GHz, above the band that the fit sees
+    angle = 2 * np.pi * 90e9 * STEP
+    a = np.array([1.0, -2 * 0.97 * np.cos(angle), 0.97 ** 2])
+    b = np.array([np.sum(a)])
+    frequency = np.geomspace(1e7, 4e10, 120)
+    first = fit.difference_response(b, a, frequency)
+    with pytest.raises(fit.FitError):
+        fit.fit_cascade(frequency, first, summer_response(0.85, SUMMER_DELAY, frequency), (b, a), (1e7, 4e10))
+
+
+def test_cascade_refuses_garbled_or_missing_input():
+    tra, tra_filter = tra_fit()
+    summer = summer_response(0.85, SUMMER_DELAY)
+    with pytest.raises(fit.FitError):
+        fit.fit_cascade(CASCADE_FREQUENCY, tra, np.where(CASCADE_FREQUENCY > 1e9, np.nan, summer), tra_filter,
+                        CASCADE_BAND)
+    with pytest.raises(fit.FitError):
+        fit.fit_cascade(CASCADE_FREQUENCY, tra, summer[:-1], tra_filter, CASCADE_BAND)
+    with pytest.raises(fit.FitError):
+        fit.fit_cascade(CASCADE_FREQUENCY, tra, summer, (tra_filter[0], []), CASCADE_BAND)
+    with pytest.raises(fit.FitError):
+        fit.fit_cascade(CASCADE_FREQUENCY, tra, summer, (tra_filter[0] * np.nan, tra_filter[1]), CASCADE_BAND)
+    with pytest.raises(fit.FitError):
+        fit.fit_cascade(CASCADE_FREQUENCY, tra, np.zeros(len(summer)), tra_filter, CASCADE_BAND)
+    with pytest.raises(fit.FitError):
+        fit.fit_cascade(CASCADE_FREQUENCY, tra, summer, tra_filter, (1e7, 1.1e11))
+    with pytest.raises(fit.FitError):
+        fit.fit_cascade(CASCADE_FREQUENCY[:5], tra[:5], summer[:5], tra_filter, CASCADE_BAND)

@@ -17,7 +17,11 @@ Each block is one file and steps as a difference equation. The equation is the f
 | rx_demux.sv | 1:4 demux | 4-flop chain on the path clock, register on the divided clock |
 | rx_model.sv | the lane | transmitter strobe, clocks, both paths and the divider |
 
-Linear blocks are fitted in the z domain at the model step, so the difference equation matches the block's measured response at every frequency of the fit (10 MHz to 40 GHz), which is what a band-limited input needs. The characteriser raises the order until the worst error over the band is within 2% of the peak. Each block's compression comes first: its measured DC transfer T, divided by the filter's DC gain H(1), so that the whole block reproduces T at DC and its small-signal response elsewhere. A tanh fitted to the summer's DC transfer missed the small-signal gain by 7% and the eye height by the same, because the summer stays linear further and then limits harder than a tanh.
+Linear blocks are fitted in the z domain at the model step, so the difference equation matches the block's measured response at every frequency of the fit, which is what a band-limited input needs. The characteriser raises the order until the worst error over the band is within 2% of the peak and the stepped response stays below 1.2 times the peak up to the model's Nyquist frequency (102.4 GHz). The CTLE codes and the tra are judged on their own from 10 MHz to 40 GHz.
+
+The summer is judged differently, because its only input is the tra. Its filter is fitted behind the tra's fit, and both bounds apply to the cascade that the model steps, with the error taken from 10 MHz to 80 GHz. On its own the summer is nearly flat and lags 18 degrees at 40 GHz, a quarter of a model step. No low order follows that lag within 2%, and the orders that do rise above the band. On the cascade neither counts for much, because the tra is down to about a sixth of its DC gain at 40 GHz. The error band stops at 80 GHz because a difference equation with real coefficients is almost real near the Nyquist frequency, while the cascade at 100 GHz is still 5% of its peak at a phase of 76 degrees (tt). With the band taken to 100 GHz no order from 1 to 8 meets both bounds at tt. The sweep goes on to 100 GHz, and the log gives the cascade's deviation there, which is not judged.
+
+Each block's compression comes first: its measured DC transfer T, divided by the filter's DC gain H(1), so that the whole block reproduces T at DC and its small-signal response elsewhere. A tanh fitted to the summer's DC transfer missed the small-signal gain by 7% and the eye height by the same, because the summer stays linear further and then limits harder than a tanh.
 
 Every clock comes from the step counter. A transmitted bit is taken half-way through its strobe period and leaves at the next strobe. CK reaches the slicers `clk_buf_delay` after the bench clock crosses mid-rail at `phase_steps` (modulo 32), and each slicer samples its summer `slicer_aperture` later, by linear interpolation between steps. The demultiplexers run on a frame of 128 steps from the first even clock edge: the even chain shifts on CK, the odd chain on CKB, the even register loads on the first CKB edge of the frame and the odd register on the next CK edge, where clk_div falls. The word order is then the datasheet's, and d and e change at least 78 ps away from the rising edge of clk_div.
 
@@ -59,7 +63,7 @@ Every value is in SI units. Arrays are written `name[index]`, and the CTLE's per
 | planted_fe_offset | V | front-end offset planted for tests, 0 | |
 | summer_dc_start, summer_dc_step, summer_dc_length, summer_dc[k] | V | DC transfer of the summer | the same sweep, the summer driven by the tra and loaded by its slicers |
 | summer_offset | V | offset at the summer output | same |
-| summer_order, summer_b[i], summer_a[i] | | difference equation of the summer | AC of the whole chain, summer loaded by its two slicers |
+| summer_order, summer_b[i], summer_a[i] | | difference equation of the summer, fitted behind the tra's on their cascade | AC of the whole chain, summer loaded by its two slicers |
 | tap_step | V | tap per code, positive when tapp high lowers the output | DC at codes 0 and 63 with tapp high and low, half the difference |
 | tap_shape_start, tap_shape_step, tap_shape_length, tap_rise[k], tap_fall[k] | s, s, | the tap's step at the summer output from 0 to 1, against time from the latch output's mid-rail crossing, rising and falling | transient of a summer whose tap gates a real slicer's latch drives |
 | slicer_offset, trim_step, dlev_step | V | threshold = offset + trim_step x trim + dlev_step x dlev, each with its sign | three slicers (trim 31, trim -32, dlev 63) searched in three transient rounds of 8 levels from +/-0.3 V |
