@@ -31,3 +31,27 @@ def test_zero_crossing_of_a_shifted_limiter():
 def test_zero_crossing_refuses_a_sweep_that_misses_zero_or_falls(y):
     with pytest.raises(characterise.CharacteriseError):
         characterise.zero_crossing(np.linspace(-0.07, 0.07, 29), y)
+
+
+def chain_grid(start, stop):
+    """Points of an ngspice decade sweep at 30 a decade, spread evenly between its ends."""
+    count = int(round(np.log10(stop / start) * 30))
+    return start * (stop / start) ** (np.arange(count + 1) / count)
+
+
+def test_code_band_finds_the_fitted_band_in_the_chain_sweep():
+    chain = chain_grid(1e3, characterise.AC_STOP)
+    codes = chain_grid(characterise.AC_START, characterise.CODE_STOP)
+    band = characterise.code_band(chain, codes)
+    assert np.count_nonzero(band) == len(codes) == 109
+    assert chain[band][0] == pytest.approx(1e7) and chain[band][-1] == pytest.approx(10 ** 10.6)
+
+
+@pytest.mark.parametrize("codes", [
+    chain_grid(1e7, 4.2e10),
+    chain_grid(1e7, 10 ** 10.6)[:-1],
+    chain_grid(1e7, 10 ** 10.6) * 1.001,
+])
+def test_code_band_refuses_a_sweep_off_the_chain_grid(codes):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.code_band(chain_grid(1e3, characterise.AC_STOP), codes)
