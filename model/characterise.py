@@ -383,8 +383,8 @@ def cascade_or_fail(frequency, tra, summer, tra_filter, log):
     dense = np.linspace(0.0, fit.NYQUIST, 2001)
     rise = float(np.max(np.abs(fit.difference_response(b, a, dense))) / abs(gain))
 
-    # The summer alone has a 2% bound only on the cascade: near 40 GHz it lags by about a quarter
-    # of a model step, which low orders cannot follow, while the tra there has a sixth of its gain.
+    # The summer is judged on the cascade alone. Near 40 GHz it lags by about a quarter of a model
+    # step, which low orders cannot follow, and the tra there has a sixth of its gain.
     log(f"summer: order {len(a) - 1}, worst error on the tra and summer cascade {error * 100:.2f}% of its peak "
         f"up to {CASCADE_STOP / 1e9:.0f} GHz ({beyond * 100:.2f}% from there to {AC_STOP / 1e9:.0f} GHz, "
         f"not judged), DC gain {20 * math.log10(abs(gain)):.2f} dB, its own gain up to "
