@@ -79,8 +79,11 @@ SEARCHES = [
 
 # timing run: overdrives for the clock to latch output, the aperture sweep and the tap under test
 OVERDRIVES = (0.02, 0.1)
-OVERDRIVE_CYCLES = 6
-APERTURE_OFFSETS = np.arange(8e-12, 53e-12, 4e-12)
+OVERDRIVE_CYCLES = 4
+# The slicer turns from the new level to the old between 19 ps (ff_cold) and 31 ps (ss_hot) after
+# the source's clock edge, and each latch output repeats to 0.01 ps from one pair of cycles to the
+# next, so the sweep covers 12 to 40 ps and the odd path needs two cycles of each direction.
+APERTURE_OFFSETS = np.arange(12e-12, 41e-12, 4e-12)
 APERTURE_LEVEL = 0.06
 TIMING_TAP_CODE = 16
 TAP_LEAD = 15e-12
