@@ -10,7 +10,10 @@ With every wire load doubled, the characteriser stopped at ss_cold with "summer:
 |---|---|---|---|
 | tt | 1 | 1.47% | 17.5% |
 | ss_hot | 1 | 1.66% | 9.3% |
+| ss_cold | 1 | 1.81% | 11.3% |
+| ff_hot | 1 | 1.42% | 36.8% |
+| ff_cold | 2 | 1.88% | 12.0% |
 | ss_cold, wires doubled | 2 | 1.20% | 2.5% |
 | ss_hot, 74 mV on the tra's input device | 1 | 1.45% | 8.5% |
 
-The summer's own filter now rises by up to 2.6 times its DC gain near the Nyquist frequency (tt), where the tra has almost no gain. We check large-signal agreement with the transistors through the lane's height_error_pct and width_error_pct.
+Should the lowest order miss at some corner, the next ones have room, for example order 3 is 1.42% off at ff_cold. The summer's own filter now rises by up to 5.8 times its DC gain near the Nyquist frequency (ff_hot), where the tra has almost no gain. We check large-signal agreement with the transistors through the lane's height_error_pct and width_error_pct.
