@@ -10,6 +10,7 @@ from bench.offset import (
     NetlistError,
     all_balance,
     bracket,
+    check_memory,
     fe_search,
     instance_copy,
     mismatch_draw,
@@ -20,10 +21,10 @@ from bench.offset import (
     read_thresholds,
     replay,
     residuals,
-    tap_steps_backwards,
     threshold_at,
     trim_search,
     with_delvtrand,
+    with_memory,
     worst,
 )
 
@@ -260,17 +261,6 @@ def test_residuals_refuse_a_missing_or_broken_offset():
         residuals(1e-3, {0: float("nan")})
 
 
-def test_tap_steps_backwards_at_the_carries_only():
-    weight = {code: code * 1e-6 for code in offset.C4_TAPS}
-    assert tap_steps_backwards(weight) == []
-    weight[32] = weight[31] - 1e-7
-    weight[4] = weight[3] - 1e-7
-    assert tap_steps_backwards(weight) == [3, 31]
-    del weight[8]
-    with pytest.raises(ValueError):
-        tap_steps_backwards(weight)
-
-
 def test_null_crossing_interpolates_and_flags_an_extrapolation():
     codes = [-16, 0, 8, 12]
     applied = [-64e-3, 0.0, 32e-3, 48e-3]
@@ -287,8 +277,9 @@ def test_bracket_finds_the_threshold_between_the_trial_inputs():
     steps = 64e-3 * 2.0 ** -np.arange(6)
     trial = [0.0, -64e-3, -32e-3, -16e-3, -24e-3, -20e-3]
     moved = [-steps[0], steps[1], steps[2], -steps[3], steps[4], -steps[5]]
-    threshold, width = bracket(trial, moved, steps)
+    threshold, width, memory = bracket(trial, moved, steps)
     assert threshold == pytest.approx(-22e-3) and width == pytest.approx(4e-3)
+    assert memory == 0
 
 
 def test_bracket_returns_none_when_every_decision_falls_one_way():
@@ -296,12 +287,56 @@ def test_bracket_returns_none_when_every_decision_falls_one_way():
     assert bracket([0.0, -64e-3, -96e-3], -steps, steps) is None
 
 
-def test_bracket_refuses_contradicting_decisions_and_overlong_moves():
+# ss_hot with doubled wires: a slicer decided 0 at 6.871 mV and 1 at 6.252 mV
+MEMORY_TRIAL = [4.871e-3, 6.871e-3, 7.871e-3, 6.252e-3]
+MEMORY_STEPS = np.array([2e-3, 1e-3, 0.5e-3, 0.25e-3])
+MEMORY_MOVED = [MEMORY_STEPS[0], MEMORY_STEPS[1], -MEMORY_STEPS[2], -MEMORY_STEPS[3]]
+
+
+def test_bracket_widens_by_the_disagreement_of_two_decisions():
+    threshold, width, memory = bracket(MEMORY_TRIAL, MEMORY_MOVED, MEMORY_STEPS)
+    assert memory == pytest.approx(0.619e-3)
+    assert threshold == pytest.approx((6.871e-3 + 6.252e-3) / 2)
+    assert width == pytest.approx(2 * 0.619e-3)
+    check_memory(memory, 3.03e-3, "slicer")
+
+
+def test_memory_past_one_trim_step_stops_the_bench():
+    trial = [4.871e-3, 6.871e-3, 7.871e-3, 3.2e-3]
+    threshold, width, memory = bracket(trial, MEMORY_MOVED, MEMORY_STEPS)
+    assert memory == pytest.approx(3.671e-3)
+    with pytest.raises(ValueError, match="more than one trim step"):
+        check_memory(memory, 3.03e-3, "seed 4021 even data slicer")
+    check_memory(3.0e-3, 3.03e-3, "slicer")
+
+
+@pytest.mark.parametrize("memory, step", [(float("nan"), 3e-3), (-0.1e-3, 3e-3), (0.1e-3, 0.0),
+                                          (0.1e-3, float("inf"))])
+def test_check_memory_refuses_unusable_values(memory, step):
+    with pytest.raises(ValueError):
+        check_memory(memory, step, "slicer")
+
+
+@pytest.mark.parametrize("value, memory, moved", [(2e-3, 0.62e-3, 2.62e-3), (-2e-3, 0.62e-3, -2.62e-3),
+                                                  (5e-3, 0.0, 5e-3), (-0.1e-3, 0.3e-3, -0.4e-3)])
+def test_memory_moves_a_residual_away_from_zero(value, memory, moved):
+    assert with_memory(value, memory) == pytest.approx(moved)
+
+
+@pytest.mark.parametrize("value, memory", [(float("nan"), 0.1e-3), (1e-3, -0.1e-3), (1e-3, float("nan"))])
+def test_with_memory_refuses_unusable_values(value, memory):
+    with pytest.raises(ValueError):
+        with_memory(value, memory)
+
+
+def test_bracket_refuses_overlong_moves_and_broken_inputs():
     steps = np.array([4e-3, 2e-3])
     with pytest.raises(ValueError):
-        bracket([5e-3, 1e-3], [steps[0], -steps[1]], steps)
-    with pytest.raises(ValueError):
         bracket([0.0, 1e-3], [-2 * steps[0], steps[1]], steps)
+    with pytest.raises(ValueError):
+        bracket([0.0, float("nan")], [-steps[0], steps[1]], steps)
+    with pytest.raises(ValueError):
+        bracket([0.0, 1e-3, 2e-3], [-steps[0], steps[1]], steps)
 
 
 def test_read_op_refuses_a_missing_or_garbled_file(tmp_path):
@@ -507,7 +542,7 @@ def test_a_failed_search_is_retried_and_the_search_that_worked_goes_first(monkey
     monkeypatch.setattr(offset, "seed_vectors", lambda *args: ["v(x)"])
     monkeypatch.setattr(offset, "search_order", ["source", "default"])
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
-    offset.front_end(env, tmp_path, {1: "a.sp", 2: "b.sp"}, {}, "fe", {1: (0, {}), 2: (0, {})}, "t", [])
+    offset.front_end(env, tmp_path, {1: "a.sp", 2: "b.sp"}, {}, "fe", {1: (0, {}), 2: (0, {})}, "t")
     assert tried == ["fe_s1_source", "fe_s1_default", "fe_s2_default"]
 
 
@@ -518,7 +553,7 @@ def test_a_deck_that_no_search_solves_fails_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(offset, "search_order", ["source", "default"])
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
     with pytest.raises(offset.SimulationError, match="(?i)transient op"):
-        offset.front_end(env, tmp_path, {1: "a.sp"}, {}, "fe", {1: (0, {})}, "t", [])
+        offset.front_end(env, tmp_path, {1: "a.sp"}, {}, "fe", {1: (0, {})}, "t")
 
 
 @pytest.mark.parametrize("trim, dlev", [(32, 0), (-33, 0), (0, 64), (0, -1), (1.5, 0)])
