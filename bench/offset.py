@@ -557,10 +557,10 @@ MAX_STEP = 5e-12
 MAX_STEP_SAFE = 3e-12
 
 # The threshold moves by up to 4 mV between a 2 ps and a 0.25 ps step, and the error sits in
-# the first 15 ps of each evaluation at tt and the first 25 ps at ss_cold. A 280 GHz burst on
-# a dummy capacitor holds the step near 0.45 ps there, so the rest of the period can run at 5 ps.
+# the first 15 ps of each evaluation at tt and the first 25 ps at ss_cold. A 200 GHz burst on
+# a dummy capacitor holds the step near 0.65 ps there, so the rest of the period can run at 5 ps.
 # A deck whose step collapses at a clock edge under the 5 ps limit is run again at 3 ps.
-FINE_STEP = 0.5e-12
+FINE_STEP = 0.7e-12
 FINE_SPAN = 25e-12
 BURST_OMEGA = 0.88 / FINE_STEP
 
@@ -570,13 +570,23 @@ SUMMER_LOAD = "3.5f"
 TAP_LOAD = "1f"
 FLOP_D = "0.25f"
 
-# First a search from zero over +/-64 mV to 2 mV at trim 0, then one at each trim code the
-# emulated search ends on, from its predicted threshold over +/-8 mV to 1 mV, or +/-4 mV to
-# 0.5 mV once a nearby code is measured. A threshold outside its search gets one 16 times as
-# wide with four more decisions.
+# Searches in the order they are tried, each on the slicers that the one before missed. At
+# trim 0 a search from zero over +/-30 mV to 2 mV comes first, then +/-62 mV to the same 2 mV.
+# At the code the emulated search first ends on, a search from the predicted threshold over
+# +/-3 mV to 1 mV comes first, then +/-7 mV to 1 mV. Further codes are searched over
+# +/-3.5 mV to 0.5 mV. Within its range the shorter search tries the longer one's inputs less
+# its second, so both bracket the same threshold. The last search of each is 16 times as wide
+# with four more decisions.
+def wider(search):
+    return {"decisions": search["decisions"] + 4, "step": 16 * search["step"]}
+
+
 COARSE = {"decisions": 6, "step": 0.032}
 FINE = {"decisions": 4, "step": 0.004}
 CLOSE = {"decisions": 4, "step": 0.002}
+TRIM_ZERO = ({"decisions": 5, "step": 0.016}, COARSE, wider(COARSE))
+FIRST_CODE = ({"decisions": 3, "step": 0.002}, FINE, wider(FINE))
+FURTHER_CODES = (CLOSE, wider(CLOSE))
 
 # Slicers decide at different instants, and a deck's step is the least any of them needs, so
 # 123 slicers in one transient cost three times as much each as groups of four.
@@ -591,7 +601,7 @@ def edge_times(count):
 
 
 def window_ends(count):
-    """End of each decision's integrator window, after its falling ramp."""
+    """Time after each decision's window at which its integrator has finished moving."""
     lengths = np.full(count, WINDOW)
     lengths[-1] = LAST_WINDOW
     return edge_times(count) + WINDOW_START + lengths + 2 * WINDOW_EDGE
@@ -603,10 +613,9 @@ def window_pwl(count):
     for k, (edge, end) in enumerate(zip(edge_times(count), window_ends(count))):
         start = edge + WINDOW_START
         length = end - start - 2 * WINDOW_EDGE
-        # as far as a full window moves, whose ramps add 4% to the step
-        rate = 2.0 ** -k / WINDOW * (WINDOW + WINDOW_EDGE) / (length + WINDOW_EDGE)
+        rate = 2.0 ** -k / length
         points += [(start, 0.0), (start + WINDOW_EDGE, rate),
-                   (start + length + WINDOW_EDGE, rate), (end, 0.0)]
+                   (start + length, rate), (start + length + WINDOW_EDGE, 0.0)]
     return " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
 
 
@@ -769,20 +778,25 @@ def search_group(env, workdir, library, entries, search, tag):
     return found
 
 
-def thresholds(env, workdir, library, entries, search, tag):
-    """Thresholds of the entries; any outside the search get one 16 times as wide."""
+def thresholds(env, workdir, library, entries, searches, tag):
+    """Thresholds of the entries, each search in turn on the slicers the one before missed."""
     start = spice_cpu()
-    entries = [dict(entry, step=search["step"]) for entry in entries]
-    found = search_group(env, workdir, library, entries, search, tag)
-    outside = [k for k, result in enumerate(found) if result is None]
-    if outside:
-        wide = {"decisions": search["decisions"] + 4, "step": 16 * search["step"]}
-        retry = [dict(entries[k], step=wide["step"]) for k in outside]
-        for k, result in zip(outside, search_group(env, workdir, library, retry, wide, f"{tag}_wide")):
-            if result is None:
-                raise SimulationError(f"{entries[k]['label']}: threshold beyond +/-{2 * wide['step']:.3f} V")
+    found = [None] * len(entries)
+    missed = list(range(len(entries)))
+    retried = []
+    for index, search in enumerate(searches):
+        group = [dict(entries[k], step=search["step"]) for k in missed]
+        part = tag if index == 0 else f"{tag}_retry{index}"
+        for k, result in zip(missed, search_group(env, workdir, library, group, search, part)):
             found[k] = result
-    print(f"offset: {tag}, {len(entries)} slicers ({len(outside)} searched again wider), "
+        missed = [k for k in missed if found[k] is None]
+        retried.append(len(missed))
+        if not missed:
+            break
+    if missed:
+        raise SimulationError(f"{entries[missed[0]]['label']}: threshold beyond "
+                              f"+/-{2 * searches[-1]['step']:.3f} V")
+    print(f"offset: {tag}, {len(entries)} slicers ({' then '.join(map(str, retried[:-1])) or 0} searched again), "
           f"took {spice_cpu() - start:.1f} CPU s", flush=True)
     return found
 
@@ -851,7 +865,7 @@ def main():
                     start=0.0) for s in slicers]
     nominal = [dict(label=f"slicer with no mismatch at trim {code}", seed=None, strongarm="strongarm",
                     latch="sr_latch", trim=code, cm=common_mode, start=0.0) for code in (CODE_LOW, 0, CODE_HIGH)]
-    found = thresholds(env, workdir, library, entries + nominal, COARSE, "thresholds_trim0")
+    found = thresholds(env, workdir, library, entries + nominal, TRIM_ZERO, "thresholds_trim0")
     threshold_zero = {s: found[k][0] for k, s in enumerate(slicers)}
     trim_low, trim_middle, trim_high = (result[0] for result in found[len(slicers):])
     slope = (trim_high - trim_low) / (CODE_HIGH - CODE_LOW)
@@ -917,7 +931,7 @@ def main():
                         cm=summer(s[0], fe_code[s[0]], s[1])[1],
                         start=threshold_at(code, measured[s], slope, (0, threshold_zero[s])))
                    for s, code in wanted.items()]
-        search = FINE if round_index == 0 else CLOSE
+        search = FIRST_CODE if round_index == 0 else FURTHER_CODES
         found = thresholds(env, workdir, library, entries, search, f"thresholds_round{round_index + 1}")
         for (s, code), result in zip(wanted.items(), found):
             check_memory(result[2], slope, slicer_label(*s))

@@ -567,3 +567,65 @@ def test_slicer_code_pins_put_each_complement_after_its_code_in_either_order_of_
                                                      + ["0"] + ["vdd"] * 5 + ["vdd"] + ["0"] * 5)
     assert offset.slicer_code_pins(-2, 1).split() == (["0"] + ["vdd"] * 5 + ["vdd"] + ["0"] * 5
                                                      + ["vdd"] + ["0"] * 5 + ["0"] + ["vdd"] * 5)
+
+
+# shorter searches against the longer ones they stand in for
+
+def ideal_search(threshold, start, search):
+    """Bracket of a slicer with no noise or memory."""
+    steps = search["step"] * 2.0 ** -np.arange(search["decisions"])
+    trial, moved = [], []
+    level = start
+    for step in steps:
+        move = -step if level > threshold else step
+        trial.append(level)
+        moved.append(move)
+        level += move
+    return bracket(trial, moved, steps)
+
+
+@pytest.mark.parametrize("first, longer, start, reach", [
+    (offset.TRIM_ZERO[0], offset.COARSE, 0.0, 30e-3),
+    (offset.FIRST_CODE[0], offset.FINE, 5e-3, 3e-3),
+])
+def test_a_shorter_search_brackets_what_the_longer_one_does(first, longer, start, reach):
+    # off the grid of trial inputs, where a tie would fall either way
+    for threshold in start + np.linspace(-reach, reach, 97)[1:-1] + 0.0123e-3:
+        short, long = ideal_search(threshold, start, first), ideal_search(threshold, start, longer)
+        assert short == pytest.approx(long, abs=1e-9)
+    assert ideal_search(start + reach + 0.1e-3, start, first) is None
+    assert ideal_search(start - reach - 0.1e-3, start, first) is None
+
+
+def test_every_search_list_ends_on_one_16_times_as_wide():
+    for searches in (offset.TRIM_ZERO, offset.FIRST_CODE, offset.FURTHER_CODES):
+        assert searches[-1]["step"] == 16 * searches[-2]["step"]
+        assert searches[-1]["decisions"] == searches[-2]["decisions"] + 4
+
+
+def test_each_search_runs_on_the_slicers_the_one_before_missed(monkeypatch, tmp_path):
+    calls = []
+
+    def search_group(env, workdir, library, group, search, tag):
+        calls.append((tag, [entry["label"] for entry in group]))
+        return [(entry["at"], 0.0, 0.0) if abs(entry["at"]) < 2 * search["step"] else None for entry in group]
+
+    monkeypatch.setattr(offset, "search_group", search_group)
+    entries = [dict(label="a", at=1e-3), dict(label="b", at=40e-3), dict(label="c", at=-0.2)]
+    found = offset.thresholds(None, tmp_path, {}, entries, offset.TRIM_ZERO, "t")
+    assert [result[0] for result in found] == [1e-3, 40e-3, -0.2]
+    assert calls == [("t", ["a", "b", "c"]), ("t_retry1", ["b", "c"]), ("t_retry2", ["c"])]
+    with pytest.raises(SimulationError, match="beyond"):
+        offset.thresholds(None, tmp_path, {}, [dict(label="d", at=2.0)], offset.TRIM_ZERO, "t")
+
+
+def test_each_window_moves_the_integrator_by_its_own_step():
+    decisions = 4
+    values = np.array(offset.window_pwl(decisions).split(), dtype=float)
+    t, rate = values[0::2], values[1::2]
+    starts = offset.edge_times(decisions) + offset.WINDOW_START
+    ends = offset.window_ends(decisions)
+    for k in range(decisions):
+        inside = (t >= starts[k]) & (t <= ends[k])
+        assert np.trapezoid(rate[inside], t[inside]) == pytest.approx(2.0 ** -k, rel=1e-6)
+    assert ends[-1] - starts[-1] < ends[0] - starts[0]
