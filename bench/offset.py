@@ -570,22 +570,22 @@ SUMMER_LOAD = "3.5f"
 TAP_LOAD = "1f"
 FLOP_D = "0.25f"
 
-# Searches in the order they are tried, each on the slicers that the one before missed. At
-# trim 0 a search from zero over +/-30 mV to 2 mV comes first, then +/-62 mV to the same 2 mV.
-# At the code the emulated search first ends on, a search from the predicted threshold over
-# +/-3 mV to 1 mV comes first, then +/-7 mV to 1 mV. Further codes are searched over
-# +/-3.5 mV to 0.5 mV. Within its range the shorter search tries the longer one's inputs less
-# its second, so both bracket the same threshold. The last search of each is 16 times as wide
-# with four more decisions.
 def wider(search):
     return {"decisions": search["decisions"] + 4, "step": 16 * search["step"]}
 
 
+# Searches in the order they are tried, each on the slicers that the one before missed. At
+# trim 0 a search from zero over +/-30 mV to 2 mV comes first, then +/-62 mV to the same 2 mV.
+# Within its range the shorter search tries the longer one's inputs less its second, so both
+# bracket the same threshold unless the slicer's memory tips a decision. At the code the
+# emulated search first ends on, the search runs from the predicted threshold over +/-7 mV to
+# 1 mV, and further codes over +/-3.5 mV to 0.5 mV. The last search of each is 16 times as wide
+# with four more decisions.
 COARSE = {"decisions": 6, "step": 0.032}
 FINE = {"decisions": 4, "step": 0.004}
 CLOSE = {"decisions": 4, "step": 0.002}
 TRIM_ZERO = ({"decisions": 5, "step": 0.016}, COARSE, wider(COARSE))
-FIRST_CODE = ({"decisions": 3, "step": 0.002}, FINE, wider(FINE))
+FIRST_CODE = (FINE, wider(FINE))
 FURTHER_CODES = (CLOSE, wider(CLOSE))
 
 # Slicers decide at different instants, and a deck's step is the least any of them needs, so

@@ -584,11 +584,9 @@ def ideal_search(threshold, start, search):
     return bracket(trial, moved, steps)
 
 
-@pytest.mark.parametrize("first, longer, start, reach", [
-    (offset.TRIM_ZERO[0], offset.COARSE, 0.0, 30e-3),
-    (offset.FIRST_CODE[0], offset.FINE, 5e-3, 3e-3),
-])
-def test_a_shorter_search_brackets_what_the_longer_one_does(first, longer, start, reach):
+@pytest.mark.parametrize("start", [0.0, 7e-3])
+def test_the_short_trim_zero_search_brackets_what_the_long_one_does(start):
+    first, longer, reach = offset.TRIM_ZERO[0], offset.TRIM_ZERO[1], 30e-3
     # off the grid of trial inputs, where a tie would fall either way
     for threshold in start + np.linspace(-reach, reach, 97)[1:-1] + 0.0123e-3:
         short, long = ideal_search(threshold, start, first), ideal_search(threshold, start, longer)
