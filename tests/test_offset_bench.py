@@ -627,3 +627,33 @@ def test_each_window_moves_the_integrator_by_its_own_step():
         inside = (t >= starts[k]) & (t <= ends[k])
         assert np.trapezoid(rate[inside], t[inside]) == pytest.approx(2.0 ** -k, rel=1e-6)
     assert ends[-1] - starts[-1] < ends[0] - starts[0]
+
+
+def test_a_deck_whose_step_collapses_is_run_again_at_the_safe_step(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, workdir, name):
+        decks.append((name, re.search(r"^\.tran \S+ \S+ 0 (\S+)$", text, re.M).group(1)))
+        if len(decks) == 1:
+            (workdir / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5.2e-11\n")
+            raise SimulationError(f"{name}: ngspice exit code 1")
+        return ""
+
+    monkeypatch.setattr(offset, "run", run)
+    monkeypatch.setattr(offset, "slicer_deck", lambda *args: ".tran 1p 1n 0 {:.3e}\n".format(
+        args[5] if len(args) > 5 else offset.MAX_STEP))
+    monkeypatch.setattr(offset, "read_thresholds", lambda path, group, decisions: [(path.name, 0.0, 0.0)] * len(group))
+    found = offset.search_group(None, tmp_path, {}, [dict(label="a")], offset.FINE, "t")
+    assert decks == [("t_0", "5.000e-12"), ("t_0_safe", "3.000e-12")]
+    assert found == [("t_0_safe.txt", 0.0, 0.0)]
+
+
+def test_a_deck_that_fails_otherwise_fails_the_bench(monkeypatch, tmp_path):
+    def run(text, workdir, name):
+        (workdir / f"{name}.log").write_text("Error: unknown subckt: strongarm\n")
+        raise SimulationError(f"{name}: unknown subckt")
+
+    monkeypatch.setattr(offset, "run", run)
+    monkeypatch.setattr(offset, "slicer_deck", lambda *args: "")
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        offset.search_group(None, tmp_path, {}, [dict(label="a")], offset.FINE, "t")

@@ -1,6 +1,6 @@
 # Offset bench
 
-The offset bench (`bench/offset.py`, row offset_residual) calibrates 30 mismatched copies of the lane from the CTLE input to the slicer latches the way offset_cal does, at every corner in CI,, and reports the offset left at each slicer input. Every device of the bias cell, both CTLE stages, the TRA with its offset DAC, both summers, the four StrongARM slicers and their latches gets its own delvtrand, drawn from a normal distribution of 10 mV sigma (`.param mismatch_sigma=10m` in each seed's library). A draw is seeded from the seed number and the device's hierarchical name (`xodd.xerror.nauxp`), so adding a device leaves every other draw where it was. The bench reads the cells from the netlist signoff hands it and writes a renamed copy of each cell for every instance of every seed.
+The offset bench (`bench/offset.py`, row offset_residual) calibrates 30 mismatched copies of the lane from the CTLE input to the slicer latches the way offset_cal does, at every corner in CI, and reports the offset left at each slicer input. Every device of the bias cell, both CTLE stages, the TRA with its offset DAC, both summers, the four StrongARM slicers and their latches gets its own delvtrand, drawn from a normal distribution of 10 mV sigma (`.param mismatch_sigma=10m` in each seed's library). A draw is seeded from the seed number and the device's hierarchical name (`xodd.xerror.nauxp`), so adding a device leaves every other draw where it was. The bench reads the cells from the netlist signoff hands it and writes a renamed copy of each cell for every instance of every seed.
 
 ## Method
 
@@ -10,20 +10,26 @@ A slicer's threshold is measured in one short transient. The slicer and its sr_l
 
 | Search | Start | First step | Decisions | Bracket |
 |---|---|---|---|---|
-| trim 0 | 0 | 32 mV | 6 | 2 mV |
+| trim 0 | 0 | 16 mV | 5 | 2 mV |
+| trim 0, outside +/-30 mV | 0 | 32 mV | 6 | 2 mV |
 | first code of a trim search | predicted threshold | 4 mV | 4 | 1 mV |
 | further codes | interpolated threshold | 2 mV | 4 | 0.5 mV |
 
-A threshold that falls outside its search is searched again 16 times as wide with four more decisions. The trim search is emulated on the measured thresholds. Codes that are not measured take the threshold of the nearest measured code plus the trim step of a slicer with no mismatch (measured at codes -32 and 31 at the same corner). Whenever the emulated search ends on a code that has not been measured, that code is measured and the search is run again, so every final trim code carries a measured threshold. Two or three transients a slicer are usual.
+A slicer whose threshold falls outside its search is searched again with the next search of the same kind in the table, and after the last one 16 times as wide with four more decisions. Within +/-30 mV the 16 mV search tries the same inputs as the 32 mV one after its second, so a slicer with no memory brackets the same threshold with one decision fewer. The trim search is emulated on the measured thresholds. Codes that are not measured take the threshold of the nearest measured code plus the trim step of a slicer with no mismatch (measured at codes -32 and 31 at the same corner). Whenever the emulated search ends on a code that has not been measured, that code is measured and the search is run again, so every final trim code carries a measured threshold. Two or three transients a slicer are usual.
 
 The residual is the slicer's threshold at its final trim minus its summer's DC output at the final fe_offset code, in mV at the slicer input. Because the summer's dump pair moves the offset with the tap code after calibration at tap 0, the summers are also solved at tap codes 16, 32, 48 and 63 with the tap pair's gates in each decision state, and the two states are averaged. These further summers hang on the TRA outputs, which carry no DC current, so one operating point of each seed covers every tap code. The error slicers run at dlev 0, where calibration holds them; in the lane their threshold is the trained level.
+
+Within one search a slicer can decide 0 at a higher input than one it decided 1 at. Its threshold then moved between the two decisions, probably through the 30 fF filter on the threshold pair's gates, which holds the kickback of past decisions. We call the difference the slicer's memory. The threshold is the middle of the two inputs, the bracket is widened by the memory, and the largest memory of each slicer over all its searches is added to its residual at every tap code, moving the residual away from zero. The bench stops only where a memory exceeds one trim step of the slicer with no mismatch (3.29 mV at ss_hot), because beyond that the trim code itself is in doubt. The largest memory of the run is printed as slicer_memory_mv.
+
+Memory also shows between searches. In one run a slicer decided 0 at -34.875 mV after a trial at -36.85 mV, and in another it decided 1 at -34.877 mV after a trial at -32.90 mV. A change in the order of the inputs, the burst or the time step can therefore move a threshold by one bracket, and the run's residual by up to about 1 mV.
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| residual_mv | worst residual over seeds, slicers and tap codes 0, 16, 32, 48 and 63 (the row) |
-| residual_tap0_mv | worst residual at tap 0 |
+| residual_mv | worst residual over seeds, slicers and tap codes 0, 16, 32, 48 and 63, each with its slicer's memory added (the row) |
+| residual_tap0_mv | worst residual at tap 0, memory added |
+| slicer_memory_mv | largest disagreement of two decisions within one search, over every slicer |
 | sigma_before_mv | sigma of the slicer-input offset with fe_offset and the trims at 0 |
 | slicer_sigma_mv | sigma of a slicer's own threshold at trim 0 |
 | fe_sigma_mv, fe_worst_mv | front-end offset at the TRA input, where the fe_offset DAC acts (its budget is +/-100 mV) |
@@ -34,14 +40,15 @@ The residual is the slicer's threshold at its final trim minus its summer's DC o
 | tap_shift_mv | largest move of a summer's offset from tap 0 to another checked tap code |
 | tail_current_spread_pct | relative sigma of a summer tail current (the largest device on nbias) |
 | nbias_current_spread_pct | relative sigma of a device with no mismatch on each seed's nbias, the bias cell's own share |
-| tap_dac_nonmonotonic | seeds in which a summer's tap current falls at a carry from 2^k - 1 to 2^k |
 | cpu_s | CPU seconds of the corner's simulations |
 
-The per-slicer table goes to `offset_seeds.csv` in the run folder.
+The per-slicer table goes to `offset_seeds.csv` in the run folder, with each slicer's memory. Whether the tap DAC steps backwards at a major carry is the summer_offset bench's to show, over its own 30 seeds, so the offset bench no longer solves summers at the carry codes.
 
 ## Accuracy
 
-A 0.25 ps step is the reference. At tt a 1 ps step moved thresholds by up to 2.5 mV and a 2 ps step by up to 4 mV, and the error sits in the first 15 ps after the clock edge (25 ps at ss_cold). A 280 GHz burst on a dummy capacitor holds the step near 0.45 ps over the first 25 ps of every evaluation and lets the rest of the period run at up to 3 ps. On eight slicers at ss_cold, seven thresholds agreed with the 0.25 ps run to 0.02 mV and one differed by 1 mV, where a decision close to the threshold fell the other way. A 15 ps burst left three of the eight off by 0.5 to 1 mV at ss_cold (two of eight by 0.5 mV at ff_cold), which is why the burst is 25 ps long. A 5 ps step outside the burst failed with a time step too small at the clock's falling edge.
+A 0.25 ps step is the reference. At tt a 1 ps step everywhere moved thresholds by up to 2.5 mV and a 2 ps step by up to 4 mV, and the error sits in the first 15 ps after the clock edge (25 ps at ss_cold). A 200 GHz burst on a dummy capacitor (FINE_STEP of 0.7 ps) holds the step near 0.65 ps over the first 25 ps of every evaluation, and the rest of the period runs at up to 5 ps. A 15 ps burst left three of eight slicers off by 0.5 to 1 mV at ss_cold (two of eight by 0.5 mV at ff_cold), which is why the burst is 25 ps long.
+
+The burst's step was chosen on eight slicers searched to 8 uV (9 decisions from their threshold at ss_hot, 12 from zero at ss_cold, the same decks for every burst). Against a burst set for 0.25 ps, the one set for 0.5 ps (0.47 ps steps, used before) moved the thresholds by at most 0.03 mV at ss_cold, 0.7 ps by 0.05 mV and 1 ps by 0.10 mV. At ss_hot none of these three moved a threshold by more than 0.001 mV, while 2 ps moved one by 0.26 mV and no burst at all by 1.6 mV. Outside the burst, 5 ps steps left the thresholds of 24 slicers at ss_hot within 0.05 mV of 3 ps steps, and 8 ps stopped with a time step too small at the first falling clock edge. An earlier trial had 5 ps fail the same way, so a deck that stops on its time step is run again at 3 ps, and the bench says so in its output.
 
 Against a ladder of 17 levels 0.1 mV apart around each result (tt, eight slicers), the search landed within -0.43 to +0.34 mV of the ladder's transition. The ladder itself shows the slicer's memory: after a run of equal decisions the threshold sits a few tenths of a millivolt away for several periods, probably through the 30 fF filter on the threshold pair's gates, which holds the kickback of past decisions.
 
@@ -96,11 +103,33 @@ Every BSIM-CMG device costs about 8 us a Newton iteration, and that sets the cos
 | the slicers' code inverters moved into the logic | | about a fifth less |
 | 6 decisions from 32 mV at trim 0 and 4 from 4 mV at the searched code | | 1 and 2 decisions fewer |
 
+CI then needed room for the logic's flow, and the bench was cut again. Every change below was measured at ss_hot on a machine shared with other jobs (load 14 to 16 on 8 cores), where CPU seconds run high and the same deck varies by about 10%, so time points are given where they say more.
+
+| Change | Saving | Effect on the thresholds |
+|---|---|---|
+| 5 ps steps outside the burst, where there were 3 ps | 11% of the time points | within 0.05 mV on 24 slicers |
+| burst steps of 0.65 ps, where there were 0.47 ps | a further 14% of the time points | within 0.05 mV of a 0.25 ps burst (Accuracy) |
+| a 10 ps window after the last decision, and the run stopped after it | 2% of the time points | none |
+| trim 0 searched from 16 mV with 5 decisions, with 32 mV and 6 outside +/-30 mV | about 7% of the trim-0 transients | 1 of 121 thresholds moved by one bracket |
+| no summers at the tap DAC's carry codes | the final operating points from 72 to 29 CPU s | tap_dac_nonmonotonic dropped |
+
+Together they took the corner at ss_hot from 479 to 332 CPU s on that machine, where CI's faster machine had measured 350 s before. That is still well above the plan's three CPU minutes a corner. In the 332 s the trim-0 transients take 144 s, the first trim code's 94 s, further codes 25 s and the operating points 68 s.
+
+Several cuts did not pay:
+
+- Several slicers or seeds in one deck. An ngspice start with the models and one seed's library takes 0.02 CPU s, and one slicer alone ran the same 1047 time points as four in a deck, so the cost is per slicer and per time point.
+- The first trim code searched with 3 decisions from 2 mV, which tries the same inputs as the 4-decision search from 4 mV for a slicer with no memory. It saved 17% of that round, but 18 thresholds moved by one bracket and the residual at ss_hot went from 5.68 to 6.67 mV. The slicer's memory decides a trial that lands within a few microvolts of its threshold by the input before it, so that code keeps its four decisions.
+- A raised-cosine window with no breakpoints. It saved 10% of the time points at 3 ps steps, but its integral came out 21% long at 6 ps steps.
+- Nodesets on the final operating point from the search trial at the same fe_offset code. Newton still failed from them, and source stepping took 73 iterations, against 72 without them.
+- 8 ps steps outside the burst, which stopped at the first falling clock edge.
+
 The figures of every corner are in the datasheet, from CI.
 
 ## Failures met on the way
 
-With every wire load doubled (WIRE_SCALE=2, `make wire_margins`'s runs), the bench stopped at ss_hot on its own consistency check: one slicer decided 0 at 6.871 mV and 1 at 6.252 mV, 0.62 mV apart against the 0.5 mV (HYSTERESIS) it allows, so the slicer's memory grows with the wire loads. The check was left as it is, and the table of margins has no residual at ss_hot with doubled wires. At tt and ss_cold the bench ran (5.95 and 7.24 mV).
+With every wire load doubled (WIRE_SCALE=2, `make wire_margins`'s runs), the bench stopped at ss_hot on its own consistency check, because one slicer decided 0 at 6.871 mV and 1 at 6.252 mV within one search, 0.62 mV apart against the 0.5 mV it then allowed. At tt and ss_cold the bench ran (5.95 and 7.24 mV). The bench now adds such a disagreement to the residual and stops only past one trim step (the note Slicer memory stopped the offset bench).
+
+While the last integrator window was being shortened, each window's flat part grew by its 2 ps ramp, so every move came out 4% longer than its step. The trial inputs then sat on a different grid, 115 of 120 thresholds moved by up to 2 mV, and the residual at ss_hot went from 5.68 to 6.43 mV. A test now integrates every window against its step.
 
 Reading the slicer's outputs in its evaluation phase, behind the latch's input capacitance, cut the threshold searches by a third, but it moved thresholds by 1.8 mV sigma (worst 5.9 mV) at ss_hot against the decks with the latch. With the same decks, a latch with no mismatch in place of the mismatched one moved them by about 2 mV sigma, so the latch's own mismatch reaches the threshold through the kick of its input inverters on the slicer's outputs. The latch stays in.
 
