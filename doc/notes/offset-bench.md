@@ -21,7 +21,7 @@ The residual is the slicer's threshold at its final trim minus its summer's DC o
 
 Within one search a slicer can decide 0 at a higher input than one it decided 1 at. Its threshold then moved between the two decisions, probably through the 30 fF filter on the threshold pair's gates, which holds the kickback of past decisions. We call the difference the slicer's memory. The threshold is the middle of the two inputs, the bracket is widened by the memory, and the largest memory of each slicer over all its searches is added to its residual at every tap code, moving the residual away from zero. The bench stops only where a memory exceeds one trim step of the slicer with no mismatch (3.29 mV at ss_hot), because beyond that the trim code itself is in doubt. The largest memory of the run is printed as slicer_memory_mv.
 
-Memory also shows between searches. In one run a slicer decided 0 at -34.875 mV after a trial at -36.85 mV, and in another it decided 1 at -34.877 mV after a trial at -32.90 mV. A change in the order of the inputs, the burst or the time step can therefore move a threshold by one bracket, and the run's residual by up to about 1 mV.
+A decision that lands very close to the threshold is fragile between runs. In two runs that differed in the search's inputs and the time step, a slicer decided 0 at -34.875 mV after a trial at -36.85 mV and 1 at -34.877 mV after a trial at -32.90 mV. The slicer's memory or the step tipped that decision, so a threshold can move by one bracket from one run to the next, and the run's residual by up to a trim step (see Results).
 
 ## Figures
 
@@ -48,7 +48,7 @@ The per-slicer table goes to `offset_seeds.csv` in the run folder, with each sli
 
 A 0.25 ps step is the reference. At tt a 1 ps step everywhere moved thresholds by up to 2.5 mV and a 2 ps step by up to 4 mV, and the error sits in the first 15 ps after the clock edge (25 ps at ss_cold). A 200 GHz burst on a dummy capacitor (FINE_STEP of 0.7 ps) holds the step near 0.65 ps over the first 25 ps of every evaluation, and the rest of the period runs at up to 5 ps. A 15 ps burst left three of eight slicers off by 0.5 to 1 mV at ss_cold (two of eight by 0.5 mV at ff_cold), which is why the burst is 25 ps long.
 
-The burst's step was chosen on eight slicers searched to 8 uV (9 decisions from their threshold at ss_hot, 12 from zero at ss_cold, the same decks for every burst). Against a burst set for 0.25 ps, the one set for 0.5 ps (0.47 ps steps, used before) moved the thresholds by at most 0.03 mV at ss_cold, 0.7 ps by 0.05 mV and 1 ps by 0.10 mV. At ss_hot none of these three moved a threshold by more than 0.001 mV, while 2 ps moved one by 0.26 mV and no burst at all by 1.6 mV. Outside the burst, 5 ps steps left the thresholds of 24 slicers at ss_hot within 0.05 mV of 3 ps steps, and 8 ps stopped with a time step too small at the first falling clock edge. An earlier trial had 5 ps fail the same way, so a deck that stops on its time step is run again at 3 ps, and the bench says so in its output.
+The burst's step was chosen on eight slicers searched to 8 uV (9 decisions from their threshold at ss_hot, 12 from zero at ss_cold, the same decks for every burst). Against a burst set for 0.25 ps, the one set for 0.5 ps (0.47 ps steps, used before) moved the thresholds by at most 0.03 mV at ss_cold, 0.7 ps by 0.05 mV and 1 ps by 0.10 mV. At ss_hot none of these three moved a threshold by more than 0.001 mV, while 2 ps moved one by 0.26 mV and no burst at all by 1.6 mV. Outside the burst, 5 ps steps left 23 of 24 thresholds at ss_hot within 0.05 mV of 3 ps steps. The last, the slicer with no mismatch at trim 0, moved by one bracket, because its threshold lies within a few hundredths of a millivolt of its first input. 8 ps stopped with a time step too small at the first falling clock edge. An earlier trial had 5 ps fail the same way, so a deck that stops on its time step is run again at 3 ps, and the bench says so in its output.
 
 Against a ladder of 17 levels 0.1 mV apart around each result (tt, eight slicers), the search landed within -0.43 to +0.34 mV of the ladder's transition. The ladder itself shows the slicer's memory: after a run of equal decisions the threshold sits a few tenths of a millivolt away for several periods, probably through the 30 fF filter on the threshold pair's gates, which holds the kickback of past decisions.
 
@@ -65,6 +65,19 @@ On the product (slicer, summer dump pair and reference diode drawn as fingers, t
 | tap_shift_mv | 4.4 | 3.8 | 4.8 | 3.9 | 5.6 |
 | nbias_current_spread_pct | 6.4 | 4.7 | 6.4 | 5.9 | 8.3 |
 | cpu_s | 403 | 350 | 478 | 289 | 446 |
+
+The bench with the memory added and the cuts of the Cost section, against the bench before them, on the same cells (`signoff sim signoff/rusona.toml offset --corner CORNER -j 1` on a shared machine):
+
+| Figure | ss_hot, before | ss_hot | ss_hot, doubled wires | ss_cold, before | ss_cold |
+|---|---|---|---|---|---|
+| residual_mv (row, at most 12) | 5.675 | 5.678 | 5.708 | 8.256 | 6.148 |
+| residual_tap0_mv | 4.113 | 3.315 | 3.477 | 4.346 | 3.802 |
+| slicer_memory_mv | | 0 | 0 | | 0 |
+| sigma_before_mv | 60.35 | 60.38 | 60.15 | 108.82 | 108.85 |
+| rail_codes, cal_fail_seeds | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| cpu_s | 479 | 308 | 343 | 685 | 462 |
+
+At ss_cold the row's figure fell by 2.1 mV through one slicer (seed 4036, odd error). Its summer's level lies within 0.5 mV of its threshold at trim 0, so the emulated search ended on trim 0 in one run and on -1 in the other, and its worst residual went from -8.26 to -4.33 mV. The two runs measured that threshold 0.5 mV apart, one bracket of the search, from inputs 4 uV apart. Either code is a fair outcome of offset_cal with such a slicer, and the next worst slicer (-6.15 mV) is the same in both runs. The row's figure can therefore move by up to a trim step whenever a slicer's level sits within a bracket of a threshold, whatever the bench's settings.
 
 First run, 30 seeds at each corner, cells as committed before the summer's dump pair was split:
 
@@ -107,18 +120,18 @@ CI then needed room for the logic's flow, and the bench was cut again. Every cha
 
 | Change | Saving | Effect on the thresholds |
 |---|---|---|
-| 5 ps steps outside the burst, where there were 3 ps | 11% of the time points | within 0.05 mV on 24 slicers |
+| 5 ps steps outside the burst, where there were 3 ps | 11% of the time points | within 0.05 mV on 23 of 24 slicers (Accuracy) |
 | burst steps of 0.65 ps, where there were 0.47 ps | a further 14% of the time points | within 0.05 mV of a 0.25 ps burst (Accuracy) |
 | a 10 ps window after the last decision, and the run stopped after it | 2% of the time points | none |
 | trim 0 searched from 16 mV with 5 decisions, with 32 mV and 6 outside +/-30 mV | about 7% of the trim-0 transients | 1 of 121 thresholds moved by one bracket |
 | no summers at the tap DAC's carry codes | the final operating points from 72 to 29 CPU s | tap_dac_nonmonotonic dropped |
 
-Together they took the corner at ss_hot from 479 to 332 CPU s on that machine, where CI's faster machine had measured 350 s before. That is still well above the plan's three CPU minutes a corner. In the 332 s the trim-0 transients take 144 s, the first trim code's 94 s, further codes 25 s and the operating points 68 s.
+Together they took the corner at ss_hot from 479 to 308 and 332 CPU s in two runs on that machine, and ss_cold from 685 to 462 CPU s (its final operating points from 218 to 87 s), where CI's faster machine had measured 350 and 478 s before. That is still well above the plan's three CPU minutes a corner. In the 308 s at ss_hot the trim-0 transients take 136 s, the first trim code's 77 s, further codes 24 s and the operating points 71 s.
 
 Several cuts did not pay:
 
 - Several slicers or seeds in one deck. An ngspice start with the models and one seed's library takes 0.02 CPU s, and one slicer alone ran the same 1047 time points as four in a deck, so the cost is per slicer and per time point.
-- The first trim code searched with 3 decisions from 2 mV, which tries the same inputs as the 4-decision search from 4 mV for a slicer with no memory. It saved 17% of that round, but 18 thresholds moved by one bracket and the residual at ss_hot went from 5.68 to 6.67 mV. The slicer's memory decides a trial that lands within a few microvolts of its threshold by the input before it, so that code keeps its four decisions.
+- The first trim code searched with 3 decisions from 2 mV, which tries the same inputs as the 4-decision search from 4 mV for a slicer with no memory. Eight slicers still needed the longer search after it, so it saved only about 6% of that round, while 18 slicers' results changed (7 with the four decisions kept) and the residual at ss_hot went from 5.68 to 6.67 mV. That code keeps its four decisions.
 - A raised-cosine window with no breakpoints. It saved 10% of the time points at 3 ps steps, but its integral came out 21% long at 6 ps steps.
 - Nodesets on the final operating point from the search trial at the same fe_offset code. Newton still failed from them, and source stepping took 73 iterations, against 72 without them.
 - 8 ps steps outside the burst, which stopped at the first falling clock edge.
