@@ -10,6 +10,7 @@ from bench.offset import (
     NetlistError,
     all_balance,
     bracket,
+    check_memory,
     fe_search,
     instance_copy,
     mismatch_draw,
@@ -20,10 +21,10 @@ from bench.offset import (
     read_thresholds,
     replay,
     residuals,
-    tap_steps_backwards,
     threshold_at,
     trim_search,
     with_delvtrand,
+    with_memory,
     worst,
 )
 
@@ -260,17 +261,6 @@ def test_residuals_refuse_a_missing_or_broken_offset():
         residuals(1e-3, {0: float("nan")})
 
 
-def test_tap_steps_backwards_at_the_carries_only():
-    weight = {code: code * 1e-6 for code in offset.C4_TAPS}
-    assert tap_steps_backwards(weight) == []
-    weight[32] = weight[31] - 1e-7
-    weight[4] = weight[3] - 1e-7
-    assert tap_steps_backwards(weight) == [3, 31]
-    del weight[8]
-    with pytest.raises(ValueError):
-        tap_steps_backwards(weight)
-
-
 def test_null_crossing_interpolates_and_flags_an_extrapolation():
     codes = [-16, 0, 8, 12]
     applied = [-64e-3, 0.0, 32e-3, 48e-3]
@@ -287,8 +277,9 @@ def test_bracket_finds_the_threshold_between_the_trial_inputs():
     steps = 64e-3 * 2.0 ** -np.arange(6)
     trial = [0.0, -64e-3, -32e-3, -16e-3, -24e-3, -20e-3]
     moved = [-steps[0], steps[1], steps[2], -steps[3], steps[4], -steps[5]]
-    threshold, width = bracket(trial, moved, steps)
+    threshold, width, memory = bracket(trial, moved, steps)
     assert threshold == pytest.approx(-22e-3) and width == pytest.approx(4e-3)
+    assert memory == 0
 
 
 def test_bracket_returns_none_when_every_decision_falls_one_way():
@@ -296,12 +287,56 @@ def test_bracket_returns_none_when_every_decision_falls_one_way():
     assert bracket([0.0, -64e-3, -96e-3], -steps, steps) is None
 
 
-def test_bracket_refuses_contradicting_decisions_and_overlong_moves():
+# ss_hot with doubled wires: a slicer decided 0 at 6.871 mV and 1 at 6.252 mV
+MEMORY_TRIAL = [4.871e-3, 6.871e-3, 7.871e-3, 6.252e-3]
+MEMORY_STEPS = np.array([2e-3, 1e-3, 0.5e-3, 0.25e-3])
+MEMORY_MOVED = [MEMORY_STEPS[0], MEMORY_STEPS[1], -MEMORY_STEPS[2], -MEMORY_STEPS[3]]
+
+
+def test_bracket_widens_by_the_disagreement_of_two_decisions():
+    threshold, width, memory = bracket(MEMORY_TRIAL, MEMORY_MOVED, MEMORY_STEPS)
+    assert memory == pytest.approx(0.619e-3)
+    assert threshold == pytest.approx((6.871e-3 + 6.252e-3) / 2)
+    assert width == pytest.approx(2 * 0.619e-3)
+    check_memory(memory, 3.03e-3, "slicer")
+
+
+def test_memory_past_one_trim_step_stops_the_bench():
+    trial = [4.871e-3, 6.871e-3, 7.871e-3, 3.2e-3]
+    threshold, width, memory = bracket(trial, MEMORY_MOVED, MEMORY_STEPS)
+    assert memory == pytest.approx(3.671e-3)
+    with pytest.raises(ValueError, match="more than one trim step"):
+        check_memory(memory, 3.03e-3, "seed 4021 even data slicer")
+    check_memory(3.0e-3, 3.03e-3, "slicer")
+
+
+@pytest.mark.parametrize("memory, step", [(float("nan"), 3e-3), (-0.1e-3, 3e-3), (0.1e-3, 0.0),
+                                          (0.1e-3, float("inf"))])
+def test_check_memory_refuses_unusable_values(memory, step):
+    with pytest.raises(ValueError):
+        check_memory(memory, step, "slicer")
+
+
+@pytest.mark.parametrize("value, memory, moved", [(2e-3, 0.62e-3, 2.62e-3), (-2e-3, 0.62e-3, -2.62e-3),
+                                                  (5e-3, 0.0, 5e-3), (-0.1e-3, 0.3e-3, -0.4e-3)])
+def test_memory_moves_a_residual_away_from_zero(value, memory, moved):
+    assert with_memory(value, memory) == pytest.approx(moved)
+
+
+@pytest.mark.parametrize("value, memory", [(float("nan"), 0.1e-3), (1e-3, -0.1e-3), (1e-3, float("nan"))])
+def test_with_memory_refuses_unusable_values(value, memory):
+    with pytest.raises(ValueError):
+        with_memory(value, memory)
+
+
+def test_bracket_refuses_overlong_moves_and_broken_inputs():
     steps = np.array([4e-3, 2e-3])
     with pytest.raises(ValueError):
-        bracket([5e-3, 1e-3], [steps[0], -steps[1]], steps)
-    with pytest.raises(ValueError):
         bracket([0.0, 1e-3], [-2 * steps[0], steps[1]], steps)
+    with pytest.raises(ValueError):
+        bracket([0.0, float("nan")], [-steps[0], steps[1]], steps)
+    with pytest.raises(ValueError):
+        bracket([0.0, 1e-3, 2e-3], [-steps[0], steps[1]], steps)
 
 
 def test_read_op_refuses_a_missing_or_garbled_file(tmp_path):
@@ -507,7 +542,7 @@ def test_a_failed_search_is_retried_and_the_search_that_worked_goes_first(monkey
     monkeypatch.setattr(offset, "seed_vectors", lambda *args: ["v(x)"])
     monkeypatch.setattr(offset, "search_order", ["source", "default"])
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
-    offset.front_end(env, tmp_path, {1: "a.sp", 2: "b.sp"}, {}, "fe", {1: (0, {}), 2: (0, {})}, "t", [])
+    offset.front_end(env, tmp_path, {1: "a.sp", 2: "b.sp"}, {}, "fe", {1: (0, {}), 2: (0, {})}, "t")
     assert tried == ["fe_s1_source", "fe_s1_default", "fe_s2_default"]
 
 
@@ -518,7 +553,7 @@ def test_a_deck_that_no_search_solves_fails_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(offset, "search_order", ["source", "default"])
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
     with pytest.raises(offset.SimulationError, match="(?i)transient op"):
-        offset.front_end(env, tmp_path, {1: "a.sp"}, {}, "fe", {1: (0, {})}, "t", [])
+        offset.front_end(env, tmp_path, {1: "a.sp"}, {}, "fe", {1: (0, {})}, "t")
 
 
 @pytest.mark.parametrize("trim, dlev", [(32, 0), (-33, 0), (0, 64), (0, -1), (1.5, 0)])
@@ -532,3 +567,93 @@ def test_slicer_code_pins_put_each_complement_after_its_code_in_either_order_of_
                                                      + ["0"] + ["vdd"] * 5 + ["vdd"] + ["0"] * 5)
     assert offset.slicer_code_pins(-2, 1).split() == (["0"] + ["vdd"] * 5 + ["vdd"] + ["0"] * 5
                                                      + ["vdd"] + ["0"] * 5 + ["0"] + ["vdd"] * 5)
+
+
+# shorter searches against the longer ones they stand in for
+
+def ideal_search(threshold, start, search):
+    """Bracket of a slicer with no noise or memory."""
+    steps = search["step"] * 2.0 ** -np.arange(search["decisions"])
+    trial, moved = [], []
+    level = start
+    for step in steps:
+        move = -step if level > threshold else step
+        trial.append(level)
+        moved.append(move)
+        level += move
+    return bracket(trial, moved, steps)
+
+
+@pytest.mark.parametrize("start", [0.0, 7e-3])
+def test_the_short_trim_zero_search_brackets_what_the_long_one_does(start):
+    first, longer, reach = offset.TRIM_ZERO[0], offset.TRIM_ZERO[1], 30e-3
+    # off the grid of trial inputs, where a tie would fall either way
+    for threshold in start + np.linspace(-reach, reach, 97)[1:-1] + 0.0123e-3:
+        short, long = ideal_search(threshold, start, first), ideal_search(threshold, start, longer)
+        assert short == pytest.approx(long, abs=1e-9)
+    assert ideal_search(start + reach + 0.1e-3, start, first) is None
+    assert ideal_search(start - reach - 0.1e-3, start, first) is None
+
+
+def test_every_search_list_ends_on_one_16_times_as_wide():
+    for searches in (offset.TRIM_ZERO, offset.FIRST_CODE, offset.FURTHER_CODES):
+        assert searches[-1]["step"] == 16 * searches[-2]["step"]
+        assert searches[-1]["decisions"] == searches[-2]["decisions"] + 4
+
+
+def test_each_search_runs_on_the_slicers_the_one_before_missed(monkeypatch, tmp_path):
+    calls = []
+
+    def search_group(env, workdir, library, group, search, tag):
+        calls.append((tag, [entry["label"] for entry in group]))
+        return [(entry["at"], 0.0, 0.0) if abs(entry["at"]) < 2 * search["step"] else None for entry in group]
+
+    monkeypatch.setattr(offset, "search_group", search_group)
+    entries = [dict(label="a", at=1e-3), dict(label="b", at=40e-3), dict(label="c", at=-0.2)]
+    found = offset.thresholds(None, tmp_path, {}, entries, offset.TRIM_ZERO, "t")
+    assert [result[0] for result in found] == [1e-3, 40e-3, -0.2]
+    assert calls == [("t", ["a", "b", "c"]), ("t_retry1", ["b", "c"]), ("t_retry2", ["c"])]
+    with pytest.raises(SimulationError, match="beyond"):
+        offset.thresholds(None, tmp_path, {}, [dict(label="d", at=2.0)], offset.TRIM_ZERO, "t")
+
+
+def test_each_window_moves_the_integrator_by_its_own_step():
+    decisions = 4
+    values = np.array(offset.window_pwl(decisions).split(), dtype=float)
+    t, rate = values[0::2], values[1::2]
+    starts = offset.edge_times(decisions) + offset.WINDOW_START
+    ends = offset.window_ends(decisions)
+    for k in range(decisions):
+        inside = (t >= starts[k]) & (t <= ends[k])
+        assert np.trapezoid(rate[inside], t[inside]) == pytest.approx(2.0 ** -k, rel=1e-6)
+    assert ends[-1] - starts[-1] < ends[0] - starts[0]
+
+
+def test_a_deck_whose_step_collapses_is_run_again_at_the_safe_step(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, workdir, name):
+        decks.append((name, re.search(r"^\.tran \S+ \S+ 0 (\S+)$", text, re.M).group(1)))
+        if len(decks) == 1:
+            (workdir / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5.2e-11\n")
+            raise SimulationError(f"{name}: ngspice exit code 1")
+        return ""
+
+    monkeypatch.setattr(offset, "run", run)
+    monkeypatch.setattr(offset, "slicer_deck", lambda *args: ".tran 1p 1n 0 {:.3e}\n".format(
+        args[5] if len(args) > 5 else offset.MAX_STEP))
+    monkeypatch.setattr(offset, "read_thresholds", lambda path, group, decisions: [(path.name, 0.0, 0.0)] * len(group))
+    found = offset.search_group(None, tmp_path, {}, [dict(label="a")], offset.FINE, "t")
+    assert decks == [("t_0", "5.000e-12"), ("t_0_safe", "3.000e-12")]
+    assert found == [("t_0_safe.txt", 0.0, 0.0)]
+
+
+def test_a_deck_that_fails_otherwise_fails_the_bench(monkeypatch, tmp_path):
+    def run(text, workdir, name):
+        (workdir / f"{name}.log").write_text("Error: unknown subckt: strongarm\n")
+        raise SimulationError(f"{name}: unknown subckt")
+
+    monkeypatch.setattr(offset, "run", run)
+    monkeypatch.setattr(offset, "slicer_deck", lambda *args: "")
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        offset.search_group(None, tmp_path, {}, [dict(label="a")], offset.FINE, "t")
