@@ -506,3 +506,80 @@ reviewer read only the specification and the plan so changed, and worked cases t
      - low
      - It does: cal_fail and trim_fail plant an offset one step beyond the DAC's end code.
      - Logic bench.
+
+Review of the margins work
+--------------------------
+
+The design after the mismatch and doubled-wire work (offset_residual met at every corner, the
+planted-offset lane and the doubled-wire lane at ss_cold not closing) was read as a review: the
+netlists, the sequencer and LMS, the characteriser's fits, the benches, the datasheet and the eye
+plots of a clean-clone CI run. One fresh reviewer hunted all three kinds of fault. It simulated no
+circuit, and two of its cases rest on a short numpy replica of the LMS loops on the typical
+corner's model parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R17
+     - Adaptation never settles when the CTLE's best code falls between two codes. Lock needed a
+       1024-word window ending with every code within one step of where it began, and one CTLE
+       code moves the main cursor by two or three dlev steps and h1 by up to 2.6 tap steps. In the
+       replica with h2's zero between codes 7 and 8, three of four seeds ran into the 30 us
+       time-out. The planted-offset lane at ss_cold ended in adapt_timeout, and nominal ss_hot
+       needed seven windows (23.65 us).
+     - high
+     - rx_seq holds the CTLE at the first window end where it is within one step of its mark,
+       once it has reversed or a whole window has passed, and sslms stops its loop
+       (STATUS.ctle_held). The tap and dlev are then judged alone. The C training code returns
+       the hold. Lock times in the logic bench: ss_hot 23.65 to 13.41 us, h2's zero between codes
+       at ss_cold from adapt_timeout to 13.41 us (doc/notes/adaptation-ctle-hold.md).
+     - Logic bench cases model_<corner>, h2_between_<corner> (h2 equal and opposite at two
+       neighbouring CTLE codes, at each corner's parameters) and fe_offset_plus_ss_cold,
+       fe_offset_minus_ss_cold (+/-93 mV at the tra input), each printing its training time;
+       ``make lane_offset``.
+   * - R18
+     - The characteriser judged the summer's fit on its own up to 40 GHz, where the summer lags by
+       a quarter of a model step. Orders 1 and 3 missed the 2% bound and the orders that could
+       follow were refused for ringing above the band, so doubled wires at ss_cold left the model,
+       the training and both lanes with no value.
+     - medium
+     - The summer is fitted behind the tra's fit, and both bounds, unchanged, apply to the cascade
+       that the model steps. The ringing bound runs up to the Nyquist frequency of the model's
+       step (102.4 GHz). The 2% error bound runs to 80 GHz and not to the Nyquist frequency,
+       because there a difference equation with real coefficients is nearly real while the
+       cascade still has 5% of its peak at 76 degrees, so no order from 1 to 8 met both bounds at
+       tt with the band to 100 GHz. The deviation from 80 to 100 GHz is logged
+       (doc/notes/model-summer-cascade-fit.md).
+     - tests/test_model_fit.py fits a known cascade; model bench at ss_cold with WIRE_SCALE=2
+       (order 2, 1.20%) and at ss_hot with 74 mV planted (order 1, 1.45%); lane_double at ss_cold
+       in CI.
+   * - R19
+     - CI cannot take the logic's flow on a slow 2-core machine: three of four CI runs took 153 to
+       163 CPU minutes with no flow, and the flow with its fault rerun adds an estimated 10 to 25
+       CPU minutes each.
+     - high
+     - R19_FIX
+     - R19_RUN
+   * - R20
+     - The offset bench stopped when two decisions 0.62 mV apart disagreed (0.5 mV allowed), at
+       ss_hot with doubled wires, although the row had 3.7 mV of margin.
+     - medium
+     - A disagreement within a search is the slicer's memory: the bracket is widened by it, it
+       is added to that slicer's residual at every tap code, the worst is printed as
+       offset.slicer_memory_mv, and the bench stops only past one trim step of a slicer with no
+       mismatch (doc/notes/offset-slicer-memory.md).
+     - tests/test_offset_bench.py with the 0.62 mV case and a 3.67 mV case that stops; offset bench
+       at ss_hot with WIRE_SCALE=2 (5.71 mV, no disagreement in that run).
+   * - R21
+     - The planted offset was three times the typical corner's front-end sigma (82 mV), where
+       ss_cold's sigma gives 93 mV and ss_hot's 74 mV.
+     - low
+     - ``make lane_offset`` plants three times each slow corner's own front-end sigma from the
+       offset bench: 74 mV at ss_hot and 93 mV at ss_cold.
+     - ``make lane_offset`` at both slow corners (datasheet); logic bench fe_offset cases.
