@@ -526,18 +526,28 @@ def main():
     figures = dict(zip([tag for tag, _, _, _ in ac_set], response(workdir, len(ac_set))))
     small_signal(figures, point, applied, planted, code, corrected)
 
-    # The jitter rows are held at the slow corners alone, so elsewhere the PRBS runs, most of
-    # the bench's time, are left out of CI. TRA_TRANSIENTS=1 runs them at any corner.
+    # The jitter row is held at the slow corners alone, and only the stage as built is judged,
+    # so CI runs one PRBS transient at the slow corners and none elsewhere. The offset chain's
+    # and the R1 pair's transients are references for the crossed corners and the L2/L1 sweep.
+    # TRA_TRANSIENTS=1 runs all three at any corner.
     process = os.environ.get("SIGNOFF_PROCESS")
     if not process:
         raise SimulationError("SIGNOFF_PROCESS unset")
-    if process != "ss" and not sweep and os.environ.get("TRA_TRANSIENTS") != "1":
+    every = sweep or os.environ.get("TRA_TRANSIENTS") == "1"
+    if process != "ss" and not every:
         print("tra: PRBS runs left out away from the slow corners (TRA_TRANSIENTS=1 runs them)")
         return
 
     bits = prbs7(WARMUP_BITS + PRBS_BITS + TAIL_BITS).tolist()
     run(tran_deck(env, "t", "tra", bits), workdir, "tra_tran")
     jitter, difference, count = jitter_from_tran(workdir, "t")
+    print(f"jitter_ui = {jitter:.4f}")
+    print(f"spread_difference_ui = {difference:.4f}")
+    print(f"transitions = {count}")
+    if not every:
+        print("tra: reference PRBS runs with the offset and with R1 alone left out (TRA_TRANSIENTS=1 runs them)")
+        return
+
     run(tran_deck(env, "o", "tra", bits, applied, code), workdir, "tra_tran_offset")
     jitter_offset, difference_offset, count_offset = jitter_from_tran(workdir, "o")
 
@@ -545,9 +555,6 @@ def main():
     run(tran_deck(env, "s", "tra_shorted", bits), workdir, "tra_tran_r1")
     jitter_r1, difference_r1, count_r1 = jitter_from_tran(workdir, "s")
 
-    print(f"jitter_ui = {jitter:.4f}")
-    print(f"spread_difference_ui = {difference:.4f}")
-    print(f"transitions = {count}")
     print(f"jitter_r1_ui = {jitter_r1:.4f}")
     print(f"spread_difference_r1_ui = {difference_r1:.4f}")
     print(f"transitions_r1 = {count_r1}")
