@@ -379,3 +379,62 @@ def test_shorted_variant_keeps_r1_alone():
 def test_variant_refuses_a_cell_without_l2():
     with pytest.raises(SimulationError):
         tra_variant(CELL.replace("L2n", "Lx2n"), "tra_bad", l2_over_l1=2.0)
+
+
+# which PRBS transients run
+
+def runs_of_main(monkeypatch, tmp_path, process, transients=None):
+    """Names of the decks that main runs, with every simulation and reading stubbed."""
+    from bench import tra
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tra a b\nL1p a b {7.1n*ind_scale}\nL1n a b {7.1n*ind_scale}\n"
+                       "L2p a b {14.2n*ind_scale}\nL2n a b {14.2n*ind_scale}\n.ends tra\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(header)),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_CORNER", "corner"),
+                        ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_PROCESS", process)):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("TRA_SWEEP", raising=False)
+    if transients is None:
+        monkeypatch.delenv("TRA_TRANSIENTS", raising=False)
+    else:
+        monkeypatch.setenv("TRA_TRANSIENTS", transients)
+
+    ran = []
+    point = {f"v({node}{tag})": 0.5 for tag in "to" for node in ("trap", "tran", "ctlep", "ctlen")}
+    monkeypatch.setattr(tra, "planted_offset", lambda *args: (0.2, 0.1, -20, {"in": 0.0}))
+    monkeypatch.setattr(tra, "run", lambda deck, workdir, name: ran.append(name) or "")
+    monkeypatch.setattr(tra, "read_op", lambda log, names: point)
+    monkeypatch.setattr(tra, "response", lambda workdir, count: [(10.0, 0.0, 12e9)] * count)
+    monkeypatch.setattr(tra, "jitter_from_tran", lambda workdir, tag: (0.004, 0.003, 64))
+    tra.main()
+    return ran
+
+
+def test_ci_runs_one_prbs_transient_at_the_slow_corners(monkeypatch, tmp_path, capsys):
+    assert runs_of_main(monkeypatch, tmp_path, "ss") == ["tra_ac", "tra_tran"]
+    out = capsys.readouterr().out
+    assert "jitter_ui = 0.0040\n" in out
+    assert "jitter_offset_ui" not in out and "jitter_r1_ui" not in out
+
+
+def test_ci_runs_no_prbs_transient_elsewhere(monkeypatch, tmp_path, capsys):
+    assert runs_of_main(monkeypatch, tmp_path, "ff") == ["tra_ac"]
+    assert "jitter_ui" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("process", ["ss", "ff"])
+def test_tra_transients_runs_the_references_at_any_corner(monkeypatch, tmp_path, capsys, process):
+    assert runs_of_main(monkeypatch, tmp_path, process, "1") == [
+        "tra_ac", "tra_tran", "tra_tran_offset", "tra_tran_r1"]
+    out = capsys.readouterr().out
+    for name in ("jitter_ui", "jitter_offset_ui", "jitter_r1_ui"):
+        assert f"{name} = " in out
+
+
+def test_main_refuses_a_missing_process(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "")
+    with pytest.raises(SimulationError, match="SIGNOFF_PROCESS"):
+        runs_of_main(monkeypatch, tmp_path, "")
