@@ -17,8 +17,12 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 78.125e-12
 BIT_RATE = 1 / UI
 CLOCK_PERIOD = 2 * UI
-BITS = 246
 START = 4 * UI
+
+# The error samples set the lane's length. Training puts dlev on the 1s, so nearly every sample
+# judged belongs to a 0. With the first compared word starting at sent bit 22, as at tt and at
+# both slow corners, the 23 words of 222 UI hold as many 0s at d3 and d7 as the 26 of 246 UI.
+BITS = 222
 
 # The doubled-wire lane needs only the 127 compared bits, not the 20 error samples. 174 UI give
 # 17 words at ss_hot, one word more than 127 bits need, against a corner whose flight is longer.
@@ -489,6 +493,165 @@ def plot_eyes(path, time, summer, centres, title):
     pyplot.close(figure)
 
 
+def bit_edges(clock_edges, arrival, settled, end, slicer_lag):
+    """Slicer clock edge of each sent bit, per path, from the bits' arrival at the pads to end.
+
+    The edges from settled on are those whose decisions were matched to the sent bits at
+    slicer_lag, the k-th of them in time to sent bit k - slicer_lag. Earlier edges continue
+    that count backwards. Only bits that were sent are kept.
+    """
+    if not arrival <= settled <= end:
+        raise ValueError(f"arrival {arrival:.4e}, settled {settled:.4e} and end {end:.4e} are out of order")
+    times = np.concatenate([clock_edges["even"], clock_edges["odd"]])
+    paths = np.array(["even"] * len(clock_edges["even"]) + ["odd"] * len(clock_edges["odd"]))
+    keep = (times >= arrival) & (times <= end)
+    times, paths = times[keep], paths[keep]
+    order = np.argsort(times, kind="stable")
+    times, paths = times[order], paths[order]
+    even = paths == "even"
+    if np.any(even[1:] == even[:-1]):
+        raise ValueError("the even and odd slicer clocks do not alternate")
+    first = int(np.count_nonzero(times < settled))
+    sent = np.arange(len(times)) - first - slicer_lag
+    found = {"even": {}, "odd": {}}
+    for index, time, path in zip(sent.tolist(), times.tolist(), paths.tolist()):
+        if index >= 0:
+            found[path][index] = time
+    return found
+
+
+def judge_error_samples(samples, word_index, lag, bit_count, edges, level_at, thresholds, guard=E_GUARD):
+    """Error samples against the summer voltage of the bit each belongs to.
+
+    samples maps e0 and e1 to their logic value in each word, word_index gives each word's
+    place counted from the first compared word, and the stream of words holds sent bit
+    index - lag at word * 8 + index. Returns (checked, mismatches, checked before the first
+    compared word).
+    """
+    checked = mismatches = early = 0
+    for error, path, position in (("e0", "even", WORD_ORDER.index("d3")),
+                                  ("e1", "odd", WORD_ORDER.index("d7"))):
+        if len(samples[error]) != len(word_index):
+            raise ValueError(f"{len(samples[error])} {error} samples for {len(word_index)} words")
+        for word, value in zip(word_index, samples[error]):
+            sent = int(word) * 8 + position - lag
+            if not 0 <= sent < bit_count or sent not in edges[path]:
+                continue
+            level = level_at(path, edges[path][sent])
+            if abs(level - thresholds[path]) < guard:
+                continue
+            checked += 1
+            early += int(word < 0)
+            mismatches += int(value != (level > thresholds[path]))
+    return checked, mismatches, early
+
+
+
+def figures(time, wave, bits, codes, phase, trained, vdd, workdir, corner):
+    """The lane's figures from its waveforms, printed as name = number."""
+    # channel flight and the compared window; the cut part of the T lines is lossless and
+    # matched, so it adds back exactly
+    delay = channel_delay(time, wave["v(rxp)"] - wave["v(rxn)"], bits)
+    settled = START + delay + SETTLE_UI * UI
+    first_word = settled + WORD_LATENCY_UI * UI
+    print(f"channel_delay_ui = {delay / UI + FLIGHT_CUT_UI:.3f}")
+
+    # words at the rising edges of clk_div
+    all_word_edges = measure.crossings(time, wave["v(clk_div)"], vdd / 2, "rise")
+    word_edges = all_word_edges[(all_word_edges >= first_word) & (all_word_edges <= time[-1] - 2e-12)]
+    if len(word_edges) == 0:
+        raise ngspice.SimulationError("no clk_div edge in the compared window")
+    sampled = {name: measure.sample_logic(time, wave[f"v({name})"], word_edges, vdd)
+               for name in WORD_ORDER + ["e0", "e1"]}
+    stream = np.array([[sampled[name][word] for name in WORD_ORDER]
+                       for word in range(len(word_edges))]).ravel()
+    lags = range(len(stream) - len(bits) + 1, 1)
+    lag, errors, compared = measure.best_lag(bits, stream, lags)
+    print(f"errors = {errors}")
+    print(f"bits = {compared}")
+
+    # slicer decisions, both paths interleaved in time
+    clock_edges = {
+        "even": measure.crossings(time, wave["v(xlane.ck)"], vdd / 2, "rise"),
+        "odd": measure.crossings(time, wave["v(xlane.ckb)"], vdd / 2, "rise"),
+    }
+    judged = {path: edges[(edges >= settled) & (edges <= time[-1] - UI)]
+              for path, edges in clock_edges.items()}
+    order = np.argsort(np.concatenate([judged["even"], judged["odd"]]))
+    latch = np.concatenate([
+        decisions(time, wave["v(xlane.qeven)"], vdd, judged["even"]),
+        decisions(time, wave["v(xlane.qodd)"], vdd, judged["odd"]),
+    ])[order]
+    slicer_lag, slicer_errors, _ = measure.best_lag(bits, latch, range(len(latch) - len(bits), 1))
+    print(f"slicer_errors = {slicer_errors}")
+    sent_index = np.empty(len(latch), dtype=int)
+    sent_index[order] = np.arange(len(latch)) - slicer_lag
+
+    # eyes at the summer outputs, each over its own path's bits
+    eyes = {}
+    summer = {}
+    split = len(judged["even"])
+    for path, indices in (("even", sent_index[:split]), ("odd", sent_index[split:])):
+        summer[path] = wave[f"v(xlane.x{path}.sump)"] - wave[f"v(xlane.x{path}.sumn)"]
+        inside = (indices >= 0) & (indices < len(bits))
+        eyes[path] = measure.eye(time, summer[path], judged[path][inside], bits[indices[inside]], UI)
+        print(f"eye_height_{path}_mv = {eyes[path][0] * 1e3:.2f}")
+        print(f"eye_width_{path}_ui = {eyes[path][1]:.4f}")
+    plot_eyes(workdir / "eye.png", time, summer, judged,
+              f"lane bench, {corner} corner, transistor schematic, "
+              f"ctle {codes['ctle_code']}, tap {codes['dfe_tap']}")
+    say(f"eye plot written to {workdir / 'eye.png'}")
+    height, width = measure.worst_eye(eyes)
+    print(f"eye_height_mv = {height * 1e3:.2f}")
+    print(f"eye_width_ui = {width:.4f}")
+
+    # the model's noiseless summer waveform on the same bits, phase and eye code
+    say("model waveform on the same bits")
+    model_params = trained["params"]
+    (model_height, model_width), _, model_errors = training.model_eyes(
+        trained["params_path"], codes, phase, bits, settled, workdir / "model_lane")
+    print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
+    print(f"model_eye_width_ui = {model_width:.4f}")
+    print(f"model_slicer_errors = {model_errors}")
+    print(f"height_error_pct = {100 * abs(model_height - height) / height:.2f}")
+    print(f"width_error_pct = {100 * abs(model_width - width) / width:.2f}")
+
+    # trained data level against the summer's 1 dB compression level, both at the summer output
+    level = model_params["dlev_step"] * codes["dlev"]
+    limit, reached = training.compression_level(model_params)
+    if not reached:
+        say("the summer stays within 1 dB of its small-signal gain over all the front end can drive; "
+            "its largest output measured stands for its compression level")
+    print(f"data_level_mv = {level * 1e3:.2f}")
+    print(f"summer_limit_mv = {limit * 1e3:.2f}")
+    print(f"data_level_ratio = {level / limit:.3f}")
+
+    # Error samples: e0 belongs to d3, e1 to d7, each against its slicer's characterised
+    # threshold. The words ahead of the compared window hold sent bits too, from the bits'
+    # arrival at the pads on, so their error samples are judged in the same way.
+    arrival = START + delay
+    early_words = all_word_edges[(all_word_edges >= arrival + WORD_LATENCY_UI * UI) & (all_word_edges < first_word)]
+    error_words = np.concatenate([early_words, word_edges])
+    samples = {name: measure.sample_logic(time, wave[f"v({name})"], error_words, vdd) for name in ("e0", "e1")}
+    word_index = np.arange(len(error_words)) - len(early_words)
+    edges = bit_edges(clock_edges, arrival, settled, time[-1] - UI, slicer_lag)
+    thresholds = {path: training.error_threshold(model_params, codes, path) for path in ("even", "odd")}
+    checked, mismatches, early = judge_error_samples(
+        samples, word_index, lag, len(bits), edges,
+        lambda path, moment: float(np.interp(moment, time, summer[path])), thresholds)
+    print(f"e_checked_ahead = {early}")
+    print(f"e_checked = {checked}")
+    print(f"e_mismatches = {mismatches}")
+
+    # supply energy over the compared window
+    if len(word_edges) < 2:
+        raise ngspice.SimulationError("fewer than two words for the energy window")
+    energy = measure.energy_pj(time, -wave["i(vsupply)"], vdd, word_edges[0], word_edges[-1], BIT_RATE)
+    print(f"energy_pj = {energy:.4f}")
+    print(f"power_mw = {energy * 1e-12 * BIT_RATE * 1e3:.3f}")
+    say("done")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv not in ([], ["--model"], ["--double"]):
@@ -563,112 +726,7 @@ def main(argv=None):
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     say(f"transient done in {cpu:.0f} CPU s ({cpu / 60:.1f} CPU min), reading the waveforms")
     time, wave = load(workdir / "lane.txt", stop)
-
-    # channel flight and the compared window; the cut part of the T lines is lossless and
-    # matched, so it adds back exactly
-    delay = channel_delay(time, wave["v(rxp)"] - wave["v(rxn)"], bits)
-    settled = START + delay + SETTLE_UI * UI
-    first_word = settled + WORD_LATENCY_UI * UI
-    print(f"channel_delay_ui = {delay / UI + FLIGHT_CUT_UI:.3f}")
-
-    # words at the rising edges of clk_div
-    word_edges = measure.crossings(time, wave["v(clk_div)"], vdd / 2, "rise")
-    word_edges = word_edges[(word_edges >= first_word) & (word_edges <= time[-1] - 2e-12)]
-    if len(word_edges) == 0:
-        raise ngspice.SimulationError("no clk_div edge in the compared window")
-    sampled = {name: measure.sample_logic(time, wave[f"v({name})"], word_edges, vdd)
-               for name in WORD_ORDER + ["e0", "e1"]}
-    stream = np.array([[sampled[name][word] for name in WORD_ORDER]
-                       for word in range(len(word_edges))]).ravel()
-    lags = range(len(stream) - len(bits) + 1, 1)
-    lag, errors, compared = measure.best_lag(bits, stream, lags)
-    print(f"errors = {errors}")
-    print(f"bits = {compared}")
-
-    # slicer decisions, both paths interleaved in time
-    clock_edges = {
-        "even": measure.crossings(time, wave["v(xlane.ck)"], vdd / 2, "rise"),
-        "odd": measure.crossings(time, wave["v(xlane.ckb)"], vdd / 2, "rise"),
-    }
-    judged = {path: edges[(edges >= settled) & (edges <= time[-1] - UI)]
-              for path, edges in clock_edges.items()}
-    order = np.argsort(np.concatenate([judged["even"], judged["odd"]]))
-    latch = np.concatenate([
-        decisions(time, wave["v(xlane.qeven)"], vdd, judged["even"]),
-        decisions(time, wave["v(xlane.qodd)"], vdd, judged["odd"]),
-    ])[order]
-    slicer_lag, slicer_errors, _ = measure.best_lag(bits, latch, range(len(latch) - len(bits), 1))
-    print(f"slicer_errors = {slicer_errors}")
-    sent_index = np.empty(len(latch), dtype=int)
-    sent_index[order] = np.arange(len(latch)) - slicer_lag
-
-    # eyes at the summer outputs, each over its own path's bits
-    eyes = {}
-    summer = {}
-    split = len(judged["even"])
-    for path, indices in (("even", sent_index[:split]), ("odd", sent_index[split:])):
-        summer[path] = wave[f"v(xlane.x{path}.sump)"] - wave[f"v(xlane.x{path}.sumn)"]
-        inside = (indices >= 0) & (indices < len(bits))
-        eyes[path] = measure.eye(time, summer[path], judged[path][inside], bits[indices[inside]], UI)
-        print(f"eye_height_{path}_mv = {eyes[path][0] * 1e3:.2f}")
-        print(f"eye_width_{path}_ui = {eyes[path][1]:.4f}")
-    plot_eyes(workdir / "eye.png", time, summer, judged,
-              f"lane bench, {env['SIGNOFF_CORNER']} corner, transistor schematic, "
-              f"ctle {codes['ctle_code']}, tap {codes['dfe_tap']}")
-    say(f"eye plot written to {workdir / 'eye.png'}")
-    height, width = measure.worst_eye(eyes)
-    print(f"eye_height_mv = {height * 1e3:.2f}")
-    print(f"eye_width_ui = {width:.4f}")
-
-    # the model's noiseless summer waveform on the same bits, phase and eye code
-    say("model waveform on the same bits")
-    model_params = trained["params"]
-    (model_height, model_width), _, model_errors = training.model_eyes(
-        trained["params_path"], codes, phase, bits, settled, workdir / "model_lane")
-    print(f"model_eye_height_mv = {model_height * 1e3:.2f}")
-    print(f"model_eye_width_ui = {model_width:.4f}")
-    print(f"model_slicer_errors = {model_errors}")
-    print(f"height_error_pct = {100 * abs(model_height - height) / height:.2f}")
-    print(f"width_error_pct = {100 * abs(model_width - width) / width:.2f}")
-
-    # trained data level against the summer's 1 dB compression level, both at the summer output
-    level = model_params["dlev_step"] * codes["dlev"]
-    limit, reached = training.compression_level(model_params)
-    if not reached:
-        say("the summer stays within 1 dB of its small-signal gain over all the front end can drive; "
-            "its largest output measured stands for its compression level")
-    print(f"data_level_mv = {level * 1e3:.2f}")
-    print(f"summer_limit_mv = {limit * 1e3:.2f}")
-    print(f"data_level_ratio = {level / limit:.3f}")
-
-    # error samples: e0 belongs to d3, e1 to d7, each against its slicer's characterised threshold
-    mismatches = 0
-    checked = 0
-    for error, path, position in (("e0", "even", WORD_ORDER.index("d3")),
-                                  ("e1", "odd", WORD_ORDER.index("d7"))):
-        threshold = training.error_threshold(model_params, codes, path)
-        edges = judged[path]
-        indices = sent_index[:split] if path == "even" else sent_index[split:]
-        lookup = dict(zip(indices.tolist(), edges.tolist()))
-        for word in range(len(word_edges)):
-            sent = word * 8 + position - lag
-            if sent not in lookup:
-                continue
-            level = float(np.interp(lookup[sent], time, summer[path]))
-            if abs(level - threshold) < E_GUARD:
-                continue
-            checked += 1
-            mismatches += int(sampled[error][word] != (level > threshold))
-    print(f"e_checked = {checked}")
-    print(f"e_mismatches = {mismatches}")
-
-    # supply energy over the compared window
-    if len(word_edges) < 2:
-        raise ngspice.SimulationError("fewer than two words for the energy window")
-    energy = measure.energy_pj(time, -wave["i(vsupply)"], vdd, word_edges[0], word_edges[-1], BIT_RATE)
-    print(f"energy_pj = {energy:.4f}")
-    print(f"power_mw = {energy * 1e-12 * BIT_RATE * 1e3:.3f}")
-    say("done")
+    figures(time, wave, bits, codes, phase, trained, vdd, workdir, env["SIGNOFF_CORNER"])
     return 0
 
 

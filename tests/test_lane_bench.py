@@ -345,3 +345,111 @@ def test_both_clocks_start_low_so_no_slicer_is_clocked_at_the_operating_point():
     assert lines[1].startswith("Vckn cksm 0 pulse({vdd} 0 1.36480e-10 ")
     # ckn = vdd - vdd at t = 0, back to the pulse by 25 ps, well before the first edge
     assert lines[2] == "Vckn_start cksn cksm pwl(0 {-vdd} 5p {-vdd} 25p 0)"
+
+
+# error samples and the slicer edges of their bits
+
+def clock_pair(first, last):
+    """Even edges on even whole numbers of UI and odd ones between, in seconds."""
+    even = np.arange(first, last + 1, 2) * lane.UI
+    odd = np.arange(first + 1, last + 1, 2) * lane.UI
+    return {"even": even, "odd": odd}
+
+
+def test_bit_edges_count_back_from_the_matched_window():
+    clocks = clock_pair(0, 50)
+    found = lane.bit_edges(clocks, 10 * lane.UI, 20 * lane.UI, 40 * lane.UI, -5)
+    # the edge at 20 UI is the first matched one and holds sent bit 5, so bit 0 is at 15 UI
+    assert found["even"][5] == pytest.approx(20 * lane.UI)
+    assert found["odd"][0] == pytest.approx(15 * lane.UI)
+    assert min(found["odd"]) == 0 and min(found["even"]) == 1
+    assert max(found["even"]) == 25
+    assert set(found["even"]) | set(found["odd"]) == set(range(26))
+
+
+def test_bit_edges_follow_the_lag_in_either_direction():
+    clocks = clock_pair(0, 50)
+    later = lane.bit_edges(clocks, 10 * lane.UI, 20 * lane.UI, 40 * lane.UI, -8)
+    earlier = lane.bit_edges(clocks, 10 * lane.UI, 20 * lane.UI, 40 * lane.UI, 0)
+    assert later["even"][8] == pytest.approx(20 * lane.UI)
+    assert earlier["even"][0] == pytest.approx(20 * lane.UI)
+    assert min(earlier["even"]) == 0
+
+
+def test_bit_edges_refuse_clocks_that_do_not_alternate():
+    clocks = clock_pair(0, 50)
+    clocks["odd"] = np.delete(clocks["odd"], 8)
+    with pytest.raises(ValueError, match="alternate"):
+        lane.bit_edges(clocks, 10 * lane.UI, 20 * lane.UI, 40 * lane.UI, -5)
+
+
+def test_bit_edges_refuse_a_window_out_of_order():
+    with pytest.raises(ValueError, match="out of order"):
+        lane.bit_edges(clock_pair(0, 50), 30 * lane.UI, 20 * lane.UI, 40 * lane.UI, -5)
+
+
+def error_case(levels, thresholds, words, lag=-2):
+    """Error samples that agree with levels (per sent bit) and thresholds, edges one per bit."""
+    edges = {"even": {}, "odd": {}}
+    samples = {"e0": [], "e1": []}
+    for error, path, position in (("e0", "even", 6), ("e1", "odd", 7)):
+        for word in words:
+            sent = word * 8 + position - lag
+            edges[path][sent] = float(sent)
+            samples[error].append(int(levels.get(sent, 0.0) > thresholds[path]))
+    return samples, edges
+
+
+def judge(samples, words, edges, levels, thresholds, lag=-2, bit_count=64):
+    return lane.judge_error_samples(samples, words, lag, bit_count, edges,
+                                    lambda path, moment: levels.get(int(moment), 0.0), thresholds)
+
+
+def test_error_samples_judged_against_their_own_path_threshold():
+    # e0 of word w belongs to sent bit 8w + 8, e1 to 8w + 9
+    words = [-1, 0, 1, 2]
+    thresholds = {"even": 0.10, "odd": -0.05}
+    levels = {0: 0.20, 1: 0.0, 8: 0.05, 9: -0.10, 16: 0.30, 17: 0.02, 24: -0.20, 25: 0.12}
+    samples, edges = error_case(levels, thresholds, words)
+    assert judge(samples, words, edges, levels, thresholds) == (8, 0, 2)
+
+    # the paths' thresholds swapped put bits 1, 8 and 17 on the other side
+    swapped = {"even": -0.05, "odd": 0.10}
+    assert judge(samples, words, edges, levels, swapped) == (8, 3, 2)
+
+
+def test_error_samples_catch_a_flipped_sample_and_a_word_off_by_one():
+    words = [-1, 0, 1, 2]
+    thresholds = {"even": 0.10, "odd": -0.05}
+    levels = {0: 0.20, 1: 0.0, 8: 0.05, 9: -0.10, 16: 0.30, 17: 0.02, 24: -0.20, 25: 0.12}
+    samples, edges = error_case(levels, thresholds, words)
+    flipped = {"e0": list(samples["e0"]), "e1": list(samples["e1"])}
+    flipped["e0"][0] ^= 1
+    assert judge(flipped, words, edges, levels, thresholds) == (8, 1, 2)
+
+    shifted = {"e0": samples["e0"][1:] + [0], "e1": samples["e1"][1:] + [0]}
+    assert judge(shifted, words, edges, levels, thresholds)[1] >= 3
+
+
+def test_error_samples_skip_the_guard_band_and_bits_never_sent():
+    words = [-1, 0]
+    thresholds = {"even": 0.10, "odd": -0.05}
+    levels = {0: 0.105, 1: -0.20, 8: 0.40, 9: -0.048}
+    samples, edges = error_case(levels, thresholds, words)
+    assert judge(samples, words, edges, levels, thresholds) == (2, 0, 1)
+
+    # the word before holds bits -8 and -7, which were never sent
+    samples, edges = error_case(levels, thresholds, [-2, -1, 0])
+    assert judge(samples, [-2, -1, 0], edges, levels, thresholds) == (2, 0, 1)
+
+    # nor are bits past the end of the sequence
+    assert judge(samples, [-2, -1, 0], edges, levels, thresholds, bit_count=8) == (1, 0, 1)
+
+
+def test_error_samples_refuse_a_missing_word():
+    words = [0, 1]
+    thresholds = {"even": 0.10, "odd": -0.05}
+    samples, edges = error_case({}, thresholds, words)
+    samples["e1"] = samples["e1"][:1]
+    with pytest.raises(ValueError, match="e1"):
+        judge(samples, words, edges, {}, thresholds)
