@@ -15,6 +15,7 @@ Runs on this machine, one corner at a time beside other work (CPU is user plus s
 |---|---|---|---|
 | lane, tt | about 1,120 CPU s (246 UI, transient scaled by stop time from the 222 UI run) | 1,017 CPU s, of which 942 in the transient | 0 errors in 184 bits, e_checked 23 (3 ahead of the window), eyes and agreement unchanged |
 | lane, ss_hot | not run (the baseline timed out) | 1,025 CPU s, 936 in the transient | 0 errors in 184 bits, e_checked 21 (1 ahead), eye 118.5 mV and 0.926 UI |
+| lane, ss_cold | not run (the baseline timed out) | 1,113 CPU s, 1,026 in the transient | 0 errors in 184 bits, e_checked 27 (4 ahead), eye 210.4 mV and 0.891 UI |
 | tra, ss_hot | 212 CPU s | 82.6 CPU s | tra_jitter 0.0045 UI, gain with offset 9.622 dB, bandwidth ratio 1.467, all as before |
 | tra, ss_hot, tra_l1_unit fault | not run, about 220 CPU s with the two reference transients | 89.5 CPU s | tra_jitter 0.85 UI, so the fault is caught |
 
