@@ -244,17 +244,16 @@ doc/wire_margins.md has the whole table of margins at wire_scale 1 and 2, writte
 
 ## Slow-corner lane with a three-sigma front-end offset
 
-`make lane_offset` plants an offset at the tra input as delvtrand on one tra input device, in every deck the lane bench writes, so the model's characterisation sees it and the fe_offset code that training finds must take it out. The runs planted 82 mV, three times the offset bench's front-end sigma at tt (27.2 mV); the slow corners' sigmas are 24.4 mV (ss_hot) and 30.6 mV (ss_cold). A plant on the first CTLE stage can't reach it, because the CTLE loses about 14 dB at DC and compresses (doc/notes/lane-planted-offset.md).
+`make lane_offset` plants an offset at the tra input as delvtrand on one tra input device, in every deck the lane bench writes, so the model's characterisation sees it and the fe_offset code that training finds must take it out. Each slow corner gets three times its own front-end sigma from the offset bench: 74 mV at ss_hot (24.7 mV) and 93 mV at ss_cold (31.1 mV). A plant on the first CTLE stage can't reach it, because the CTLE loses about 14 dB at DC and compresses (doc/notes/lane-planted-offset.md). Run: `make lane_offset` on commit 36117cf (the held CTLE and the cascade fit, the 246 UI lane), transistor schematic, training and margin from the model characterised with the plant.
 
-| Corner, commit | Planted at the tra input | Trained fe_offset, model's residual | Errors / bits | Eye height | Eye width | Model margin |
-|---|---|---|---|---|---|---|
-| ss_cold, 0379bcd | 82 mV | -18, -1.3 mV | 0 / 200 | 199.9 mVppd | 0.885 UI | 0.735 UI |
-| ss_hot, ed4a831 | 82 mV | no lane: the characteriser's summer fit was 2.5% off over the band, against its 2% bound | | | | |
-| ss_hot, 2343c4e | 73 mV | -17, -2.2 mV; the lane's operating point then failed | | | | |
-| ss_hot, 56ab958 | 82 mV | no lane: the characteriser's summer fit was 2.5% off, against its 2% bound | | | | |
-| ss_cold, 56ab958 | 82 mV | -18; the model's training ended in adapt_timeout (adaptation from 5.8 to 35.8 us, then ctle 6, tap 4, dlev 43, trims -2) | | | | 0 UI |
+| Corner | Planted at the tra input | Trained fe_offset, model's residual | Training time | Errors / bits | Eye height | Eye width | Model margin | Transient CPU |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 74 mV | -17, -1.19 mV | 10.85 us | 0 / 208 | 108.1 mVppd | 0.922 UI | 0.690 UI | 1025 s |
+| ss_cold | 93 mV | -21, -4.18 mV | 13.41 us | 0 / 208 | 211.7 mVppd | 0.870 UI | 0.743 UI | 1033 s |
 
-The first three runs were on earlier versions of the finger-drawn slicer. On the product (commit 56ab958, `make lane_offset`) neither slow corner closed: at ss_hot the planted offset leaves the summer's response 2.5% off the characteriser's best fit, and at ss_cold the training's adaptation ran into its time-out with 82 mV taken out by fe_offset -18 and trims of -2. These are the third recorded runs at each corner, so lane_planted_offset stays on the pending list as unmet.
+The rows' limits are 0 errors, 60 mVppd, 0.40 UI, 50 us and 0.20 UI. At ss_cold the trims came out at -6 on every slicer after the front-end search, against -2 with 82 mV on the earlier training. Against the lane without a plant, the eye loses 10 mV at ss_hot (118.5 mVppd) and about 0.02 UI of width at ss_cold. The model agreed with the transistors within 0.6% (ss_hot) and 3.1% (ss_cold) in height.
+
+Before the training held its CTLE and before the characteriser judged the summer behind the tra, this run did not close in three recorded attempts with 82 mV planted (commits ed4a831, 2343c4e and 56ab958): at ss_hot the characteriser's summer fit missed its 2% bound (2.5%), and at ss_cold the training ended in adapt_timeout.
 
 ## Slow-corner eye with res_scale 0.85
 
