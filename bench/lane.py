@@ -29,8 +29,9 @@ BITS = 222
 SHORT_BITS = 174
 DOUBLE_WIRE_SCALE = 2
 
-# A 2 ps step saves about 15% but stops with "timestep too small" at ff_cold.
-STEP = 1e-12
+# Largest time step. 1.5 ps costs about a quarter less than 1 ps; 2 ps stops with "timestep too
+# small" at node iref within 30 ps at ff_cold.
+STEP = 1.5e-12
 
 # Cut whole word clocks from the channel's idle flight, so that the clock phase, the path split
 # and the word boundary stay where they were against the data and the same bits are compared.

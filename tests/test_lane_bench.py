@@ -125,7 +125,7 @@ def test_deck_uses_the_short_flight():
     flight = lane.short_flight(lane.CHANNEL.read_text())
     assert f"Xchannel txp txn rxp rxn channel line_delay={flight:.5e}" in text
     assert float(f"{flight:.5e}") == pytest.approx(flight, rel=1e-9)
-    assert ".tran 1.0e-12 " in text
+    assert ".tran 1.5e-12 " in text
     assert "save " + " ".join(lane.saved_vectors()) + "\n" in text
 
 
@@ -190,8 +190,8 @@ def test_deck_follows_wire_scale(monkeypatch, capsys):
 
 def test_short_deck_stops_after_its_bits():
     stop = lane.START + lane.SHORT_BITS * lane.UI
-    assert f" {stop:.4e} 0 1.0e-12\n" in lane_deck(lane.SHORT_BITS)
-    assert f" {lane.START + lane.BITS * lane.UI:.4e} 0 1.0e-12\n" in lane_deck()
+    assert f" {stop:.4e} 0 1.5e-12\n" in lane_deck(lane.SHORT_BITS)
+    assert f" {lane.START + lane.BITS * lane.UI:.4e} 0 1.5e-12\n" in lane_deck()
 
 
 def test_short_run_keeps_a_word_over_127_bits():
