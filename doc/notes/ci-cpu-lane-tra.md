@@ -22,3 +22,7 @@ Runs on this machine, one corner at a time beside other work (CPU is user plus s
 Cutting the tt lane's waveforms to shorter runs gives exactly what a shorter run gives (checked at 206 UI against a real run): e_checked 22 at 214 UI, 21 at 206 UI and 21 at 198 UI, so 222 UI is the shortest length that keeps tt at 23. At ss_hot the 0s under the error samples are the same, and 222 UI judges 21 there, where the 246 UI bench without the words ahead had its 20 0s and any 1 outside the guard band.
 
 The margin on error_slot_checked stays thin at every length from 222 to 246 UI. A longer lane buys nothing until the 27th word, because the 0s under d3 and d7 are set by the PRBS phase at the word boundary.
+
+## The lane's time step
+
+The lane's largest time step was 1 ps, because a 2 ps step had stopped at ff_cold. Over the first 2 ns of the ff_cold lane deck (the circuits and codes of commit 27c37b0, one ngspice thread, the machine otherwise busy) a 1.5 ps step took 75.9 CPU s against 103.9 s at 1 ps, and 2 ps stopped after 29 ps with "timestep too small" at node iref. Between the 1 and 1.5 ps runs the summer outputs differ by 0.48 mV rms, and the larger differences sit on the clock and logic edges, where the two runs' time points fall in different places. The lane now runs at 1.5 ps, and the lanes at every corner and the doubled-wire lanes on that step are in the datasheet.
