@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +12,7 @@ from scipy.special import erfcinv
 
 from bench import margin, tra, training
 from bench.measure import bits_of, crossings, prbs7, slicer_code_pins
-from bench.ngspice import SimulationError, header_lines, read_wrdata, run, signoff_env
+from bench.ngspice import SimulationError, cpu_seconds, header_lines, read_wrdata, run, signoff_env
 
 UI = training.UI
 TARGET_RATE = training.TARGET_RATE
@@ -77,12 +76,6 @@ SMOOTH = 0.1
 
 def say(message):
     print(f"budget: {message}", file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # the budget itself

@@ -695,6 +695,7 @@ def main(argv=None):
             residual = model_params["fe_offset"] + model_params["fe_step"] * trained["codes"]["fe_offset"]
             print(f"model_fe_residual_mv = {residual * 1e3:.3f}")
     if model_only:
+        print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
         return 0
     code_file = os.environ.get("LANE_CODES")
     if code_file:
@@ -726,8 +727,10 @@ def main(argv=None):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     say(f"transient done in {cpu:.0f} CPU s ({cpu / 60:.1f} CPU min), reading the waveforms")
+    print(f"transient_cpu_s = {cpu:.1f}")
     time, wave = load(workdir / "lane.txt", stop)
     figures(time, wave, bits, codes, phase, trained, vdd, workdir, env["SIGNOFF_CORNER"])
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 

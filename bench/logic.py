@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import measure, training
+from bench.ngspice import cpu_seconds
 from bench.reset_test import unknown_bits
 from model import params as model_params
 from model.agreement import phase_steps
@@ -353,6 +354,7 @@ def main():
     print(f"failures = {total}")
     print(f"cases = {len(CASES)}")
     print(f"reset_unknown_bits = {unknown}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -154,3 +155,10 @@ def header_lines(env, wire_scale=None):
     if "res_scale" in overrides:
         text += f".param res_scale={overrides['res_scale']:g}\n"
     return text + f".include {env['SIGNOFF_NETLIST']}\n"
+
+
+def cpu_seconds():
+    """User and system CPU of this process and every child it has waited for, simulators included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bench.measure import bits_of, crossings, prbs7
-from bench.ngspice import SimulationError, header_lines, read_wrdata, run, signoff_env
+from bench.ngspice import SimulationError, cpu_seconds, header_lines, read_wrdata, run, signoff_env
 
 UI = 78.125e-12
 SOURCE_OHMS = 50.0
@@ -576,6 +576,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_s = {cpu_seconds():.1f}")
     except SimulationError as exc:
         print(f"tra bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.ngspice import SimulationError, run, signoff_env
+from bench.ngspice import SimulationError, cpu_seconds, run, signoff_env
 from bench.tra import (
     FE_HIGH,
     FE_LOW,
@@ -91,6 +91,7 @@ def main():
     print(f"gain_zero_offset_db = {20 * np.log10(zero_gain):.3f}")
     print(f"gain_at_offset_db = {worst:.3f}")
     print(f"out_cm_shift_cancelled_mv = {(max(held) - min(held)) * 1e3:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
