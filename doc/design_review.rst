@@ -564,8 +564,18 @@ corner's model parameters.
        163 CPU minutes with no flow, and the flow with its fault rerun adds an estimated 10 to 25
        CPU minutes each.
      - high
-     - R19_FIX
-     - R19_RUN
+     - Cut what proved nothing new: the lane runs 222 UI instead of 246 and judges the error
+       samples of the words ahead of its compared window too (error_slot_checked keeps its 20),
+       at a largest step of 1.5 ps instead of 1 ps (a quarter less CPU; 2 ps stops at ff_cold);
+       the tra bench runs only the stage's own PRBS transient at the slow corners; the offset
+       bench's transients are shorter and its carry-code summers are gone (about a third less);
+       the characteriser's operating points and timing run are cheaper (about a fifth less); the
+       trim-polarity fault is judged on training_time at tt alone. One whole run of the kit's
+       flow on the logic was timed at 86 CPU minutes on one thread (detailed routing 59), far
+       above the 10 to 25 that were estimated, so the flow itself must get cheaper before two
+       runs fit; not closed (ci_cpu_with_flow in signoff/pending).
+     - .ci/run on a clean clone, wall and CPU printed, each bench's CPU per corner in the
+       datasheet's CI section; flow/run.sh's timed run. .ci/run on two cores was not run.
    * - R20
      - The offset bench stopped when two decisions 0.62 mV apart disagreed (0.5 mV allowed), at
        ss_hot with doubled wires, although the row had 3.7 mV of margin.
@@ -583,3 +593,34 @@ corner's model parameters.
      - ``make lane_offset`` plants three times each slow corner's own front-end sigma from the
        offset bench: 74 mV at ss_hot and 93 mV at ss_cold.
      - ``make lane_offset`` at both slow corners (datasheet); logic bench fe_offset cases.
+
+
+Found while closing the margins work
+------------------------------------
+
+Not from a reviewer: this case came out of the lane runs that checked the repairs above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R22
+     - Found on the 1.5 ps lane at ss_cold: one error sample of a 1 reads 0 with the summer
+       10.2 mV above the error slicer's characterised threshold, so error_slot misses by one.
+       In the same runs the error slicers never decide 1 at tt and ss_cold and switch about 5 mV
+       above the characterised threshold at ss_hot, while the characteriser's own search agrees
+       with its linear dlev step within 1.1 mV at code 46. In the lane the error slicer sits
+       behind the summer's load and beside the data slicer, which the search (50 ohm source,
+       slicer alone) leaves out. Before this, only error samples of 0s fell outside the guard
+       band, so the check could not see it.
+     - medium
+     - Characterise the error slicer's threshold in its place, behind the summer and beside the
+       data slicer, for the model and for the lane's check. Not done yet; error_slot stands in
+       signoff/pending with the figures.
+     - Lane bench, e_mismatches and e_checked at every corner.
+
