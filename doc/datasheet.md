@@ -132,7 +132,18 @@ Gain with 100 mV of front-end offset planted and corrected (project row tra_gain
 
 ## Logic bench
 
-Ten cases of the logic, the C training code and the model at the typical corner's committed parameters (tests/cases/model_tt.params) in Verilator, and the Icarus reset test: 0 failed checks, 10 cases, 0 output bits unknown after reset. Run: the logic bench of `signoff run signoff/rusona.toml` in CI. The cases are PRBS7 training to lock, PRBS31 lock, a front-end offset one step beyond fe_offset (result 3), a slicer offset one step beyond its trim (result 3), a dead line (result 2), the calibration, adaptation and lock time-outs (results 4, 5 and 6), an unmapped APB address (PSLVERR) and calibration started with the tap preset to 12.
+The logic, the C training code and the model run in Verilator on the committed model parameters of every corner (tests/cases/model_<corner>.params, written by `make model_params`), and the Icarus reset test runs the RTL alone. Run: the logic bench of `signoff run signoff/rusona.toml` in CI; the same figures came from `signoff sim signoff/rusona.toml logic --corner tt` on commit b48c087. 22 cases, 0 failed checks, 0 output bits unknown after reset, and every case that should lock locked with the CTLE held.
+
+| Case | Corner's parameters | What it checks | Locked in |
+|---|---|---|---|
+| train, prbs31, tap_preset | tt | PRBS7 and PRBS31 lock; calibration started with the tap preset to 12 | 10.85, 13.41, 10.85 us |
+| model_tt to model_ff_cold | each corner | training at the corner's own parameters and sampling phase | 10.85 to 13.41 us |
+| h2_between_tt to h2_between_ff_cold | each corner | a copy of the channel's pulse added two UI late, so that h2 is equal and opposite at two neighbouring CTLE codes | 10.85 to 15.97 us |
+| fe_offset_plus_ss_cold, fe_offset_minus_ss_cold | ss_cold | +/-93 mV at the tra input, three times ss_cold's front-end sigma, calibrated to within one fe_offset step | 13.41, 10.85 us |
+| cal_fail, trim_fail | tt | an offset one step beyond fe_offset or a trim ends in result 3 | |
+| no_signal, cal_timeout, adapt_timeout, lock_timeout, unmapped | tt | a dead line (result 2), the three time-outs (results 4, 5, 6), an unmapped APB address (PSLVERR) | |
+
+Before the CTLE was held, h2_between_ss_cold ended in adapt_timeout and model_ss_hot took 23.65 us (doc/notes/adaptation-ctle-hold.md).
 
 ## Triple-resonance L2/L1 sweep
 
