@@ -279,24 +279,24 @@ Low resistors cut every load and with them the gain, so at ss_hot the eye is 3 m
 
 ## Jitter and noise budget
 
-The budget bench adds up what closes the eye at the slow corners and sets the sum beside the model's statistical eye. It characterises and trains the model as the model bench does, takes the ISI and the slope of the eye's edges from the model's pulse response at the trained codes, and measures the clock buffer, summer, slicer and TRA on the transistor schematic. Random terms add in root-sum-square and deterministic ones linearly, and every voltage becomes time through the slope of the eye's mean edge where it crosses zero. The margin at an estimated 1e-12 is 1 UI less the deterministic sum and less 2Q times the random sum, with Q = 7.03. An offset counts twice over the slope, because it moves the crossings on both sides of the eye inwards. Run: `make budget`, that is `signoff sim signoff/rusona.toml budget --corner ss_hot,ss_cold -j 1 --out build/budget`, outside CI. It gates nothing and took 124 and 119 CPU seconds. The figures below come from that run on the circuits of commit f5d582a (the product's finger-drawn slicer, dump pair and diode) with the front end's noise measured.
+The budget bench adds up what closes the eye at the slow corners and sets the sum beside the model's statistical eye. It characterises and trains the model as the model bench does, takes the ISI and the slope of the eye's edges from the model's pulse response at the trained codes, and measures the clock buffer, summer, slicer and TRA on the transistor schematic. Random terms add in root-sum-square and deterministic ones linearly, and every voltage becomes time through the slope of the eye's mean edge where it crosses zero. The margin at an estimated 1e-12 is 1 UI less the deterministic sum and less 2Q times the random sum, with Q = 7.03. An offset counts twice over the slope, because it moves the crossings on both sides of the eye inwards. Run: `make budget`, that is `signoff sim signoff/rusona.toml budget --corner ss_hot,ss_cold -j 1 --out build/budget`, outside CI. It gates nothing and took 173 and 192 CPU seconds on a busy machine. The figures below come from that run on commit 7139979, with the CTLE held by the training and the characteriser's cascade fit; on the circuits of commit f5d582a it had given the same terms within 0.01 UI.
 
 | Term | From | ss_hot | ss_cold |
 |---|---|---|---|
 | Random jitter of the bench | specification | 0.0100 UI rms | 0.0100 UI rms |
 | Clock buffer random jitter at CK | schematic | 0.0020 UI rms | 0.0018 UI rms |
-| ISI, peak to peak over every pattern | model | 0.195 UI | 0.184 UI |
+| ISI, peak to peak over every pattern | model | 0.194 UI | 0.183 UI |
 | TRA added jitter on PRBS7 | schematic | 0.0045 UI | 0.0006 UI |
 | Noise of the bench | specification | 2.00 mV rms | 2.00 mV rms |
 | Front end and summer noise at the summer output, through the slicer's window | schematic | 3.10 mV rms (summer alone 1.55) | 3.72 mV rms (summer alone 1.39) |
 | Slicer noise, input-referred | schematic | 3.45 mV rms | 2.38 mV rms |
 | Residual offset | specification's bound | 12 mV | 12 mV |
-| Slope of the eye's mean edge | model | 196 mV/UI | 374 mV/UI |
-| Random sum, noise as time | | 0.0277 UI rms | 0.0165 UI rms |
-| Deterministic sum | | 0.322 UI | 0.249 UI |
-| Margin of the budget | | 0.289 UI | 0.520 UI |
-| Budget on the model's own terms alone | | 0.604 UI | 0.657 UI |
-| Model's statistical eye (margin_ui) | model | 0.698 UI | 0.738 UI |
+| Slope of the eye's mean edge | model | 196 mV/UI | 376 mV/UI |
+| Random sum, noise as time | | 0.0277 UI rms | 0.0164 UI rms |
+| Deterministic sum | | 0.321 UI | 0.248 UI |
+| Margin of the budget | | 0.290 UI | 0.521 UI |
+| Budget on the model's own terms alone | | 0.605 UI | 0.657 UI |
+| Model's statistical eye (margin_ui) | model | 0.698 UI | 0.739 UI |
 
 Both corners keep more than the 0.20 UI of the timing margin row with every term in. ss_hot is the tight one, because its eye is half as steep as at ss_cold, so each millivolt costs twice the time there. Its largest closures are the slicer's noise (0.25 UI), the front end's and summer's noise (0.22 UI), the ISI (0.19 UI), the bench's noise (0.14 UI), the bench's jitter (0.14 UI) and the offset bound (0.12 UI). Without the front end, with the summer's noise alone, the same run gave 0.340 and 0.559 UI. The one-device slicer, on the circuits of commit 7169d8b, had 4.21 mV rms of noise at ss_hot.
 
