@@ -595,6 +595,86 @@ corner's model parameters.
      - ``make lane_offset`` at both slow corners (datasheet); logic bench fe_offset cases.
 
 
+Review of the plan after the margins repairs
+--------------------------------------------
+
+One fresh reviewer read only the specification, the plan as changed for the held CTLE, the shorter
+lane and its step, and the register map, and worked cases through it by hand and with two small
+numpy scripts of its own (a linear model of the tra and a sign-sign LMS loop). Nothing of the
+project was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P1
+     - The plan said that L1 and L2 exchanged would be caught by tra_jitter. In a linear model of
+       the stage with 10 ohm per nH, the exchange moves the added jitter from 0.0049 to 0.0057 UI
+       (typical loads), far under the 0.04 UI row.
+     - high
+     - The planted slip is L1 in microhenry, which the tra bench catches (0.85 UI at ss_hot on a
+       patched copy). The plan now names that slip and no longer claims the exchange.
+     - Fault tra_inductor_unit in CI (tra_jitter at the slow corners).
+   * - P2
+     - The CTLE hold applies at the first window end where the CTLE moved one step or less, since
+       a whole window has always passed there, so a CTLE that converges slowly can be held short
+       of its best code. In the reviewer's toy loop, started at code 0, the CTLE was held at 1 where
+       it would have reached 5.
+     - medium
+     - Training starts the CTLE at code 8, and the trained codes at the five corners are 6 to 11,
+       so the toy's start is not the product's. Not mended yet: a case that starts the CTLE at 0
+       and at 15 at each corner's parameters and compares the held codes is still to be added
+       (p2_ctle_hold_start in signoff/pending).
+     - Logic bench, not covered yet.
+   * - P3
+     - With dlev on the median of the 1s, several error samples fall within a threshold's
+       uncertainty of it, so the mismatch check would fail with no fault present.
+     - medium
+     - The lane already leaves out samples within 10 mV of the threshold and needs 20 judged
+       (error_slot_checked). The plan now states it. See also R22.
+     - Lane bench (e_checked, e_mismatches); tests/test_lane_bench.py.
+   * - P4
+     - The plan has no CPU budget for the lane, the offset bench and lane_double.
+     - medium
+     - As R19: each bench's CPU per corner is printed by the bench (cpu_s) and given in the
+       datasheet's CI section.
+     - .ci/run.
+   * - P5
+     - The plan gave the bench clock two ways, a fixed phase from the typical corner and each
+       corner's model eye centre.
+     - medium
+     - The lane takes each corner's model eye centre; the stale sentence is mended.
+     - Lane bench (clock_phase_ps).
+   * - P6
+     - A margin read on the model's UI/16 grid without interpolation could read 0.1875 UI for a
+       true 0.24 UI.
+     - medium
+     - The margin's edges are interpolated in log error rate between phase steps (bench/margin.py);
+       the plan now says so.
+     - tests/test_margin.py.
+   * - P7
+     - If a training that ended in cal_fail reported its time to "done", the trim-polarity fault
+       would pass the 50 us row.
+     - low
+     - A training that does not lock reports the whole 100 us run; the plan now says so.
+     - Fault trim_polarity (training_time_typical).
+   * - P8
+     - By the plan's rounded figures 222 UI cannot hold 184 compared bits, nor 174 UI 136 bits.
+     - low
+     - No fault: the flight is measured, and every lane run so far compared 184 and 136 bits.
+     - prbs_bits_every_corner, prbs_bits_doubled_wires.
+   * - P9
+     - The L2/L1 sweep that the specification asks for was not among the benches.
+     - low
+     - It is the make target tra_sweep, and the datasheet reports it; the plan now lists it. The
+       bandwidth ratio is printed unmet (stretch row).
+     - ``make tra_sweep``.
+
 Found while closing the margins work
 ------------------------------------
 

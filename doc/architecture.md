@@ -53,7 +53,7 @@ The error decision of each path goes through one flop on its path clock and one 
 | e[0] | even error slicer for the bit in d3: 1 when the summer output was above +dlev |
 | e[1] | odd error slicer for the bit in d7, same polarity |
 
-The bench's clocks are complementary rail-to-rail 6.4 GHz pulses with 20 ps edges behind 100 ohm, at a fixed phase found at the typical corner and kept with the lane's codes.
+The bench's clocks are complementary rail-to-rail 6.4 GHz pulses with 20 ps edges behind 100 ohm, at the phase of each corner's model eye centre, which training finds and the lane takes with its codes.
 
 ## Logic
 
@@ -78,7 +78,7 @@ Training budget (model, word clock): bias and coupling settling 5 us, calibratio
 
 A Python characteriser (model/) runs short ngspice benches on each block at the corner through the corner's header and the cells' netlist, and fits them: the channel with the pads, termination and input coupling as a pulse response and a high-pass, each CTLE code and the TRA as rational responses, the summer's gain, limiting, tap step and pole, the slicers' trim and dlev steps with their signs, offset, sampling instant and clock to output, and the clock buffer's delay. The real-number SystemVerilog models step at UI/16 as difference equations of those fits, and every model clock (the path clocks, clk_div and the transmitter's bit strobe) comes from an integer step counter, because UI/16 is not a whole number of femtoseconds.
 
-The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS lock through the logic and the C code in Verilator, and reports the training time and the timing margin. The margin is the horizontal opening at an estimated 1e-12 error rate of the statistical eye of the model's pulse response at the trained codes, with 2 mV rms noise and 0.01 UI rms random jitter. The lane bench does the same and then runs the corner's transistor lane with the trained codes and the model's eye centre as the clock phase. It compares the eye at the summer outputs with the model's noiseless summer waveform on the same bits, path split, sampling phase and eye code, and prints the trained data level against the summer's limiting level.
+The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS lock through the logic and the C code in Verilator, and reports the training time and the timing margin. The margin is the horizontal opening at an estimated 1e-12 error rate of the statistical eye of the model's pulse response at the trained codes, with 2 mV rms noise and 0.01 UI rms random jitter, its edges interpolated in log error rate between the model's phase steps. A training that does not reach lock reports the whole 100 us run as its time, so it fails the row. The lane bench does the same and then runs the corner's transistor lane with the trained codes and the model's eye centre as the clock phase. It compares the eye at the summer outputs with the model's noiseless summer waveform on the same bits, path split, sampling phase and eye code, and prints the trained data level against the summer's limiting level.
 
 ## Benches
 
@@ -97,9 +97,10 @@ The model bench characterises the corner, finds the sampling phase from the mode
 | offset | 30 fixed seeds, delvtrand of 10 mV sigma on every device from the CTLE input to the slicers and the bias cell, the two-level search of offset_cal on the transistors (front end by operating points, one seed a deck, each slicer threshold by a short transient), residual at each slicer input over the tap codes with the slicer's memory added, at every corner in CI | residual_mv, slicer_memory_mv, offset sigma before trim, codes on a rail |
 | summer_offset | the summer's offset change between tap codes by operating points, planted and over 30 seeds, and the DAC's steps at its carries | shift sigma, backward carries |
 | budget | the jitter and noise budget at the slow corners: the model's ISI and margin, the clock buffer's noise and the loaded chain's from the termination to the summer from .noise, the slicer's noise through its decision window | margin_ui beside the model's |
+| tra_sweep (make target) | the tra bench with L2/L1 swept at the slow corners | bandwidth, peaking and added jitter at each ratio |
 | flow | later | as its rows |
 
-The lane runs 222 UI at a largest step of 1.5 ps: about 6 UI of flight, 20 UI of settling, 15 UI of demux latency and 23 compared words (184 bits). The channel's T lines are instantiated 48 UI (six clk_div periods) shorter than the channel's own bulk delay. They are lossless and matched, and the transmitter holds zero differential until its first bit, so the cut part carried nothing, and the clock phase, path split and word boundary stay where they were against the data. The transmitter holds zero differential through the operating point and until its first bit, so the coupling capacitors start at the data's mean. Bits are compared at the lag of fewest errors, and a run that ends early or aborts fails. Energy is the mean supply current over the compared words times vdd, over 12.8 Gb/s. Eye height and width are taken at each summer output over that path's bits, worst path. With dlev set inside the signal range, e[1:0] is compared with the summer voltage at the sampling instant of the bit it belongs to, in the compared words and in the words ahead of them from the bits' arrival at the pads.
+The lane runs 222 UI at a largest step of 1.5 ps: about 6 UI of flight, 20 UI of settling, 15 UI of demux latency and 23 compared words (184 bits). The channel's T lines are instantiated 48 UI (six clk_div periods) shorter than the channel's own bulk delay. They are lossless and matched, and the transmitter holds zero differential until its first bit, so the cut part carried nothing, and the clock phase, path split and word boundary stay where they were against the data. The transmitter holds zero differential through the operating point and until its first bit, so the coupling capacitors start at the data's mean. Bits are compared at the lag of fewest errors, and a run that ends early or aborts fails. Energy is the mean supply current over the compared words times vdd, over 12.8 Gb/s. Eye height and width are taken at each summer output over that path's bits, worst path. With dlev set inside the signal range, e[1:0] is compared with the summer voltage at the sampling instant of the bit it belongs to, in the compared words and in the words ahead of them from the bits' arrival at the pads. A sample within 10 mV of the error slicer's threshold is not judged, and at least 20 must be.
 
 Every deck carries a 1e12 ohm shunt from each node to ground (ngspice's rshunt). The BSIM-CMG devices start the operating point at zero bias with no conductance, so the first Newton step meets a singular matrix and the lane's operating point leans on gmin stepping, which failed on some netlists; with the shunt, source stepping finishes. No node moves by more than a microvolt.
 
@@ -108,6 +109,6 @@ Every deck carries a 1e12 ohm shunt from each node to ground (ngspice's rshunt).
 | Fault | Where | Caught by |
 |---|---|---|
 | trim DAC polarity reversed | strongarm | training_time at tt in the model (training_time_typical) |
-| L1 and L2 exchanged, or a value off by its unit prefix | tra | tra_jitter on the tra bench |
+| L1 written in microhenry instead of nanohenry | tra | tra_jitter on the tra bench (0.85 UI against 0.0045 UI at ss_hot) |
 | sign of the DFE tap update inverted | sslms | logic_bench |
 | a slip in the flow's layout step | flow | a flow row |
