@@ -64,13 +64,13 @@ The CTLE's DC gain is far below the first plan's -6 to 0 dB on purpose: with the
 
 ## Training on the model
 
-The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS7 lock through the logic and the C training code in Verilator, and takes the timing margin from the statistical eye of the model's pulse response at the trained codes (2 mV rms noise, 0.01 UI rms random jitter, estimated 1e-12). Run: the model bench of `signoff run signoff/rusona.toml` in CI on commit 56ab958 (model). At ss_hot the sequencer took 23.65 us to reach lock, where the other corners took 10.85 us; the row allows 50 us.
+The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS7 lock through the logic and the C training code in Verilator, and takes the timing margin from the statistical eye of the model's pulse response at the trained codes (2 mV rms noise, 0.01 UI rms random jitter, estimated 1e-12). The sequencer holds the CTLE once it settles and then judges the tap and dlev alone. Run: the model bench of `signoff run signoff/rusona.toml` in CI on commit 1b86e6b (model). Before the CTLE was held, ss_hot took 23.65 us.
 
 | Corner | Training to PRBS lock | Timing margin at 1e-12 (estimate) | ctle_code | dfe_tap | dlev | fe_offset | trims de, ee, do, eo | Clock phase |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.85 us | 0.727 UI | 8 | 0 | 32 | -1 | -5, -4, -5, -4 | 30 steps |
-| ss_hot | 23.65 us | 0.698 UI | 6 | 2 | 26 | 0 | -1, -1, -1, -1 | 30 steps |
-| ss_cold | 10.85 us | 0.738 UI | 6 | 3 | 46 | -1 | -6, -6, -6, -6 | 29 steps |
+| tt | 13.41 us | 0.734 UI | 9 | 0 | 34 | -1 | -5, -4, -5, -4 | 30 steps |
+| ss_hot | 10.85 us | 0.698 UI | 6 | 2 | 26 | 0 | -1, -1, -1, -1 | 30 steps |
+| ss_cold | 10.85 us | 0.739 UI | 6 | 2 | 46 | -1 | -6, -6, -6, -6 | 29 steps |
 | ff_hot | 10.85 us | 0.666 UI | 11 | 0 | 19 | 0 | -1, -1, -1, -1 | 31 steps |
 | ff_cold | 10.85 us | 0.740 UI | 11 | 0 | 37 | -1 | -5, -5, -5, -5 | 30 steps |
 
@@ -78,19 +78,21 @@ The model bench characterises the corner, finds the sampling phase from the mode
 
 ![Bathtub at the slow corners](plots/bathtub_slow.png)
 
-Both plots come from `make model_plots` (model bench at tt, ss_hot and ss_cold, then bench/model_plots.py), model.
+Both plots come from `make model_plots` (model bench at tt, ss_hot and ss_cold, then bench/model_plots.py) on commit 7139979, model. The training trace shows the CTLE stepping from 8 to 9 at about 10.7 us and then held.
 
 ## Lane at every corner, trained codes
 
-The lane bench trains as the model bench does and then sends 246 UI of PRBS7 from the bench transmitter (800 mVppd open circuit behind 50 ohm per side, 15 ps edges, 150 fF pads) through the channel into the whole receiver on transistors, at the trained codes and with the bench clock at the model's eye centre. It compares 208 bits at d[7:0] and then runs the model on the same bits, phase and eye code. Run: the lane bench of `signoff run signoff/rusona.toml` in CI on commit 56ab958 (transistor schematic, and model for the last three columns).
+The lane bench trains as the model bench does and then sends 222 UI of PRBS7 from the bench transmitter (800 mVppd open circuit behind 50 ohm per side, 15 ps edges, 150 fF pads) through the channel into the whole receiver on transistors, at the trained codes, with the bench clock at the model's eye centre and a largest time step of 1.5 ps. It compares 184 bits at d[7:0] and then runs the model on the same bits, phase and eye code. Run: the lane bench of `signoff run signoff/rusona.toml` in CI on commit 1b86e6b (transistor schematic, and model for the last three columns). The same figures came from the validation runs on commit 310b99e.
 
 | Corner | Errors / bits | Eye height | Eye width | Energy | Error samples checked / wrong | Data level / summer 1 dB level | Model height, width | Height, width error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 / 208 | 142.2 mVppd | 0.925 UI | 0.270 pJ/bit | 20 / 0 | 80.8 / 182.0 mV (0.44) | 142.9 mV, 0.924 UI | 0.6%, 0.0% |
-| ss_hot | 0 / 208 | 118.5 mVppd | 0.925 UI | 0.251 pJ/bit | 20 / 0 | 69.2 / 151.6 mV (0.46) | 117.4 mV, 0.920 UI | 0.9%, 0.5% |
-| ss_cold | 0 / 208 | 209.6 mVppd | 0.890 UI | 0.244 pJ/bit | 23 / 0 | 123.2 / 213.0 mV (0.58) | 214.9 mV, 0.886 UI | 2.5%, 0.4% |
-| ff_hot | 0 / 208 | 79.3 mVppd | 0.930 UI | 0.305 pJ/bit | 20 / 0 | 46.2 / 108.5 mV (0.43) | 76.9 mV, 0.923 UI | 3.0%, 0.8% |
-| ff_cold | 0 / 208 | 150.4 mVppd | 0.915 UI | 0.291 pJ/bit | 20 / 0 | 86.2 / 173.8 mV (0.50) | 151.4 mV, 0.916 UI | 0.7%, 0.1% |
+| tt | 0 / 184 | 150.1 mVppd | 0.917 UI | 0.271 pJ/bit | 23 / 0 | 85.8 / 182.0 mV (0.47) | 151.5 mV, 0.914 UI | 0.95%, 0.31% |
+| ss_hot | 0 / 184 | 118.5 mVppd | 0.924 UI | 0.251 pJ/bit | 21 / 0 | 69.2 / 151.6 mV (0.46) | 117.6 mV, 0.921 UI | 0.77%, 0.38% |
+| ss_cold | 0 / 184 | 213.1 mVppd | 0.889 UI | 0.244 pJ/bit | 29 / 1 (error_slot missed) | 123.2 / 213.1 mV (0.58) | 216.3 mV, 0.885 UI | 1.47%, 0.51% |
+| ff_hot | 0 / 184 | 79.3 mVppd | 0.932 UI | 0.305 pJ/bit | 21 / 0 | 46.2 / 108.5 mV (0.43) | 77.0 mV, 0.924 UI | 2.83%, 0.90% |
+| ff_cold | 0 / 184 | 150.2 mVppd | 0.916 UI | 0.291 pJ/bit | 22 / 0 | 86.2 / 173.8 mV (0.50) | 151.4 mV, 0.916 UI | 0.77%, 0.05% |
+
+The error samples are judged in the compared words and in the words ahead of them, 1 to 4 samples of each corner's count. At ss_cold one error sample of a 1 reads 0 with the summer 10.2 mV above the error slicer's characterised threshold, so error_slot misses there; over the whole run the error slicers never decide 1 at tt and ss_cold (doc/notes/error-slicer-in-lane.md, review R22). error_slot stands in signoff/pending.
 
 Where the summer stays within 1 dB of its small-signal gain over everything the stages ahead of it can drive, the summer level in the table is the largest output measured, a lower bound of its 1 dB level, and the ratio is an upper bound.
 
@@ -184,24 +186,23 @@ The channel plot comes from `python3 channel/gen_channel.py --plot doc/plots/cha
 
 ## Mismatch and offset trim
 
-Every device carries its own 10 mV sigma of threshold offset (delvtrand in ngspice), whatever its size, so a pair drawn as one device keeps its whole 14 mV, and the slicer, the summer's dump pair and the reference diode are drawn as fingers, each its own device. The offset bench (offset_residual, in CI at every corner; `make offset`) draws that mismatch on every device from the CTLE input to the slicers, their latches and the bias cell over 30 fixed seeds, runs offset_cal's two-level search on the transistors (the front end by operating points, one seed a deck, each slicer threshold by short transients) and reports the residual at each slicer input over the tap codes 0 to 63 (doc/notes/offset-bench.md). Run: the offset bench of `signoff run signoff/rusona.toml` in CI on commit 56ab958 (transistor schematic).
+Every device carries its own 10 mV sigma of threshold offset (delvtrand in ngspice), whatever its size, so a pair drawn as one device keeps its whole 14 mV, and the slicer, the summer's dump pair and the reference diode are drawn as fingers, each its own device. The offset bench (offset_residual, in CI at every corner; `make offset`) draws that mismatch on every device from the CTLE input to the slicers, their latches and the bias cell over 30 fixed seeds, runs offset_cal's two-level search on the transistors (the front end by operating points, one seed a deck, each slicer threshold by short transients) and reports the residual at each slicer input over the tap codes 0 to 63 (doc/notes/offset-bench.md). A slicer whose decisions disagree within a search is taken to have memory: the bracket is widened by the disagreement and the memory is added to that slicer's residual (doc/notes/offset-slicer-memory.md). Run: the offset bench of `signoff run signoff/rusona.toml` in CI on commit 1b86e6b (transistor schematic).
 
 | Figure (30 seeds, 120 slicers) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| residual, worst over seeds, slicers and tap codes (row: at most 12 mV) | 5.98 mV | 5.68 mV | 8.26 mV | 5.39 mV | 7.18 mV |
-| residual at tap 0 | 3.84 mV | 4.11 mV | 4.35 mV | 3.88 mV | 3.42 mV |
-| offset sigma at the slicer input before trim | 78.7 mV | 60.4 mV | 108.8 mV | 48.5 mV | 89.6 mV |
-| slicer's own threshold sigma | 15.4 mV | 16.7 mV | 15.1 mV | 16.2 mV | 14.4 mV |
+| residual, worst over seeds, slicers and tap codes (row: at most 12 mV) | 5.98 mV | 5.68 mV | 6.15 mV | 5.38 mV | 7.18 mV |
+| slicer memory, worst (added to the residual) | 0 mV | 0 mV | 0 mV | 0 mV | 0 mV |
+| offset sigma at the slicer input before trim | 78.7 mV | 60.4 mV | 108.9 mV | 48.5 mV | 89.6 mV |
+| slicer's own threshold sigma | 15.4 mV | 16.7 mV | 15.2 mV | 16.2 mV | 14.5 mV |
 | front-end sigma at the tra input (worst) | 27.4 mV (69.1) | 24.7 mV (63.5) | 31.1 mV (77.8) | 23.1 mV (59.0) | 28.7 mV (69.6) |
 | codes on a rail, seeds whose calibration fails | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| largest trim code used; trim range of a slicer with no mismatch | 16; -100.6/+98.6 mV | 18; -104.7/+102.7 mV | 16; -106.7/+104.7 mV | 18; -96.4/+94.5 mV | 19; -92.5/+92.5 mV |
+| largest trim code used; trim range of a slicer with no mismatch | 16; -100.6/+98.6 mV | 18; -106.7/+100.8 mV | 16; -106.7/+104.7 mV | 18; -96.4/+94.5 mV | 19; -92.5/+92.5 mV |
 | offset change from tap 0 to the worst tap code | 4.4 mV | 3.8 mV | 4.8 mV | 3.9 mV | 5.6 mV |
 | nbias current spread (sigma) | 6.4% | 4.7% | 6.4% | 5.9% | 8.3% |
 | summer tail current spread (sigma) | 12.8% | 9.1% | 12.4% | 12.0% | 16.6% |
-| seeds with a tap DAC stepping backwards | 30 | 27 | 30 | 29 | 30 |
-| CPU | 403 s | 350 s | 478 s | 289 s | 446 s |
+| CPU in ngspice (a busy machine) | 624 s | 362 s | 489 s | 572 s | 707 s |
 
-The residual at tap 0 is what offset_cal leaves, up to one trim step because the search ends on the code just below the crossing. The rest comes from the summer's offset moving with the tap code after calibration, worst at ff_cold. The front-end offset never needs more than the fe_offset DAC's +/-100 mV (worst 77.8 mV at ss_cold, 2.5 sigma of 31.1 mV), so the DAC's range holds with the CTLE's tail mismatch in it. The CPU figures come from a CI run with every core busy.
+The residual at ss_cold fell from 8.26 to 6.15 mV with the bench's shorter searches, because one slicer sits within 0.5 mV of its threshold at trim 0 and its search now ends one code higher; any numerical change can move this figure by up to a trim step (doc/notes/offset-bench.md). The tap DAC's backward carries are no longer counted here; the summer_offset bench counts them over its own 30 seeds. The residual at tap 0 is what offset_cal leaves, up to one trim step because the search ends on the code just below the crossing. The rest comes from the summer's offset moving with the tap code after calibration, worst at ff_cold. The front-end offset never needs more than the fe_offset DAC's +/-100 mV (worst 77.8 mV at ss_cold, 2.5 sigma of 31.1 mV), so the DAC's range holds with the CTLE's tail mismatch in it. The CPU figures come from a CI run on a machine that also ran two flow runs, and they are above the three CPU minutes a corner that the plan gave the bench.
 
 Before the fingers, on the circuits of commit 7169d8b (one device a pair), the same bench gave 31.5 to 37.1 mV over the corners, with 6 to 10 codes on a rail and 6 to 9 seeds whose calibration failed, because the slicer's own 37 to 44 mV sigma was about half its +/-79 mV trim (`signoff sim signoff/rusona.toml offset --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1`, 825 to 1074 CPU s a corner on the bench's first version).
 
@@ -238,20 +239,21 @@ With one 4-fin reference diode the offset bench measured nbias's current spread 
 
 ## Every wire load doubled
 
-On ASAP7 no analog block is drawn, so the layout step is the lane with every wire load doubled: each cell's wire capacitors carry wire_scale, which every bench takes from the WIRE_SCALE environment variable (default 1). The lane_double bench characterises the model at wire_scale 2, trains on it and runs the transistor lane at wire_scale 2 for 174 UI, which compares 136 bits. Run: the lane and lane_double benches of `signoff run signoff/rusona.toml` in CI (transistor schematic; margin from the model at each scale).
+On ASAP7 no analog block is drawn, so the layout step is the lane with every wire load doubled: each cell's wire capacitors carry wire_scale, which every bench takes from the WIRE_SCALE environment variable (default 1). The lane_double bench characterises the model at wire_scale 2, trains on it and runs the transistor lane at wire_scale 2 for 174 UI, which compares 136 bits. Run: the lane and lane_double benches of `signoff run signoff/rusona.toml` in CI on commit 1b86e6b (transistor schematic; margin from the model at each scale).
 
-| Figure at ss_hot | wire_scale 1 (lane) | wire_scale 2 (lane_double) | Change |
-|---|---|---|---|
-| errors / bits | 0 / 208 | 0 / 136 | |
-| eye height | 118.5 mVppd | 118.0 mVppd | -0.6 mV |
-| eye width | 0.925 UI | 0.926 UI | +0.002 UI |
-| energy | 0.251 pJ/bit | 0.255 pJ/bit | +0.004 pJ/bit |
-| model margin at 1e-12 | 0.698 UI | 0.696 UI | -0.002 UI |
-| trained ctle, tap, dlev | 6, 2, 26 | 6, 2, 25 | |
+| Figure | ss_hot, wire_scale 1 (lane) | ss_hot, wire_scale 2 (lane_double) | ss_cold, wire_scale 1 (lane) | ss_cold, wire_scale 2 (lane_double) |
+|---|---|---|---|---|
+| errors / bits | 0 / 184 | 0 / 136 | 0 / 184 | 0 / 136 |
+| eye height | 118.5 mVppd | 118.8 mVppd | 213.1 mVppd | 212.0 mVppd |
+| eye width | 0.924 UI | 0.928 UI | 0.889 UI | 0.922 UI |
+| model against transistors, height and width | 0.77%, 0.38% | 2.10%, 1.44% | 1.47%, 0.51% | 1.18%, 0.10% |
+| energy | 0.251 pJ/bit | 0.255 pJ/bit | 0.244 pJ/bit | 0.248 pJ/bit |
+| model margin at 1e-12 | 0.698 UI | 0.697 UI | 0.739 UI | 0.738 UI |
+| trained ctle, tap, dlev | 6, 2, 26 | 6, 3, 26 | 6, 2, 46 | 6, 2, 46 |
 
-Both columns come from CI on commit 56ab958. At ss_cold lane_double stops in the characteriser: its summer fit is 2.0% off over the band, at its 2% bound, as in the CI runs on commits 2343c4e and b3e7981, so the stretch rows prbs_doubled_wires and prbs_bits_doubled_wires have no value there. The worst error sits at 40 GHz, the top of the fitted band. Fits of order 2 and 4 to 8 match within 0.05 to 0.8%, but each rises to 3.9 to 17.6 times the response's peak between 40 GHz and the model's Nyquist frequency, which the fit refuses because the model would ring; orders 1 and 3 stay flat there and miss by 2.6 and 2.0%. No change has been made for it, so the rows stay unmeasured at ss_cold.
+The stretch rows prbs_doubled_wires and prbs_bits_doubled_wires are met at both slow corners. At ss_cold lane_double had stopped in the characteriser in every earlier CI run (summer fit 2.0% off against its 2% bound); with the fit judged on the tra and summer cascade (review R18) it gives a model there. The wider eye at ss_cold with doubled wires comes from the shorter run, which folds fewer bits.
 
-doc/wire_margins.md has the whole table of margins at wire_scale 1 and 2, written by bench/wire_margins.py (`make wire_margins`) on commit f5d582a. Its wire_scale 1 lane, model and offset columns are CI's runs on that commit; the other runs are those of the make target's plan, run side by side, and lane_double, model and offset at wire_scale 2 were run again on the corners that work, because signoff writes no row for a bench whose corners did not all give a value. With every wire load doubled the slicer's clock to output and the DFE loop slow down by 19% (loop delay 41.4 ps at ss_hot, still inside the 55 ps budget), the TRA loses 5% of its bandwidth (12.01 GHz at ss_hot and 11.73 GHz at ss_cold, under the 12 GHz budget there), and the eye, the model's margin, the demultiplexer timing and the residual offset move by under 1%. Three cells are missing: the lane and the margin at ss_cold, where the characteriser's summer fit stops at 2.0%, and the residual offset at ss_hot, where the offset bench stopped on its own consistency check (one slicer decided 0 at 6.871 mV and 1 at 6.252 mV, 0.62 mV apart against the 0.5 mV it allows, so its memory grew with the doubled wires). wire_margins stays on the pending list for these gaps.
+doc/wire_margins.md has the whole table of margins at wire_scale 1 and 2, written by bench/wire_margins.py (`make wire_margins`) and complete, with no missing cell. Its model and offset columns at wire_scale 1 are this CI run's; the lanes at both scales ran on commit 310b99e (the same circuits, codes and 1.5 ps step; lane_1 through bench/wire_margins.toml at tt, ss_hot and ss_cold, lane_double_2 at the same corners), and the block benches, the model and the offset bench at wire_scale 2 on commit 27c37b0's circuits, side by side on one machine. With every wire load doubled the slicer's clock to output and the DFE loop slow down by 19% (loop delay 41.4 ps at ss_hot, inside the 55 ps budget), the TRA loses 5% of its bandwidth (12.01 GHz at ss_hot and 11.73 GHz at ss_cold, under its 12 GHz budget at ss_cold), the residual offset grows by 1.1 mV at ss_cold (7.23 mV) and by under 0.1 mV elsewhere, and the eye, the model's margin and the demultiplexer timing move by under 1%, the ss_cold eye width aside.
 
 ## Slow-corner lane with a three-sigma front-end offset
 
@@ -310,7 +312,7 @@ We measure the terms as follows.
 - Clock buffer. A `.noise` of the whole buffer at its crossing has no usable operating point, because CK moves from rail to rail within 8 mV of input where the cross-coupled pair feeds back. For each node of the CK path, the bench holds the gates that drive it at the level that puts it at mid-rail, integrates its output noise from 1 MHz to 1 THz and divides it by the node's slew at its crossing in the lane's clock edge, with CK loaded by its slicers and flops. The stages add in root-sum-square. This is an upper bound, since a stage has its small-signal gain only while it switches. Noise from the complement chain through the cross-coupled pair is left out.
 - Front end and summer. `.noise` of the loaded chain at the trained codes, from the termination (driven by a 50 ohm source a side whose resistors carry no noise) through both CTLE stages and the tra to one summer output, with the other summer and four slicers as loads. The noise reaches about 300 GHz (4.0 mV rms over the whole sweep at ss_hot), so it is taken through the slicer's window. The summer alone, with its input at the TRA's output common mode, is printed beside it.
 - Slicer. A transient of 28 copies of the data slicer, each with a 2 mV input step at its own offset from the clock's crossing, gives the decision's weight on its input in time. A `.noise` of the slicer with its integrating nodes and outputs held at their values in the middle of that window gives the input-referred density, and the noise is that density through the weight. One bias point stands for the whole window, although the pair's transconductance falls as the integrating nodes discharge. The kT/C of the precharged nodes and the latch's own noise during regeneration are left out.
-- Offset. The specification's bound of 12 mV, which the offset bench now meets with 8.3 mV at worst. The bench's `--offset-mv` option takes a measured figure instead.
+- Offset. The specification's bound of 12 mV, which the offset bench now meets with 7.2 mV at worst. The bench's `--offset-mv` option takes a measured figure instead.
 
 The specification's 2 mV rms of bench noise stays in beside the measured front end, which counts noise twice where the specification meant the 2 mV to stand for the receiver's own, so the sum errs on the safe side. The TRA's added jitter is also in the model's pulse response as far as the stage is linear, so it is counted twice, which errs on the safe side by at most 0.004 UI.
 

@@ -6,16 +6,16 @@ Every local net of the schematic carries a wire load of 0.15 fF times cap_scale 
 
 | Margin | Corner | Unit | wire_scale 1 | wire_scale 2 | Change | From |
 |---|---|---|---|---|---|---|
-| Eye height at the summer output | ss_hot | mVppd | 118.54 | 117.97 | -0.57 (-0.5%) | schematic |
-| Eye height at the summer output | ss_cold | mVppd | 209.63 | missing | missing | schematic |
-| Eye width at the summer output | ss_hot | UI | 0.9246 | 0.9263 | +0.0017 (+0.2%) | schematic |
-| Eye width at the summer output | ss_cold | UI | 0.8899 | missing | missing | schematic |
+| Eye height at the summer output | ss_hot | mVppd | 118.48 | 118.77 | +0.29 (+0.2%) | schematic |
+| Eye height at the summer output | ss_cold | mVppd | 213.13 | 212.02 | -1.11 (-0.5%) | schematic |
+| Eye width at the summer output | ss_hot | UI | 0.9245 | 0.9278 | +0.0033 (+0.4%) | schematic |
+| Eye width at the summer output | ss_cold | UI | 0.8891 | 0.9221 | +0.033 (+3.7%) | schematic |
 | PRBS7 bit errors | ss_hot |  | 0.0 | 0.0 | +0 | schematic |
-| PRBS7 bit errors | ss_cold |  | 0.0 | missing | missing | schematic |
-| PRBS7 bits compared | ss_hot |  | 208.0 | 136.0 | -72 (-34.6%) | schematic |
-| PRBS7 bits compared | ss_cold |  | 208.0 | missing | missing | schematic |
-| Timing margin at an estimated 1e-12 error rate | ss_hot | UI | 0.6976 | 0.6961 | -0.0015 (-0.2%) | model |
-| Timing margin at an estimated 1e-12 error rate | ss_cold | UI | 0.738 | missing | missing | model |
+| PRBS7 bit errors | ss_cold |  | 0.0 | 0.0 | +0 | schematic |
+| PRBS7 bits compared | ss_hot |  | 184.0 | 136.0 | -48 (-26.1%) | schematic |
+| PRBS7 bits compared | ss_cold |  | 184.0 | 136.0 | -48 (-26.1%) | schematic |
+| Timing margin at an estimated 1e-12 error rate | ss_hot | UI | 0.6981 | 0.6966 | -0.0015 (-0.2%) | model |
+| Timing margin at an estimated 1e-12 error rate | ss_cold | UI | 0.7387 | 0.7382 | -0.0005 (-0.1%) | model |
 | Triple-resonance bandwidth | ss_hot | GHz | 12.66 | 12.014 | -0.646 (-5.1%) | schematic |
 | Triple-resonance bandwidth | ss_cold | GHz | 12.37 | 11.725 | -0.645 (-5.2%) | schematic |
 | Jitter added by the triple-resonance stage | ss_hot | UI | 0.0045 | 0.0047 | +0.0002 (+4.4%) | schematic |
@@ -28,16 +28,11 @@ Every local net of the schematic carries a wire load of 0.15 fF times cap_scale 
 | Demultiplexer setup | ss_cold | ps | 78.31 | 78.56 | +0.25 (+0.3%) | schematic |
 | Demultiplexer hold | ss_hot | ps | 72.46 | 72.68 | +0.22 (+0.3%) | schematic |
 | Demultiplexer hold | ss_cold | ps | 73.89 | 74.36 | +0.47 (+0.6%) | schematic |
-| Residual slicer offset after trim | tt | mV | 5.979 | 5.953 | -0.026 (-0.4%) | schematic |
-| Residual slicer offset after trim | ss_hot | mV | 5.675 | missing | missing | schematic |
-| Residual slicer offset after trim | ss_cold | mV | 8.256 | 7.237 | -1.019 (-12.3%) | schematic |
-| Energy per bit | tt | pJ/bit | 0.2704 | 0.274 | +0.0036 (+1.3%) | schematic |
+| Residual slicer offset after trim | tt | mV | 5.982 | 5.951 | -0.031 (-0.5%) | schematic |
+| Residual slicer offset after trim | ss_hot | mV | 5.678 | 5.708 | +0.03 (+0.5%) | schematic |
+| Residual slicer offset after trim | ss_cold | mV | 6.148 | 7.234 | +1.086 (+17.7%) | schematic |
+| Energy per bit | tt | pJ/bit | 0.2705 | 0.2741 | +0.0036 (+1.3%) | schematic |
 
 ## Missing
 
-- Eye height at the summer output at ss_cold, wire_scale 2: row wire_eye_height_double at ss_cold not in build/wire_margins/lane_double_2/spec/values.csv
-- Eye width at the summer output at ss_cold, wire_scale 2: row wire_eye_width_double at ss_cold not in build/wire_margins/lane_double_2/spec/values.csv
-- PRBS7 bit errors at ss_cold, wire_scale 2: row prbs_doubled_wires at ss_cold not in build/wire_margins/lane_double_2/spec/values.csv
-- PRBS7 bits compared at ss_cold, wire_scale 2: row prbs_bits_doubled_wires at ss_cold not in build/wire_margins/lane_double_2/spec/values.csv
-- Timing margin at an estimated 1e-12 error rate at ss_cold, wire_scale 2: row timing_margin at ss_cold not in build/wire_margins/model_2/spec/values.csv
-- Residual slicer offset after trim at ss_hot, wire_scale 2: row offset_residual at ss_hot not in build/wire_margins/offset_2/spec/values.csv
+Every figure of the table was measured.
