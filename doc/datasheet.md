@@ -253,7 +253,7 @@ On ASAP7 no analog block is drawn, so the layout step is the lane with every wir
 
 The stretch rows prbs_doubled_wires and prbs_bits_doubled_wires are met at both slow corners. At ss_cold lane_double had stopped in the characteriser in every earlier CI run (summer fit 2.0% off against its 2% bound); with the fit judged on the tra and summer cascade (review R18) it gives a model there. The wider eye at ss_cold with doubled wires comes from the shorter run, which folds fewer bits.
 
-doc/wire_margins.md has the whole table of margins at wire_scale 1 and 2, written by bench/wire_margins.py (`make wire_margins`) and complete, with no missing cell. Its model and offset columns at wire_scale 1 are this CI run's; the lanes at both scales ran on commit 310b99e (the same circuits, codes and 1.5 ps step; lane_1 through bench/wire_margins.toml at tt, ss_hot and ss_cold, lane_double_2 at the same corners), and the block benches, the model and the offset bench at wire_scale 2 on commit 27c37b0's circuits, side by side on one machine. With every wire load doubled the slicer's clock to output and the DFE loop slow down by 19% (loop delay 41.4 ps at ss_hot, inside the 55 ps budget), the TRA loses 5% of its bandwidth (12.01 GHz at ss_hot and 11.73 GHz at ss_cold, under its 12 GHz budget at ss_cold), the residual offset grows by 1.1 mV at ss_cold (7.23 mV) and by under 0.1 mV elsewhere, and the eye, the model's margin and the demultiplexer timing move by under 1%, the ss_cold eye width aside.
+doc/wire_margins.md has the whole table of margins at wire_scale 1 and 2, written by bench/wire_margins.py (`make wire_margins`) and complete, with no missing cell. Its model and offset columns at wire_scale 1 are this CI run's; the lanes at both scales ran on commit 310b99e (the same circuits, codes and 1.5 ps step; lane_1 through bench/wire_margins.toml at tt, ss_hot and ss_cold, lane_double_2 at the same corners), and the block benches (tra at both scales), the model and the offset bench at wire_scale 2 on commit 4f8932e, which has the same circuits and bench code as 1b86e6b apart from the lane's step and the benches' CPU figures, side by side on one machine. With every wire load doubled the slicer's clock to output and the DFE loop slow down by 19% (loop delay 41.4 ps at ss_hot, inside the 55 ps budget), the TRA loses 5% of its bandwidth (12.01 GHz at ss_hot and 11.73 GHz at ss_cold, under its 12 GHz budget at ss_cold), the residual offset grows by 1.1 mV at ss_cold (7.23 mV) and by under 0.1 mV elsewhere, and the eye, the model's margin and the demultiplexer timing move by under 1%, the ss_cold eye width aside.
 
 ## Slow-corner lane with a three-sigma front-end offset
 
