@@ -10,7 +10,7 @@ empty :=
 SLOW_LIST := $(subst $(empty) $(empty),$(comma),$(SLOW))
 
 .PHONY: setup build model_params model_plots lane eye_plot test pytest signoff pending channel frontend tra tra_sweep tra_offset \
-        slicer dfe_loop demux_timing review_r1 review_r2 review_r7 review_r12 review_r13 offset crossed lane_offset eye_res085 wire_margins budget clean
+        slicer dfe_loop demux_timing review_r1 review_r2 review_r7 review_r12 review_r13 offset crossed lane_offset eye_res085 wire_margins budget error_threshold clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -172,6 +172,13 @@ lane_offset: setup build
 		done; \
 	done; \
 	exit $$status
+
+# error slicers' thresholds measured in place on a lane run, beside the characterised ones
+# (LANE_RUN is a lane bench's folder at one corner, e.g. build/signoff/rusona.sim.lane/spec/lane/tt)
+LANE_RUN ?= build/signoff/rusona.sim.lane/spec/lane/tt
+
+error_threshold: setup
+	$(PYTHON) -m bench.error_threshold $(LANE_RUN) --out build/error_threshold
 
 # slow-corner lane with the resistors at their low end (res_scale 0.85) and the rest of the corner kept
 eye_res085: setup build

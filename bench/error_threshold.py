@@ -1,0 +1,265 @@
+"""Error slicer thresholds measured in place, behind the summer and beside the data slicer."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench import lane, measure, ngspice, training
+from model import params as model_params
+
+UI = lane.UI
+PERIOD = lane.CLOCK_PERIOD
+
+# Staircase at the summer input, in V differential. Round 0 spans the whole window, and each
+# later round spreads its levels over the bracket the round before found, ends included.
+WINDOW = (0.0, 0.4)
+LEVELS = 8
+ROUNDS = 3
+
+# The error slicers' threshold climbs by a few mV over the first eight periods after the
+# operating point, so every staircase waits twelve periods of alternate rails.
+WARMUP = 12
+SOURCE_OHMS = 50
+STEP = 1.5e-12
+CLOCK_DELAY = 150e-12
+
+# Each level changes 0.6 period ahead of the edge that samples it, so the summer has 1.2 UI to
+# settle and the previous decision has long been taken.
+CHANGE_AHEAD = 0.6 * PERIOD
+LEVEL_EDGE = 5e-12
+
+# read the latches as the lane bench reads its data latches
+READ_AFTER = 0.85 * UI
+
+PATHS = {"even": "ck", "odd": "ckb"}
+VECTORS = ["v(ck)", "v(ckb)", "v(xeven.sump)", "v(xeven.sumn)", "v(xodd.sump)", "v(xodd.sumn)",
+           "v(eeven)", "v(eodd)"]
+
+
+class ThresholdError(ngspice.SimulationError):
+    pass
+
+
+def tra_common_mode(log_text):
+    """The tra output's common mode from the characteriser's log."""
+    found = re.findall(r"^common modes: tra output ([-+0-9.eE]+) V\b", log_text, re.MULTILINE)
+    if len(found) != 1:
+        raise ThresholdError(f"characterise.log holds {len(found)} 'common modes: tra output' lines, not one")
+    value = float(found[0])
+    if not 0.1 < value < 1.0:
+        raise ThresholdError(f"tra output common mode {value} V is not a plausible level")
+    return value
+
+
+def bracket(levels, decisions):
+    """Index of the first level decided 1; the levels rise, the first reads 0 and the last 1."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or decisions.shape != levels.shape or len(levels) < 2:
+        raise ThresholdError(f"{decisions.size} decisions for {levels.size} levels")
+    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise ThresholdError("levels must be finite and rising")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ThresholdError(f"decisions {decisions.tolist()} are not all 0 or 1")
+    decisions = decisions.astype(int)
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise ThresholdError(f"no flip inside {levels[0] * 1e3:.2f} to {levels[-1] * 1e3:.2f} mV: "
+                             f"decisions {decisions.tolist()}")
+    if np.any(np.diff(decisions) < 0):
+        raise ThresholdError(f"decisions {decisions.tolist()} do not rise with the level")
+    return int(np.argmax(decisions))
+
+
+def search(run_round, windows, rounds=ROUNDS, count=LEVELS):
+    """Threshold of each path at the summer output, from shrinking staircases at its input.
+
+    run_round takes each path's input levels and returns, per path, the summer output read at
+    each sampling edge and the error latch's decisions. The threshold is the midpoint of the
+    outputs read at the last 0 and the first 1 of the final round, and its resolution their gap.
+    """
+    windows = dict(windows)
+    found = {}
+    for _ in range(rounds):
+        grids = {path: np.linspace(low, high, count) for path, (low, high) in windows.items()}
+        results = run_round(grids)
+        for path, grid in grids.items():
+            if path not in results:
+                raise ThresholdError(f"no decisions of the {path} path")
+            outputs, decisions = (np.asarray(value, dtype=float) for value in results[path])
+            if outputs.shape != grid.shape or not np.all(np.isfinite(outputs)):
+                raise ThresholdError(f"{path}: {outputs.size} summer readings for {grid.size} levels")
+            k = bracket(grid, decisions)
+            below, above = outputs[k - 1], outputs[k]
+            if not above > below:
+                raise ThresholdError(f"{path}: the summer output does not rise across the flip "
+                                     f"({below * 1e3:.2f} then {above * 1e3:.2f} mV)")
+            windows[path] = (grid[k - 1], grid[k])
+            found[path] = ((below + above) / 2, above - below)
+    return found
+
+
+def path_pins(codes):
+    """Each path's code pins in rx_path's order, from the trained codes and their complements."""
+    def pins(prefix):
+        name, width, signed = lane.CODES[prefix]
+        return " ".join(measure.code_levels(codes[name], width, signed, prefix in lane.COMPLEMENTED))
+    return {path: f"{pins('tap')}\n+ {pins('trd' + side)}\n+ {pins('tre' + side)}\n+ {pins('dlev')}"
+            for path, side in (("even", "e"), ("odd", "o"))}
+
+
+def source_edges(path, cycles):
+    return CLOCK_DELAY + lane.CLOCK_EDGE / 2 + (UI if path == "odd" else 0.0) + np.arange(cycles) * PERIOD
+
+
+def staircase(path, levels, common):
+    """The path's differential source behind SOURCE_OHMS a side, warmed up with alternate rails of the window."""
+    warm = [WINDOW[1] if k % 2 else WINDOW[0] for k in range(WARMUP)]
+    changes = source_edges(path, WARMUP + len(levels)) - CHANGE_AHEAD
+    points = [(0.0, WINDOW[1])]
+    previous = WINDOW[1]
+    for level, when in zip(warm + list(levels), changes):
+        points += [(when - LEVEL_EDGE / 2, previous), (when + LEVEL_EDGE / 2, level)]
+        previous = level
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        text = " ".join(f"{t:.5e} {common + sign * v / 2:.6f}" for t, v in points)
+        lines.append(f"Vin{side}_{path} in{side}_src_{path} 0 pwl({text})")
+        lines.append(f"Rin{side}_{path} in{side}_src_{path} in{side}_{path} {SOURCE_OHMS}")
+    return "\n".join(lines)
+
+
+def deck(env, codes, grids, common, stop):
+    pins = path_pins(codes)
+    return f"""* rusona slicer thresholds in place, {env['SIGNOFF_CORNER']}
+{ngspice.header_lines(env)}.include {lane.ROOT}/analog/rx_path.sp
+
+Vsupply vdd 0 {{vdd}}
+Iref 0 iref 20u
+Xbias iref nbias vcm_in vdd 0 bias
+
+{lane.clock_sources(CLOCK_DELAY)}
+Rckp cksp ckp 100
+Rckn cksn ckn 100
+Xclock ckp ckn ck ckb vdd 0 clk_buf
+
+* summer inputs
+{staircase("even", grids["even"], common)}
+{staircase("odd", grids["odd"], common)}
+
+* both paths, each tap held at a previous 1
+Xeven inp_even inn_even vdd 0 ck qeven qbeven eeven
++ {pins["even"]}
++ nbias vdd 0 rx_path
+Xodd inp_odd inn_odd vdd 0 ckb qodd qbodd eodd
++ {pins["odd"]}
++ nbias vdd 0 rx_path
+
+* latch loads, the demultiplexers' first flops
+Xload_qeven qeven ck sq_even sqb_even vdd 0 dff
+Xload_eeven eeven ck se_even seb_even vdd 0 dff
+Xload_qodd qodd ckb sq_odd sqb_odd vdd 0 dff
+Xload_eodd eodd ckb se_odd seb_odd vdd 0 dff
+
+.tran {STEP:.1e} {stop:.5e} 0 {STEP:.1e}
+.control
+set wr_singlescale
+save {' '.join(VECTORS)}
+run
+wrdata thresholds.txt {' '.join(VECTORS)}
+.endc
+.end
+"""
+
+
+def read_round(path, vdd, counts, stop):
+    path = Path(path)
+    if not path.is_file():
+        raise ThresholdError(f"missing {path}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != len(VECTORS) + 1 or len(data) < 2:
+        raise ThresholdError(f"{path}: shape {data.shape}, expected {len(VECTORS) + 1} columns")
+    if not np.all(np.isfinite(data)) or data[-1, 0] < stop - 2e-12:
+        raise ThresholdError(f"{path}: run ended early or holds NaN")
+    time = data[:, 0]
+    wave = {name: data[:, index + 1] for index, name in enumerate(VECTORS)}
+    results = {}
+    for path_name, clock in PATHS.items():
+        cycles = WARMUP + counts[path_name]
+        edges = measure.crossings(time, wave[f"v({clock})"], vdd / 2, "rise")
+        edges = edges[edges > source_edges(path_name, 1)[0] - lane.CLOCK_EDGE / 2]
+        if len(edges) < cycles:
+            raise ThresholdError(f"{len(edges)} {clock} edges for {cycles} decisions")
+        edges = edges[WARMUP:cycles]
+        summer = wave[f"v(x{path_name}.sump)"] - wave[f"v(x{path_name}.sumn)"]
+        outputs = np.interp(edges, time, summer)
+        try:
+            decisions = measure.sample_logic(time, wave[f"v(e{path_name})"], edges + READ_AFTER, vdd)
+        except ValueError as error:
+            raise ThresholdError(f"{path_name} error latch undecided: {error}") from None
+        results[path_name] = (outputs, np.asarray(decisions, dtype=int))
+    return results
+
+
+def measure_thresholds(env, workdir, codes, common, log=print):
+    """Both error slicers' thresholds at the summer output, as (threshold, resolution) per path."""
+    workdir = Path(workdir)
+    vdd = env["vdd"]
+    rounds = []
+
+    def run_round(grids):
+        tag = f"round{len(rounds)}"
+        stop = max(source_edges(path, WARMUP + len(grid))[-1] for path, grid in grids.items()) + 2 * UI
+        text = deck(env, codes, grids, common, stop)
+        (workdir / "thresholds.txt").unlink(missing_ok=True)
+        ngspice.run(text, workdir, tag)
+        rounds.append(tag)
+        results = read_round(workdir / "thresholds.txt", vdd, {path: len(grid) for path, grid in grids.items()}, stop)
+        for path, (outputs, decisions) in results.items():
+            log(f"{tag} {path}: summer " + " ".join(f"{value * 1e3:.2f}" for value in outputs)
+                + " mV, decisions " + "".join(str(value) for value in decisions))
+        return results
+
+    return search(run_round, {path: WINDOW for path in PATHS})
+
+
+def main(argv=None):
+    """Measure both error slicers of a lane run in place and set them beside the characterised threshold."""
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="a lane bench's folder at one corner (spec/lane/CORNER)")
+    parser.add_argument("--out", type=Path, required=True, help="folder for this tool's decks")
+    args = parser.parse_args(argv)
+
+    run = args.run.resolve()
+    header = run / "header.spice"
+    match = re.search(r"^\.param vdd=(\S+)", header.read_text(), re.MULTILINE)
+    if not match:
+        raise ThresholdError(f"no vdd in {header}")
+    corner = header.read_text().splitlines()[0].lstrip("* ").strip()
+    args.out.mkdir(parents=True, exist_ok=True)
+    os.environ.update(SIGNOFF_DIR=str(args.out.resolve()), SIGNOFF_HEADER=str(header),
+                      SIGNOFF_NETLIST=str(run / "cells.spice"), SIGNOFF_CORNER=corner, SIGNOFF_VDD=match.group(1))
+    env = ngspice.signoff_env()
+    codes = measure.read_codes(run / "lane_codes.txt")
+    common = tra_common_mode((run / "model" / "characterise.log").read_text())
+    characterised = model_params.read(run / "model" / "params.txt")
+
+    measured = measure_thresholds(env, args.out.resolve(), codes, common)
+    for path, (value, resolution) in measured.items():
+        expected = training.error_threshold(characterised, codes, path)
+        print(f"e_threshold_{path}_mv = {value * 1e3:.2f}")
+        print(f"e_threshold_{path}_characterised_mv = {expected * 1e3:.2f}")
+        print(f"e_threshold_{path}_shift_mv = {(value - expected) * 1e3:.2f}")
+        print(f"e_threshold_{path}_resolution_mv = {resolution * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError, FileNotFoundError) as error:
+        print(f"error_threshold failed: {error}", file=sys.stderr)
+        sys.exit(1)

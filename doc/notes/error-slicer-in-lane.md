@@ -8,4 +8,6 @@ On the 1.5 ps lane (commit 310b99e) error_slot missed at ss_cold by one sample: 
 
 **Why it showed only now.** Training puts dlev on the data level, so nearly every 1 falls inside the guard band, and the samples judged were almost all of 0s, which read 0 whatever the error slicer's threshold. The 1.5 ps step moved one 1 from inside the band to 0.2 mV outside it.
 
-**Fix, not made yet.** Characterise the error slicer's threshold in its place, behind the summer and beside the data slicer, at the trained codes, and use it in the model and in the lane's check. Until then error_slot stands in signoff/pending.
+**Measured in place.** bench/error_threshold.py (`make error_threshold`) rebuilds a lane run's two paths at its trained codes, the bias cell and the clock buffer, drives each summer's inputs with a staircase at the tra output's common mode and finds the summer output level at which each error latch flips, after twelve periods of alternating levels, because the error slicer's threshold creeps by a few mV over the first eight periods after the operating point. On the lane runs of commit 310b99e it gave, against the characterised threshold: +10.6 mV at tt, +12.6 mV at ss_cold, +5.4 mV at ss_hot (the lane's own switch lay 4.7 to 4.8 mV above) and +5.7 mV at ff_hot, the same on both paths. At ff_cold its first transient stops at 28.75 ps with "timestep too small" at node iref, so it has no figure there. Each corner took 124 to 170 CPU s. Judged against these thresholds in an offline rerun of the saved waveforms, the lanes had 0 mismatches in 48, 48, 25 and 24 judged samples at tt, ss_cold, ss_hot and ff_hot.
+
+**Fix, not made yet.** The error slicer's threshold must be characterised in its place for the model, so that training puts dlev where the transistors switch, and the lane's check must use the same figure. The tool above costs too much to run in every lane in CI as it stands, and it stops at ff_cold. Until then error_slot stands in signoff/pending.
