@@ -1,0 +1,67 @@
+#!/bin/sh
+# One whole ORFS run of rx_logic on one thread, each stage timed by /usr/bin/time
+set -eu
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${FLOW_WORK:-$root/build/flow}
+config=$root/flow/config.mk
+logs=$work/logs/asap7/rusona/base
+mkdir -p "$work/time"
+
+flow() {
+  make -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" "$@"
+}
+
+# Stages
+: > "$work/time/summary.txt"
+for stage in synth floorplan place cts grt route finish; do
+  if ! /usr/bin/time -v -o "$work/time/$stage.txt" \
+      make -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" "$@" "$stage" \
+      > "$work/time/$stage.log" 2>&1; then
+    echo "stage $stage failed, see $work/time/$stage.log" >&2
+    exit 1
+  fi
+  awk -v stage="$stage" -F': ' '
+    /User time/        { user = $2 }
+    /System time/      { sys = $2 }
+    /Maximum resident/ { peak = $2 }
+    END { printf "cpu_%s_s = %.1f\npeak_%s_mb = %.0f\n", stage, user + sys, stage, peak / 1024 }
+  ' "$work/time/$stage.txt" | tee -a "$work/time/summary.txt"
+done
+
+awk -F' = ' '
+  /^cpu_/  { total += $2 }
+  /^peak_/ { if ($2 > peak) peak = $2 }
+  END { printf "cpu_total_s = %.1f\npeak_mb = %.0f\n", total, peak }
+' "$work/time/summary.txt"
+
+# Slack at each corner on the extracted netlist
+cat > "$work/time/slack.tcl" <<'TCL'
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 6_final.odb 6_final.sdc
+set_propagated_clock [all_clocks]
+foreach corner {slow fast} {
+  read_spef -corner $corner $::env(RESULTS_DIR)/6_final.spef
+}
+foreach corner {slow fast} {
+  puts [format "setup_slack_%s_ps = %.1f" $corner [sta::worst_slack -corner $corner -max]]
+  puts [format "setup_tns_%s_ps = %.1f" $corner [sta::total_negative_slack -corner $corner -max]]
+  puts [format "hold_slack_%s_ps = %.1f" $corner [sta::worst_slack -corner $corner -min]]
+  puts [format "hold_tns_%s_ps = %.1f" $corner [sta::total_negative_slack -corner $corner -min]]
+}
+TCL
+flow RUN_SCRIPT="$work/time/slack.tcl" RUN_LOG_NAME_STEM=slack run > "$work/time/slack.log" 2>&1
+grep -E '^(setup|hold)_' "$work/time/slack.log" | tee "$work/time/slack.txt"
+[ "$(wc -l < "$work/time/slack.txt")" -eq 8 ] || { echo "slack report incomplete" >&2; exit 1; }
+
+# Routing and size
+python3 - "$logs" <<'PY'
+import json, sys
+
+logs = sys.argv[1]
+route = json.load(open(f"{logs}/5_2_route.json"))
+final = json.load(open(f"{logs}/6_report.json"))
+print(f"route_violations = {route['detailedroute__route__drc_errors']}")
+print(f"cells = {final['finish__design__instance__count__stdcell']}")
+print(f"cell_area_um2 = {final['finish__design__instance__area__stdcell']:.1f}")
+PY
