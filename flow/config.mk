@@ -22,13 +22,18 @@ export ADDER_MAP_FILE     =
 
 export HOLD_SLACK_MARGIN  = 20
 
-export CORE_UTILIZATION   = 45
+export CORE_UTILIZATION   = 35
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
-export PLACE_DENSITY      = 0.60
+export PLACE_DENSITY      = 0.45
 
 # Outputs stay unbuffered: a port buffer on the word_clk net makes CTS skip the word
 # clock's tree (CTS-0105), and its 740 flops then hang on placement buffers.
 export BUFFER_PORTS_ARGS  = -inputs
 
 export NUM_CORES          = 1
+
+# Pin access runs in detailed routing only, and the stage reports are left out because
+# run.sh measures the slack and size on the routed design.
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route_pre.tcl
+export SKIP_REPORT_METRICS  = 1

@@ -49,19 +49,36 @@ foreach corner {slow fast} {
   puts [format "hold_slack_%s_ps = %.1f" $corner [sta::worst_slack -corner $corner -min]]
   puts [format "hold_tns_%s_ps = %.1f" $corner [sta::total_negative_slack -corner $corner -min]]
 }
+
+# Size, without fill and tap cells
+set block [ord::get_db_block]
+set cells 0
+set area 0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if { [$master isFiller] || [$master getType] ne "CORE" } { continue }
+  incr cells
+  set area [expr { $area + [$master getWidth] * [$master getHeight] }]
+}
+set dbu [$block getDbUnitsPerMicron]
+set area [expr { double($area) / $dbu / $dbu }]
+set core [$block getCoreArea]
+set core_area [expr { double([$core dx]) * [$core dy] / $dbu / $dbu }]
+puts [format "size_cells = %d" $cells]
+puts [format "size_cell_area_um2 = %.1f" $area]
+puts [format "size_core_area_um2 = %.1f" $core_area]
+puts [format "size_utilisation_pct = %.1f" [expr { 100.0 * $area / $core_area }]]
 TCL
 flow RUN_SCRIPT="$work/time/slack.tcl" RUN_LOG_NAME_STEM=slack run > "$work/time/slack.log" 2>&1
-grep -E '^(setup|hold)_' "$work/time/slack.log" | tee "$work/time/slack.txt"
-[ "$(wc -l < "$work/time/slack.txt")" -eq 8 ] || { echo "slack report incomplete" >&2; exit 1; }
+grep -E '^(setup|hold|size)_' "$work/time/slack.log" | tee "$work/time/slack.txt"
+[ "$(wc -l < "$work/time/slack.txt")" -eq 12 ] || { echo "slack report incomplete" >&2; exit 1; }
 
-# Routing and size
+# Routing
 python3 - "$logs" <<'PY'
 import json, sys
 
-logs = sys.argv[1]
-route = json.load(open(f"{logs}/5_2_route.json"))
-final = json.load(open(f"{logs}/6_report.json"))
+route = json.load(open(f"{sys.argv[1]}/5_2_route.json"))
+iterations = [key for key in route if key.startswith("detailedroute__route__drc_errors__iter:")]
+print(f"route_iterations = {len(iterations)}")
 print(f"route_violations = {route['detailedroute__route__drc_errors']}")
-print(f"cells = {final['finish__design__instance__count__stdcell']}")
-print(f"cell_area_um2 = {final['finish__design__instance__area__stdcell']:.1f}")
 PY
