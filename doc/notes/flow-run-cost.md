@@ -18,10 +18,10 @@ The runs below were all pinned to cores 6 and 7 with one thread each, and the CP
 | ABC adders | 45%, 0.60 | 68 | 67 | 182 | 78 | 429 (323 pin access) | 341; 1,120 (1,886); 1,093 (116); stopped | 2.6 GB |
 | A | 25%, 0.35 | 61 | 65 | 167 | 65 | 293 (202 pin access) | 227; 1,122 (1,686); stopped at 40% of the next | 3.0 GB |
 | B, no pin access in GRT | 35%, 0.45 | 59 | 62 | 163 | 65 | 90 | 234; stopped at 30% of the first | 2.0 GB |
-| F1, committed | 35%, 0.45 | 55 | 48 | 114 | 39 | 53 | 252; 1,059 (1,613); stopped in the next | 2.6 GB |
+| F1, committed | 35%, 0.45 | 55 | 48 | 114 | 39 | 53 | 252; 1,059 (1,613); stopped at 70% of the next | 2.6 GB |
 
 No run of the new configuration reached the finish stage before the time set for these trials ran out, so its routed slack, final violation count and size were not measured. After CTS and after global routing the flow's own repair found no setup or hold violation at either corner (hold with its 20 ps margin) in runs B and F1. The stock run's routed slack of -149 ps at the slow corner came from the kit's adder map.
 
 Two other settings were tried on saved databases only. Pin access with -min_access_points 1 took 188 instead of about 323 CPU s on the 45% database, and 159 instead of 234 CPU s on the 35% one. Routing on M2 to M5 only was stopped too early to judge (10% of the first iteration after 66 s, against 55 to 69 s on M2 to M7). Neither setting is in the configuration, because their effect on the violations was not measured.
 
-To reach the budget the router must finish in one iteration, or each iteration must get much cheaper, and both need the cause of the first iteration's violations. The 825 flops with an asynchronous reset all map to DFFASRHQNx1, whose set pin gets its own TIEHI cell (828 tie cells in about 8,100 instances), so about a tenth of the nets to route are tie nets.
+To reach the budget the router must finish in one iteration, or each iteration must get much cheaper, and both need the cause of the first iteration's violations. A rerun of F1's detailed routing from its saved database gave the same 1,613 violations after the first iteration (1,095 CPU s), but with -drc_report_iter_step 1 it wrote no report for that iteration, so their layers and rules are still unknown. The 825 flops with an asynchronous reset all map to DFFASRHQNx1, whose set pin gets its own TIEHI cell (828 tie cells in about 8,100 instances), so about a tenth of the nets to route are tie nets.
