@@ -699,8 +699,11 @@ Not from a reviewer: this case came out of the lane runs that checked the repair
        slicer alone) leaves out. Before this, only error samples of 0s fell outside the guard
        band, so the check could not see it.
      - medium
-     - Characterise the error slicer's threshold in its place, behind the summer and beside the
-       data slicer, for the model and for the lane's check. Not done yet; error_slot stands in
-       signoff/pending with the figures.
+     - Measured: bench/error_threshold.py (``make error_threshold``) finds each error slicer's
+       threshold in place at a lane run's codes, 10.6 (tt), 12.6 (ss_cold), 5.4 (ss_hot) and
+       5.7 mV (ff_hot) above the characterised one; it stops at ff_cold, and costs 124 to 170 CPU s
+       a corner. Against those thresholds the saved lanes had no mismatch. Not mended: the
+       threshold must be characterised in place for the model and the lane's check; error_slot
+       stands in signoff/pending.
      - Lane bench, e_mismatches and e_checked at every corner.
 
