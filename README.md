@@ -57,6 +57,7 @@ make test    # unit tests, the whole sign-off, then the open items (what CI runs
 | model/ | the characteriser and the real-number SystemVerilog model |
 | tb/ | the Verilator testbench of the logic, the model and the C code, and the Icarus reset test |
 | channel/ | channel generator and the netlist it writes |
+| flow/ | the kit's stock OpenROAD flow on the logic, run as a timed trial (flow/run.sh) |
 | bench/ | command benches run by signoff, and the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, cases written here (tests/cases) and fixtures from elsewhere (tests/fixtures) |
