@@ -326,6 +326,7 @@ The specification's 2 mV rms of bench noise stays in beside the measured front e
 | R12, the slicer's offset against its trim | `make review_r12` (one device planted, ss_hot) and `make offset` | see Mismatch and offset trim |
 | R13 and C4, the summer's offset against its tap and its DAC | `make review_r13` (summer_offset) | see Mismatch and offset trim |
 | R10 to R16, M1 to M6 | see doc/design_review.rst | |
+| R17 to R22, P1 to P9 | the logic bench's new cases, `make lane_offset`, the model bench at ss_cold with WIRE_SCALE=2, the offset bench at ss_hot with WIRE_SCALE=2, CI, `make error_threshold` | see doc/design_review.rst and the sections above |
 
 ## Continuous integration
 
@@ -361,4 +362,4 @@ The benches add up to 147.8 CPU minutes; pytest (608 tests) and the build take t
 
 ## What is not measured yet
 
-The logic's OpenROAD flow and its rows are not built yet. The slow-corner lane with a three-sigma front-end offset planted has not closed on the product after three recorded runs (lane_planted_offset), and at ss_cold the model characterised at wire_scale 2 stops on its summer fit, so the doubled-wire stretch rows and the ss_cold lane and margin of the wire-margin table have no value there; the table also lacks the residual offset at ss_hot with doubled wires. The review item on the tap DAC (C4) is open, and the eye at res_scale 0.85 was last run on earlier circuits (named in its section). signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
+The logic's OpenROAD flow runs as a timed trial in flow/ and is not yet a bench, so its rows are open, and CI with the flow and its fault rerun does not fit 150 CPU minutes yet, because one whole flow run costs about 86 CPU minutes, most of it in detailed routing (doc/notes/flow-run-cost.md). At ss_cold one error sample disagrees with the error slicer's characterised threshold, because in the lane the error slicers switch 5 to 13 mV above it (doc/notes/error-slicer-in-lane.md); error_slot stands open until the threshold is characterised in place. A logic-bench case for review P2 (the CTLE held short of its best code when it converges slowly) is still to be added. The review item on the tap DAC (C4) is open, and the eye at res_scale 0.85 was last run on earlier circuits (named in its section). signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
