@@ -111,7 +111,7 @@ At ff_hot the eye is 77 mVppd, short of the plan's sizing target of 120 mVppd at
 
 ## Triple-resonance stage against R1 alone
 
-The tra bench drives the stage from a CTLE stage with PRBS7 and loads it with two summers, then runs the same pair with R1 alone at the same current and loads. Run: the tra bench of `signoff run signoff/rusona.toml` in CI on commit 56ab958, transistor schematic. The PRBS runs, and so the added jitter, are at the slow corners only, where the jitter rows are.
+The tra bench drives the stage from a CTLE stage with PRBS7 and loads it with two summers, then runs the same pair with R1 alone at the same current and loads. Run: the tra bench of `signoff run signoff/rusona.toml` in CI on commit 1b86e6b, transistor schematic, which gave the same figures as the run on 56ab958. CI runs the stage's own PRBS transient at the slow corners only, where the jitter rows are; the R1-alone jitter at the slow corners comes from the run on 56ab958, and `TRA_TRANSIENTS=1` runs those transients again at any corner.
 
 | Corner | Stage | Gain | Bandwidth | Peaking | Added jitter |
 |---|---|---|---|---|---|
