@@ -340,25 +340,26 @@ Each run is `.ci/run` on a clean clone of the project beside a read-only copy of
 | 9c03403 (the budget's front-end noise, which CI does not run) | exit 0, SIGNOFF OPEN: spec 21 of 26 met, faults 3 of 3 | 30 min 48 s | 160.0 min (158.9 + 1.1) | none of ours; every simulation ran 35 to 40% slower than in the run before (a lane transient 803 to 889 CPU s against 601 to 644) |
 | c1e7890 (notes and tests) | exit 0, SIGNOFF OPEN: spec 21 of 26 met, faults 3 of 3 | 32 min 26 s | 163.1 min (162.0 + 1.1) | a `make lane` beside it (nice 19); the lane transients took 848 to 912 CPU s |
 | 1b86e6b (held CTLE, cascade fit, 222 UI lane at 1.5 ps, shorter offset and tra benches) | exit 0, SIGNOFF OPEN: spec 21 of 27 met (the five flow rows and error_slot pending), faults 3 of 3 (trim_polarity now by training_time_typical) | 34 min 2 s, on 6 of the 8 cores | 151.3 min (150.0 + 1.2) | two flow runs and a short bench pinned to the other 2 cores, so 8 to 16 processes ran on 8 cores; the typical lane's transient took 665 CPU s |
+| b5c17be (1b86e6b with documents, flow/ as a trial outside CI, bench/error_threshold.py and its tests) | exit 0, SIGNOFF OPEN: spec 21 of 27 met (the five flow rows and error_slot pending), faults 3 of 3, every figure as on 1b86e6b | 28 min 39 s | 154.7 min (153.5 + 1.2) | none; the typical lane's transient took 677 CPU s |
 
 The runs up to c1e7890 ran the 246 UI lane at a 1 ps step. Their CPU times differ by up to 40% for the same work, because the machine's speed changed from run to run. The typical lane's transient is the yardstick: 601 to 644 CPU s in the run on 7e1cd05, 848 to 912 s in the run on c1e7890.
 
-Each bench's CPU in the run on 1b86e6b, from its own cpu_s figure (user and system of the bench and its simulators; the offset bench gives its simulators' alone):
+Each bench's CPU in the run on b5c17be, alone on the machine, from its own cpu_s figure (user and system of the bench and its simulators; the offset bench gives its simulators' alone), in CPU seconds:
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Total |
 |---|---|---|---|---|---|---|
-| lane (of which the transient) | 730 (665) | 711 (644) | 726 (663) | 697 (633) | 734 (668) | 60.0 min |
-| lane_double (transient) | | 517 (470) | 559 (500) | | | 17.9 min |
-| offset | 624 | 362 | 489 | 572 | 707 | 45.9 min |
-| model | 62 | 59 | 60 | 59 | 64 | 5.1 min |
-| tra | 20 | 80 | 94 | 46 | 21 | 4.4 min |
-| tra_offset | 65 | 41 | 84 | 60 | 76 | 5.4 min |
-| logic (no corner) | 122 | | | | | 2.0 min |
+| lane (of which the transient) | 740 (677) | 709 (645) | 739 (677) | 714 (653) | 749 (684) | 60.8 min |
+| lane_double (transient) | | 571 (509) | 610 (546) | | | 19.7 min |
+| offset | 664 | 348 | 492 | 595 | 737 | 47.3 min |
+| model | 56 | 52 | 55 | 57 | 54 | 4.6 min |
+| tra | 22 | 81 | 91 | 42 | 22 | 4.3 min |
+| tra_offset | 75 | 42 | 91 | 59 | 77 | 5.7 min |
+| logic (no corner) | 135 | | | | | 2.2 min |
 | fault trim_polarity (model) | 56 | | | | | 0.9 min |
-| fault tra_inductor_unit (tra) | | 86 | 110 | | | 3.3 min |
-| fault tap_update_sign (logic) | 170 | | | | | 2.8 min |
+| fault tra_inductor_unit (tra) | | 86 | 102 | | | 3.1 min |
+| fault tap_update_sign (logic) | 151 | | | | | 2.5 min |
 
-The benches add up to 147.8 CPU minutes; pytest (608 tests) and the build take the rest. This run is over the 150 CPU minutes that a 2-core machine allows, on a machine shared with two flow runs. The lane and the offset bench hold 72% of it. One whole run of the kit's flow on the logic took 86 CPU minutes on one thread in a trial (detailed routing 59), so CI with the flow and its fault rerun does not fit yet (ci_cpu_with_flow in signoff/pending).
+The benches add up to 151.2 CPU minutes; pytest (631 tests) and the build take the rest. The typical lane's transient, 677 CPU s for 222 UI at 1.5 ps, would be about 1030 s for the old 246 UI at 1 ps, so this machine ran slower than in any earlier run, and the run on 1b86e6b beside two flow runs cost about the same. CI is over the 150 CPU minutes that a 2-core machine allows on this machine, with no flow in it. The lane and the offset bench hold 71% of it. One whole run of the kit's flow on the logic took 86 CPU minutes on one thread in a trial (detailed routing 59), so CI with the flow and its fault rerun does not fit yet (ci_cpu_with_flow in signoff/pending).
 
 ## What is not measured yet
 
