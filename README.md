@@ -12,7 +12,7 @@ Rusona is a 12.8 Gb/s NRZ receiver slice for a chip-to-chip port, from the pads 
 
 ## Results
 
-The receiver trains itself on a real-number model of the lane characterised at each corner, and the transistor lane then closes every corner on those codes. The CI run is `.ci/run` on a clean clone of commit 1b86e6b (34 min wall on 6 cores, 151.3 CPU minutes on a machine shared with other work; datasheet, Continuous integration). Each figure names the command that made it, run from the project's root; "schematic" is the transistor schematic (pre-layout, estimated wire loads), "model" the real-number model.
+The receiver trains itself on a real-number model of the lane characterised at each corner, and the transistor lane then closes every corner on those codes. The CI run is `.ci/run` on a clean clone of commit b5c17be (28 min 39 s wall on 8 cores, 154.7 CPU minutes, over the 150 that CI is allowed; datasheet, Continuous integration); the run on 1b86e6b gave the same figures. Each figure names the command that made it, run from the project's root; "schematic" is the transistor schematic (pre-layout, estimated wire loads), "model" the real-number model.
 
 | Figure | Value | Corner | From | Run |
 |---|---|---|---|---|

@@ -359,7 +359,7 @@ Each bench's CPU in the run on b5c17be, alone on the machine, from its own cpu_s
 | fault tra_inductor_unit (tra) | | 86 | 102 | | | 3.1 min |
 | fault tap_update_sign (logic) | 151 | | | | | 2.5 min |
 
-The benches add up to 151.2 CPU minutes; pytest (631 tests) and the build take the rest. The typical lane's transient, 677 CPU s for 222 UI at 1.5 ps, would be about 1030 s for the old 246 UI at 1 ps, so this machine ran slower than in any earlier run, and the run on 1b86e6b beside two flow runs cost about the same. CI is over the 150 CPU minutes that a 2-core machine allows on this machine, with no flow in it. The lane and the offset bench hold 71% of it. One whole run of the kit's flow on the logic took 86 CPU minutes on one thread in a trial (detailed routing 59), so CI with the flow and its fault rerun does not fit yet (ci_cpu_with_flow in signoff/pending).
+The benches add up to 151.2 CPU minutes; pytest (631 tests) and the build take the rest. The typical lane's transient, 677 CPU s for 222 UI at 1.5 ps, scales to about 1030 s for the old 246 UI at 1 ps (an estimate, by the run's length and the step's measured saving), so this machine ran slower than in any earlier run, and the run on 1b86e6b beside two flow runs cost about the same. CI is over the 150 CPU minutes that a 2-core machine allows on this machine, with no flow in it. The lane and the offset bench hold 71% of it. One whole run of the kit's flow on the logic took 86 CPU minutes on one thread in a trial (detailed routing 59), so CI with the flow and its fault rerun does not fit yet (ci_cpu_with_flow in signoff/pending).
 
 ## What is not measured yet
 
