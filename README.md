@@ -34,7 +34,7 @@ The receiver trains itself on a real-number model of the lane characterised at e
 | Slicer clock to latch output, 20 mV in | 24.4 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml slicer --corner ss_hot` |
 | DFE loop delay (budget 55 ps) | 34.7 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml dfe_loop --corner ss_hot` |
 
-Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the logic's OpenROAD flow (a timed trial in flow/, not yet in CI), the error samples at ss_cold, CI's CPU time once the flow joins it, a review case on the CTLE hold, the review item on the tap DAC, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
+Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the logic's OpenROAD flow (a timed trial in flow/, not yet in CI), the error samples at ss_cold, CI's CPU time (over 150 CPU minutes without the flow), a review case on the CTLE hold, the review item on the tap DAC, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
 
 ## Set-up and use
 
