@@ -270,14 +270,14 @@ Before the training held its CTLE and before the characteriser judged the summer
 
 ## Slow-corner eye with res_scale 0.85
 
-`make eye_res085` runs the slow-corner lane with res_scale 0.85 in place of the corner's 1.15 (the other parameters of the corner kept), with codes trained on the model characterised the same way. Transistor schematic, commit ed4a831, which ran the slicer drawn as fingers with its code inverters still in the cell and the summer's dump pair drawn as fingers; it has not been run on the product since:
+`make eye_res085` runs the slow-corner lane with res_scale 0.85 in place of the corner's 1.15 (the other parameters of the corner kept), with codes trained on the model characterised the same way. Run: `RES_SCALE=0.85 signoff sim signoff/rusona.toml lane --corner ss_hot,ss_cold -j 2` on commit e6be4b7 (the product, 222 UI lane at 1.5 ps), transistor schematic:
 
 | Corner | Errors / bits | Eye height | Eye width | Model margin | Trained ctle, tap, dlev |
 |---|---|---|---|---|---|
-| ss_hot, res_scale 0.85 | 0 / 200 | 63.2 mVppd | 0.910 UI | 0.617 UI | 8, 0, 15 |
-| ss_cold, res_scale 0.85 | 0 / 200 | 118.2 mVppd | 0.918 UI | 0.723 UI | 8, 0, 31 |
+| ss_hot, res_scale 0.85 | 0 / 184 | 66.7 mVppd | 0.902 UI | 0.634 UI | 9, 0, 17 |
+| ss_cold, res_scale 0.85 | no value: the characteriser's DC operating point failed (gmin and source stepping both failed) | | | | |
 
-Low resistors cut every load and with them the gain, so at ss_hot the eye is 3 mV above the 60 mVppd that the row holds at the locked corners. The crossed corners (ss with passives at 0.85) show the same thin gain (crossed_tra_gain in signoff/pending).
+Low resistors cut every load and with them the gain, so at ss_hot the eye is 7 mV above the 60 mVppd that the row holds at the locked corners. The crossed corners (ss with passives at 0.85) show the same thin gain (crossed_tra_gain in signoff/pending). At ss_cold the run stopped in the characteriser's DC deck, which now goes straight to gmin stepping; on commit ed4a831, before that change and before the finger-drawn cells came back, the same case gave 0 errors of 200 bits, 118.2 mVppd and 0.918 UI. The cause was not looked into.
 
 ## Jitter and noise budget
 
@@ -363,4 +363,4 @@ The benches add up to 151.2 CPU minutes; pytest (631 tests) and the build take t
 
 ## What is not measured yet
 
-The logic's OpenROAD flow runs as a timed trial in flow/ and is not yet a bench, so its rows are open, and CI with the flow and its fault rerun does not fit 150 CPU minutes yet, because one whole flow run costs about 86 CPU minutes, most of it in detailed routing (doc/notes/flow-run-cost.md). At ss_cold one error sample disagrees with the error slicer's characterised threshold, because in the lane the error slicers switch 5 to 13 mV above it (doc/notes/error-slicer-in-lane.md); error_slot stands open until the threshold is characterised in place. A logic-bench case for review P2 (the CTLE held short of its best code when it converges slowly) is still to be added. The review item on the tap DAC (C4) is open, and the eye at res_scale 0.85 was last run on earlier circuits (named in its section). signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
+The logic's OpenROAD flow runs as a timed trial in flow/ and is not yet a bench, so its rows are open, and CI with the flow and its fault rerun does not fit 150 CPU minutes yet, because one whole flow run costs about 86 CPU minutes, most of it in detailed routing (doc/notes/flow-run-cost.md). At ss_cold one error sample disagrees with the error slicer's characterised threshold, because in the lane the error slicers switch 5 to 13 mV above it (doc/notes/error-slicer-in-lane.md); error_slot stands open until the threshold is characterised in place. A logic-bench case for review P2 (the CTLE held short of its best code when it converges slowly) is still to be added. The review item on the tap DAC (C4) is open, and the eye at res_scale 0.85 has no value at ss_cold, where the characteriser's operating point failed outside the locked corners. signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
