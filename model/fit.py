@@ -209,18 +209,28 @@ def fit_block(frequency, response, band, orders=ORDERS, tolerance=0.02):
         raise FitError(f"fewer than 10 points between {band[0]:.3g} and {band[1]:.3g} Hz")
     frequency, response = frequency[inside], response[inside]
     peak = np.max(np.abs(response))
+    above = np.linspace(band[1], NYQUIST, 50)
+
+    def attempt(order):
+        poles, residues, direct = vector_fit(frequency, response, order)
+        b, a = to_difference(poles, residues, direct)
+        error = float(np.max(np.abs(difference_response(b, a, frequency) - response)) / peak)
+        # a fit that buys its match with gain between the band and the Nyquist frequency would ring
+        rings = np.max(np.abs(difference_response(b, a, above))) > RINGING * peak
+        return b, a, error, rings
+
+    return _lowest_order(orders, attempt, tolerance, "over the band")
+
+
+def _lowest_order(orders, attempt, tolerance, where):
+    """(b, a, error) of the first order that neither rings nor misses tolerance; else the reason."""
     best = None
     for order in orders:
         try:
-            poles, residues, direct = vector_fit(frequency, response, order)
-            b, a = to_difference(poles, residues, direct)
+            b, a, error, rings = attempt(order)
         except (FitError, np.linalg.LinAlgError):
             continue
-        error = float(np.max(np.abs(difference_response(b, a, frequency) - response)) / peak)
-
-        # a fit that buys its match with gain between the band and the Nyquist frequency would ring
-        above = np.linspace(band[1], NYQUIST, 50)
-        if np.max(np.abs(difference_response(b, a, above))) > RINGING * peak:
+        if rings:
             continue
         if best is None or error < best[2]:
             best = (b, a, error)
@@ -228,7 +238,7 @@ def fit_block(frequency, response, band, orders=ORDERS, tolerance=0.02):
             return best
     if best is None:
         raise FitError("no order could be fitted")
-    raise FitError(f"best fit is {best[2] * 100:.1f}% off over the band, over {tolerance * 100:.0f}%")
+    raise FitError(f"best fit is {best[2] * 100:.1f}% off {where}, over {tolerance * 100:.0f}%")
 
 
 def fit_cascade(frequency, first, second, first_filter, band, orders=ORDERS, tolerance=0.02):
@@ -267,23 +277,15 @@ def fit_cascade(frequency, first, second, first_filter, band, orders=ORDERS, tol
     weight = np.abs(stepped_first) / np.maximum(np.abs(cascade), 0.1 * peak)
     dense = np.linspace(0.0, NYQUIST, 2001)
     dense_first = difference_response(first_b, first_a, dense)
-    best = None
-    for order in orders:
-        try:
-            poles, residues, direct = vector_fit(frequency, target, order, weight=weight)
-            b, a = to_difference(poles, residues, direct)
-        except (FitError, np.linalg.LinAlgError):
-            continue
+
+    def attempt(order):
+        poles, residues, direct = vector_fit(frequency, target, order, weight=weight)
+        b, a = to_difference(poles, residues, direct)
         error = float(np.max(np.abs(stepped_first * difference_response(b, a, frequency) - cascade)) / peak)
-        if np.max(np.abs(dense_first * difference_response(b, a, dense))) > RINGING * peak:
-            continue
-        if best is None or error < best[2]:
-            best = (b, a, error)
-        if error <= tolerance:
-            return best
-    if best is None:
-        raise FitError("no order could be fitted")
-    raise FitError(f"best fit is {best[2] * 100:.1f}% off the cascade over the band, over {tolerance * 100:.0f}%")
+        rings = np.max(np.abs(dense_first * difference_response(b, a, dense))) > RINGING * peak
+        return b, a, error, rings
+
+    return _lowest_order(orders, attempt, tolerance, "the cascade over the band")
 
 
 # static transfer
