@@ -31,8 +31,8 @@ The receiver trains itself on a real-number model of the lane characterised at e
 | Planted three-sigma front-end offset (74 mV ss_hot, 93 mV ss_cold) | 0 of 208 bits, 108.1 and 211.7 mVppd | slow | schematic | `make lane_offset` on commit 36117cf |
 | Logic bench: failed checks, cases; unknown bits after reset | 0 of 22 cases; 0 bits | no corner | RTL, C code and model | logic bench of `signoff run signoff/rusona.toml` in CI |
 | Channel loss at 6.4 GHz | 16.00 dB | channel netlist | channel | `python3 channel/gen_channel.py --summary` |
-| Slicer clock to latch output, 20 mV in | 24.4 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml slicer --corner ss_hot` |
-| DFE loop delay (budget 55 ps) | 34.7 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml dfe_loop --corner ss_hot` |
+| Slicer clock to latch output, 20 mV in | 24.4 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml slicer --corner ss_hot` on commit 56ab958 |
+| DFE loop delay (budget 55 ps) | 34.7 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml dfe_loop --corner ss_hot` on commit 56ab958 |
 
 Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the logic's OpenROAD flow (a timed trial in flow/, not yet in CI), the error samples at ss_cold, CI's CPU time (over 150 CPU minutes without the flow), a review case on the CTLE hold, the review item on the tap DAC, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
 
