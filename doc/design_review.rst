@@ -621,10 +621,11 @@ project was simulated for it.
        patched copy). The plan now names that slip and no longer claims the exchange.
      - Fault tra_inductor_unit in CI (tra_jitter at the slow corners).
    * - P2
-     - The CTLE hold applies at the first window end where the CTLE moved one step or less, since
-       a whole window has always passed there, so a CTLE that converges slowly can be held short
-       of its best code. In the reviewer's toy loop, started at code 0, the CTLE was held at 1 where
-       it would have reached 5.
+     - The reviewer read the hold as applying at the first window end where the CTLE moved one
+       step or less, and in a toy loop started at code 0 saw the CTLE held at 1 where it would
+       have reached 5. In rx_seq the first window end holds only after a reversal, but from the
+       second window end on a CTLE that converges by a step or less a window is held all the
+       same, so the concern stands for a slow CTLE.
      - medium
      - Training starts the CTLE at code 8, and the trained codes at the five corners are 6 to 11,
        so the toy's start is not the product's. Not mended yet: a case that starts the CTLE at 0

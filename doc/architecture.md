@@ -70,7 +70,7 @@ The logic takes d[7:0], e[1:0] and clk_div. Its first deserialiser stage runs on
 
 The sequencer forces the tap to 0 before it enters calibration and holds it there throughout, because a closed DFE loop locks the two paths into 1010 and puts 13 to 17 mV on each summer.
 
-Adaptation is judged in windows of 1024 word clocks. The CTLE is settled first: at the first window end where it is within one step of where that window began, once it has reversed direction or a whole window has passed, rx_seq holds it and sslms stops its loop (STATUS.ctle_held). From the next window on only the tap and dlev are judged, and adaptation ends at the first window that leaves both within one step. We hold the CTLE because one CTLE code moves the main cursor by two or three dlev steps and the first post-cursor by up to three tap steps, so a CTLE whose best setting falls between two codes would keep dragging the other two loops and a window would pass only by luck.
+Adaptation is judged in windows of 1024 word clocks. The CTLE is settled first: at the first window end where it is within one step of where that window began, at the end of the first window only if it has reversed direction and from the second on in any case, rx_seq holds it and sslms stops its loop (STATUS.ctle_held). From the next window on only the tap and dlev are judged, and adaptation ends at the first window that leaves both within one step. We hold the CTLE because one CTLE code moves the main cursor by two or three dlev steps and the first post-cursor by up to three tap steps, so a CTLE whose best setting falls between two codes would keep dragging the other two loops and a window would pass only by luck.
 
 Training budget (model, word clock): bias and coupling settling 5 us, calibration under 1 us, adaptation up to 20 us, PRBS lock under 1 us, about 27 us against 50 us. The C training code (sw/) writes the time-outs and loop gains, starts the sequencer, polls it and ends with the trained codes or the name of the failure. It runs on a coroutine of its own: the testbench owns time and the APB master and, on each word clock with the bus idle, calls one zero-time DPI import that hands back the C code's next request (write, read, wait or done).
 
