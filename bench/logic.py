@@ -26,6 +26,12 @@ H2_STEPS = 2 * training.STEPS_PER_UI
 # three times the offset bench's front-end sigma at ss_cold (31.1 mV), at the tra input
 FE_OFFSET_3SIGMA = 0.093
 
+# the training code's own CTLE start code (CTLE_CODE), and the testbench's trace columns
+CTLE_START = 8
+TRACE_COLUMNS = ("time_us", "ctle_code", "dfe_tap", "dlev", "fe_offset", "trim_de", "trim_ee", "trim_do", "trim_eo",
+                 "phase")
+PHASE_BIAS, PHASE_CAL, PHASE_ADAPT = 1, 2, 3
+
 STATUSES = {"locked", "no_signal", "cal_fail", "cal_timeout", "adapt_timeout", "lock_timeout", "sw_error"}
 CODES = ("ctle_code", "dfe_tap", "dlev", "fe_offset", "trim_de", "trim_ee", "trim_do", "trim_eo")
 VERDICTS = ("PASS", "FAIL")
@@ -46,6 +52,8 @@ class Case:
     offset: tuple = ()     # (parameter, volts)
     eye_phase: bool = False
     h2_between: bool = False
+    ctle_start: int = CTLE_START
+    reference: str = ""    # case trained from the usual start, whose held CTLE this case's must match
 
     @property
     def run_name(self):
@@ -78,6 +86,15 @@ CASES += [Case(f"h2_between_{corner}", program="h2_between", corner=corner, eye_
 CASES += [Case(f"fe_offset_{sign}_ss_cold", program="fe_offset", corner="ss_cold", eye_phase=True,
                offset=(("planted_fe_offset", scale * FE_OFFSET_3SIGMA),))
           for sign, scale in (("plus", 1), ("minus", -1))]
+
+# Training with the CTLE started on either rail, against the same corner trained from code 8. A case
+# passes when the start code reached the lane, the CTLE ends (held or not) within one code of where
+# the usual start leaves it, and the testbench's own checks pass, PRBS lock within the
+# specification's 50 us among them. The tap, dlev and the training times are printed beside the
+# usual start's for comparison and not judged, because the tap and dlev follow the CTLE code.
+CASES += [Case(f"ctle_from_{start}_{corner}", program=f"ctle_from_{start}", corner=corner, eye_phase=True,
+               ctle_start=start, reference=f"model_{corner}")
+          for start in (0, CTLE_CODES - 1) for corner in CORNERS]
 
 
 class BenchError(RuntimeError):
@@ -278,7 +295,62 @@ def fe_residual_check(case, values, run):
                      f"fe_offset {run.codes['fe_offset']}, one step {values['fe_step'] * 1e3:.2f} mV")
 
 
-def run_case(case, workdir, params_text, values, phase):
+def read_trace(text):
+    """The testbench's trace as rows of integer codes by column name, time_us a float."""
+    lines = text.splitlines()
+    if not lines or tuple(lines[0].split()) != TRACE_COLUMNS:
+        raise ValueError("trace does not start with its column names")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(TRACE_COLUMNS):
+            raise ValueError(f"trace line {number} has {len(words)} columns: {line!r}")
+        try:
+            row = {name: int(word) for name, word in zip(TRACE_COLUMNS[1:], words[1:])}
+            row["time_us"] = float(words[0])
+        except ValueError:
+            raise ValueError(f"trace line {number} is not numbers: {line!r}") from None
+        rows.append(row)
+    return rows
+
+
+def start_check(rows, start):
+    """The CTLE start code must drive the lane through the bias and calibration phases.
+
+    The first row of the bias phase is left out, because the code reaches the lane two word clocks
+    after the phase begins.
+    """
+    before = [row for row in rows if row["phase"] in (PHASE_BIAS, PHASE_CAL)][1:]
+    wrong = sorted({row["ctle_code"] for row in before if row["ctle_code"] != start})
+    verdict = "PASS" if before and not wrong else "FAIL"
+    found = f"codes {' '.join(map(str, wrong))} seen" if wrong else "no other code seen"
+    return verdict, f"ctle_start {start} on {len(before)} traced words of bias and calibration, {found}"
+
+
+def ctle_path(rows):
+    """CTLE codes in the order adaptation visits them, from the traced words of adaptation on."""
+    path = []
+    for row in rows:
+        if row["phase"] >= PHASE_ADAPT and (not path or path[-1] != row["ctle_code"]):
+            path.append(row["ctle_code"])
+    return path
+
+
+def hold_check(run, reference, reference_name, path=()):
+    """A CTLE trained from another start must end within one code of the usual start's."""
+    if reference is None or reference.status != "locked" or run.status != "locked":
+        got = reference.status if reference else "no run"
+        return "FAIL", f"ctle_hold needs two locked trainings, {run.status} here and {got} in {reference_name}"
+    ctle, usual = run.codes["ctle_code"], reference.codes["ctle_code"]
+    verdict = "PASS" if abs(ctle - usual) <= 1 else "FAIL"
+    held = "held" if run.ctle_held else "not held"
+    return verdict, (f"ctle_hold CTLE {held} at {ctle} (path {' '.join(map(str, path)) or 'not traced'}), "
+                     f"{usual} in {reference_name}; tap {run.codes['dfe_tap']} against {reference.codes['dfe_tap']}, "
+                     f"dlev {run.codes['dlev']} against {reference.codes['dlev']}, "
+                     f"{run.time_us:.3f} us against {reference.time_us:.3f} us")
+
+
+def run_case(case, workdir, params_text, values, phase, reference=None):
     extra = []
     text = planted_params(params_text, plants(case, values))
     if case.h2_between:
@@ -295,6 +367,10 @@ def run_case(case, workdir, params_text, values, phase):
     residual = fe_residual_check(case, values, run)
     if residual:
         extra.append(residual)
+    if case.reference:
+        rows = read_trace((workdir / f"{case.name}.trace").read_text())
+        extra.append(start_check(rows, case.ctle_start))
+        extra.append(hold_check(run, reference, case.reference, ctle_path(rows)))
     run.checks = extra + run.checks
     run.bench_checks = len(extra)
     return done.returncode, run
@@ -323,9 +399,14 @@ def main():
 
     total = 0
     misses = []
+    runs = {}
     for case in CASES:
         phase = eye_phases[case.corner] if case.eye_phase else lane_phase
-        returncode, run = run_case(case, workdir, texts[case.corner], values[case.corner], phase)
+        if case.reference and case.reference not in runs:
+            raise BenchError(f"case {case.name} runs ahead of {case.reference}")
+        returncode, run = run_case(case, workdir, texts[case.corner], values[case.corner], phase,
+                                   runs.get(case.reference))
+        runs[case.name] = run
         failed = failures(run, returncode)
         total += failed
         if failed:
@@ -334,8 +415,8 @@ def main():
         trained = f", {run.status}" if run.status else ""
         if run.time_us is not None:
             trained += f" in {run.time_us:.3f} us"
-        if run.ctle_held:
-            trained += ", CTLE held"
+        if run.status:
+            trained += f", CTLE {run.codes['ctle_code']}" + (" held" if run.ctle_held else "")
         print(f"logic case {case.name} ({case.corner}, phase {phase}): {len(run.checks)} checks, "
               f"{failed} failed{trained}{ending}")
         for index, (verdict, reason) in enumerate(run.checks):

@@ -90,14 +90,11 @@ static void check_prbs(const struct tb_case *self)
     verdict(self, errors == 0 && words >= CHECK_WORDS_MIN, "prbs_errors %u in %u words", errors, words);
 }
 
-static void run_lock(const struct tb_case *self, int prbs31)
+static void run_lock_from(const struct tb_case *self, struct rx_train_settings *settings)
 {
-    struct rx_train_settings settings;
     struct rx_train_result result;
 
-    rx_train_defaults(&settings);
-    settings.prbs31 = prbs31;
-    rx_train(&settings, &result);
+    rx_train(settings, &result);
     report(&result);
 
     expect_status(self, &result, RX_TRAIN_LOCKED);
@@ -106,9 +103,39 @@ static void run_lock(const struct tb_case *self, int prbs31)
     check_prbs(self);
 }
 
+static void run_lock(const struct tb_case *self, int prbs31)
+{
+    struct rx_train_settings settings;
+
+    rx_train_defaults(&settings);
+    settings.prbs31 = prbs31;
+    run_lock_from(self, &settings);
+}
+
 static void run_train(const struct tb_case *self)
 {
     run_lock(self, tb_tx_pattern == 31);
+}
+
+/* The CTLE starts on a rail, as far from its trained code as it can be. */
+static void run_ctle_from(const struct tb_case *self, unsigned ctle_start)
+{
+    struct rx_train_settings settings;
+
+    rx_train_defaults(&settings);
+    settings.prbs31 = tb_tx_pattern == 31;
+    settings.ctle_start = ctle_start;
+    run_lock_from(self, &settings);
+}
+
+static void run_ctle_from_0(const struct tb_case *self)
+{
+    run_ctle_from(self, 0);
+}
+
+static void run_ctle_from_15(const struct tb_case *self)
+{
+    run_ctle_from(self, (1u << RX_CTLE_BITS) - 1u);
 }
 
 static void run_prbs31(const struct tb_case *self)
@@ -236,6 +263,8 @@ static const struct tb_case cases[] = {
     {"corner", 0, run_train},
     {"h2_between", 0, run_train},
     {"fe_offset", 0, run_train},
+    {"ctle_from_0", 0, run_ctle_from_0},
+    {"ctle_from_15", 0, run_ctle_from_15},
 };
 
 const struct tb_case *tb_find_case(const char *name)

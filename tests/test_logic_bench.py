@@ -189,3 +189,89 @@ def test_every_case_has_a_verdict_in_the_testbench():
     source = (logic.ROOT / "tb/tb_cases.c").read_text()
     for case in logic.CASES:
         assert f'{{"{case.run_name}",' in source
+
+
+TRACE = """\
+time_us ctle_code dfe_tap dlev fe_offset trim_de trim_ee trim_do trim_eo phase
+0.1600 0 0 0 0 0 0 0 0 1
+0.3200 15 16 16 0 0 0 0 0 1
+0.4800 15 0 0 -3 1 0 0 0 2
+0.6400 15 0 8 -3 1 0 0 0 3
+0.8000 14 16 20 -3 1 0 0 0 3
+0.9600 14 12 22 -3 1 0 0 0 3
+1.1200 13 9 24 -3 1 0 0 0 3
+1.2800 14 10 23 -3 1 0 0 0 4
+"""
+
+
+def test_read_trace_takes_codes_by_column():
+    rows = logic.read_trace(TRACE)
+    assert len(rows) == 8
+    assert rows[2]["fe_offset"] == -3
+    assert rows[4]["ctle_code"] == 14
+    assert rows[4]["dlev"] == 20
+    assert rows[7]["phase"] == 4
+    assert rows[7]["time_us"] == pytest.approx(1.28)
+
+
+@pytest.mark.parametrize("broken", [
+    "",
+    TRACE.replace("time_us ctle_code", "time_us ctle"),
+    TRACE.replace("0.9600 14 12 22", "0.9600 14 12"),
+    TRACE.replace("0.9600 14 12 22", "0.9600 1x 12 22"),
+])
+def test_read_trace_refuses_a_garbled_trace(broken):
+    with pytest.raises(ValueError):
+        logic.read_trace(broken)
+
+
+def test_start_check_skips_the_first_bias_word_only():
+    rows = logic.read_trace(TRACE)
+    verdict, reason = logic.start_check(rows, 15)
+    assert verdict == "PASS" and "on 2 traced words" in reason
+    assert logic.start_check(rows, 0)[0] == "FAIL"
+    rows[2]["ctle_code"] = 8
+    verdict, reason = logic.start_check(rows, 15)
+    assert verdict == "FAIL" and "codes 8 seen" in reason
+    assert logic.start_check([row for row in rows if row["phase"] >= 3], 15)[0] == "FAIL"
+
+
+def test_ctle_path_starts_with_adaptation():
+    assert logic.ctle_path(logic.read_trace(TRACE)) == [15, 14, 13, 14]
+    assert logic.ctle_path([]) == []
+
+
+def trained(ctle, status="locked", time_us=13.408):
+    codes = dict.fromkeys(logic.CODES, 0)
+    codes.update(ctle_code=ctle, dfe_tap=2, dlev=30)
+    return logic.Run(status=status, time_us=time_us, ctle_held=1, codes=codes)
+
+
+@pytest.mark.parametrize("ctle, usual, verdict", [
+    (7, 8, "PASS"), (8, 7, "PASS"), (8, 8, "PASS"),
+    (6, 8, "FAIL"), (8, 6, "FAIL"), (1, 5, "FAIL"), (15, 11, "FAIL"),
+])
+def test_hold_check_allows_one_code_either_way(ctle, usual, verdict):
+    found, reason = logic.hold_check(trained(ctle, time_us=10.848), trained(usual), "model_tt", [0, 1, ctle])
+    assert found == verdict
+    assert f"held at {ctle} (path 0 1 {ctle}), {usual} in model_tt" in reason
+    assert "10.848 us against 13.408 us" in reason
+
+
+def test_hold_check_needs_two_locked_trainings():
+    assert logic.hold_check(trained(8), None, "model_tt")[0] == "FAIL"
+    assert logic.hold_check(trained(8), trained(8, status="adapt_timeout", time_us=None), "model_tt")[0] == "FAIL"
+    assert logic.hold_check(trained(8, status="lock_timeout", time_us=None), trained(8), "model_tt")[0] == "FAIL"
+
+
+def test_ctle_start_cases_cover_both_rails_at_every_corner_behind_their_reference():
+    assert f"settings->ctle_start = {logic.CTLE_START};" in (logic.ROOT / "sw/rx_train.c").read_text()
+    names = [case.name for case in logic.CASES]
+    starts = {(case.ctle_start, case.corner) for case in logic.CASES if case.reference}
+    assert starts == {(start, corner) for start in (0, 15) for corner in logic.CORNERS}
+    for case in logic.CASES:
+        if case.reference:
+            reference = logic.CASES[names.index(case.reference)]
+            assert names.index(case.reference) < names.index(case.name)
+            assert reference.corner == case.corner and reference.ctle_start == logic.CTLE_START
+            assert reference.eye_phase == case.eye_phase and reference.pattern == case.pattern
