@@ -29,8 +29,8 @@ BITS = 222
 SHORT_BITS = 174
 DOUBLE_WIRE_SCALE = 2
 
-# Largest time step. 1.5 ps costs about a quarter less than 1 ps; 2 ps stops with "timestep too
-# small" at node iref within 30 ps at ff_cold.
+# Largest time step. 1.5 ps costs about a quarter less than 1 ps. At ff_cold 1.75 and 2 ps stop
+# at the odd slicers' first decision, near 29 ps ("timestep too small", which ngspice pins on iref).
 STEP = 1.5e-12
 
 # Cut whole word clocks from the channel's idle flight, so that the clock phase, the path split

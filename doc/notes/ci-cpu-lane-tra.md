@@ -26,3 +26,5 @@ The margin on error_slot_checked stays thin at every length from 222 to 246 UI. 
 ## The lane's time step
 
 The lane's largest time step was 1 ps, because a 2 ps step had stopped at ff_cold. Over the first 2 ns of the ff_cold lane deck (the circuits and codes of commit 27c37b0, one ngspice thread, the machine otherwise busy) a 1.5 ps step took 75.9 CPU s against 103.9 s at 1 ps, and 2 ps stopped after 29 ps with "timestep too small" at node iref. Between the 1 and 1.5 ps runs the summer outputs differ by 0.48 mV rms, and the larger differences sit on the clock and logic edges, where the two runs' time points fall in different places. The lane now runs at 1.5 ps, and the lanes at every corner and the doubled-wire lanes on that step are in the datasheet.
+
+The stop has nothing to do with iref. It falls on the odd slicers' first decision after the clock start, and ngspice names iref only because it is the first node of the matrix that fails the convergence test (see the note "Lane step past 1.5 ps stops at the odd slicers' first decision"). At tt a 2 ps step took 566.7 CPU s of transient against 681.0 s at 1.5 ps, with the same errors and e_checked and eyes within 0.2 mV and 0.003 UI, but at ff_cold 1.75 and 2 ps still stop at 29 ps, so the step stays at 1.5 ps until the slicer's internal nodes carry a drawn slicer's capacitance.
