@@ -92,9 +92,14 @@ CASES += [Case(f"fe_offset_{sign}_ss_cold", program="fe_offset", corner="ss_cold
 # the usual start leaves it, and the testbench's own checks pass, PRBS lock within the
 # specification's 50 us among them. The tap, dlev and the training times are printed beside the
 # usual start's for comparison and not judged, because the tap and dlev follow the CTLE code.
+# Each rail is run where the trained code lies far from it (6 at the ss corners, 9 to 11 at tt and
+# the ff corners), and both at ff_cold, which held within one code of its mark only up to half the
+# CTLE gain in trials of the ten rail starts.
+CTLE_RAIL_STARTS = ((0, "tt"), (0, "ff_hot"), (0, "ff_cold"),
+                    (CTLE_CODES - 1, "ss_hot"), (CTLE_CODES - 1, "ss_cold"), (CTLE_CODES - 1, "ff_cold"))
 CASES += [Case(f"ctle_from_{start}_{corner}", program=f"ctle_from_{start}", corner=corner, eye_phase=True,
                ctle_start=start, reference=f"model_{corner}")
-          for start in (0, CTLE_CODES - 1) for corner in CORNERS]
+          for start, corner in CTLE_RAIL_STARTS]
 
 
 class BenchError(RuntimeError):

@@ -264,11 +264,11 @@ def test_hold_check_needs_two_locked_trainings():
     assert logic.hold_check(trained(8, status="lock_timeout", time_us=None), trained(8), "model_tt")[0] == "FAIL"
 
 
-def test_ctle_start_cases_cover_both_rails_at_every_corner_behind_their_reference():
+def test_ctle_start_cases_cover_both_rails_far_from_the_trained_code_behind_their_reference():
     assert f"settings->ctle_start = {logic.CTLE_START};" in (logic.ROOT / "sw/rx_train.c").read_text()
     names = [case.name for case in logic.CASES]
     starts = {(case.ctle_start, case.corner) for case in logic.CASES if case.reference}
-    assert starts == {(start, corner) for start in (0, 15) for corner in logic.CORNERS}
+    assert starts == {(0, "tt"), (0, "ff_hot"), (0, "ff_cold"), (15, "ss_hot"), (15, "ss_cold"), (15, "ff_cold")}
     for case in logic.CASES:
         if case.reference:
             reference = logic.CASES[names.index(case.reference)]
