@@ -628,10 +628,15 @@ project was simulated for it.
        same, so the concern stands for a slow CTLE.
      - medium
      - Training starts the CTLE at code 8, and the trained codes at the five corners are 6 to 11,
-       so the toy's start is not the product's. Not mended yet: a case that starts the CTLE at 0
-       and at 15 at each corner's parameters and compares the held codes is still to be added
-       (p2_ctle_hold_start in signoff/pending).
-     - Logic bench, not covered yet.
+       so the toy's start is not the product's. At the product's CTLE gain the CTLE moves 2.5 to
+       8 codes a window from a rail, so the hold never came early: started at 0 and at 15 at all
+       five corners' parameters, every run held within one code of the code-8 training. Trials
+       with a slower CTLE gain (not committed) first failed at half the gain (ff_cold from 15,
+       held at 13 against 11), so the margin is about two. No change to rx_seq.
+     - Logic bench cases ctle_from_0 at tt, ff_hot, ff_cold and ctle_from_15 at ss_hot, ss_cold,
+       ff_cold (the rails far from each corner's trained code, both at ff_cold where the margin
+       is least), judged against the same corner's code-8 run. All ten rail starts passed on
+       commit 768c64f, the six kept on the commit after it.
    * - P3
      - With dlev on the median of the 1s, several error samples fall within a threshold's
        uncertainty of it, so the mismatch check would fail with no fault present.
