@@ -134,7 +134,7 @@ Gain with 100 mV of front-end offset planted and corrected (project row tra_gain
 
 ## Logic bench
 
-The logic, the C training code and the model run in Verilator on the committed model parameters of every corner (tests/cases/model_<corner>.params, written by `make model_params`), and the Icarus reset test runs the RTL alone. Run: the logic bench of `signoff run signoff/rusona.toml` in CI; the same figures came from `signoff sim signoff/rusona.toml logic --corner tt` on commit b48c087. 22 cases, 0 failed checks, 0 output bits unknown after reset, and every case that should lock locked with the CTLE held.
+The logic, the C training code and the model run in Verilator on the committed model parameters of every corner (tests/cases/model_<corner>.params, written by `make model_params`), and the Icarus reset test runs the RTL alone. Run: the logic bench of `signoff run signoff/rusona.toml` in CI; the same figures came from `signoff sim signoff/rusona.toml logic --corner tt` on commit 21680ba (125 CPU s). 28 cases, 0 failed checks, 0 output bits unknown after reset, and every case that should lock locked with the CTLE held.
 
 | Case | Corner's parameters | What it checks | Locked in |
 |---|---|---|---|
@@ -142,10 +142,11 @@ The logic, the C training code and the model run in Verilator on the committed m
 | model_tt to model_ff_cold | each corner | training at the corner's own parameters and sampling phase | 10.85 to 13.41 us |
 | h2_between_tt to h2_between_ff_cold | each corner | a copy of the channel's pulse added two UI late, so that h2 is equal and opposite at two neighbouring CTLE codes | 10.85 to 15.97 us |
 | fe_offset_plus_ss_cold, fe_offset_minus_ss_cold | ss_cold | +/-93 mV at the tra input, three times ss_cold's front-end sigma, calibrated to within one fe_offset step | 13.41, 10.85 us |
+| ctle_from_0 at tt, ff_hot, ff_cold; ctle_from_15 at ss_hot, ss_cold, ff_cold | each named corner | training with the CTLE started on a rail far from the corner's trained code, held within one code of the corner's training from code 8 (review P2) | 10.85 to 13.41 us |
 | cal_fail, trim_fail | tt | an offset one step beyond fe_offset or a trim ends in result 3 | |
 | no_signal, cal_timeout, adapt_timeout, lock_timeout, unmapped | tt | a dead line (result 2), the three time-outs (results 4, 5, 6), an unmapped APB address (PSLVERR) | |
 
-Before the CTLE was held, h2_between_ss_cold ended in adapt_timeout and model_ss_hot took 23.65 us (doc/notes/adaptation-ctle-hold.md).
+Before the CTLE was held, h2_between_ss_cold ended in adapt_timeout and model_ss_hot took 23.65 us (doc/notes/adaptation-ctle-hold.md). From a rail the CTLE moves 2.5 to 8 codes a window, so the hold does not come early. In trials with the CTLE gain slowed (not committed) the first rail start to miss by more than a code came at half the gain (ff_cold from 15, held at 13 against 11).
 
 ## Triple-resonance L2/L1 sweep
 
