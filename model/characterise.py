@@ -440,13 +440,35 @@ def centre_code(env, workdir, log):
     return code
 
 
+def operating_point_failed(log_path):
+    """True when an ngspice log shows an operating point that every stepping method gave up on."""
+    text = Path(log_path).read_text()
+    return "operating point could not be simulated" in text or "Transient op failed" in text
+
+
+def simulate_direct_current(env, workdir, name, title, body, outputs, log):
+    """Run a DC deck gmin stepping first and, when its operating point fails, Newton first."""
+    for gmin_first in (True, False):
+        run_name = name if gmin_first else f"{name}_newton"
+        for output in (*outputs, f"{run_name}.log"):
+            (workdir / output).unlink(missing_ok=True)
+        deck = preamble(env, title, ["analog/ctle.sp"], gmin_first=gmin_first) + body
+        try:
+            return simulate(deck, workdir, run_name)
+        except ngspice.SimulationError as error:
+            if not gmin_first or not operating_point_failed(workdir / f"{run_name}.log"):
+                raise
+            # Both starts reach the same point, and each has failed where the other converged
+            # (res_scale 0.85 at ss_cold), so Newton first stays as the fall-back.
+            log(f"{name}: no operating point with gmin stepping first ({error}), rerun with Newton first")
+
+
 def direct_current(env, workdir, log, held=0):
     vdd = env["vdd"]
     # At DC the slicers load the summer through their resistors alone. With their devices in, a
     # reset slicer's tail floats, and the operating point failed at ss_cold.
     loads = slicer_dc_cell(read_subckts(Path(env["SIGNOFF_NETLIST"]).read_text()))
-    deck = preamble(env, "model characterisation, DC", ["analog/ctle.sp"], gmin_first=True) + loads
-    deck += f"""Vsweep sweep 0 0
+    deck = loads + f"""Vsweep sweep 0 0
 
 * ctle and tra, the ctle input driven about vcm_in, the offset DAC on the held code
 Eip ip vcm_in sweep 0 0.5
@@ -480,9 +502,8 @@ wrdata tap.txt tap_out
 .endc
 .end
 """
-    for name in ("sweep.txt", "tap.txt"):
-        (workdir / name).unlink(missing_ok=True)
-    output = simulate(deck, workdir, "direct_current")
+    output = simulate_direct_current(env, workdir, "direct_current", "model characterisation, DC", deck,
+                                     ("sweep.txt", "tap.txt"), log)
 
     sweep, (ctle_out, tra_out, summer_out, tra_cm, summer_cm) = read_real(workdir / "sweep.txt", 5)
     if len(sweep) != int(round(2 * SWEEP_SPAN / SWEEP_STEP)) + 1:
