@@ -55,3 +55,17 @@ def test_code_band_finds_the_fitted_band_in_the_chain_sweep():
 def test_code_band_refuses_a_sweep_off_the_chain_grid(codes):
     with pytest.raises(characterise.CharacteriseError):
         characterise.code_band(chain_grid(1e3, characterise.AC_STOP), codes)
+
+
+def test_operating_point_failure_is_read_from_the_log_alone(tmp_path):
+    failed = tmp_path / "failed.log"
+    failed.write_text("Warning: source stepping failed\nError: operating point could not be simulated\n")
+    transient = tmp_path / "transient.log"
+    transient.write_text("doAnalyses: TRAN:  Timestep too small\nTransient op failed\n")
+    good = tmp_path / "good.log"
+    good.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert characterise.operating_point_failed(failed)
+    assert characterise.operating_point_failed(transient)
+    assert not characterise.operating_point_failed(good)
+    with pytest.raises(FileNotFoundError):
+        characterise.operating_point_failed(tmp_path / "missing.log")

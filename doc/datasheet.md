@@ -276,9 +276,9 @@ Before the training held its CTLE and before the characteriser judged the summer
 | Corner | Errors / bits | Eye height | Eye width | Model margin | Trained ctle, tap, dlev |
 |---|---|---|---|---|---|
 | ss_hot, res_scale 0.85 | 0 / 184 | 66.7 mVppd | 0.902 UI | 0.634 UI | 9, 0, 17 |
-| ss_cold, res_scale 0.85 | no value: the characteriser's DC operating point failed (gmin and source stepping both failed) | | | | |
+| ss_cold, res_scale 0.85 (commit dee1e63) | 0 / 184 | 123.4 mVppd | 0.918 UI | 0.731 UI | 9, 0, 33 |
 
-Low resistors cut every load and with them the gain, so at ss_hot the eye is 7 mV above the 60 mVppd that the row holds at the locked corners. The crossed corners (ss with passives at 0.85) show the same thin gain (crossed_tra_gain in signoff/pending). At ss_cold the run stopped in the characteriser's DC deck, which now goes straight to gmin stepping; on commit ed4a831, before that change and before the finger-drawn cells came back, the same case gave 0 errors of 200 bits, 118.2 mVppd and 0.918 UI. The cause was not looked into.
+Low resistors cut every load and with them the gain, so at ss_hot the eye is 7 mV above the 60 mVppd that the row holds at the locked corners. The crossed corners (ss with passives at 0.85) show the same thin gain (crossed_tra_gain in signoff/pending). On e6be4b7 the ss_cold run stopped in the characteriser's DC deck, whose gmin stepping from zero bias failed at the first point of the input sweep. The characteriser now reruns a DC deck whose operating point fails with Newton first (doc/notes/characteriser-res085-operating-point.md), and the ss_cold row comes from `RES_SCALE=0.85 signoff sim signoff/rusona.toml lane --corner ss_cold -j 1` on commit dee1e63 (812 CPU s, the model's eye within 1.13%). The ss_hot row was not rerun; its DC deck is unchanged.
 
 ## Jitter and noise budget
 
@@ -364,4 +364,4 @@ The benches add up to 151.2 CPU minutes; pytest (631 tests) and the build take t
 
 ## What is not measured yet
 
-The logic's OpenROAD flow runs as a timed trial in flow/ and is not yet a bench, so its rows are open, and CI with the flow and its fault rerun does not fit 150 CPU minutes yet, because one whole flow run costs about 86 CPU minutes, most of it in detailed routing (doc/notes/flow-run-cost.md). At ss_cold one error sample disagrees with the error slicer's characterised threshold, because in the lane the error slicers switch 5 to 13 mV above it (doc/notes/error-slicer-in-lane.md); error_slot stands open until the threshold is characterised in place. A logic-bench case for review P2 (the CTLE held short of its best code when it converges slowly) is still to be added. The review item on the tap DAC (C4) is open, and the eye at res_scale 0.85 has no value at ss_cold, where the characteriser's operating point failed outside the locked corners. signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
+The logic's OpenROAD flow runs as a timed trial in flow/ and is not yet a bench, so its rows are open, and CI with the flow and its fault rerun does not fit 150 CPU minutes yet, because one whole flow run costs about 86 CPU minutes, most of it in detailed routing (doc/notes/flow-run-cost.md). At ss_cold one error sample disagrees with the error slicer's characterised threshold, because in the lane the error slicers switch 5 to 13 mV above it (doc/notes/error-slicer-in-lane.md); error_slot stands open until the threshold is characterised in place. A logic-bench case for review P2 (the CTLE held short of its best code when it converges slowly) is still to be added. The review item on the tap DAC (C4) is open. signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
