@@ -407,26 +407,38 @@ def summer_lines(name, seed, path, names, inputs, gates, tap, trims):
     return lines
 
 
-def seed_lines(seed, names, fe, trims, copies=()):
+def seed_lines(seed, names, fe, trims, copies=(), held=None):
     """One seed from the bias cell to the slicers, at one fe_offset code and tap 0.
 
     Each copy is a further summer on the triple-resonance outputs, which load nothing at DC,
-    at its own tap code and tap gate state.
+    at its own tap code and tap gate state. held, {net: volts}, replaces the blocks that drive
+    those nets by sources (see HELD).
     """
     # The probe is a device with no mismatch on the seed's nbias, so its current spreads with
     # the bias cell alone. The lane's inputs sit at vcm_in in calibration, as rx_term holds them.
     p = f"s{seed}_"
     ctle_code = " ".join(["0"] * CTLE_BITS)
-    lines = [
-        f"* seed {seed}, error slicers at dlev 0 as calibration runs them",
-        f"I{p}ref 0 {p}iref {IREF}",
-        f"X{p}bias {p}iref {p}nbias {p}vcm vdd 0 {names[seed, 'xbias']}",
-        f"N{p}probe probe_drain {p}nbias 0 0 nmos_lvt l=20n nfin=4",
-        f"X{p}stage1 {p}vcm {p}vcm {p}middlep {p}middlen {ctle_code} {p}nbias vdd 0 {names[seed, 'xctle.xstage1']}",
-        f"X{p}stage2 {p}middlep {p}middlen {p}ctlep {p}ctlen {ctle_code} {p}nbias vdd 0 {names[seed, 'xctle.xstage2']}",
-        f"X{p}tra {p}ctlep {p}ctlen {p}trap {p}tran {' '.join(code_nets(fe, True))} {p}nbias vdd 0 "
-        f"{names[seed, 'xtra']}",
-    ]
+    held = held or {}
+    kind = deck_kind(held)
+    lines = [f"* seed {seed}, error slicers at dlev 0 as calibration runs them"]
+    if held:
+        lines.append(f"* {', '.join(held)} held at the whole chain's operating point")
+        lines += [f"V{p}{net} {p}{net} 0 {value:.9e}" for net, value in held.items()]
+    if kind == "chain":
+        lines += [
+            f"I{p}ref 0 {p}iref {IREF}",
+            f"X{p}bias {p}iref {p}nbias {p}vcm vdd 0 {names[seed, 'xbias']}",
+            f"N{p}probe probe_drain {p}nbias 0 0 nmos_lvt l=20n nfin=4",
+            f"X{p}stage1 {p}vcm {p}vcm {p}middlep {p}middlen {ctle_code} {p}nbias vdd 0 "
+            f"{names[seed, 'xctle.xstage1']}",
+        ]
+    if kind in ("chain", "stage2"):
+        lines += [
+            f"X{p}stage2 {p}middlep {p}middlen {p}ctlep {p}ctlen {ctle_code} {p}nbias vdd 0 "
+            f"{names[seed, 'xctle.xstage2']}",
+            f"X{p}tra {p}ctlep {p}ctlen {p}trap {p}tran {' '.join(code_nets(fe, True))} {p}nbias vdd 0 "
+            f"{names[seed, 'xtra']}",
+        ]
     for path in PATHS:
         lines += summer_lines(f"{p}{path}", seed, path, names, f"{p}trap {p}tran", "vdd 0", 0, trims)
     for path, tap, state in copies:
@@ -436,15 +448,46 @@ def seed_lines(seed, names, fe, trims, copies=()):
     return lines
 
 
+# Nets that a later deck may hold at the whole chain's operating point, by the deck's kind.
+# Every block behind them touches them only at gates, whose tunnelling current is a few pA,
+# so the held nets stand where the whole chain put them. The bias cell and the first CTLE
+# stage do not move with the fe_offset code, and the triple-resonance outputs do not move with
+# the trims or the tap codes, so the search trials start at the second CTLE stage and the final
+# decks at the summers. Newton then finds most of these points without stepping.
+HELD = {
+    "chain": (),
+    "stage2": ("nbias", "middlep", "middlen"),
+    "summers": ("nbias", "trap", "tran"),
+}
+
+
+def deck_kind(held):
+    for kind, nets in HELD.items():
+        if set(held) == set(nets):
+            return kind
+    raise ValueError(f"no deck holds exactly {', '.join(sorted(held))}")
+
+
+def held_values(values, seed, kind):
+    """The nets a deck of this kind holds, from an operating point of the whole chain or its trials."""
+    return {net: values[f"v(s{seed}_{net})"] for net in HELD[kind]}
+
+
 def copy_name(seed, path, tap, state):
     return f"s{seed}_{path}_tap{tap}_{'ab'[state]}"
 
 
-def seed_vectors(seed, tail, copies=()):
+def seed_vectors(seed, tail, copies=(), kind="chain"):
     p = f"s{seed}_"
-    vectors = [f"v({p}ctlep)", f"v({p}ctlen)", f"@n{p}probe[ids]"]
+    vectors = []
+    if kind == "chain":
+        vectors += [f"@n{p}probe[ids]", f"v({p}middlep)", f"v({p}middlen)"]
+    if kind in ("chain", "stage2"):
+        vectors += [f"v({p}{net})" for net in ("nbias", "ctlep", "ctlen", "trap", "tran")]
     for path in PATHS:
-        vectors += [f"v({p}{path}_sump)", f"v({p}{path}_sumn)", f"@n.x{p}{path}_summer.{tail}[ids]"]
+        vectors += [f"v({p}{path}_sump)", f"v({p}{path}_sumn)"]
+        if kind == "chain":
+            vectors.append(f"@n.x{p}{path}_summer.{tail}[ids]")
     for path, tap, state in copies:
         name = copy_name(seed, path, tap, state)
         vectors += [f"v({name}_sump)", f"v({name}_sumn)"]
@@ -472,15 +515,19 @@ def op_deck(env, libraries, tag, body, vectors, search):
     return "\n".join(lines) + "\n"
 
 
-# How ngspice looks for an operating point: source stepping alone, or its own sequence of
-# gmin stepping and then source stepping. Either way its last resort, a transient, is cut to
-# 2 ps, and a point that comes from it is refused. At ss_hot gmin stepping took 150 to 1300
-# iterations on some seeds where source stepping took about 80, and at the cold corners
-# source stepping failed on most seeds where gmin stepping took a few tenths of a second, so
-# each deck starts with the search that found the last operating point. KLU failed source
-# stepping on half the seeds at tt, so the decks run under Sparse.
-OP_SEARCHES = {"source": "optran 0 0 1 1p 2p 0", "default": "optran 1 1 1 1p 2p 0"}
-search_order = ["source", "default"]
+# How ngspice looks for an operating point: source stepping alone, its own sequence of gmin
+# stepping and then source stepping, or that sequence after a plain Newton attempt. Each way
+# its last resort, a transient, is cut to 2 ps, and a point that comes from it is refused. At
+# ss_hot gmin stepping took 150 to 1300 iterations on some seeds where source stepping took
+# about 80, and at the cold corners source stepping failed on most seeds where gmin stepping
+# after a Newton attempt took 40 to 150 (250 without the attempt). The summers alone took
+# about 40 after a Newton attempt and 60 by source stepping at tt. Each kind of deck starts
+# with the search that found its last operating point. KLU failed source stepping on half the
+# seeds at tt, so the decks run under Sparse.
+OP_SEARCHES = {"source": "optran 0 0 1 1p 2p 0", "default": "optran 1 1 1 1p 2p 0",
+               "newton": "optran 0 1 1 1p 2p 0"}
+search_order = {"chain": ["source", "newton", "default"], "stage2": ["source", "newton", "default"],
+                "summers": ["newton", "source", "default"]}
 
 # a failed search, or one that fell back on a transient, gives no operating point
 OP_FAILED = re.compile(r"source stepping failed|transient op started|timestep too small", re.IGNORECASE)
@@ -503,20 +550,24 @@ def read_op(path, vectors):
     return dict(zip(vectors, values))
 
 
-def front_end(env, workdir, library, names, tag, settings, tail, copies=()):
+def front_end(env, workdir, library, names, tag, settings, tail, copies=(), held=None):
     """Operating points of the given seeds, {seed: (fe code, trims)}, one seed a deck.
 
-    The BSIM-CMG devices start at zero bias with no conductance, so a first Newton step meets
-    a singular matrix. In one deck of every seed gmin stepping took about 600 iterations at
-    0.1 s each, because it moved every seed at once.
+    held, {seed: {net: volts}}, holds the same nets in every deck (see HELD). The BSIM-CMG
+    devices start at zero bias with no conductance, so a first Newton step meets a singular
+    matrix. In one deck of every seed gmin stepping took about 600 iterations at 0.1 s each,
+    because it moved every seed at once.
     """
     loads = Path(workdir) / f"{SLICER_DC}.sp"
     values = {}
     for seed in settings:
         part = f"{tag}_s{seed}"
-        vectors = seed_vectors(seed, tail, copies)
-        body = seed_lines(seed, names, *settings[seed], copies)
-        for attempt, search in enumerate(list(search_order)):
+        nets = held[seed] if held else {}
+        kind = deck_kind(nets)
+        order = search_order[kind]
+        vectors = seed_vectors(seed, tail, copies, kind)
+        body = seed_lines(seed, names, *settings[seed], copies, nets)
+        for attempt, search in enumerate(list(order)):
             name = f"{part}_{search}"
             try:
                 run_log = run(op_deck(env, [library[seed], loads], name, body, vectors, search), workdir, name)
@@ -524,11 +575,11 @@ def front_end(env, workdir, library, names, tag, settings, tail, copies=()):
                 if failed:
                     raise SimulationError(f"{name}: {failed.group(0)}")
                 values.update(read_op(workdir / f"{name}.txt", vectors))
-                search_order.remove(search)
-                search_order.insert(0, search)
+                order.remove(search)
+                order.insert(0, search)
                 break
             except SimulationError:
-                if attempt == len(search_order) - 1:
+                if attempt == len(order) - 1:
                     raise
                 # the log says why; its error line is not echoed, since signoff reads this output
                 print(f"offset: {name} found no operating point, see {name}.log; trying the other search", flush=True)
@@ -545,24 +596,32 @@ CLOCK_OHMS = 100
 SOURCE_OHMS = 260
 PRESET = 0.15
 PRESET_RELEASE = 60e-12
-WINDOW_START = 60e-12
-WINDOW = 50e-12
-WINDOW_EDGE = 2e-12
-# The last decision moves no later input, so its integrator window is short and the run stops
+# The integrator's window is a triangle on the clock's falling edge, whose corners are
+# breakpoints already, so the window adds one breakpoint a period where a trapezoid from 60 ps
+# added four. The last decision moves no later input, so its window is short and the run stops
 # soon after it.
-LAST_WINDOW = 10e-12
+WINDOW_START = UI
+WINDOW_RAMP = CLOCK_EDGE
+LAST_RAMP = 5e-12
 SAMPLE_LEAD = 5e-12
 OUTPUT_STEP = PERIOD / 40
-MAX_STEP = 5e-12
+MAX_STEP = 4e-12
 MAX_STEP_SAFE = 3e-12
 
 # The threshold moves by up to 4 mV between a 2 ps and a 0.25 ps step, and the error sits in
-# the first 15 ps of each evaluation at tt and the first 25 ps at ss_cold. A 200 GHz burst on
-# a dummy capacitor holds the step near 0.65 ps there, so the rest of the period can run at 5 ps.
-# A deck whose step collapses at a clock edge under the 5 ps limit is run again at 3 ps.
-FINE_STEP = 0.7e-12
+# the first 15 ps of each evaluation at tt and the first 25 ps at ss_cold. A 140 GHz burst on
+# a dummy capacitor holds the step near 0.93 ps there (0.1 mV from a 0.25 ps step at worst),
+# so the rest of the period can run at 4 ps. At 5 ps a slow decision still regenerating 5 ps
+# after the burst stopped one deck in seven on its time step at tt, and none of 53 at 4 ps.
+# A deck whose step collapses all the same is run again at 3 ps.
+FINE_STEP = 1.0e-12
 FINE_SPAN = 25e-12
 BURST_OMEGA = 0.88 / FINE_STEP
+
+# A burst cut off within 1 ps let the step jump to several ps while a slow decision was still
+# regenerating, and at tt most decks then stopped on their time step about 6 ps after the
+# burst. Its amplitude therefore falls over 5 ps.
+BURST_FALL = 5e-12
 
 # summer drains, the other slicer's input pair and the wire on each summer output (3.1 fF
 # measured on the summer at tt), and the other path's tap gate and the demux flop on the latch
@@ -588,6 +647,10 @@ TRIM_ZERO = ({"decisions": 5, "step": 0.016}, COARSE, wider(COARSE))
 FIRST_CODE = (FINE, wider(FINE))
 FURTHER_CODES = (CLOSE, wider(CLOSE))
 
+# The slicer with no mismatch lies near +/-100 mV at both ends of its trim, beyond both
+# shorter searches at trim 0, so its ends start with the widest one.
+TRIM_ENDS = TRIM_ZERO[-1:]
+
 # Slicers decide at different instants, and a deck's step is the least any of them needs, so
 # 123 slicers in one transient cost three times as much each as groups of four.
 GROUP = 4
@@ -602,27 +665,25 @@ def edge_times(count):
 
 def window_ends(count):
     """Time after each decision's window at which its integrator has finished moving."""
-    lengths = np.full(count, WINDOW)
-    lengths[-1] = LAST_WINDOW
-    return edge_times(count) + WINDOW_START + lengths + 2 * WINDOW_EDGE
+    ramps = np.full(count, WINDOW_RAMP)
+    ramps[-1] = LAST_RAMP
+    return edge_times(count) + WINDOW_START + 2 * ramps
 
 
 def window_pwl(count):
-    """Normalised step of each decision, as a rate held over the window after its edge."""
+    """Normalised step of each decision, as a rate over a triangular window after its edge."""
     points = [(0.0, 0.0)]
     for k, (edge, end) in enumerate(zip(edge_times(count), window_ends(count))):
         start = edge + WINDOW_START
-        length = end - start - 2 * WINDOW_EDGE
-        rate = 2.0 ** -k / length
-        points += [(start, 0.0), (start + WINDOW_EDGE, rate),
-                   (start + length, rate), (start + length + WINDOW_EDGE, 0.0)]
+        ramp = (end - start) / 2
+        points += [(start, 0.0), (start + ramp, 2.0 ** -k / ramp), (end, 0.0)]
     return " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
 
 
 def burst_pwl(count):
     points = [(0.0, 0)]
     for edge in edge_times(count):
-        points += [(edge - 1e-12, 0), (edge, 1), (edge + FINE_SPAN, 1), (edge + FINE_SPAN + 1e-12, 0)]
+        points += [(edge - 1e-12, 0), (edge, 1), (edge + FINE_SPAN, 1), (edge + FINE_SPAN + BURST_FALL, 0)]
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
 
@@ -679,6 +740,8 @@ def slicer_deck(env, library, entries, decisions, tag, max_step=MAX_STEP):
         vectors += [f"pin{k}", f"v(acc{k})"]
     lines += [
         "",
+        "* the preset decision, made before the run starts",
+        ".ic " + " ".join(f"v(outp{k})={vdd:g} v(outn{k})=0 v(q{k})={vdd:g} v(qb{k})=0" for k in range(len(entries))),
         ".options interp",
         f".tran {OUTPUT_STEP:.6e} {stop:.6e} 0 {max_step:.3e}",
         ".control",
@@ -839,10 +902,10 @@ def main():
     # front end per seed and fe_offset code: {seed: {code: operating point}}
     points = {seed: {} for seed in SEEDS}
 
-    def simulate_codes(wanted, tag):
+    def simulate_codes(wanted, tag, held=None):
         start = spice_cpu()
         values = front_end(env, workdir, library, names, tag,
-                           {seed: (code, untrimmed) for seed, code in wanted.items()}, tail)
+                           {seed: (code, untrimmed) for seed, code in wanted.items()}, tail, held=held)
         print(f"offset: {tag}, {len(wanted)} seeds, took {spice_cpu() - start:.1f} CPU s", flush=True)
         for seed, code in wanted.items():
             points[seed][code] = values
@@ -865,7 +928,9 @@ def main():
                     start=0.0) for s in slicers]
     nominal = [dict(label=f"slicer with no mismatch at trim {code}", seed=None, strongarm="strongarm",
                     latch="sr_latch", trim=code, cm=common_mode, start=0.0) for code in (CODE_LOW, 0, CODE_HIGH)]
-    found = thresholds(env, workdir, library, entries + nominal, TRIM_ZERO, "thresholds_trim0")
+    found = thresholds(env, workdir, library, entries + nominal[1:2], TRIM_ZERO, "thresholds_trim0")
+    low, high = thresholds(env, workdir, library, nominal[::2], TRIM_ENDS, "thresholds_trim_ends")
+    found = found[:-1] + [low, found[-1], high]
     threshold_zero = {s: found[k][0] for k, s in enumerate(slicers)}
     trim_low, trim_middle, trim_high = (result[0] for result in found[len(slicers):])
     slope = (trim_high - trim_low) / (CODE_HIGH - CODE_LOW)
@@ -899,7 +964,8 @@ def main():
         done, wanted = replay(searches)
         if not wanted:
             break
-        simulate_codes(wanted, f"front_end_trial{round_index + 1}")
+        simulate_codes(wanted, f"front_end_trial{round_index + 1}",
+                       {seed: held_values(points[seed][0], seed, "stage2") for seed in wanted})
     else:
         raise SimulationError(f"fe_offset searches unfinished after {MAX_ROUNDS} DC runs")
     fe_code = {seed: done[seed][0] for seed in SEEDS}
@@ -949,7 +1015,8 @@ def main():
     settings = {seed: (fe_code[seed], {(path, kind): trim_code[seed, path, kind] for path in PATHS
                                        for kind in SLICERS}) for seed in SEEDS}
     start = spice_cpu()
-    final = front_end(env, workdir, library, names, "front_end_final", settings, tail, copies)
+    held = {seed: held_values(points[seed][fe_code[seed]], seed, "summers") for seed in SEEDS}
+    final = front_end(env, workdir, library, names, "front_end_final", settings, tail, copies, held)
     print(f"offset: front_end_final, {len(SEEDS)} decks, took {spice_cpu() - start:.1f} CPU s", flush=True)
 
     def copy_output(seed, path, tap, state):

@@ -494,7 +494,8 @@ def test_a_threshold_slicer_keeps_its_latch_and_both_code_rails():
 
 def test_an_operating_point_deck_names_its_search_before_the_op():
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice"}
-    for search, command in (("source", "optran 0 0 1 1p 2p 0"), ("default", "optran 1 1 1 1p 2p 0")):
+    for search, command in (("source", "optran 0 0 1 1p 2p 0"), ("default", "optran 1 1 1 1p 2p 0"),
+                            ("newton", "optran 0 1 1 1p 2p 0")):
         lines = offset.op_deck(env, [], "deck", [], ["v(a)"], search).splitlines()
         assert lines[lines.index("op") - 1] == command
         assert ".options klu" not in lines
@@ -540,7 +541,7 @@ def test_a_failed_search_is_retried_and_the_search_that_worked_goes_first(monkey
     monkeypatch.setattr(offset, "read_op", lambda path, vectors: {"v(x)": 0.0})
     monkeypatch.setattr(offset, "seed_lines", lambda *args: [])
     monkeypatch.setattr(offset, "seed_vectors", lambda *args: ["v(x)"])
-    monkeypatch.setattr(offset, "search_order", ["source", "default"])
+    monkeypatch.setattr(offset, "search_order", {"chain": ["source", "default"]})
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
     offset.front_end(env, tmp_path, {1: "a.sp", 2: "b.sp"}, {}, "fe", {1: (0, {}), 2: (0, {})}, "t")
     assert tried == ["fe_s1_source", "fe_s1_default", "fe_s2_default"]
@@ -550,10 +551,112 @@ def test_a_deck_that_no_search_solves_fails_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(offset, "run", lambda text, workdir, name: "Note: Transient op started\n")
     monkeypatch.setattr(offset, "seed_lines", lambda *args: [])
     monkeypatch.setattr(offset, "seed_vectors", lambda *args: ["v(x)"])
-    monkeypatch.setattr(offset, "search_order", ["source", "default"])
+    monkeypatch.setattr(offset, "search_order", {"chain": ["source", "default"]})
     env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
     with pytest.raises(offset.SimulationError, match="(?i)transient op"):
         offset.front_end(env, tmp_path, {1: "a.sp"}, {}, "fe", {1: (0, {})}, "t")
+
+
+def fake_names(seed):
+    paths = ["xbias", "xctle.xstage1", "xctle.xstage2", "xtra", "xeven.xsummer", "xodd.xsummer"]
+    return {(seed, path): f"cell_{path.replace('.', '_')}" for path in paths}
+
+
+def instances(lines):
+    return [line.split()[-1] for line in lines if line[0] in "XN"]
+
+
+def test_each_deck_kind_holds_its_nets_and_drops_the_blocks_behind_them():
+    trims = {(path, kind): 0 for path in offset.PATHS for kind in offset.SLICERS}
+    chain = offset.seed_lines(7, fake_names(7), 0, trims)
+    assert not any(line.startswith("V") for line in chain)
+    assert {"cell_xbias", "cell_xctle_xstage1", "cell_xctle_xstage2", "cell_xtra"} <= set(instances(chain))
+
+    held = {"nbias": 0.38, "middlep": 0.414, "middlen": 0.43}
+    trial = offset.seed_lines(7, fake_names(7), -5, trims, (), held)
+    assert "Vs7_nbias s7_nbias 0 3.800000000e-01" in trial
+    assert "Vs7_middlen s7_middlen 0 4.300000000e-01" in trial
+    assert {"cell_xbias", "cell_xctle_xstage1"}.isdisjoint(instances(trial))
+    assert {"cell_xctle_xstage2", "cell_xtra"} <= set(instances(trial))
+    assert not any(line.startswith(("Is7_ref", "Ns7_probe")) for line in trial)
+
+    copies = [("even", 16, 0), ("odd", 63, 1)]
+    final = offset.seed_lines(7, fake_names(7), 3, trims, copies, {"nbias": 0.38, "trap": 0.56, "tran": 0.38})
+    assert "Vs7_trap s7_trap 0 5.600000000e-01" in final
+    assert set(instances(final)) == {"cell_xeven_xsummer", "cell_xodd_xsummer", offset.SLICER_DC}
+    assert sum(line.startswith("Xs7_") and line.endswith("_xsummer") for line in final) == 4
+
+
+@pytest.mark.parametrize("held", [{"nbias": 0.4}, {"nbias": 0.4, "trap": 0.5, "middlep": 0.4},
+                                  {"nbias": 0.4, "trap": 0.5, "tran": 0.4, "middlep": 0.4}])
+def test_a_deck_holding_any_other_set_of_nets_is_refused(held):
+    with pytest.raises(ValueError):
+        offset.deck_kind(held)
+
+
+def test_held_nets_come_from_the_operating_point_they_name():
+    point = {"v(s7_nbias)": 0.381, "v(s7_middlep)": 0.414, "v(s7_middlen)": 0.430,
+             "v(s7_trap)": 0.562, "v(s7_tran)": 0.380}
+    assert offset.held_values(point, 7, "stage2") == {"nbias": 0.381, "middlep": 0.414, "middlen": 0.430}
+    assert offset.held_values(point, 7, "summers") == {"nbias": 0.381, "trap": 0.562, "tran": 0.380}
+    with pytest.raises(KeyError):
+        offset.held_values({"v(s7_nbias)": 0.381}, 7, "summers")
+
+
+def test_every_deck_kind_writes_what_the_next_kind_holds():
+    chain = offset.seed_vectors(7, "ntailp", (), "chain")
+    trial = offset.seed_vectors(7, "ntailp", (), "stage2")
+    for net in offset.HELD["stage2"] + offset.HELD["summers"]:
+        assert f"v(s7_{net})" in chain
+    for net in offset.HELD["summers"]:
+        assert f"v(s7_{net})" in trial
+    assert "@ns7_probe[ids]" in chain and "@ns7_probe[ids]" not in trial
+    final = offset.seed_vectors(7, "ntailp", [("even", 16, 0)], "summers")
+    assert final == ["v(s7_even_sump)", "v(s7_even_sumn)", "v(s7_odd_sump)", "v(s7_odd_sumn)",
+                     "v(s7_even_tap16_a_sump)", "v(s7_even_tap16_a_sumn)"]
+
+
+def test_a_held_deck_keeps_its_own_search_order(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(text, workdir, name):
+        tried.append(name)
+        return "Note: Transient op started\n" if name.endswith("_newton") else "ok\n"
+
+    monkeypatch.setattr(offset, "run", fake_run)
+    monkeypatch.setattr(offset, "read_op", lambda path, vectors: {"v(x)": 0.0})
+    monkeypatch.setattr(offset, "seed_lines", lambda *args: [])
+    monkeypatch.setattr(offset, "seed_vectors", lambda *args: ["v(x)"])
+    monkeypatch.setattr(offset, "search_order", {"chain": ["source", "default"], "summers": ["newton", "default"]})
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
+    held = {seed: {"nbias": 0.4, "trap": 0.5, "tran": 0.4} for seed in (1, 2)}
+    offset.front_end(env, tmp_path, {1: "a.sp", 2: "b.sp"}, {}, "final", {1: (0, {}), 2: (0, {})}, "t", (), held)
+    offset.front_end(env, tmp_path, {1: "a.sp"}, {}, "fe", {1: (0, {})}, "t")
+    assert tried == ["final_s1_newton", "final_s1_default", "final_s2_default", "fe_s1_source"]
+
+
+def test_the_preset_decision_is_set_on_every_slicer_before_the_run(tmp_path):
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(tmp_path / "h"), "SIGNOFF_NETLIST": str(tmp_path / "c"),
+           "vdd": 0.7}
+    entries = [dict(label=f"slicer {k}", seed=None, strongarm="strongarm", latch="sr_latch", trim=0, cm=0.48,
+                    start=0.0, step=0.016) for k in range(3)]
+    lines = offset.slicer_deck(env, {}, entries, 5, "deck").splitlines()
+    ic = [line for line in lines if line.startswith(".ic ")]
+    assert len(ic) == 1
+    for k in range(3):
+        assert f"v(outp{k})=0.7 v(outn{k})=0 v(q{k})=0.7 v(qb{k})=0" in ic[0]
+    assert lines.index(ic[0]) < next(k for k, line in enumerate(lines) if line.startswith(".tran"))
+    # the preset input is positive, so the slicer has decided a one: q high, as the integrator reads it
+    assert offset.PRESET > 0
+
+
+def test_the_burst_holds_its_full_amplitude_over_its_span_and_falls_after_it():
+    times, levels = np.array(offset.burst_pwl(2).split(), dtype=float).reshape(-1, 2).T
+    edge = offset.edge_times(2)[0]
+    assert np.interp(edge + offset.FINE_SPAN, times, levels) == 1
+    assert 0 < np.interp(edge + offset.FINE_SPAN + offset.BURST_FALL / 2, times, levels) < 1
+    assert np.interp(edge + offset.FINE_SPAN + offset.BURST_FALL, times, levels) == 0
+    assert np.interp(edge + offset.WINDOW_START, times, levels) == 0
 
 
 @pytest.mark.parametrize("trim, dlev", [(32, 0), (-33, 0), (0, 64), (0, -1), (1.5, 0)])
@@ -624,7 +727,7 @@ def test_each_window_moves_the_integrator_by_its_own_step():
     starts = offset.edge_times(decisions) + offset.WINDOW_START
     ends = offset.window_ends(decisions)
     for k in range(decisions):
-        inside = (t >= starts[k]) & (t <= ends[k])
+        inside = (t >= starts[k] - 1e-15) & (t <= ends[k] + 1e-15)
         assert np.trapezoid(rate[inside], t[inside]) == pytest.approx(2.0 ** -k, rel=1e-6)
     assert ends[-1] - starts[-1] < ends[0] - starts[0]
 
@@ -644,7 +747,8 @@ def test_a_deck_whose_step_collapses_is_run_again_at_the_safe_step(monkeypatch, 
         args[5] if len(args) > 5 else offset.MAX_STEP))
     monkeypatch.setattr(offset, "read_thresholds", lambda path, group, decisions: [(path.name, 0.0, 0.0)] * len(group))
     found = offset.search_group(None, tmp_path, {}, [dict(label="a")], offset.FINE, "t")
-    assert decks == [("t_0", "5.000e-12"), ("t_0_safe", "3.000e-12")]
+    assert decks == [("t_0", f"{offset.MAX_STEP:.3e}"), ("t_0_safe", "3.000e-12")]
+    assert offset.MAX_STEP_SAFE < offset.MAX_STEP
     assert found == [("t_0_safe.txt", 0.0, 0.0)]
 
 
