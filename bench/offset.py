@@ -453,7 +453,8 @@ def seed_lines(seed, names, fe, trims, copies=(), held=None):
 # so the held nets stand where the whole chain put them. The bias cell and the first CTLE
 # stage do not move with the fe_offset code, and the triple-resonance outputs do not move with
 # the trims or the tap codes, so the search trials start at the second CTLE stage and the final
-# decks at the summers. Newton then finds most of these points without stepping.
+# decks at the summers. These decks find their points in 40 to 65 iterations, where the whole
+# chain takes 100 to 250.
 HELD = {
     "chain": (),
     "stage2": ("nbias", "middlep", "middlen"),
@@ -611,16 +612,15 @@ MAX_STEP_SAFE = 3e-12
 # The threshold moves by up to 4 mV between a 2 ps and a 0.25 ps step, and the error sits in
 # the first 15 ps of each evaluation at tt and the first 25 ps at ss_cold. A 140 GHz burst on
 # a dummy capacitor holds the step near 0.93 ps there (0.1 mV from a 0.25 ps step at worst),
-# so the rest of the period can run at 4 ps. At 5 ps a slow decision still regenerating 5 ps
-# after the burst stopped one deck in seven on its time step at tt, and none of 53 at 4 ps.
-# A deck whose step collapses all the same is run again at 3 ps.
+# so the rest of the period can run at 4 ps.
 FINE_STEP = 1.0e-12
 FINE_SPAN = 25e-12
 BURST_OMEGA = 0.88 / FINE_STEP
 
-# A burst cut off within 1 ps let the step jump to several ps while a slow decision was still
-# regenerating, and at tt most decks then stopped on their time step about 6 ps after the
-# burst. Its amplitude therefore falls over 5 ps.
+# A slow decision still regenerating after the burst stopped decks on their time step about
+# 5 ps later, as the step grew: 10 of 12 at tt with the burst cut off within 1 ps, and one in
+# seven with a burst that fades over 5 ps and a 5 ps limit. With the fade and a 4 ps limit none
+# of about 150 stopped. A deck that stops all the same is run again at 3 ps.
 BURST_FALL = 5e-12
 
 # summer drains, the other slicer's input pair and the wire on each summer output (3.1 fF

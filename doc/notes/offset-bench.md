@@ -6,7 +6,9 @@ The offset bench (`bench/offset.py`, row offset_residual) calibrates 30 mismatch
 
 The front end is solved by DC analysis with the clock low, where each slicer loads its summer only through its 40 kohm Rref resistors and the trim and dlev DAC behind them. Its devices touch the summer and the code pins only at gates, so the front-end decks load each summer with a copy of the slicer that holds its resistors and capacitors alone (strongarm_dc, built from the netlist, which refuses a device with a drain or source on those pins). The CTLE inputs sit at vcm_in from the bias cell, as rx_term holds them while cal_en is set. Each trial of the fe_offset search is one operating point a seed, and the search itself runs in Python, bit for bit as offset_cal does it: the four slicers' decisions are summed as `de + do + 4 (ee + eo)`, the trims stay at 0, and a search that ends on 0 or 63 of its offset-binary range is a calibration failure. A test runs offset_cal itself under Icarus on five sets of summer outputs and thresholds and checks that both end on the same six codes.
 
-A slicer's threshold is measured in one short transient. The slicer and its sr_latch are driven from the summer's DC output level through 260 ohm a side, with 3.5 fF on each input for the summer drains, the other slicer and the wire. After each decision a behavioural integrator moves the differential input down (after a 1) or up (after a 0) by a step that halves every clock period, so the inputs tried close in on the threshold. The threshold is the middle of the bracket between the highest input decided 0 and the lowest decided 1, read at the pins just before each clock edge.
+Only the first operating point of each seed, at fe_offset 0, solves the whole chain. The bias cell and the first CTLE stage do not move with the fe_offset code, so the search trials hold nbias and the first stage's outputs at that point and solve from the second CTLE stage on. The TRA outputs do not move with the trims or the tap codes, so the final decks hold nbias and the TRA outputs where the search left them at the final code and solve the summers alone. Every held net drives gates only. Against decks of the whole chain, the held trials moved the summer outputs by at most 0.01 uV (ss_cold) and the final decks by at most 8 uV (ss_hot), where the gate current of the 16 further summers loaded the TRA in the whole chain.
+
+A slicer's threshold is measured in one short transient. The slicer and its sr_latch are driven from the summer's DC output level through 260 ohm a side, with 3.5 fF on each input for the summer drains, the other slicer and the wire. After each decision a behavioural integrator moves the differential input down (after a 1) or up (after a 0) by a step that halves every clock period, so the inputs tried close in on the threshold. The integrator moves the input in a triangle over the clock's falling edge, from 78 to 118 ps after the rising edge (78 to 88 ps after the last decision), whose corners are breakpoints of the clock already. The threshold is the middle of the bracket between the highest input decided 0 and the lowest decided 1, read at the pins just before each clock edge. Each deck starts with the clock high and the slicers holding the decision of a +150 mV preset input, which a `.ic` on their outputs and latches sets before the run.
 
 | Search | Start | First step | Decisions | Bracket |
 |---|---|---|---|---|
@@ -46,13 +48,30 @@ The per-slicer table goes to `offset_seeds.csv` in the run folder, with each sli
 
 ## Accuracy
 
-A 0.25 ps step is the reference. At tt a 1 ps step everywhere moved thresholds by up to 2.5 mV and a 2 ps step by up to 4 mV, and the error sits in the first 15 ps after the clock edge (25 ps at ss_cold). A 200 GHz burst on a dummy capacitor (FINE_STEP of 0.7 ps) holds the step near 0.65 ps over the first 25 ps of every evaluation, and the rest of the period runs at up to 5 ps. A 15 ps burst left three of eight slicers off by 0.5 to 1 mV at ss_cold (two of eight by 0.5 mV at ff_cold), which is why the burst is 25 ps long.
+A 0.25 ps step is the reference. At tt a 1 ps step everywhere moved thresholds by up to 2.5 mV and a 2 ps step by up to 4 mV, and the error sits in the first 15 ps after the clock edge (25 ps at ss_cold). A 140 GHz burst on a dummy capacitor (FINE_STEP of 1 ps) holds the step near 0.93 ps over the first 25 ps of every evaluation, its amplitude falls over the next 5 ps, and the rest of the period runs at up to 4 ps. A 15 ps burst left three of eight slicers off by 0.5 to 1 mV at ss_cold (two of eight by 0.5 mV at ff_cold), which is why the burst is 25 ps long.
 
-The burst's step was chosen on eight slicers searched to 8 uV (9 decisions from their threshold at ss_hot, 12 from zero at ss_cold, the same decks for every burst). Against a burst set for 0.25 ps, the one set for 0.5 ps (0.47 ps steps, used before) moved the thresholds by at most 0.03 mV at ss_cold, 0.7 ps by 0.05 mV and 1 ps by 0.10 mV. At ss_hot none of these three moved a threshold by more than 0.001 mV, while 2 ps moved one by 0.26 mV and no burst at all by 1.6 mV. Outside the burst, 5 ps steps left 23 of 24 thresholds at ss_hot within 0.05 mV of 3 ps steps. The last, the slicer with no mismatch at trim 0, moved by one bracket, because its threshold lies within a few hundredths of a millivolt of its first input. 8 ps stopped with a time step too small at the first falling clock edge. An earlier trial had 5 ps fail the same way, so a deck that stops on its time step is run again at 3 ps, and the bench says so in its output.
+The burst's step was chosen on eight slicers searched to 8 uV (9 decisions from their threshold at ss_hot, 12 from zero at ss_cold, the same decks for every burst). Against a burst set for 0.25 ps, the one set for 0.5 ps (0.47 ps steps) moved the thresholds by at most 0.03 mV at ss_cold, 0.7 ps by 0.05 mV and 1 ps (used now) by 0.10 mV. At ss_hot none of these three moved a threshold by more than 0.001 mV, while 2 ps moved one by 0.26 mV and no burst at all by 1.6 mV. Outside the burst, 5 ps steps left 23 of 24 thresholds at ss_hot within 0.05 mV of 3 ps steps. The last, the slicer with no mismatch at trim 0, moved by one bracket, because its threshold lies within a few hundredths of a millivolt of its first input. At 5 ps about one deck in seven at tt stopped with a time step too small, about 5 ps after the burst, and at 4 ps none of about 150 did (the note Offset bench decks stopped on their time step). A deck that stops all the same is run again at 3 ps, and the bench says so in its output.
 
 Against a ladder of 17 levels 0.1 mV apart around each result (tt, eight slicers), the search landed within -0.43 to +0.34 mV of the ladder's transition. The ladder itself shows the slicer's memory: after a run of equal decisions the threshold sits a few tenths of a millivolt away for several periods, probably through the 30 fF filter on the threshold pair's gates, which holds the kickback of past decisions.
 
 ## Results
+
+With the cuts of this round (Cost), against the last CI run before them, on the same cells. The runs are `signoff sim signoff/rusona.toml offset --corner CORNER -j 1` on a machine shared with other jobs, up to two corners at a time:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| residual_mv in CI before (row, at most 12) | 5.98 | 5.68 | 6.15 | 5.38 | 7.18 |
+| residual_mv | 5.98 | 5.99 | 8.26 | 5.54 | 6.98 |
+| residual_tap0_mv | 3.85 | 3.59 | 4.35 | 3.74 | 3.54 |
+| slicer_memory_mv | 0 | 0 | 0 | 0 | 0 |
+| sigma_before_mv | 78.8 | 60.4 | 108.8 | 48.4 | 89.6 |
+| rail_codes, cal_fail_seeds | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| cpu_s in CI before | 664 | 348 | 492 | 595 | 737 |
+| cpu_s | 246 to 350 | 214 | 319 | 210 | 324 |
+
+At tt three runs gave the same figures and took 350, 246 and 304 CPU s. The bench as it was before took 538 s on this machine, run beside the 304 s one. The other figures moved by less than 0.1 of their unit, except residual_tap0_mv (by up to 0.54 mV, with the row's figure), slicer_sigma_mv at ff_cold (0.12 mV) and the trim range at ss_hot and ff_cold, where a threshold of the slicer with no mismatch moved by one bracket of its search (2 mV).
+
+At ss_cold the row's figure rose by 2.1 mV through the same slicer as in the run before (seed 4036, odd error). Its summer's level at the final fe_offset code is 16.16 mV, and its threshold at trim 0 came out at 15.75 mV in CI and at 16.24 mV here, one bracket of the search apart, from inputs 0.5 mV apart. The emulated search therefore ended on trim 0 in CI and on -1 here, which gives -4.33 and -8.26 mV at tap 63. Either code is a fair outcome of offset_cal with such a slicer, and the next worst slicer (6.15 mV) is the same in both runs. At ff_cold a bracket moved at trim 0 changed the fe_offset code of three seeds, and the row's figure fell by 0.2 mV. At ss_hot and ff_hot it rose by 0.31 and 0.15 mV through slicers whose final trim moved by one code.
 
 On the product (slicer, summer dump pair and reference diode drawn as fingers, the slicer's code complements from the logic), in CI on commit 56ab958:
 
@@ -107,34 +126,56 @@ With the dump pair split into three 3-fin fingers a side, at tt, the tap shift f
 
 ## Cost
 
-Every BSIM-CMG device costs about 8 us a Newton iteration, and that sets the cost. The first version took 825 to 1074 CPU s a corner on the one-device slicer and 1466 s at ss_hot on the finger-drawn one, about half of it in the front end's operating points and half in about 270 threshold searches of 1.5 to 2 CPU s. Four changes brought a corner to about 400 CPU s at ss_hot:
+Every BSIM-CMG device costs about 8 us a Newton iteration, and that sets the cost. A threshold deck holds four slicers with their latches (172 devices) and takes about 95 time points a decision at 3.5 Newton iterations each: about 40 in and just after the burst, 20 on the falling clock edge and the window, and the rest at the 4 ps limit. A decision of one slicer therefore costs about 0.2 CPU s however the slicers are grouped, and a corner needs about 1,300 of them, which is where most of its time goes:
 
-| Change | Front end | Thresholds |
+| Search | Slicers | Decisions each |
 |---|---|---|
-| one seed a deck, where one deck held all 30 and gmin stepping moved them all at once | 550 to 145 s for the search's trials | |
-| source stepping first, the search that worked last first, Sparse | 145 to about 40 s | |
-| the slicers' code inverters moved into the logic | | about a fifth less |
-| 6 decisions from 32 mV at trim 0 and 4 from 4 mV at the searched code | | 1 and 2 decisions fewer |
+| trim 0 | 121 | 5, and 6 more for the 6 to 9 beyond +/-30 mV |
+| trim ends of the slicer with no mismatch | 2 | 10 |
+| first trim code | 120 | 4 |
+| further codes | 24 to 55 | 4 |
 
-CI then needed room for the logic's flow, and the bench was cut again. Every change below was measured at ss_hot on a machine shared with other jobs (load 14 to 16 on 8 cores), where CPU seconds run high and the same deck varies by about 10%, so time points are given where they say more.
+The front end adds 30 operating points of the whole chain, 150 search trials and 30 final decks, 45 to 75 CPU s in all. The same threshold deck took the same 1,740 to 1,760 Newton iterations at tt, ss_hot and ss_cold, so the corners cost about the same and most of the spread in cpu_s below is the machine's load. One deck took 2.0 to 3.0 CPU s at a load of 5 to 8 on its 8 cores.
 
-| Change | Saving | Effect on the thresholds |
+At tt the corner went from 664 CPU s in CI to 246 to 350 s on this machine. Run beside each other, the bench before and after these cuts took 538 and 304 s:
+
+| Stage | CI before | Before, beside | After, beside | After, fewer other jobs |
+|---|---|---|---|---|
+| front_end_fe0, 30 decks of the whole chain | 12 | 12 | 11 | 7 |
+| thresholds at trim 0 and the trim ends | 262 | 182 | 140 | 98 |
+| front_end_trial1 to 5, 150 decks | 57 | 57 | 28 | 26 |
+| thresholds_round1 | 201 | 175 | 80 | 57 |
+| thresholds_round2 and 3 | 76 | 58 | 29 | 40 |
+| front_end_final, 30 decks | 56 | 55 | 16 | 19 |
+| cpu_s | 664 | 538 | 304 | 246 |
+
+The changes, each measured at tt on the same decks:
+
+| Change | Saving | Effect on the results |
 |---|---|---|
-| 5 ps steps outside the burst, where there were 3 ps | 11% of the time points | within 0.05 mV on 23 of 24 slicers (Accuracy) |
-| burst steps of 0.65 ps, where there were 0.47 ps | a further 14% of the time points | within 0.05 mV of a 0.25 ps burst (Accuracy) |
-| a 10 ps window after the last decision, and the run stopped after it | 2% of the time points | none |
-| trim 0 searched from 16 mV with 5 decisions, with 32 mV and 6 outside +/-30 mV | about 7% of the trim-0 transients | 1 of 121 thresholds moved by one bracket |
-| no summers at the tap DAC's carry codes | the final operating points from 72 to 29 CPU s | tap_dac_nonmonotonic dropped |
+| the preset decision set by `.ic`, a burst that fades over 5 ps, 4 ps steps outside it | 71 to 75 decks no longer run twice at tt, ff_hot and ff_cold | 3 slicers within 1 uV (the note Offset bench decks stopped on their time step) |
+| a burst set for 1 ps, where it was 0.7 ps | 12% of the Newton iterations | 16 slicers at tt on the same bracket, 0.1 mV at most at ss_cold (Accuracy) |
+| the window as a triangle on the falling clock edge, where it was a trapezoid from 60 ps | 6% of the iterations | 16 slicers within 3 uV |
+| search trials from the second CTLE stage on, with nbias and the first stage held | trials from 57 to 28 CPU s (81 to 30 at ss_cold) | 0.01 uV (Method) |
+| final decks of the summers alone, with nbias and the TRA outputs held | from 56 to 17 CPU s (94 to 13 at ss_cold) | 8 uV at most (Method) |
+| each kind of deck with its own order of operating-point searches, and a Newton attempt before gmin stepping | held decks solve in 40 to 65 iterations, where ngspice's own sequence took 140 to 250 | none |
+| the trim ends of the slicer with no mismatch searched over +/-1 V from the start | 22 decisions, in the same deck as the last retry before | none |
 
-Together they took the corner at ss_hot from 479 to 308 and 332 CPU s in two runs on that machine, and ss_cold from 685 to 462 CPU s (its final operating points from 218 to 87 s), where CI's faster machine had measured 350 and 478 s before. That is still well above the plan's three CPU minutes a corner. In the 308 s at ss_hot the trim-0 transients take 136 s, the first trim code's 77 s, further codes 24 s and the operating points 71 s.
+Earlier rounds took the first version from 825 to 1074 CPU s a corner (1466 s at ss_hot on the finger-drawn slicer) to 350 to 740 s in CI. The front end went to one seed a deck (gmin stepping of one deck of 30 seeds moved them all at once) and to source stepping first under Sparse, the slicers' code inverters moved into the logic, the trim-0 search got its short first form and 16 mV start, the steps outside the burst went from 3 to 5 ps, and the summers at the tap DAC's carry codes were dropped.
+
+Three CPU minutes a corner would need about half the slicer decisions or half the devices in a threshold deck. The method leaves no room for either: every slicer is searched at trim 0 for the fe_offset search and at its final trim code for the residual, and the latch stays in (Failures met on the way).
 
 Several cuts did not pay:
 
 - Several slicers or seeds in one deck. An ngspice start with the models and one seed's library takes 0.02 CPU s, and one slicer alone ran the same 1047 time points as four in a deck, so the cost is per slicer and per time point.
 - The first trim code searched with 3 decisions from 2 mV, which tries the same inputs as the 4-decision search from 4 mV for a slicer with no memory. Eight slicers still needed the longer search after it, so it saved only about 6% of that round, while 18 slicers' results changed (7 with the four decisions kept) and the residual at ss_hot went from 5.68 to 6.67 mV. That code keeps its four decisions.
-- A raised-cosine window with no breakpoints. It saved 10% of the time points at 3 ps steps, but its integral came out 21% long at 6 ps steps.
-- Nodesets on the final operating point from the search trial at the same fe_offset code. Newton still failed from them, and source stepping took 73 iterations, against 72 without them.
-- 8 ps steps outside the burst, which stopped at the first falling clock edge.
+- A raised-cosine window with no breakpoints. It saved 10% of the time points at 3 ps steps, but its integral came out 21% long at 6 ps steps. A burst envelope with no breakpoints saved 1% of the iterations, and 10 ps ramps on the old trapezoid 2%.
+- Gear integration, which took 13% more iterations.
+- Device bypass, which left the iteration count and the CPU of the OSDI devices as they were.
+- Nodesets from a solved operating point, even the deck's own. Newton still failed from them and fell back on the transient.
+- Starting a deck in the reset phase, where the slicers need no `.ic`. Their tails float with the clock low, and the operating point took about 1,500 iterations. Starting at the falling clock edge with the `.ic` saved nothing.
+- 8 ps steps outside the burst saved 5% of the iterations and were not pursued, and 12 ps stopped 6 of 8 decks on their time step.
+- A trim-0 search of four decisions, refined only where a search trial's level falls inside its 4 mV bracket. From the CI decks 23 of 120 slicers at tt would need the refinement, which would leave about 5% (estimated, not run).
 
 The figures of every corner are in the datasheet, from CI.
 
