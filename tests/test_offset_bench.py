@@ -650,6 +650,33 @@ def test_the_preset_decision_is_set_on_every_slicer_before_the_run(tmp_path):
     assert offset.PRESET > 0
 
 
+def search_waveform(path, threshold, step, decisions):
+    """A slicer with no memory and the given threshold, searched through the bench's own windows."""
+    times = np.arange(0, offset.window_ends(decisions)[-1] + 5e-12, 0.05e-12)
+    points = np.array(offset.window_pwl(decisions).split(), dtype=float)
+    rate = np.interp(times, points[0::2], points[1::2])
+    edges = offset.edge_times(decisions)
+    sign = np.zeros_like(times)
+    level = 0.0
+    for k, edge in enumerate(edges):
+        # the decision made at this edge steers the window after it
+        inside = (times >= edge + offset.WINDOW_START) & (times <= offset.window_ends(decisions)[k] + 1e-15)
+        sign[inside] = -1.0 if level > threshold else 1.0
+        level += sign[inside][0] * step * 2.0 ** -k
+    acc = np.concatenate([[0.0], np.cumsum((rate * sign * step)[1:] * np.diff(times))])
+    np.savetxt(path, np.column_stack([times, acc, times, acc]))
+
+
+@pytest.mark.parametrize("threshold, expected", [(1.3e-3, 1.5e-3), (-1.3e-3, -1.5e-3)])
+def test_a_known_threshold_is_read_back_through_the_triangular_windows(threshold, expected, tmp_path):
+    search_waveform(tmp_path / "search.txt", threshold, 0.004, 4)
+    [(found, width, memory)] = read_thresholds(tmp_path / "search.txt", [{"label": "one", "step": 0.004}], 4)
+    # inputs tried: 0, +/-4, +/-2, +/-1 mV; the last 0 and the first 1 bracket the threshold
+    assert found == pytest.approx(expected, abs=2e-6)
+    assert width == pytest.approx(1e-3, abs=2e-6)
+    assert memory == 0
+
+
 def test_the_burst_holds_its_full_amplitude_over_its_span_and_falls_after_it():
     times, levels = np.array(offset.burst_pwl(2).split(), dtype=float).reshape(-1, 2).T
     edge = offset.edge_times(2)[0]
@@ -696,6 +723,11 @@ def test_the_short_trim_zero_search_brackets_what_the_long_one_does(start):
         assert short == pytest.approx(long, abs=1e-9)
     assert ideal_search(start + reach + 0.1e-3, start, first) is None
     assert ideal_search(start - reach - 0.1e-3, start, first) is None
+
+
+def test_the_trim_ends_start_with_the_widest_search_and_reach_past_100_mv():
+    assert offset.TRIM_ENDS == offset.TRIM_ZERO[-1:]
+    assert 2 * offset.TRIM_ENDS[0]["step"] > 0.1
 
 
 def test_every_search_list_ends_on_one_16_times_as_wide():

@@ -8,7 +8,7 @@ The front end is solved by DC analysis with the clock low, where each slicer loa
 
 Only the first operating point of each seed, at fe_offset 0, solves the whole chain. The bias cell and the first CTLE stage do not move with the fe_offset code, so the search trials hold nbias and the first stage's outputs at that point and solve from the second CTLE stage on. The TRA outputs do not move with the trims or the tap codes, so the final decks hold nbias and the TRA outputs where the search left them at the final code and solve the summers alone. Every held net drives gates only. Against decks of the whole chain, the held trials moved the summer outputs by at most 0.01 uV (ss_cold) and the final decks by at most 8 uV (ss_hot), where the gate current of the 16 further summers loaded the TRA in the whole chain.
 
-A slicer's threshold is measured in one short transient. The slicer and its sr_latch are driven from the summer's DC output level through 260 ohm a side, with 3.5 fF on each input for the summer drains, the other slicer and the wire. After each decision a behavioural integrator moves the differential input down (after a 1) or up (after a 0) by a step that halves every clock period, so the inputs tried close in on the threshold. The integrator moves the input in a triangle over the clock's falling edge, from 78 to 118 ps after the rising edge (78 to 88 ps after the last decision), whose corners are breakpoints of the clock already. The threshold is the middle of the bracket between the highest input decided 0 and the lowest decided 1, read at the pins just before each clock edge. Each deck starts with the clock high and the slicers holding the decision of a +150 mV preset input, which a `.ic` on their outputs and latches sets before the run.
+A slicer's threshold is measured in one short transient. The slicer and its sr_latch are driven from the summer's DC output level through 260 ohm a side, with 3.5 fF on each input for the summer drains, the other slicer and the wire. After each decision a behavioural integrator moves the differential input down (after a 1) or up (after a 0) by a step that halves every clock period, so the inputs tried close in on the threshold. It moves the input over the clock's falling edge, in a triangle from 78 to 118 ps after the rising edge (78 to 88 ps after the last decision), whose corners are breakpoints of the clock already. The threshold is the middle of the bracket between the highest input decided 0 and the lowest decided 1, read at the pins just before each clock edge. Each deck starts with the clock high and the slicers holding the decision of a +150 mV preset input, which a `.ic` on their outputs and latches sets before the run.
 
 | Search | Start | First step | Decisions | Bracket |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ Against a ladder of 17 levels 0.1 mV apart around each result (tt, eight slicers
 
 ## Results
 
-With the cuts of this round (Cost), against the last CI run before them, on the same cells. The runs are `signoff sim signoff/rusona.toml offset --corner CORNER -j 1` on a machine shared with other jobs, up to two corners at a time:
+The table compares the bench after the cuts of this round (Cost) with the last CI run before them, on the same cells. The runs are `signoff sim signoff/rusona.toml offset --corner CORNER -j 1` on a machine shared with other jobs, up to two corners at a time:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -67,9 +67,9 @@ With the cuts of this round (Cost), against the last CI run before them, on the 
 | sigma_before_mv | 78.8 | 60.4 | 108.8 | 48.4 | 89.6 |
 | rail_codes, cal_fail_seeds | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | cpu_s in CI before | 664 | 348 | 492 | 595 | 737 |
-| cpu_s | 246 to 350 | 214 | 319 | 210 | 324 |
+| cpu_s | 246 to 350 | 214 | 319 | 210 | 312, 324 |
 
-At tt three runs gave the same figures and took 350, 246 and 304 CPU s. The bench as it was before took 538 s on this machine, run beside the 304 s one. The other figures moved by less than 0.1 of their unit, except residual_tap0_mv (by up to 0.54 mV, with the row's figure), slicer_sigma_mv at ff_cold (0.12 mV) and the trim range at ss_hot and ff_cold, where a threshold of the slicer with no mismatch moved by one bracket of its search (2 mV).
+At tt three runs gave the same figures and took 350, 246 and 304 CPU s, and at ff_cold two took 324 and 312 s. The bench as it was before, run beside the 304 s and the 312 s runs, took 538 s at tt and 681 s at ff_cold and gave CI's figures again. The other figures moved by less than 0.1 of their unit, except residual_tap0_mv (by up to 0.54 mV, with the row's figure), slicer_sigma_mv at ff_cold (0.12 mV) and the trim range at ss_hot and ff_cold, where a threshold of the slicer with no mismatch moved by one bracket of its search (2 mV).
 
 At ss_cold the row's figure rose by 2.1 mV through the same slicer as in the run before (seed 4036, odd error). Its summer's level at the final fe_offset code is 16.16 mV, and its threshold at trim 0 came out at 15.75 mV in CI and at 16.24 mV here, one bracket of the search apart, from inputs 0.5 mV apart. The emulated search therefore ended on trim 0 in CI and on -1 here, which gives -4.33 and -8.26 mV at tap 63. Either code is a fair outcome of offset_cal with such a slicer, and the next worst slicer (6.15 mV) is the same in both runs. At ff_cold a bracket moved at trim 0 changed the fe_offset code of three seeds, and the row's figure fell by 0.2 mV. At ss_hot and ff_hot it rose by 0.31 and 0.15 mV through slicers whose final trim moved by one code.
 
@@ -163,7 +163,7 @@ The changes, each measured at tt on the same decks:
 
 Earlier rounds took the first version from 825 to 1074 CPU s a corner (1466 s at ss_hot on the finger-drawn slicer) to 350 to 740 s in CI. The front end went to one seed a deck (gmin stepping of one deck of 30 seeds moved them all at once) and to source stepping first under Sparse, the slicers' code inverters moved into the logic, the trim-0 search got its short first form and 16 mV start, the steps outside the burst went from 3 to 5 ps, and the summers at the tap DAC's carry codes were dropped.
 
-Three CPU minutes a corner would need about half the slicer decisions or half the devices in a threshold deck. The method leaves no room for either: every slicer is searched at trim 0 for the fe_offset search and at its final trim code for the residual, and the latch stays in (Failures met on the way).
+Three CPU minutes a corner would need a quarter to a half fewer slicer decisions, or as many fewer devices in a threshold deck. The method leaves no room for either: every slicer is searched at trim 0 for the fe_offset search and at its final trim code for the residual, and the latch stays in (Failures met on the way).
 
 Several cuts did not pay:
 
@@ -171,8 +171,8 @@ Several cuts did not pay:
 - The first trim code searched with 3 decisions from 2 mV, which tries the same inputs as the 4-decision search from 4 mV for a slicer with no memory. Eight slicers still needed the longer search after it, so it saved only about 6% of that round, while 18 slicers' results changed (7 with the four decisions kept) and the residual at ss_hot went from 5.68 to 6.67 mV. That code keeps its four decisions.
 - A raised-cosine window with no breakpoints. It saved 10% of the time points at 3 ps steps, but its integral came out 21% long at 6 ps steps. A burst envelope with no breakpoints saved 1% of the iterations, and 10 ps ramps on the old trapezoid 2%.
 - Gear integration, which took 13% more iterations.
-- Device bypass, which left the iteration count and the CPU of the OSDI devices as they were.
-- Nodesets from a solved operating point, even the deck's own. Newton still failed from them and fell back on the transient.
+- Device bypass, which left the iteration count as it was.
+- Nodesets from a solved operating point, even the deck's own. Newton alone still failed from them and fell back on the transient, and source stepping took 73 iterations against 72 without them.
 - Starting a deck in the reset phase, where the slicers need no `.ic`. Their tails float with the clock low, and the operating point took about 1,500 iterations. Starting at the falling clock edge with the `.ic` saved nothing.
 - 8 ps steps outside the burst saved 5% of the iterations and were not pursued, and 12 ps stopped 6 of 8 decks on their time step.
 - A trim-0 search of four decisions, refined only where a search trial's level falls inside its 4 mV bracket. From the CI decks 23 of 120 slicers at tt would need the refinement, which would leave about 5% (estimated, not run).
