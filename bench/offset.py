@@ -422,7 +422,7 @@ def seed_lines(seed, names, fe, trims, copies=(), held=None):
     kind = deck_kind(held)
     lines = [f"* seed {seed}, error slicers at dlev 0 as calibration runs them"]
     if held:
-        lines.append(f"* {', '.join(held)} held at the whole chain's operating point")
+        lines.append(f"* {', '.join(held)} held where an earlier operating point of this seed put them")
         lines += [f"V{p}{net} {p}{net} 0 {value:.9e}" for net, value in held.items()]
     if kind == "chain":
         lines += [
@@ -448,13 +448,13 @@ def seed_lines(seed, names, fe, trims, copies=(), held=None):
     return lines
 
 
-# Nets that a later deck may hold at the whole chain's operating point, by the deck's kind.
-# Every block behind them touches them only at gates, whose tunnelling current is a few pA,
-# so the held nets stand where the whole chain put them. The bias cell and the first CTLE
-# stage do not move with the fe_offset code, and the triple-resonance outputs do not move with
-# the trims or the tap codes, so the search trials start at the second CTLE stage and the final
-# decks at the summers. These decks find their points in 40 to 65 iterations, where the whole
-# chain takes 100 to 250.
+# Nets that a later deck may hold where an earlier operating point put them, by the deck's
+# kind. Every block behind them touches them only at gates, whose tunnelling current is a few
+# pA, so the held nets stand where the blocks before them would put them. The bias cell and
+# the first CTLE stage do not move with the fe_offset code, and the triple-resonance outputs do
+# not move with the trims or the tap codes, so the search trials start at the second CTLE stage
+# and the final decks at the summers. These decks find their points in 40 to 150 iterations,
+# where the whole chain takes 100 to 250.
 HELD = {
     "chain": (),
     "stage2": ("nbias", "middlep", "middlen"),

@@ -158,7 +158,7 @@ The changes, each measured at tt on the same decks:
 | the window as a triangle on the falling clock edge, where it was a trapezoid from 60 ps | 6% of the iterations | 16 slicers within 3 uV |
 | search trials from the second CTLE stage on, with nbias and the first stage held | trials from 57 to 28 CPU s (81 to 30 at ss_cold) | 0.01 uV (Method) |
 | final decks of the summers alone, with nbias and the TRA outputs held | from 56 to 17 CPU s (94 to 13 at ss_cold) | 8 uV at most (Method) |
-| each kind of deck with its own order of operating-point searches, and a Newton attempt before gmin stepping | held decks solve in 40 to 65 iterations, where ngspice's own sequence took 140 to 250 | none |
+| each kind of deck with its own order of operating-point searches, and a Newton attempt before gmin stepping | held decks solve in 40 to 150 iterations, where ngspice's own sequence took 140 to 250 | none |
 | the trim ends of the slicer with no mismatch searched over +/-1 V from the start | 22 decisions, in the same deck as the last retry before | none |
 
 Earlier rounds took the first version from 825 to 1074 CPU s a corner (1466 s at ss_hot on the finger-drawn slicer) to 350 to 740 s in CI. The front end went to one seed a deck (gmin stepping of one deck of 30 seeds moved them all at once) and to source stepping first under Sparse, the slicers' code inverters moved into the logic, the trim-0 search got its short first form and 16 mV start, the steps outside the burst went from 3 to 5 ps, and the summers at the tap DAC's carry codes were dropped.
