@@ -71,7 +71,7 @@ The table compares the bench after the cuts of this round (Cost) with the last C
 
 At tt three runs gave the same figures and took 350, 246 and 304 CPU s, and at ff_cold two took 324 and 312 s. The bench as it was before, run beside the 304 s and the 312 s runs, took 538 s at tt and 681 s at ff_cold and gave CI's figures again. The other figures moved by less than 0.1 of their unit, except residual_tap0_mv (by up to 0.54 mV, with the row's figure), slicer_sigma_mv at ff_cold (0.12 mV) and the trim range at ss_hot and ff_cold, where a threshold of the slicer with no mismatch moved by one bracket of its search (2 mV).
 
-At ss_cold the row's figure rose by 2.1 mV through the same slicer as in the run before (seed 4036, odd error). Its summer's level at the final fe_offset code is 16.16 mV, and its threshold at trim 0 came out at 15.75 mV in CI and at 16.24 mV here, one bracket of the search apart, from inputs 0.5 mV apart. The emulated search therefore ended on trim 0 in CI and on -1 here, which gives -4.33 and -8.26 mV at tap 63. Either code is a fair outcome of offset_cal with such a slicer, and the next worst slicer (6.15 mV) is the same in both runs. At ff_cold a bracket moved at trim 0 changed the fe_offset code of three seeds, and the row's figure fell by 0.2 mV. At ss_hot and ff_hot it rose by 0.31 and 0.15 mV through slicers whose final trim moved by one code.
+At ss_cold the row's figure rose by 2.1 mV through the same slicer as in the run before (seed 4036, odd error). Its summer's level at the final fe_offset code is 16.16 mV, and its threshold at trim 0 came out at 15.75 mV in CI and at 16.24 mV here, one bracket of the search apart. The emulated search therefore ended on trim 0 in CI and on -1 here, which gives -4.33 and -8.26 mV at tap 63. Either code is a fair outcome of offset_cal with such a slicer, and the next worst slicer (6.15 mV) is the same in both runs. At ss_hot and ff_hot the row's figure rose by 0.31 and 0.15 mV, where a slicer's threshold at its final code moved by 0.49 and 0.71 mV, about one bracket, at the same code. At ff_cold it fell by 0.2 mV with the worst slicer's threshold, and a bracket moved at trim 0 changed the fe_offset code of three other seeds.
 
 On the product (slicer, summer dump pair and reference diode drawn as fingers, the slicer's code complements from the logic), in CI on commit 56ab958:
 
