@@ -67,9 +67,9 @@ The table compares the bench after the cuts of this round (Cost) with the last C
 | sigma_before_mv | 78.8 | 60.4 | 108.8 | 48.4 | 89.6 |
 | rail_codes, cal_fail_seeds | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | cpu_s in CI before | 664 | 348 | 492 | 595 | 737 |
-| cpu_s | 246 to 350 | 214 | 319 | 210 | 312, 324 |
+| cpu_s | 246 to 350 | 214, 253 | 319 | 210, 233 | 312, 324 |
 
-At tt three runs gave the same figures and took 350, 246 and 304 CPU s, and at ff_cold two took 324 and 312 s. The bench as it was before, run beside the 304 s and the 312 s runs, took 538 s at tt and 681 s at ff_cold and gave CI's figures again. The other figures moved by less than 0.1 of their unit, except residual_tap0_mv (by up to 0.54 mV, with the row's figure), slicer_sigma_mv at ff_cold (0.12 mV) and the trim range at ss_hot and ff_cold, where a threshold of the slicer with no mismatch moved by one bracket of its search (2 mV).
+Repeated runs gave the same figures: three at tt took 350, 246 and 304 CPU s, and two at each of ss_hot, ff_hot and ff_cold took the CPU in the table. The bench as it was before, run beside the 304 s and the 312 s runs, took 538 s at tt and 681 s at ff_cold and gave CI's figures again. The other figures moved by less than 0.1 of their unit, except residual_tap0_mv (by up to 0.54 mV, with the row's figure), slicer_sigma_mv at ff_cold (0.12 mV) and the trim range at ss_hot and ff_cold, where a threshold of the slicer with no mismatch moved by one bracket of its search (2 mV).
 
 At ss_cold the row's figure rose by 2.1 mV through the same slicer as in the run before (seed 4036, odd error). Its summer's level at the final fe_offset code is 16.16 mV, and its threshold at trim 0 came out at 15.75 mV in CI and at 16.24 mV here, one bracket of the search apart. The emulated search therefore ended on trim 0 in CI and on -1 here, which gives -4.33 and -8.26 mV at tap 63. Either code is a fair outcome of offset_cal with such a slicer, and the next worst slicer (6.15 mV) is the same in both runs. At ss_hot and ff_hot the row's figure rose by 0.31 and 0.15 mV, where a slicer's threshold at its final code moved by 0.49 and 0.71 mV, about one bracket, at the same code. At ff_cold it fell by 0.2 mV with the worst slicer's threshold, and a bracket moved at trim 0 changed the fe_offset code of three other seeds.
 
