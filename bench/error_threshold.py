@@ -247,12 +247,19 @@ def main(argv=None):
     common = tra_common_mode((run / "model" / "characterise.log").read_text())
     characterised = model_params.read(run / "model" / "params.txt")
 
+    # lane runs made before the characteriser measured the error slicers in place have only
+    # the isolated figures
+    in_place = "error_offset" in characterised
     measured = measure_thresholds(env, args.out.resolve(), codes, common)
     for path, (value, resolution) in measured.items():
-        expected = training.error_threshold(characterised, codes, path)
+        isolated = training.isolated_threshold(characterised, codes, path)
         print(f"e_threshold_{path}_mv = {value * 1e3:.2f}")
-        print(f"e_threshold_{path}_characterised_mv = {expected * 1e3:.2f}")
-        print(f"e_threshold_{path}_shift_mv = {(value - expected) * 1e3:.2f}")
+        print(f"e_threshold_{path}_characterised_mv = {isolated * 1e3:.2f}")
+        print(f"e_threshold_{path}_shift_mv = {(value - isolated) * 1e3:.2f}")
+        if in_place:
+            model = training.error_threshold(characterised, codes, path)
+            print(f"e_threshold_{path}_in_place_mv = {model * 1e3:.2f}")
+            print(f"e_threshold_{path}_from_in_place_mv = {(value - model) * 1e3:.2f}")
         print(f"e_threshold_{path}_resolution_mv = {resolution * 1e3:.2f}")
     return 0
 

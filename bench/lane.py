@@ -52,8 +52,9 @@ SETTLE_UI = 20
 WORD_LATENCY_UI = 15
 
 # Summer samples closer than this to the error threshold are not judged. The threshold comes
-# from the characterised offset, trim and dlev steps of the corner, good to about 1 mV, and the
-# sampling instant to about 2 ps, which moves a sample by at most a few mV on an edge.
+# from the error slicer's offset, trim and dlev steps characterised in place at the corner, good
+# to about 1 mV, and the sampling instant to about 2 ps, which moves a sample by at most a few mV
+# on an edge.
 E_GUARD = 0.010
 
 CODES = {
@@ -547,6 +548,12 @@ def judge_error_samples(samples, word_index, lag, bit_count, edges, level_at, th
     return checked, mismatches, early
 
 
+def largest_shift(shifts):
+    """The path's shift of larger size, from a path-to-shift mapping."""
+    if not shifts or not all(math.isfinite(value) for value in shifts.values()):
+        raise ValueError(f"no usable threshold shifts in {shifts}")
+    return max(shifts.values(), key=abs)
+
 
 def figures(time, wave, bits, codes, phase, trained, vdd, workdir, corner):
     """The lane's figures from its waveforms, printed as name = number."""
@@ -627,9 +634,9 @@ def figures(time, wave, bits, codes, phase, trained, vdd, workdir, corner):
     print(f"summer_limit_mv = {limit * 1e3:.2f}")
     print(f"data_level_ratio = {level / limit:.3f}")
 
-    # Error samples: e0 belongs to d3, e1 to d7, each against its slicer's characterised
-    # threshold. The words ahead of the compared window hold sent bits too, from the bits'
-    # arrival at the pads on, so their error samples are judged in the same way.
+    # Error samples: e0 belongs to d3, e1 to d7, each against its slicer's threshold as
+    # characterised in place. The words ahead of the compared window hold sent bits too, from
+    # the bits' arrival at the pads on, so their error samples are judged in the same way.
     arrival = START + delay
     early_words = all_word_edges[(all_word_edges >= arrival + WORD_LATENCY_UI * UI) & (all_word_edges < first_word)]
     error_words = np.concatenate([early_words, word_edges])
@@ -637,9 +644,11 @@ def figures(time, wave, bits, codes, phase, trained, vdd, workdir, corner):
     word_index = np.arange(len(error_words)) - len(early_words)
     edges = bit_edges(clock_edges, arrival, settled, time[-1] - UI, slicer_lag)
     thresholds = {path: training.error_threshold(model_params, codes, path) for path in ("even", "odd")}
+    shifts = {path: thresholds[path] - training.isolated_threshold(model_params, codes, path) for path in thresholds}
     checked, mismatches, early = judge_error_samples(
         samples, word_index, lag, len(bits), edges,
         lambda path, moment: float(np.interp(moment, time, summer[path])), thresholds)
+    print(f"e_threshold_shift_mv = {largest_shift(shifts) * 1e3:.2f}")
     print(f"e_checked_ahead = {early}")
     print(f"e_checked = {checked}")
     print(f"e_mismatches = {mismatches}")

@@ -246,7 +246,17 @@ def model_eyes(params_path, codes, phase_steps, bits, settled, workdir):
 
 
 def error_threshold(model_params, codes, path):
-    """Error slicer threshold at the summer output of one path, from the characterised steps."""
+    """Error slicer threshold at the summer output of one path, as characterised in place."""
+    trim = codes["trim_ee"] if path == "even" else codes["trim_eo"]
+    try:
+        return (model_params["error_offset"] + model_params["error_trim_step"] * trim
+                + model_params["error_dlev_step"] * codes["dlev"])
+    except KeyError as error:
+        raise TrainingError(f"the model parameters have no {error.args[0]}; characterise the corner again") from None
+
+
+def isolated_threshold(model_params, codes, path):
+    """The same threshold from the search on one slicer driven from 50 ohm."""
     trim = codes["trim_ee"] if path == "even" else codes["trim_eo"]
     return (model_params["slicer_offset"] + model_params["trim_step"] * trim
             + model_params["dlev_step"] * codes["dlev"])

@@ -12,7 +12,7 @@ from scipy.optimize import least_squares
 
 from bench import lane, ngspice
 from bench.offset import SLICER_DC, read_subckts, slicer_dc_cell
-from bench.measure import bits_of, code_levels, crossings, slicer_code_pins
+from bench.measure import bits_of, code_levels, crossings, sample_logic, slicer_code_pins
 from model import fit, params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,6 +76,23 @@ SEARCHES = [
     ("trim_neg", "ckb", -32, 0),
     ("trim_pos", "ckb", 31, 0),
 ]
+
+# error slicer in place: both lane paths on the clock buffer, each error slicer at its own dlev
+# code, searched over IN_PLACE_WINDOW (V at the summer output about its isolated threshold) in
+# IN_PLACE_DECISIONS periods after IN_PLACE_WARMUP periods of alternate levels. The run takes
+# the lane's time step, because the lane's own error slicers decide at that step, and at ff_cold
+# the threshold at dlev 36 lies 5 mV lower at 1.5 ps than at 1 ps (0.5 ps agrees with 1 ps).
+IN_PLACE_PATHS = {"even": "ck", "odd": "ckb"}
+IN_PLACE_CODES = {"even": 12, "odd": 36}
+IN_PLACE_WINDOW = (-0.006, 0.034)
+IN_PLACE_DECISIONS = 6
+IN_PLACE_WARMUP = 2
+IN_PLACE_WARM_SCALE = 1.25
+IN_PLACE_CLOCK_DELAY = 60e-12
+IN_PLACE_AHEAD = 0.6
+IN_PLACE_UPDATE = 0.42
+IN_PLACE_UPDATE_TIME = 10e-12
+IN_PLACE_READ = 0.85
 
 # timing run: overdrives for the clock to latch output, the aperture sweep and the tap under test
 OVERDRIVES = (0.02, 0.1)
@@ -938,6 +955,193 @@ def tap_shape(time, wave, start):
     return (np.interp(start + TAP_GRID, time, wave) - before) / (after - before)
 
 
+# error slicer in place
+
+def in_place_edges(path, cycles):
+    """Source clock rising times (midpoints) of a path in the in-place run."""
+    first = IN_PLACE_CLOCK_DELAY + lane.CLOCK_EDGE / 2 + (UI if path == "odd" else 0.0)
+    return first + np.arange(cycles) * PERIOD
+
+
+def approximation_steps(window, count):
+    """Start level and the step after each of the first count - 1 decisions of a binary search."""
+    low, high = window
+    if not high > low or count < 2:
+        raise CharacteriseError(f"no search over {window} in {count} decisions")
+    half = (high - low) / 2
+    return low + half, [half / 2 ** (k + 1) for k in range(count - 1)]
+
+
+def input_level(table, level):
+    """Summer input for an output level, from the DC transfer, straight on past its ends."""
+    inputs = table["start"] + table["step"] * np.arange(len(table["values"]))
+    outputs = np.asarray(table["values"]) + table["offset"]
+    if not np.all(np.diff(outputs) > 0):
+        raise CharacteriseError("the summer's DC transfer does not rise")
+    if outputs[0] <= level <= outputs[-1]:
+        return float(np.interp(level, outputs, inputs))
+    end = -1 if level > outputs[-1] else 0
+    inner = end - 1 if end == -1 else 1
+    slope = (inputs[end] - inputs[inner]) / (outputs[end] - outputs[inner])
+    return float(inputs[end] + slope * (level - outputs[end]))
+
+
+def in_place_bracket(outputs, decisions):
+    """Threshold and resolution from summer outputs and the error latch's decisions at them.
+
+    The threshold lies between the highest output decided 0 and the lowest decided 1, and a 1
+    below a 0 is an error, as is a search that never saw one of the two.
+    """
+    outputs = np.asarray(outputs, dtype=float)
+    decisions = np.asarray(decisions)
+    if outputs.ndim != 1 or decisions.shape != outputs.shape or len(outputs) < 2:
+        raise CharacteriseError(f"{decisions.size} decisions for {outputs.size} summer outputs")
+    if not np.all(np.isfinite(outputs)) or not np.all((decisions == 0) | (decisions == 1)):
+        raise CharacteriseError(f"outputs {outputs.tolist()} or decisions {decisions.tolist()} are garbled")
+    zeros, ones = outputs[decisions == 0], outputs[decisions == 1]
+    if not len(zeros) or not len(ones):
+        raise CharacteriseError(f"the error slicer decided {int(decisions[0])} at every level from "
+                                f"{outputs.min() * 1e3:.2f} to {outputs.max() * 1e3:.2f} mV")
+    below, above = float(zeros.max()), float(ones.min())
+    if not below < above:
+        raise CharacteriseError(f"the error slicer decided 1 at {above * 1e3:.2f} mV and 0 at {below * 1e3:.2f} mV")
+    return (below + above) / 2, above - below
+
+
+def error_line(found, slicer):
+    """The error slicer's offset and steps in place, from its thresholds at two dlev codes.
+
+    The search sets no trim, so the trim step is taken to grow as the dlev step does: both
+    are resistor DACs on the same gates, and both see the same lost input.
+    """
+    (low_code, low), (high_code, high) = sorted(found.items())
+    if low_code == high_code:
+        raise CharacteriseError("the in-place thresholds need two dlev codes")
+    dlev_step = (high - low) / (high_code - low_code)
+    if not 0.3e-3 < dlev_step < 10e-3:
+        raise CharacteriseError(f"the error slicer's dlev step in place {dlev_step * 1e3:.3g} mV is out of range")
+    return {"offset": low - dlev_step * low_code, "dlev_step": dlev_step,
+            "trim_step": slicer["trim_step"] * dlev_step / slicer["dlev_step"]}
+
+
+def in_place_deck(env, small, dc, levels, warm_level, tag, stop):
+    """Both lane paths as the lane builds them, each summer fed from its own search."""
+    vdd = env["vdd"]
+    common = dc["tra_cm"]
+    gate, flop = small["tap_gate_c"], small["flop_d_c"]
+    deck = preamble(env, f"model characterisation, in-place slicer thresholds {tag}", ["analog/rx_path.sp"])
+    deck += (f"{lane.clock_sources(IN_PLACE_CLOCK_DELAY)}\nRckp cksp ckp 100\nRckn cksn ckn 100\n"
+             "Xclock ckp ckn ck ckb vdd 0 clk_buf\n"
+             f"Cflops_ck ck 0 {CK_FLOPS * small['flop_clk_c']:.5e}\n"
+             f"Cflops_ckb ckb 0 {CKB_FLOPS * small['flop_clk_c']:.5e}\n")
+    for path, clock_name in IN_PLACE_PATHS.items():
+        dlev = IN_PLACE_CODES[path]
+        start, steps = levels[path]
+        edges = in_place_edges(path, IN_PLACE_WARMUP + len(steps) + 1)
+        warm = [warm_level if k % 2 else -warm_level for k in range(IN_PLACE_WARMUP)]
+        base = level_pwl(warm + [start], edges[:IN_PLACE_WARMUP + 1] - IN_PLACE_AHEAD * PERIOD, warm_level)
+        # Each step is a current into 1 pF, on while the latch holds the decision before it.
+        rate = [(0.0, 0.0)]
+        for k, size in enumerate(steps):
+            begin = edges[IN_PLACE_WARMUP + k] + IN_PLACE_UPDATE * PERIOD
+            rate += [(begin, 0.0), (begin + 1e-12, size / IN_PLACE_UPDATE_TIME),
+                     (begin + IN_PLACE_UPDATE_TIME - 1e-12, size / IN_PLACE_UPDATE_TIME),
+                     (begin + IN_PLACE_UPDATE_TIME, 0.0)]
+        deck += f"""
+* {path} path, its error slicer at dlev {dlev}, trims and tap 0, the search on the summer input
+Vbase_{path} base_{path} 0 pwl({" ".join(f"{t:.5e} {v:.6f}" for t, v in base)})
+Vrate_{path} rate_{path} 0 pwl({" ".join(f"{t:.5e} {v:.6e}" for t, v in rate)})
+Cstep_{path} step_{path} 0 1p
+Bstep_{path} 0 step_{path} I = 1p * v(rate_{path}) * tanh(40 * ({vdd / 2:.4f} - v(e_{path})))
+Bsourcep_{path} sourcep_{path} 0 V = {common:.6f} + (v(base_{path}) + v(step_{path})) / 2
+Bsourcen_{path} sourcen_{path} 0 V = {common:.6f} - (v(base_{path}) + v(step_{path})) / 2
+Rsourcep_{path} sourcep_{path} inp_{path} {SEARCH_SOURCE_OHMS}
+Rsourcen_{path} sourcen_{path} inn_{path} {SEARCH_SOURCE_OHMS}
+X{path} inp_{path} inn_{path} vdd 0 {clock_name} q_{path} qb_{path} e_{path}
++ {pins(0, 6)}
++ {" ".join(code_levels(0, 6, True, True))}
++ {" ".join(code_levels(0, 6, True, True))}
++ {" ".join(code_levels(dlev, 6, False, True))}
++ nbias vdd 0 rx_path
+Cq_{path} q_{path} 0 {flop + gate:.5e}
+Cqb_{path} qb_{path} 0 {gate:.5e}
+Ce_{path} e_{path} 0 {flop:.5e}
+"""
+    vectors = ["v(ck)", "v(ckb)"]
+    for path in IN_PLACE_PATHS:
+        vectors += [f"v(x{path}.sump)", f"v(x{path}.sumn)", f"v(e_{path})"]
+    deck += f"""
+.tran {lane.STEP:.3e} {stop:.5e} 0 {lane.STEP:.3e}
+.control
+save {' '.join(vectors)}
+run
+wrdata {tag}.txt {' '.join(vectors)}
+.endc
+.end
+"""
+    return deck, vectors
+
+
+def error_slicer_in_place(env, workdir, small, dc, slicer, log):
+    """The error slicer's offset and steps where it sits in the lane, read at the summer output.
+
+    The isolated search drives one slicer from 50 ohm. In the lane the summer's 260 ohm loads
+    drive the error slicer, beside the data slicer, and it switches above the isolated threshold
+    by a share of its level (about 15% at tt), as if the summer output lost part of its level
+    while the slicers resolve. Their kickback into the loads is the likely cause. Each path
+    searches at one dlev code, by successive approximation on the summer input driven from its
+    error latch.
+    """
+    vdd = env["vdd"]
+    tag = "in_place"
+    levels, windows = {}, {}
+    for path, dlev in IN_PLACE_CODES.items():
+        isolated = slicer["offset"] + slicer["dlev_step"] * dlev
+        windows[path] = tuple(input_level(dc["summer_transfer"], isolated + edge) for edge in IN_PLACE_WINDOW)
+        levels[path] = approximation_steps(windows[path], IN_PLACE_DECISIONS)
+    # the alternate levels reach past every window, as data would
+    warm_level = IN_PLACE_WARM_SCALE * max(abs(value) for window in windows.values() for value in window)
+    cycles = IN_PLACE_WARMUP + IN_PLACE_DECISIONS
+    stop = max(in_place_edges(path, cycles)[-1] for path in IN_PLACE_PATHS) + (IN_PLACE_READ + 0.45) * UI
+    deck, vectors = in_place_deck(env, small, dc, levels, warm_level, tag, stop)
+    (workdir / f"{tag}.txt").unlink(missing_ok=True)
+    simulate(deck, workdir, tag)
+    time, columns = read_real(workdir / f"{tag}.txt", len(vectors))
+    if time[-1] < stop * 0.999:
+        raise CharacteriseError(f"{tag} ended at {time[-1]:.4g} s")
+    wave = dict(zip(vectors, columns))
+
+    found = {}
+    for path, clock_name in IN_PLACE_PATHS.items():
+        edges = crossings(time, wave[f"v({clock_name})"], vdd / 2, "rise")
+        edges = edges[edges > in_place_edges(path, 1)[0] - lane.CLOCK_EDGE / 2]
+        if len(edges) < cycles:
+            raise CharacteriseError(f"{tag}: {len(edges)} {clock_name} edges for {cycles} decisions")
+        edges = edges[:cycles]
+        summer = np.interp(edges, time, wave[f"v(x{path}.sump)"] - wave[f"v(x{path}.sumn)"])
+        try:
+            decisions = sample_logic(time, wave[f"v(e_{path})"], edges + IN_PLACE_READ * UI, vdd)
+        except ValueError as error:
+            raise CharacteriseError(f"{tag}: the {path} error latch is undecided: {error}") from None
+        warm = decisions[:IN_PLACE_WARMUP]
+        if list(warm) != [k % 2 for k in range(IN_PLACE_WARMUP)]:
+            raise CharacteriseError(f"{tag}: the {path} error slicer decided {warm.tolist()} on the alternate levels")
+        outputs, decided = summer[IN_PLACE_WARMUP:], decisions[IN_PLACE_WARMUP:]
+        threshold, resolution = in_place_bracket(outputs, decided)
+        dlev = IN_PLACE_CODES[path]
+        found[dlev] = threshold
+        isolated = slicer["offset"] + slicer["dlev_step"] * dlev
+        log(f"error slicer in place, {path} path at dlev {dlev}: summer "
+            + " ".join(f"{value * 1e3:.2f}" for value in outputs) + " mV, decisions "
+            + "".join(str(value) for value in decided)
+            + f"; threshold {threshold * 1e3:+.2f} mV (within {resolution * 1e3:.2f} mV), "
+            f"{(threshold - isolated) * 1e3:+.2f} mV from the isolated one")
+    result = error_line(found, slicer)
+    log(f"error slicer in place: offset {result['offset'] * 1e3:+.2f} mV, trim {result['trim_step'] * 1e3:+.3f} mV "
+        f"a code, dlev {result['dlev_step'] * 1e3:+.3f} mV a code")
+    return result
+
+
 # parameter file
 
 def transfer_rows(name, table):
@@ -946,7 +1150,7 @@ def transfer_rows(name, table):
     return rows + [(f"{name}_dc[{k}]", float(value), None) for k, value in enumerate(table["values"])]
 
 
-def entries(env, small, dc, channel, slicer, timing_result):
+def entries(env, small, dc, channel, slicer, timing_result, error):
     rows = [(None, None, "model step and transmitter")]
     rows += [("step", STEP, "s, UI/16"),
              ("tx_level", 2 * channel["level"], "V, differential open-circuit level of a symbol")]
@@ -1002,6 +1206,10 @@ def entries(env, small, dc, channel, slicer, timing_result):
              ("slicer_regeneration_tau", timing_result["regeneration_tau"], "s"),
              ("slicer_noise_rms", 0.3e-3, "V, chosen to break ties, not measured"),
              ("clk_buf_delay", timing_result["clk_buf_delay"], "s, ckp to CK")]
+    rows += [(None, None, "error slicers in the lane, behind the summer and beside the data slicer")]
+    rows += [("error_offset", error["offset"], "V at code 0"),
+             ("error_trim_step", error["trim_step"], "V a code"),
+             ("error_dlev_step", error["dlev_step"], "V a code")]
     rows += [(f"planted_offset_{name}", 0.0, "V, for tests") for name in ("de", "ee", "do", "eo")]
     return rows
 
@@ -1034,13 +1242,15 @@ def main(argv=None):
         ("thresholds", lambda: thresholds(env, workdir, results["small signal"], results["DC"], log)),
         ("timing", lambda: timing(env, workdir, results["small signal"], results["DC"],
                                   results["thresholds"], log)),
+        ("error slicer in place", lambda: error_slicer_in_place(env, workdir, results["small signal"], results["DC"],
+                                                                results["thresholds"], log)),
     ):
         before, wall = cpu_seconds(), clock.time()
         results[name] = action()
         log(f"{name}: {cpu_seconds() - before:.1f} CPU s, {clock.time() - wall:.1f} s")
 
     rows = entries(env, results["small signal"], results["DC"], results["channel"],
-                   results["thresholds"], results["timing"])
+                   results["thresholds"], results["timing"], results["error slicer in place"])
     command = "python3 -m model.characterise OUTDIR" + (f" --case {args.case}" if args.case else "")
     header = [f"Generated by `{command}` in signoff's environment at the {env['SIGNOFF_CORNER']} corner; "
               "do not edit, rerun it.",

@@ -90,14 +90,16 @@ module rx_model
     .tap_new(even_decision), .tap_old(even_previous), .tap_time(even_time), .y(sum_odd)
   );
 
-  // slicers
+  // Slicers. The error slicers take their in-place offset and steps, because behind the
+  // summer, beside the data slicer, they switch some mV above a slicer driven alone.
   rx_slicer #(.SEED(11), .PLANTED("planted_offset_de")) even_data (
     .step_clk, .step, .v(sum_even), .clock_base(even_clock), .trim(trim_de), .dlev(6'd0),
     .decision(even_decision), .previous(even_previous), .decision_time(even_time), .q(even_q),
     .sampled(even_sampled), .sample_time(even_sample)
   );
 
-  rx_slicer #(.SEED(12), .PLANTED("planted_offset_ee")) even_error_slicer (
+  rx_slicer #(.SEED(12), .PLANTED("planted_offset_ee"), .OFFSET("error_offset"),
+              .TRIM_STEP("error_trim_step"), .DLEV_STEP("error_dlev_step")) even_error_slicer (
     .step_clk, .step, .v(sum_even), .clock_base(even_clock), .trim(trim_ee), .dlev,
     .decision(even_error_decision), .previous(even_error_previous), .decision_time(even_error_time),
     .q(even_error), .sampled(even_error_sampled), .sample_time(even_error_sample)
@@ -109,7 +111,8 @@ module rx_model
     .sampled(odd_sampled), .sample_time(odd_sample)
   );
 
-  rx_slicer #(.SEED(14), .PLANTED("planted_offset_eo")) odd_error_slicer (
+  rx_slicer #(.SEED(14), .PLANTED("planted_offset_eo"), .OFFSET("error_offset"),
+              .TRIM_STEP("error_trim_step"), .DLEV_STEP("error_dlev_step")) odd_error_slicer (
     .step_clk, .step, .v(sum_odd), .clock_base(odd_clock), .trim(trim_eo), .dlev,
     .decision(odd_error_decision), .previous(odd_error_previous), .decision_time(odd_error_time),
     .q(odd_error), .sampled(odd_error_sampled), .sample_time(odd_error_sample)

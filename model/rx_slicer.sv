@@ -4,7 +4,10 @@ module rx_slicer
   import model_pkg::*;
 #(
   parameter int    SEED = 1,
-  parameter string PLANTED = "planted_offset_de"
+  parameter string PLANTED = "planted_offset_de",
+  parameter string OFFSET = "slicer_offset",
+  parameter string TRIM_STEP = "trim_step",
+  parameter string DLEV_STEP = "dlev_step"
 ) (
   input  logic       step_clk,
   input  longint     step,
@@ -34,9 +37,9 @@ module rx_slicer
 
   initial begin
     step_seconds = model_param("step");
-    offset = model_param("slicer_offset") + param_planted(PLANTED);
-    trim_step = model_param("trim_step");
-    dlev_step = model_param("dlev_step");
+    offset = model_param(OFFSET) + param_planted(PLANTED);
+    trim_step = model_param(TRIM_STEP);
+    dlev_step = model_param(DLEV_STEP);
     aperture = model_param("slicer_aperture") / step_seconds;
     delay_reference = model_param("slicer_delay_reference") / step_seconds;
     overdrive_reference = model_param("slicer_overdrive_reference");

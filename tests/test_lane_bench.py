@@ -453,3 +453,15 @@ def test_error_samples_refuse_a_missing_word():
     samples["e1"] = samples["e1"][:1]
     with pytest.raises(ValueError, match="e1"):
         judge(samples, words, edges, {}, thresholds)
+
+
+def test_largest_shift_in_either_order():
+    assert lane.largest_shift({"even": 0.004, "odd": 0.011}) == 0.011
+    assert lane.largest_shift({"even": 0.011, "odd": 0.004}) == 0.011
+    assert lane.largest_shift({"even": 0.004, "odd": -0.009}) == -0.009
+
+
+@pytest.mark.parametrize("shifts", [{}, {"even": float("nan"), "odd": 0.01}])
+def test_largest_shift_refuses_garbled_shifts(shifts):
+    with pytest.raises(ValueError):
+        lane.largest_shift(shifts)

@@ -45,7 +45,8 @@ def model_params(path, trim_step=2.5e-3):
              ("slicer_offset", 0.0, None), ("trim_step", trim_step, None), ("dlev_step", 2.4e-3, None),
              ("slicer_aperture", 0.0, None), ("slicer_delay_reference", 20e-12, None),
              ("slicer_overdrive_reference", 0.1, None), ("slicer_regeneration_tau", 2e-12, None),
-             ("slicer_noise_rms", 0.0, None), ("clk_buf_delay", 0.0, None)]
+             ("slicer_noise_rms", 0.0, None), ("clk_buf_delay", 0.0, None),
+             ("error_offset", 0.0, None), ("error_trim_step", trim_step, None), ("error_dlev_step", 2.4e-3, None)]
     rows += [(f"planted_offset_{name}", 0.0, None) for name in ("de", "ee", "do", "eo")]
     params.write(path, rows, ["made by tests/test_model_wave.py"])
 
@@ -141,6 +142,12 @@ def test_missing_parameter_file_or_name_stops_the_run(tmp_path):
                              "+mode=pulse", "+phase_steps=0", "+steps=10", f"+out={tmp_path / 'out.txt'}"],
                             capture_output=True, text=True)
     assert broken.returncode != 0 and "channel_tail_pole" in broken.stderr
+    text = (tmp_path / "params.txt").read_text().replace("error_dlev_step 0.0024\n", "")
+    (tmp_path / "params.txt").write_text(text + "channel_tail_pole 0.5\n")
+    broken = subprocess.run([str(WAVE), f"+params={tmp_path / 'params.txt'}", f"+codes={tmp_path / 'codes.txt'}",
+                             "+mode=pulse", "+phase_steps=0", "+steps=10", f"+out={tmp_path / 'out.txt'}"],
+                            capture_output=True, text=True)
+    assert broken.returncode != 0 and "error_dlev_step" in broken.stderr
     absent = subprocess.run([str(WAVE), f"+params={tmp_path / 'none.txt'}", f"+codes={tmp_path / 'codes.txt'}",
                              "+mode=pulse", "+phase_steps=0", "+steps=10", f"+out={tmp_path / 'out.txt'}"],
                             capture_output=True, text=True)

@@ -92,3 +92,26 @@ def test_run_keeps_its_output_in_the_run_folder(tmp_path):
     training.run([sys.executable, "-c", "import os; print(os.getcwd())"], work, "probe", cwd=elsewhere)
     assert (work / "probe.out").read_text().strip() == str(elsewhere)
     assert not (elsewhere / "probe.out").exists()
+
+
+THRESHOLD_PARAMS = {"slicer_offset": -0.2e-3, "trim_step": 3.0e-3, "dlev_step": 2.5e-3,
+                    "error_offset": -1.0e-3, "error_trim_step": 3.5e-3, "error_dlev_step": 2.9e-3}
+THRESHOLD_CODES = {"dlev": 34, "trim_ee": -4, "trim_eo": 2}
+
+
+def test_error_threshold_in_place_takes_each_path_trim():
+    assert training.error_threshold(THRESHOLD_PARAMS, THRESHOLD_CODES, "even") == pytest.approx(
+        -1.0e-3 - 4 * 3.5e-3 + 34 * 2.9e-3)
+    assert training.error_threshold(THRESHOLD_PARAMS, THRESHOLD_CODES, "odd") == pytest.approx(
+        -1.0e-3 + 2 * 3.5e-3 + 34 * 2.9e-3)
+
+
+def test_isolated_threshold_takes_the_slicer_alone():
+    assert training.isolated_threshold(THRESHOLD_PARAMS, THRESHOLD_CODES, "even") == pytest.approx(
+        -0.2e-3 - 4 * 3.0e-3 + 34 * 2.5e-3)
+
+
+def test_error_threshold_refuses_parameters_without_the_in_place_figures():
+    older = {name: value for name, value in THRESHOLD_PARAMS.items() if name != "error_dlev_step"}
+    with pytest.raises(training.TrainingError, match="error_dlev_step"):
+        training.error_threshold(older, THRESHOLD_CODES, "even")
