@@ -139,3 +139,19 @@ def test_parameter_rows_carry_the_error_slicer_in_place():
     assert rows["error_trim_step"] == 3.4e-3
     assert rows["error_dlev_step"] == 2.9e-3
     assert rows["slicer_offset"] == SLICER["offset"] and rows["dlev_step"] == SLICER["dlev_step"]
+
+
+def test_deck_steps_each_search_down_after_a_one(monkeypatch):
+    monkeypatch.setattr(characterise.ngspice, "header_lines", lambda env: "* header\n")
+    env = {"vdd": 0.7, "SIGNOFF_CORNER": "tt"}
+    small = {"tap_gate_c": 0.36e-15, "flop_d_c": 0.18e-15, "flop_clk_c": 0.18e-15}
+    levels = {"even": (0.04, [0.01, 0.005]), "odd": (0.12, [0.01, 0.005])}
+    deck, vectors = characterise.in_place_deck(env, small, {"tra_cm": 0.52}, levels, 0.2, "in_place", 1e-9)
+    for path in ("even", "odd"):
+        # a decided 1 (e high) gives a negative current, which lowers the summer input
+        assert f"I = 1p * v(rate_{path}) * tanh(40 * (0.3500 - v(e_{path})))" in deck
+        assert f"V = 0.520000 + (v(base_{path}) + v(step_{path})) / 2" in deck
+        assert f"V = 0.520000 - (v(base_{path}) + v(step_{path})) / 2" in deck
+    assert f".tran {characterise.lane.STEP:.3e} " in deck
+    assert deck.count("rx_path\n") == 2
+    assert f"v(e_odd)" in vectors
