@@ -708,8 +708,13 @@ Not from a reviewer: this case came out of the lane runs that checked the repair
      - Measured: bench/error_threshold.py (``make error_threshold``) finds each error slicer's
        threshold in place at a lane run's codes, 10.6 (tt), 12.6 (ss_cold), 5.4 (ss_hot) and
        5.7 mV (ff_hot) above the characterised one; it stops at ff_cold, and costs 124 to 170 CPU s
-       a corner. Against those thresholds the saved lanes had no mismatch. Not mended: the
-       threshold must be characterised in place for the model and the lane's check; error_slot
-       stands in signoff/pending.
-     - Lane bench, e_mismatches and e_checked at every corner.
+       a corner. Mended: the characteriser now finds the error slicer's threshold in place (both
+       lane paths on the clock buffer and the bias cell, a six-decision search driven by the
+       error latch, 15 to 20 CPU s a run), writes it as error_offset, error_dlev_step and
+       error_trim_step, and the model's error slicers and the lane's check both use it. The
+       in-place threshold lies 3.7 (ss_hot, ff_hot) to 13.3 mV (ff_cold) above the isolated one
+       at the trained codes, and the lane's own switch points lie within about 1 mV of it. On
+       commit 9b9e195 error_slot was met at all five corners (0 mismatches, 21 to 35 judged).
+     - Lane bench, e_mismatches, e_checked and e_threshold_shift_mv at every corner;
+       tests/test_characterise_in_place.py.
 
