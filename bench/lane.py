@@ -19,14 +19,9 @@ BIT_RATE = 1 / UI
 CLOCK_PERIOD = 2 * UI
 START = 4 * UI
 
-# The error samples set the lane's length. Training puts dlev on the 1s, so nearly every sample
-# judged belongs to a 0. With the first compared word starting at sent bit 22, as at tt and at
-# both slow corners, the 23 words of 222 UI hold as many 0s at d3 and d7 as the 26 of 246 UI.
-BITS = 222
-
-# The doubled-wire lane needs only the 127 compared bits, not the 20 error samples. 174 UI give
-# 17 words at ss_hot, one word more than 127 bits need, against a corner whose flight is longer.
-SHORT_BITS = 174
+# 174 UI compare 17 words, one more than 127 bits need, at the corner whose flight is longest
+# (ss_hot with doubled wires), and judge 22 to 33 error samples at the five corners.
+BITS = 174
 DOUBLE_WIRE_SCALE = 2
 
 # Largest time step. 1.5 ps costs about a quarter less than 1 ps. At ff_cold 1.75 and 2 ps stop
@@ -52,10 +47,10 @@ SETTLE_UI = 20
 WORD_LATENCY_UI = 15
 
 # Summer samples closer than this to the error threshold are not judged. The threshold comes
-# from the error slicer's offset, trim and dlev steps characterised in place at the corner, good
-# to about 1 mV, and the sampling instant to about 2 ps, which moves a sample by at most a few mV
-# on an edge.
-E_GUARD = 0.010
+# from the error slicer's offset, trim and dlev steps characterised in place at the corner, and
+# the lane's own error slicers switched within 1.0 mV of it at every corner (samples read at the
+# slicer clock's crossing), so the band is three times that.
+E_GUARD = 0.003
 
 CODES = {
     "ctle": ("ctle_code", 4, False),
@@ -676,7 +671,6 @@ def main(argv=None):
         if scale not in (None, DOUBLE_WIRE_SCALE):
             raise ValueError(f"--double runs at wire_scale {DOUBLE_WIRE_SCALE}, but WIRE_SCALE is {scale:g}")
         os.environ["WIRE_SCALE"] = str(DOUBLE_WIRE_SCALE)
-        bit_count = SHORT_BITS
     env = ngspice.signoff_env()
     workdir = Path(env["SIGNOFF_DIR"])
     vdd = env["vdd"]

@@ -188,15 +188,13 @@ def test_deck_follows_wire_scale(monkeypatch, capsys):
     assert capsys.readouterr().out == "wire_scale = 2\n"
 
 
-def test_short_deck_stops_after_its_bits():
-    stop = lane.START + lane.SHORT_BITS * lane.UI
-    assert f" {stop:.4e} 0 1.5e-12\n" in lane_deck(lane.SHORT_BITS)
+def test_deck_stops_after_its_bits():
     assert f" {lane.START + lane.BITS * lane.UI:.4e} 0 1.5e-12\n" in lane_deck()
 
 
-def test_short_run_keeps_a_word_over_127_bits():
+def test_run_keeps_a_word_over_127_bits():
     # 182 UI compared 18 words at ss_hot with doubled wires, and a word is 8 UI
-    assert lane.SHORT_BITS == 182 - 8
+    assert lane.BITS == 182 - 8
     assert 16 * 8 >= 127
 
 
@@ -434,9 +432,10 @@ def test_error_samples_catch_a_flipped_sample_and_a_word_off_by_one():
 def test_error_samples_skip_the_guard_band_and_bits_never_sent():
     words = [-1, 0]
     thresholds = {"even": 0.10, "odd": -0.05}
-    levels = {0: 0.105, 1: -0.20, 8: 0.40, 9: -0.048}
+    levels = {0: 0.1025, 1: -0.20, 8: 0.40, 9: -0.048}
     samples, edges = error_case(levels, thresholds, words)
     assert judge(samples, words, edges, levels, thresholds) == (2, 0, 1)
+
 
     # the word before holds bits -8 and -7, which were never sent
     samples, edges = error_case(levels, thresholds, [-2, -1, 0])
@@ -444,6 +443,11 @@ def test_error_samples_skip_the_guard_band_and_bits_never_sent():
 
     # nor are bits past the end of the sequence
     assert judge(samples, [-2, -1, 0], edges, levels, thresholds, bit_count=8) == (1, 0, 1)
+
+    # 3.5 mV from the threshold lies outside the band
+    levels[0] = 0.1035
+    samples, edges = error_case(levels, thresholds, words)
+    assert judge(samples, words, edges, levels, thresholds) == (3, 0, 2)
 
 
 def test_error_samples_refuse_a_missing_word():

@@ -76,7 +76,7 @@ Training budget (model, word clock): bias and coupling settling 5 us, calibratio
 
 ## Model
 
-A Python characteriser (model/) runs short ngspice benches on each block at the corner through the corner's header and the cells' netlist, and fits them: the channel with the pads, termination and input coupling as a pulse response and a high-pass, each CTLE code and the TRA as rational responses, the summer's gain, limiting, tap step and pole, the slicers' trim and dlev steps with their signs, offset, sampling instant and clock to output, and the clock buffer's delay. The real-number SystemVerilog models step at UI/16 as difference equations of those fits, and every model clock (the path clocks, clk_div and the transmitter's bit strobe) comes from an integer step counter, because UI/16 is not a whole number of femtoseconds.
+A Python characteriser (model/) runs short ngspice benches on each block at the corner through the corner's header and the cells' netlist, and fits them: the channel with the pads, termination and input coupling as a pulse response and a high-pass, each CTLE code and the TRA as rational responses, the summer's gain, limiting, tap step and pole, the slicers' trim and dlev steps with their signs, offset, sampling instant and clock to output, the error slicer's threshold where it sits (both lane paths on the clock buffer and the bias cell, searched by the error latch's own decisions, because behind the summer's loads and beside the data slicer it switches 4 to 13 mV above the slicer searched alone), and the clock buffer's delay. The real-number SystemVerilog models step at UI/16 as difference equations of those fits, and every model clock (the path clocks, clk_div and the transmitter's bit strobe) comes from an integer step counter, because UI/16 is not a whole number of femtoseconds.
 
 The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS lock through the logic and the C code in Verilator, and reports the training time and the timing margin. The margin is the horizontal opening at an estimated 1e-12 error rate of the statistical eye of the model's pulse response at the trained codes, with 2 mV rms noise and 0.01 UI rms random jitter, its edges interpolated in log error rate between the model's phase steps. A training that does not reach lock reports the whole 100 us run as its time, so it fails the row. The lane bench does the same and then runs the corner's transistor lane with the trained codes and the model's eye centre as the clock phase. It compares the eye at the summer outputs with the model's noiseless summer waveform on the same bits, path split, sampling phase and eye code, and prints the trained data level against the summer's limiting level.
 
@@ -85,22 +85,22 @@ The model bench characterises the corner, finds the sampling phase from the mode
 | Bench | Runs | Figures |
 |---|---|---|
 | model | characterise, find the phase, train through the logic and the C code, statistical eye | train_time_us, margin_ui |
-| lane | the model bench's steps, then the whole transistor lane with PRBS7 for 222 UI through the channel at the trained codes and phase, then the model's waveform on the same bits | errors, bits, eye_height_mv, eye_width_ui, energy_pj, e_mismatches, height_error_pct, width_error_pct, data_level_ratio |
-| logic | Verilator bench of the logic, the C code and the model on the committed parameters of every corner (22 cases, among them h2's zero between two CTLE codes at each corner and a 93 mV front-end offset at ss_cold), and the Icarus reset test | failures, cases, reset_unknown_bits |
+| lane | the model bench's steps, then the whole transistor lane with PRBS7 for 174 UI through the channel at the trained codes and phase, then the model's waveform on the same bits | errors, bits, eye_height_mv, eye_width_ui, energy_pj, e_mismatches, height_error_pct, width_error_pct, data_level_ratio |
+| logic | Verilator bench of the logic, the C code and the model on the committed parameters of every corner (28 cases, among them h2's zero between two CTLE codes at each corner, a 93 mV front-end offset at ss_cold and the CTLE started on a rail far from each corner's trained code), and the Icarus reset test | failures, cases, reset_unknown_bits |
 | frontend | termination, CTLE over its codes, loaded by the tra | peaking, DC gain, coupling corner, common modes |
 | tra | tra driven by a CTLE stage and loaded by two summers, AC at every corner beside the same pair with R1 alone, and PRBS7 through the stage at the slow corners (where the jitter rows are) | jitter_ui, bandwidth_ratio, the R1-alone figures |
 | tra_offset | DC range of the front-end offset DAC | range, step, common-mode shift |
 | slicer | StrongARM with latch and flop load | clock to output, trim and dlev range |
 | dfe_loop | slicer, latch, tap and summer at the slow corners | loop delay against 55 ps |
 | demux_timing | clock buffer, divider and both demuxes at every corner | worst setup and hold, distance to clk_div, bit order |
-| lane_double | the lane bench with every wire load doubled (wire_scale 2), codes trained on the model characterised at wire_scale 2, 174 UI so that 136 bits are compared | errors, bits, eye, energy, margin_ui |
+| lane_double | the lane bench with every wire load doubled (wire_scale 2), codes trained on the model characterised at wire_scale 2, 174 UI as the lane | errors, bits, eye, energy, margin_ui |
 | offset | 30 fixed seeds, delvtrand of 10 mV sigma on every device from the CTLE input to the slicers and the bias cell, the two-level search of offset_cal on the transistors (front end by operating points, one seed a deck, each slicer threshold by a short transient), residual at each slicer input over the tap codes with the slicer's memory added, at every corner in CI | residual_mv, slicer_memory_mv, offset sigma before trim, codes on a rail |
 | summer_offset | the summer's offset change between tap codes by operating points, planted and over 30 seeds, and the DAC's steps at its carries | shift sigma, backward carries |
 | budget | the jitter and noise budget at the slow corners: the model's ISI and margin, the clock buffer's noise and the loaded chain's from the termination to the summer from .noise, the slicer's noise through its decision window | margin_ui beside the model's |
 | tra_sweep (make target) | the tra bench with L2/L1 swept at the slow corners | bandwidth, peaking and added jitter at each ratio |
 | flow | later | as its rows |
 
-The lane runs 222 UI at a largest step of 1.5 ps: about 6 UI of flight, 20 UI of settling, 15 UI of demux latency and 23 compared words (184 bits). The channel's T lines are instantiated 48 UI (six clk_div periods) shorter than the channel's own bulk delay. They are lossless and matched, and the transmitter holds zero differential until its first bit, so the cut part carried nothing, and the clock phase, path split and word boundary stay where they were against the data. The transmitter holds zero differential through the operating point and until its first bit, so the coupling capacitors start at the data's mean. Bits are compared at the lag of fewest errors, and a run that ends early or aborts fails. Energy is the mean supply current over the compared words times vdd, over 12.8 Gb/s. Eye height and width are taken at each summer output over that path's bits, worst path. With dlev set inside the signal range, e[1:0] is compared with the summer voltage at the sampling instant of the bit it belongs to, in the compared words and in the words ahead of them from the bits' arrival at the pads. A sample within 10 mV of the error slicer's threshold is not judged, and at least 20 must be.
+The lane runs 174 UI at a largest step of 1.5 ps: about 6 UI of flight, 20 UI of settling, 15 UI of demux latency and 17 compared words (136 bits). The channel's T lines are instantiated 48 UI (six clk_div periods) shorter than the channel's own bulk delay. They are lossless and matched, and the transmitter holds zero differential until its first bit, so the cut part carried nothing, and the clock phase, path split and word boundary stay where they were against the data. The transmitter holds zero differential through the operating point and until its first bit, so the coupling capacitors start at the data's mean. Bits are compared at the lag of fewest errors, and a run that ends early or aborts fails. Energy is the mean supply current over the compared words times vdd, over 12.8 Gb/s. Eye height and width are taken at each summer output over that path's bits, worst path. With dlev set inside the signal range, e[1:0] is compared with the summer voltage at the sampling instant of the bit it belongs to, in the compared words and in the words ahead of them from the bits' arrival at the pads. The threshold is the error slicer's in-place one from the characteriser, and the lane's own error slicers switch within about 1 mV of it. A sample within 3 mV of it is not judged, and at least 20 must be.
 
 Every deck carries a 1e12 ohm shunt from each node to ground (ngspice's rshunt). The BSIM-CMG devices start the operating point at zero bias with no conductance, so the first Newton step meets a singular matrix and the lane's operating point leans on gmin stepping, which failed on some netlists; with the shunt, source stepping finishes. No node moves by more than a microvolt.
 
