@@ -523,9 +523,9 @@ def judge_error_samples(samples, word_index, lag, bit_count, edges, level_at, th
     samples maps e0 and e1 to their logic value in each word, word_index gives each word's
     place counted from the first compared word, and the stream of words holds sent bit
     index - lag at word * 8 + index. Returns (checked, mismatches, checked before the first
-    compared word).
+    compared word, checked above the threshold).
     """
-    checked = mismatches = early = 0
+    checked = mismatches = early = above = 0
     for error, path, position in (("e0", "even", WORD_ORDER.index("d3")),
                                   ("e1", "odd", WORD_ORDER.index("d7"))):
         if len(samples[error]) != len(word_index):
@@ -539,8 +539,9 @@ def judge_error_samples(samples, word_index, lag, bit_count, edges, level_at, th
                 continue
             checked += 1
             early += int(word < 0)
+            above += int(level > thresholds[path])
             mismatches += int(value != (level > thresholds[path]))
-    return checked, mismatches, early
+    return checked, mismatches, early, above
 
 
 def largest_shift(shifts):
@@ -640,12 +641,15 @@ def figures(time, wave, bits, codes, phase, trained, vdd, workdir, corner):
     edges = bit_edges(clock_edges, arrival, settled, time[-1] - UI, slicer_lag)
     thresholds = {path: training.error_threshold(model_params, codes, path) for path in ("even", "odd")}
     shifts = {path: thresholds[path] - training.isolated_threshold(model_params, codes, path) for path in thresholds}
-    checked, mismatches, early = judge_error_samples(
+    checked, mismatches, early, above = judge_error_samples(
         samples, word_index, lag, len(bits), edges,
         lambda path, moment: float(np.interp(moment, time, summer[path])), thresholds)
     print(f"e_threshold_shift_mv = {largest_shift(shifts) * 1e3:.2f}")
     print(f"e_checked_ahead = {early}")
     print(f"e_checked = {checked}")
+    # samples above the threshold are the ones that test it from above; the 0s below test it
+    # from below and for polarity
+    print(f"e_checked_above = {above}")
     print(f"e_mismatches = {mismatches}")
 
     # supply energy over the compared window

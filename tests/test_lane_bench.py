@@ -398,9 +398,10 @@ def error_case(levels, thresholds, words, lag=-2):
     return samples, edges
 
 
-def judge(samples, words, edges, levels, thresholds, lag=-2, bit_count=64):
-    return lane.judge_error_samples(samples, words, lag, bit_count, edges,
-                                    lambda path, moment: levels.get(int(moment), 0.0), thresholds)
+def judge(samples, words, edges, levels, thresholds, lag=-2, bit_count=64, above=False):
+    result = lane.judge_error_samples(samples, words, lag, bit_count, edges,
+                                      lambda path, moment: levels.get(int(moment), 0.0), thresholds)
+    return result if above else result[:3]
 
 
 def test_error_samples_judged_against_their_own_path_threshold():
@@ -410,6 +411,8 @@ def test_error_samples_judged_against_their_own_path_threshold():
     levels = {0: 0.20, 1: 0.0, 8: 0.05, 9: -0.10, 16: 0.30, 17: 0.02, 24: -0.20, 25: 0.12}
     samples, edges = error_case(levels, thresholds, words)
     assert judge(samples, words, edges, levels, thresholds) == (8, 0, 2)
+    # bits 0 and 16 above the even threshold, 1, 17 and 25 above the odd one
+    assert judge(samples, words, edges, levels, thresholds, above=True)[3] == 5
 
     # the paths' thresholds swapped put bits 1, 8 and 17 on the other side
     swapped = {"even": -0.05, "odd": 0.10}
