@@ -101,6 +101,13 @@ CASES += [Case(f"ctle_from_{start}_{corner}", program=f"ctle_from_{start}", corn
                ctle_start=start, reference=f"model_{corner}")
           for start, corner in CTLE_RAIL_STARTS]
 
+# The same rail starts with PRBS31 data, still judged against the PRBS7 training from code 8. While
+# dlev climbs from its start every error sample reads high, so the CTLE's update follows the data
+# alone, and PRBS31 (unlike PRBS7) has no fixed sum over the first window to steer it.
+CASES += [Case(f"ctle_from_{start}_prbs31_{corner}", program=f"ctle_from_{start}_prbs31", pattern=31,
+               corner=corner, eye_phase=True, ctle_start=start, reference=f"model_{corner}")
+          for start, corner in CTLE_RAIL_STARTS]
+
 
 class BenchError(RuntimeError):
     pass

@@ -138,6 +138,18 @@ static void run_ctle_from_15(const struct tb_case *self)
     run_ctle_from(self, (1u << RX_CTLE_BITS) - 1u);
 }
 
+static void run_ctle_from_0_prbs31(const struct tb_case *self)
+{
+    verdict(self, tb_tx_pattern == 31, "pattern PRBS%d sent", tb_tx_pattern);
+    run_ctle_from(self, 0);
+}
+
+static void run_ctle_from_15_prbs31(const struct tb_case *self)
+{
+    verdict(self, tb_tx_pattern == 31, "pattern PRBS%d sent", tb_tx_pattern);
+    run_ctle_from(self, (1u << RX_CTLE_BITS) - 1u);
+}
+
 static void run_prbs31(const struct tb_case *self)
 {
     verdict(self, tb_tx_pattern == 31, "pattern PRBS%d sent", tb_tx_pattern);
@@ -265,6 +277,8 @@ static const struct tb_case cases[] = {
     {"fe_offset", 0, run_train},
     {"ctle_from_0", 0, run_ctle_from_0},
     {"ctle_from_15", 0, run_ctle_from_15},
+    {"ctle_from_0_prbs31", 0, run_ctle_from_0_prbs31},
+    {"ctle_from_15_prbs31", 0, run_ctle_from_15_prbs31},
 };
 
 const struct tb_case *tb_find_case(const char *name)

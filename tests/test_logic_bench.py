@@ -267,11 +267,23 @@ def test_hold_check_needs_two_locked_trainings():
 def test_ctle_start_cases_cover_both_rails_far_from_the_trained_code_behind_their_reference():
     assert f"settings->ctle_start = {logic.CTLE_START};" in (logic.ROOT / "sw/rx_train.c").read_text()
     names = [case.name for case in logic.CASES]
-    starts = {(case.ctle_start, case.corner) for case in logic.CASES if case.reference}
-    assert starts == {(0, "tt"), (0, "ff_hot"), (0, "ff_cold"), (15, "ss_hot"), (15, "ss_cold"), (15, "ff_cold")}
+    rails = {(0, "tt"), (0, "ff_hot"), (0, "ff_cold"), (15, "ss_hot"), (15, "ss_cold"), (15, "ff_cold")}
+    starts = {(case.ctle_start, case.corner, case.pattern) for case in logic.CASES if case.reference}
+    assert starts == {(start, corner, pattern) for start, corner in rails for pattern in (7, 31)}
     for case in logic.CASES:
         if case.reference:
             reference = logic.CASES[names.index(case.reference)]
             assert names.index(case.reference) < names.index(case.name)
             assert reference.corner == case.corner and reference.ctle_start == logic.CTLE_START
-            assert reference.eye_phase == case.eye_phase and reference.pattern == case.pattern
+            assert reference.eye_phase == case.eye_phase and reference.pattern == 7
+
+
+def test_prbs31_rail_cases_check_the_pattern_sent():
+    source = (logic.ROOT / "tb/tb_cases.c").read_text()
+    cases = [case for case in logic.CASES if case.reference and case.pattern == 31]
+    assert {(case.ctle_start, case.corner) for case in cases} >= {(15, "ss_cold"), (0, "ff_cold")}
+    for case in cases:
+        assert case.name == f"ctle_from_{case.ctle_start}_prbs31_{case.corner}"
+        body = source[source.index(f"static void run_{case.run_name}("):]
+        body = body[:body.index("\n}\n")]
+        assert "tb_tx_pattern == 31" in body and f'{{"{case.run_name}", 0, run_{case.run_name}}}' in source
