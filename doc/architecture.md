@@ -86,7 +86,7 @@ The model bench characterises the corner, finds the sampling phase from the mode
 |---|---|---|
 | model | characterise, find the phase, train through the logic and the C code, statistical eye | train_time_us, margin_ui |
 | lane | the model bench's steps, then the whole transistor lane with PRBS7 for 174 UI through the channel at the trained codes and phase, then the model's waveform on the same bits | errors, bits, eye_height_mv, eye_width_ui, energy_pj, e_mismatches, height_error_pct, width_error_pct, data_level_ratio |
-| logic | Verilator bench of the logic, the C code and the model on the committed parameters of every corner (28 cases, among them h2's zero between two CTLE codes at each corner, a 93 mV front-end offset at ss_cold and the CTLE started on a rail far from each corner's trained code), and the Icarus reset test | failures, cases, reset_unknown_bits |
+| logic | Verilator bench of the logic, the C code and the model on the committed parameters of every corner (34 cases, among them h2's zero between two CTLE codes at each corner, a 93 mV front-end offset at ss_cold and the CTLE started on a rail far from each corner's trained code, with PRBS7 and with PRBS31), and the Icarus reset test | failures, cases, reset_unknown_bits |
 | frontend | termination, CTLE over its codes, loaded by the tra | peaking, DC gain, coupling corner, common modes |
 | tra | tra driven by a CTLE stage and loaded by two summers, AC at every corner beside the same pair with R1 alone, and PRBS7 through the stage at the slow corners (where the jitter rows are) | jitter_ui, bandwidth_ratio, the R1-alone figures |
 | tra_offset | DC range of the front-end offset DAC | range, step, common-mode shift |
