@@ -85,8 +85,8 @@ The model bench characterises the corner, finds the sampling phase from the mode
 | Bench | Runs | Figures |
 |---|---|---|
 | model | characterise, find the phase, train through the logic and the C code, statistical eye | train_time_us, margin_ui |
-| lane | the model bench's steps, then the whole transistor lane with PRBS7 for 174 UI through the channel at the trained codes and phase, then the model's waveform on the same bits | errors, bits, eye_height_mv, eye_width_ui, energy_pj, e_mismatches, height_error_pct, width_error_pct, data_level_ratio |
-| logic | Verilator bench of the logic, the C code and the model on the committed parameters of every corner (34 cases, among them h2's zero between two CTLE codes at each corner, a 93 mV front-end offset at ss_cold and the CTLE started on a rail far from each corner's trained code, with PRBS7 and with PRBS31), and the Icarus reset test | failures, cases, reset_unknown_bits |
+| lane | the model bench's steps, then the whole transistor lane with PRBS7 for 174 UI through the channel at the trained codes and phase, then the model's waveform on the same bits | errors, bits, eye_height_mv, eye_width_ui, energy_pj, e_mismatches (row error_slot), e_checked (row error_slot_checked), e_checked_above, height_error_pct, width_error_pct, data_level_ratio |
+| logic | Verilator bench of the logic, the C code and the model on the committed parameters of every corner (34 cases, among them h2's zero between two CTLE codes at each corner, a 93 mV front-end offset at ss_cold and the CTLE started on a rail far from each corner's trained code, with PRBS7 and with PRBS31, and the cases where calibration can't succeed, an offset one step beyond the fe_offset or a trim range, which must end in result 3), and the Icarus reset test | failures, cases, reset_unknown_bits |
 | frontend | termination, CTLE over its codes, loaded by the tra | peaking, DC gain, coupling corner, common modes |
 | tra | tra driven by a CTLE stage and loaded by two summers, AC at every corner beside the same pair with R1 alone, and PRBS7 through the stage at the slow corners (where the jitter rows are) | jitter_ui, bandwidth_ratio, the R1-alone figures |
 | tra_offset | DC range of the front-end offset DAC | range, step, common-mode shift |
