@@ -1,4 +1,4 @@
-"""Error slicer thresholds measured in place, behind the summer and beside the data slicer."""
+"""Data and error slicer thresholds measured in place, on the summer of a trained lane path."""
 
 import argparse
 import os
@@ -20,6 +20,11 @@ WINDOW = (0.0, 0.4)
 LEVELS = 8
 ROUNDS = 3
 
+# Each path's staircase holds the error slicer's levels and then the data slicer's. The data
+# slicers sit up to about 25 mV below zero at the trained trims, outside the error window.
+SLICERS = {"error": "e", "data": "q"}
+WINDOWS = {"error": WINDOW, "data": (-0.1, 0.1)}
+
 # The error slicers' threshold climbs by a few mV over the first eight periods after the
 # operating point, so every staircase waits twelve periods of alternate rails.
 WARMUP = 12
@@ -37,7 +42,7 @@ READ_AFTER = 0.85 * UI
 
 PATHS = {"even": "ck", "odd": "ckb"}
 VECTORS = ["v(ck)", "v(ckb)", "v(xeven.sump)", "v(xeven.sumn)", "v(xodd.sump)", "v(xodd.sumn)",
-           "v(eeven)", "v(eodd)"]
+           "v(eeven)", "v(eodd)", "v(qeven)", "v(qodd)"]
 
 
 class ThresholdError(ngspice.SimulationError):
@@ -102,6 +107,42 @@ def search(run_round, windows, rounds=ROUNDS, count=LEVELS):
     return found
 
 
+def key(path, slicer):
+    return f"{path} {slicer}"
+
+
+def segments(counts):
+    """(slicer, first, stop) of each slicer's levels in a path's staircase, in SLICERS order."""
+    found = []
+    first = 0
+    for slicer in SLICERS:
+        count = counts.get(slicer, 0)
+        if not isinstance(count, (int, np.integer)) or count < 0:
+            raise ThresholdError(f"{count!r} levels for the {slicer} slicer")
+        found.append((slicer, first, first + count))
+        first += count
+    if set(counts) - set(SLICERS):
+        raise ThresholdError(f"unknown slicers {sorted(set(counts) - set(SLICERS))}")
+    return found
+
+
+def data_threshold(characterised, codes, path):
+    """The model's data slicer threshold at the summer output, from the slicer searched alone."""
+    trim = codes["trim_de"] if path == "even" else codes["trim_do"]
+    try:
+        return characterised["slicer_offset"] + characterised["trim_step"] * trim
+    except KeyError as error:
+        raise ThresholdError(f"the model parameters have no {error.args[0]}") from None
+
+
+def larger(shifts):
+    """The shift of larger size, sign kept; the first on a tie."""
+    shifts = [float(value) for value in shifts]
+    if not shifts or not all(np.isfinite(shifts)):
+        raise ThresholdError(f"shifts {shifts} are not usable")
+    return max(shifts, key=abs)
+
+
 def path_pins(codes):
     """Each path's code pins in rx_path's order, from the trained codes and their complements."""
     def pins(prefix):
@@ -132,7 +173,7 @@ def staircase(path, levels, common):
     return "\n".join(lines)
 
 
-def deck(env, codes, grids, common, stop):
+def deck(env, codes, grids, common, stop, step=STEP):
     pins = path_pins(codes)
     return f"""* rusona slicer thresholds in place, {env['SIGNOFF_CORNER']}
 {ngspice.header_lines(env)}.include {lane.ROOT}/analog/rx_path.sp
@@ -164,7 +205,7 @@ Xload_eeven eeven ck se_even seb_even vdd 0 dff
 Xload_qodd qodd ckb sq_odd sqb_odd vdd 0 dff
 Xload_eodd eodd ckb se_odd seb_odd vdd 0 dff
 
-.tran {STEP:.1e} {stop:.5e} 0 {STEP:.1e}
+.tran {step:.2e} {stop:.5e} 0 {step:.2e}
 .control
 set wr_singlescale
 save {' '.join(VECTORS)}
@@ -176,6 +217,7 @@ wrdata thresholds.txt {' '.join(VECTORS)}
 
 
 def read_round(path, vdd, counts, stop):
+    """Summer output and latch decisions of each slicer's levels, keyed "PATH SLICER"."""
     path = Path(path)
     if not path.is_file():
         raise ThresholdError(f"missing {path}")
@@ -188,50 +230,60 @@ def read_round(path, vdd, counts, stop):
     wave = {name: data[:, index + 1] for index, name in enumerate(VECTORS)}
     results = {}
     for path_name, clock in PATHS.items():
-        cycles = WARMUP + counts[path_name]
+        parts = segments(counts[path_name])
+        cycles = WARMUP + parts[-1][2]
         edges = measure.crossings(time, wave[f"v({clock})"], vdd / 2, "rise")
         edges = edges[edges > source_edges(path_name, 1)[0] - lane.CLOCK_EDGE / 2]
         if len(edges) < cycles:
             raise ThresholdError(f"{len(edges)} {clock} edges for {cycles} decisions")
         edges = edges[WARMUP:cycles]
         summer = wave[f"v(x{path_name}.sump)"] - wave[f"v(x{path_name}.sumn)"]
-        outputs = np.interp(edges, time, summer)
-        try:
-            decisions = measure.sample_logic(time, wave[f"v(e{path_name})"], edges + READ_AFTER, vdd)
-        except ValueError as error:
-            raise ThresholdError(f"{path_name} error latch undecided: {error}") from None
-        results[path_name] = (outputs, np.asarray(decisions, dtype=int))
+        for slicer, first, last in parts:
+            if first == last:
+                continue
+            own = edges[first:last]
+            latch = wave[f"v({SLICERS[slicer]}{path_name})"]
+            try:
+                decisions = measure.sample_logic(time, latch, own + READ_AFTER, vdd)
+            except ValueError as error:
+                raise ThresholdError(f"{path_name} {slicer} latch undecided: {error}") from None
+            results[key(path_name, slicer)] = (np.interp(own, time, summer), np.asarray(decisions, dtype=int))
     return results
 
 
-def measure_thresholds(env, workdir, codes, common, log=print):
-    """Both error slicers' thresholds at the summer output, as (threshold, resolution) per path."""
+def measure_thresholds(env, workdir, codes, common, step=STEP, log=print):
+    """Every slicer's threshold at the summer output, as (threshold, resolution) keyed "PATH SLICER"."""
     workdir = Path(workdir)
     vdd = env["vdd"]
     rounds = []
 
     def run_round(grids):
         tag = f"round{len(rounds)}"
-        stop = max(source_edges(path, WARMUP + len(grid))[-1] for path, grid in grids.items()) + 2 * UI
-        text = deck(env, codes, grids, common, stop)
+        stairs = {path: np.concatenate([grids[key(path, slicer)] for slicer in SLICERS]) for path in PATHS}
+        counts = {path: {slicer: len(grids[key(path, slicer)]) for slicer in SLICERS} for path in PATHS}
+        stop = max(source_edges(path, WARMUP + len(levels))[-1] for path, levels in stairs.items()) + 2 * UI
+        text = deck(env, codes, stairs, common, stop, step)
         (workdir / "thresholds.txt").unlink(missing_ok=True)
         ngspice.run(text, workdir, tag)
         rounds.append(tag)
-        results = read_round(workdir / "thresholds.txt", vdd, {path: len(grid) for path, grid in grids.items()}, stop)
-        for path, (outputs, decisions) in results.items():
-            log(f"{tag} {path}: summer " + " ".join(f"{value * 1e3:.2f}" for value in outputs)
+        results = read_round(workdir / "thresholds.txt", vdd, counts, stop)
+        for name, (outputs, decisions) in results.items():
+            log(f"{tag} {name}: summer " + " ".join(f"{value * 1e3:.2f}" for value in outputs)
                 + " mV, decisions " + "".join(str(value) for value in decisions))
         return results
 
-    return search(run_round, {path: WINDOW for path in PATHS})
+    return search(run_round, {key(path, slicer): WINDOWS[slicer] for path in PATHS for slicer in SLICERS})
 
 
 def main(argv=None):
-    """Measure both error slicers of a lane run in place and set them beside the characterised threshold."""
+    """Measure the four slicers of a lane run in place and set them beside the model's thresholds."""
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="a lane bench's folder at one corner (spec/lane/CORNER)")
     parser.add_argument("--out", type=Path, required=True, help="folder for this tool's decks")
+    parser.add_argument("--step", type=float, default=STEP, help="time step in s")
     args = parser.parse_args(argv)
+    if not 0.1e-12 <= args.step <= 2e-12:
+        raise ThresholdError(f"time step {args.step} s is outside 0.1 to 2 ps")
 
     run = args.run.resolve()
     header = run / "header.spice"
@@ -250,8 +302,10 @@ def main(argv=None):
     # lane runs made before the characteriser measured the error slicers in place have only
     # the isolated figures
     in_place = "error_offset" in characterised
-    measured = measure_thresholds(env, args.out.resolve(), codes, common)
-    for path, (value, resolution) in measured.items():
+    measured = measure_thresholds(env, args.out.resolve(), codes, common, args.step)
+    print(f"step_ps = {args.step * 1e12:.2f}")
+    for path in PATHS:
+        value, resolution = measured[key(path, "error")]
         isolated = training.isolated_threshold(characterised, codes, path)
         print(f"e_threshold_{path}_mv = {value * 1e3:.2f}")
         print(f"e_threshold_{path}_characterised_mv = {isolated * 1e3:.2f}")
@@ -261,6 +315,17 @@ def main(argv=None):
             print(f"e_threshold_{path}_in_place_mv = {model * 1e3:.2f}")
             print(f"e_threshold_{path}_from_in_place_mv = {(value - model) * 1e3:.2f}")
         print(f"e_threshold_{path}_resolution_mv = {resolution * 1e3:.2f}")
+
+    shifts = []
+    for path in PATHS:
+        value, resolution = measured[key(path, "data")]
+        model = data_threshold(characterised, codes, path)
+        shifts.append(value - model)
+        print(f"data_threshold_{path}_mv = {value * 1e3:.2f}")
+        print(f"data_threshold_{path}_model_mv = {model * 1e3:.2f}")
+        print(f"data_threshold_{path}_shift_mv = {(value - model) * 1e3:.2f}")
+        print(f"data_threshold_{path}_resolution_mv = {resolution * 1e3:.2f}")
+    print(f"data_threshold_shift_mv = {larger(shifts) * 1e3:.2f}")
     return 0
 
 

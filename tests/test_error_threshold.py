@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -134,3 +136,139 @@ def test_main_refuses_a_header_without_vdd(tmp_path):
     (run / "header.spice").write_text("* tt\n.temp 25\n")
     with pytest.raises(error_threshold.ThresholdError):
         error_threshold.main([str(run), "--out", str(tmp_path / "out")])
+
+
+VDD = 0.7
+
+
+def write_round(path, stairs, thresholds, gain, stop):
+    """A wrdata file of both paths: a summer of the given gain on each staircase and latches
+    that switch at the given summer outputs, keyed "PATH SLICER"."""
+    time = np.arange(0.0, stop + 1e-12, 1e-12)
+    columns = {}
+    for path_name, clock in error_threshold.PATHS.items():
+        levels = [error_threshold.WINDOW[k % 2] for k in range(error_threshold.WARMUP)] + list(stairs[path_name])
+        edges = error_threshold.source_edges(path_name, len(levels))
+        changes = edges - error_threshold.CHANGE_AHEAD
+        index = np.searchsorted(changes, time, side="right") - 1
+        summer = np.where(index >= 0, gain * np.asarray(levels)[np.clip(index, 0, None)], gain * 0.4)
+        columns[f"v(x{path_name}.sump)"] = 0.5 + summer / 2
+        columns[f"v(x{path_name}.sumn)"] = 0.5 - summer / 2
+        columns[f"v({clock})"] = np.where(((time - edges[0]) % error_threshold.PERIOD) < error_threshold.PERIOD / 2,
+                                          VDD, 0.0) * (time >= edges[0] - error_threshold.PERIOD / 2)
+        taken = np.searchsorted(edges, time, side="right") - 1
+        at_edge = gain * np.asarray(levels)[np.clip(taken, 0, None)]
+        # the deck wires rx_path's errq to eeven and eodd, and q to qeven and qodd
+        for slicer, prefix in (("error", "e"), ("data", "q")):
+            columns[f"v({prefix}{path_name})"] = np.where((taken >= 0) & (at_edge > thresholds[f"{path_name} {slicer}"]),
+                                                          VDD, 0.0)
+    np.savetxt(path, np.column_stack([time] + [columns[name] for name in error_threshold.VECTORS]))
+
+
+KNOWN = {"even error": 0.0812, "even data": -0.0171, "odd error": 0.1107, "odd data": 0.0093}
+
+
+def stairs_and_counts():
+    grids = {name: np.linspace(*error_threshold.WINDOWS[name.split()[1]], 8) for name in KNOWN}
+    stairs = {path: np.concatenate([grids[f"{path} error"], grids[f"{path} data"]]) for path in error_threshold.PATHS}
+    counts = {path: {"error": 8, "data": 8} for path in error_threshold.PATHS}
+    stop = error_threshold.source_edges("odd", error_threshold.WARMUP + 16)[-1] + 2 * lane.UI
+    return grids, stairs, counts, stop
+
+
+def test_read_round_splits_each_staircase_between_its_error_and_data_latch(tmp_path):
+    grids, stairs, counts, stop = stairs_and_counts()
+    write_round(tmp_path / "thresholds.txt", stairs, KNOWN, 0.7, stop)
+    results = error_threshold.read_round(tmp_path / "thresholds.txt", VDD, counts, stop)
+    assert sorted(results) == sorted(KNOWN)
+    for name, (outputs, decisions) in results.items():
+        assert outputs == pytest.approx(0.7 * grids[name], abs=1e-9)
+        assert decisions.tolist() == (0.7 * grids[name] > KNOWN[name]).astype(int).tolist()
+    # the data slicers flip below zero (even) and just above it (odd), far from the error slicers
+    assert error_threshold.bracket(grids["even data"], results["even data"][1]) == 3
+    assert error_threshold.bracket(grids["odd data"], results["odd data"][1]) == 4
+    assert error_threshold.bracket(grids["even error"], results["even error"][1]) == 3
+
+
+def test_read_round_refuses_a_garbled_or_short_file(tmp_path):
+    grids, stairs, counts, stop = stairs_and_counts()
+    with pytest.raises(error_threshold.ThresholdError, match="missing"):
+        error_threshold.read_round(tmp_path / "thresholds.txt", VDD, counts, stop)
+
+    write_round(tmp_path / "thresholds.txt", stairs, KNOWN, 0.7, stop)
+    data = np.loadtxt(tmp_path / "thresholds.txt")
+    np.savetxt(tmp_path / "narrow.txt", data[:, :-1])
+    with pytest.raises(error_threshold.ThresholdError, match="columns"):
+        error_threshold.read_round(tmp_path / "narrow.txt", VDD, counts, stop)
+    np.savetxt(tmp_path / "early.txt", data[: len(data) // 2])
+    with pytest.raises(error_threshold.ThresholdError, match="early"):
+        error_threshold.read_round(tmp_path / "early.txt", VDD, counts, stop)
+
+    # the even data latch left half-way
+    halfway = data.copy()
+    halfway[:, 1 + error_threshold.VECTORS.index("v(qeven)")] = VDD / 2
+    np.savetxt(tmp_path / "halfway.txt", halfway)
+    with pytest.raises(error_threshold.ThresholdError, match="even data latch undecided"):
+        error_threshold.read_round(tmp_path / "halfway.txt", VDD, counts, stop)
+
+
+def test_measure_thresholds_finds_every_slicer_from_combined_staircases(tmp_path, monkeypatch):
+    staircases = {}
+
+    def deck(env, codes, grids, common, stop, step):
+        staircases.update(grids=grids, stop=stop)
+        return ""
+
+    def run(text, workdir, tag):
+        write_round(Path(workdir) / "thresholds.txt", staircases["grids"], KNOWN, 0.7, staircases["stop"])
+
+    monkeypatch.setattr(error_threshold, "deck", deck)
+    monkeypatch.setattr(error_threshold.ngspice, "run", run)
+    found = error_threshold.measure_thresholds({"vdd": VDD}, tmp_path, {}, 0.5, log=lambda line: None)
+    assert sorted(found) == sorted(KNOWN)
+    for name, (value, resolution) in found.items():
+        assert value == pytest.approx(KNOWN[name], abs=resolution)
+        assert 0 < resolution < 1e-3
+
+
+def test_segments_follow_the_staircase_order():
+    assert error_threshold.segments({"error": 8, "data": 5}) == [("error", 0, 8), ("data", 8, 13)]
+    assert error_threshold.segments({"data": 5, "error": 8}) == [("error", 0, 8), ("data", 8, 13)]
+    assert error_threshold.segments({"data": 4}) == [("error", 0, 0), ("data", 0, 4)]
+
+
+@pytest.mark.parametrize("counts", [{"error": -1, "data": 4}, {"error": 2.5, "data": 4}, {"error": 8, "sense": 4}])
+def test_segments_refuse_garbled_counts(counts):
+    with pytest.raises(error_threshold.ThresholdError):
+        error_threshold.segments(counts)
+
+
+def test_data_threshold_takes_the_data_trim_of_its_path():
+    characterised = {"slicer_offset": -0.0005, "trim_step": 0.003, "error_offset": 0.01,
+                     "error_trim_step": 0.0035, "dlev_step": 0.0025}
+    codes = {"trim_de": -5, "trim_ee": -4, "trim_do": 2, "trim_eo": 7, "dlev": 30}
+    assert error_threshold.data_threshold(characterised, codes, "even") == pytest.approx(-0.0155, abs=1e-12)
+    assert error_threshold.data_threshold(characterised, codes, "odd") == pytest.approx(0.0055, abs=1e-12)
+
+
+def test_data_threshold_refuses_parameters_without_the_slicer():
+    with pytest.raises(error_threshold.ThresholdError, match="trim_step"):
+        error_threshold.data_threshold({"slicer_offset": 0.0}, {"trim_de": -5, "trim_do": -5}, "even")
+
+
+def test_larger_keeps_the_sign_of_the_larger_shift_in_either_order():
+    assert error_threshold.larger([0.002, -0.005]) == -0.005
+    assert error_threshold.larger([-0.005, 0.002]) == -0.005
+    assert error_threshold.larger([0.004, -0.001]) == 0.004
+    assert error_threshold.larger([-0.001, 0.004]) == 0.004
+
+
+@pytest.mark.parametrize("shifts", [[], [0.001, np.nan], [np.inf, 0.0]])
+def test_larger_refuses_unusable_shifts(shifts):
+    with pytest.raises(error_threshold.ThresholdError):
+        error_threshold.larger(shifts)
+
+
+def test_main_refuses_a_step_out_of_range(tmp_path):
+    with pytest.raises(error_threshold.ThresholdError, match="time step"):
+        error_threshold.main([str(tmp_path / "nowhere"), "--out", str(tmp_path / "out"), "--step", "5e-12"])
