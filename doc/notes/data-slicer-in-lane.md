@@ -18,7 +18,7 @@ The error slicer's figures are printed as before. `--step` sets the time step (1
 
 ## Results
 
-The runs took the lane runs of the current product at each corner (those in the Figures section of the note "Error slicers in the lane sit above their isolated threshold") with `taskset -c 0,1 python3 -m bench.error_threshold RUN --out FOLDER`, two at a time. Both paths trained the same trims, and their figures came out identical to 0.01 mV, so one row covers both. The last column checks the run: the error slicer as the tool finds it against the model's in-place threshold at the same codes.
+The runs took the lane runs of the current product at each corner (those in the Figures section of the note "Error slicers in the lane sit above their isolated threshold") with `taskset -c 0,1 python3 -m bench.error_threshold RUN --out FOLDER`, two at a time. Both paths trained the same trims, and their figures came out identical to 0.01 mV, so one row covers both. The error slicer column checks the run, with the error slicer as the tool finds it against the model's in-place threshold at the same codes.
 
 | Corner | Step (ps) | trim_de, dlev | Model (mV) | In place (mV) | Shift (mV) | Error slicer, tool / model (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|
