@@ -173,12 +173,14 @@ lane_offset: setup build
 	done; \
 	exit $$status
 
-# error slicers' thresholds measured in place on a lane run, beside the characterised ones
-# (LANE_RUN is a lane bench's folder at one corner, e.g. build/signoff/rusona.sim.lane/spec/lane/tt)
+# error and data slicers' thresholds measured in place on a lane run, beside the model's
+# (LANE_RUN is a lane bench's folder at one corner, e.g. build/signoff/rusona.sim.lane/spec/lane/tt).
+# At ff_cold the 1.5 ps step stops at the odd slicers' first decision: give ERROR_THRESHOLD_STEP=1e-12.
 LANE_RUN ?= build/signoff/rusona.sim.lane/spec/lane/tt
+ERROR_THRESHOLD_STEP ?= 1.5e-12
 
 error_threshold: setup
-	$(PYTHON) -m bench.error_threshold $(LANE_RUN) --out build/error_threshold
+	$(PYTHON) -m bench.error_threshold $(LANE_RUN) --step $(ERROR_THRESHOLD_STEP) --out build/error_threshold
 
 # slow-corner lane with the resistors at their low end (res_scale 0.85) and the rest of the corner kept
 eye_res085: setup build

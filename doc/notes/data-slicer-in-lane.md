@@ -44,7 +44,11 @@ The transistor lane already switches at these thresholds, and it made no bit err
 
 The specification's residual offset after trim is at most 12 mV, and the offset bench measured 5.4 to 8.3 mV in CI. That bench searches every slicer alone from 260 ohm, so none of this shift is in its figure. On the chip, offset_cal trims each slicer in place with cal_en set and the error slicer at dlev 0. The part of the shift present at dlev 0 is therefore calibrated out. Only the move with the trained dlev stays after calibration, about 0.9 mV at tt, which leaves the worst residual well below 12 mV. The lane bench is different, because its trims come from training on the model, so the whole shift stays. Added to the worst residual of the same corner, that would give 12.1 mV at ss_cold (8.26 + 3.88) and 12.3 mV at ff_cold (7.18 + 5.07).
 
-The model's data slicers could take the in-place line at dlev 0 (error_offset and error_trim_step), which matched within 1 mV at four corners. That change has not been made.
+The model's data slicers could take the in-place line at dlev 0 (error_offset and error_trim_step), which matched within 1 mV at four corners.
+
+## Model change tried
+
+We gave the model's data slicers the in-place offset and trim step and reran the model bench at tt, ss_cold and ff_cold and the logic bench. Training still locked (10.85, 13.41 and 10.85 us, margins 0.728, 0.745 and 0.745 UI), and at tt the trained data trims moved from -5 to -4. But the logic bench's fe_offset_minus_ss_cold case failed: its front-end search ended on code 19 instead of 20, 5.08 mV from the planted -93 mV against the one step (4.63 mV) it may leave. The trace shows the search at 20 and then one step down, which the slicers' own offset (-2.13 mV at the summer output, -0.55 mV at the tra input) does not explain. Without the cause we kept the model as it was, and the finding stands in signoff/pending as data_slicer_in_place.
 
 ## Not run
 
