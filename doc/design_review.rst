@@ -718,3 +718,97 @@ Not from a reviewer: this case came out of the lane runs that checked the repair
      - Lane bench, e_mismatches, e_checked and e_threshold_shift_mv at every corner;
        tests/test_characterise_in_place.py.
 
+
+Review of the plan after the in-place error threshold
+-----------------------------------------------------
+
+One fresh reviewer read only the specification and the plan as changed for the error slicer's
+in-place threshold, the 174 UI lane with its 3 mV band, the CTLE hold with its rail-start cases and
+lane_double, and worked cases through them by hand and with short Python counts of PRBS7 words and
+a sign-sign step. Nothing of the project was simulated for it. Its severities are kept as given.
+
+.. list-table::
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - By the plan's parts (6 UI flight, 20 settling, 15 latency) 174 UI leaves 133 UI after
+       settling, and with the word boundary up to 7 UI late only 15 words (120 bits) fit, below
+       the specification's 127.
+     - high
+     - No change. The words are counted from the demux output after its latency, and every
+       lane at 174 UI compared 17 words (136 bits): all five corners (the waveforms of commit
+       9b9e195 cut to 174 UI, which gives what a 174 UI run gives) and lane_double at both slow
+       corners. One word lost still leaves 128 bits, and a shorter count fails
+       prbs_bits_every_corner loudly, never silently.
+     - Lane and lane_double benches, rows prbs_bits_every_corner and prbs_bits_doubled_wires.
+   * - F2
+     - About 19 words give 38 error samples, of which the 0s (14 to 27 by the PRBS phase) are
+       always judged but test only polarity, and most 1s fall inside the band. A good lane can
+       judge fewer than 20, and a threshold 8 mV off can pass on 0s alone.
+     - high
+     - Partly agreed. At 174 UI with the 3 mV band the lanes judge 22 (ff_hot) to 33 (ss_cold)
+       samples, of which 0 to 3 on each path lie above the threshold, so the check tests the
+       threshold from above weakly at ss_cold and ff_cold. The lane now prints
+       e_checked_above. The threshold itself was checked against every error sample of the
+       five lanes of 9b9e195, with no band: the error slicers switched within 1.0 mV of it. A
+       longer lane that judges 20 samples of 1s is not affordable in CI.
+     - Lane bench, e_checked, e_checked_above, e_mismatches; offline analysis of the lanes of
+       9b9e195 (doc/notes/error-slicer-in-lane.md).
+   * - F3
+     - The in-place search runs before training, at codes that are not the trained ones, and the
+       plan doesn't say where the summer is read. A shift that scales with the level would move
+       by more than 3 mV between the search codes and the trained ones.
+     - medium
+     - No change. The search runs at dlev 12 and 36 and gives a line in dlev and trim, whose
+       steps are 16 to 21% larger than the isolated slicer's, so the scaling is in the model. At
+       the trained codes the lanes' own decisions switched within 1.0 mV of that line at every
+       corner. The characteriser and the lane read the summer at the slicer clock's crossing.
+     - Lane bench, e_mismatches with the 3 mV band; tests/test_characterise_in_place.py.
+   * - F4
+     - The data slicer sits beside an error slicer that decides against it in data mode, the
+       mirror of the measured case, but its threshold in place is never measured. Calibration
+       trims both at the same threshold, so offset_residual and margin_ui can be met while the
+       data threshold is off by up to about 13 mV.
+     - high
+     - Measured, not mended. bench/error_threshold.py now finds the data slicers' switch in
+       place too, with the error slicer at the trained dlev: on the lanes of 9b9e195 they switch
+       2.35 (ss_hot) to 5.07 mV (ff_cold, at 1 ps) below the model's data threshold, and within
+       1 mV of the error slicer's in-place line at dlev 0. At tt about 2.5 mV of it is there at
+       dlev 0, which calibration on the chip, done in place, takes out, and about 0.9 mV comes
+       with the trained dlev. The lane is transistors and made no error, and its eye is read at
+       the summer output. Giving the model's data slicers the in-place line made one logic case's
+       front-end search end a code off, cause not found, so the model was kept; the finding
+       stands in signoff/pending as data_slicer_in_place.
+     - ``make error_threshold`` on a lane run (not in CI); doc/notes/data-slicer-in-lane.md.
+   * - F5
+     - While dlev climbs, every error sample of a 1 reads +1 and the CTLE update carries no
+       information. With PRBS31 the CTLE can random-walk 15, 14, 15 in the first window and be
+       held near its start, on a rail. A CTLE moving one step a window is also held short.
+     - medium
+     - Cases added, no change to rx_seq. Started on a rail far from the trained code with
+       PRBS31 at five corners' parameters, every run held within one code of the PRBS7
+       training from code 8 and locked within 16 us. The signal check leaves dlev at the
+       detection level and dlev moves about 16 times faster than the CTLE, so the CTLE moved
+       only after dlev had caught up. At the product's CTLE gain the CTLE moves 2.5 to 8 codes
+       a window from a rail, and the first miss came at half that gain (P2).
+     - Logic bench, cases ctle_from_0_prbs31 and ctle_from_15_prbs31 at six corner starts.
+   * - F6
+     - The plan's lane figures name no judged-sample count and map none to error_slot and
+       error_slot_checked, and its logic cases don't name the case where calibration can't
+       succeed.
+     - medium
+     - Plan mended: e_mismatches (error_slot), e_checked (error_slot_checked) and
+       e_checked_above are listed, and the cal_fail and trim_fail cases named.
+     - Plan, section Benches; logic bench cases cal_fail and trim_fail.
+   * - F7
+     - lane_double inherits F1, and its slower flops lengthen the demux latency. The plan states
+       no CPU time for the lane.
+     - low
+     - lane_double compared 136 bits at both slow corners. Each bench's CPU per corner is in the
+       datasheet's CI table, from one CI run.
+     - lane_double bench; datasheet, section Continuous integration.
