@@ -20,12 +20,24 @@ export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 # from ABC meet it with about 1 ns to spare at synthesis.
 export ADDER_MAP_FILE     =
 
+# Gates with inputs on neighbouring 54 nm columns get M2 landing pads in pin access that
+# break M2's end-of-line keep-out, a third of the detailed router's first-iteration
+# violations. These families are left to ABC's simpler gates. The platform sets this list
+# with '=' after reading this file, hence the override.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
+  AO2* AO3* OA211* OA22* OA3* AND4* AND5* OR3* OR4* OR5*
+
 export HOLD_SLACK_MARGIN  = 20
 
 export CORE_UTILIZATION   = 35
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
-export PLACE_DENSITY      = 0.45
+export PLACE_DENSITY      = 0.55
+
+# One site of padding either side of every cell. Pin access then treats each cell on its
+# own instead of in abutting clusters, which cut its cost from about 260 to 30 to 50 CPU s.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Outputs stay unbuffered: a port buffer on the word_clk net makes CTS skip the word
 # clock's tree (CTS-0105), and its 740 flops then hang on placement buffers.

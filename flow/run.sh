@@ -4,7 +4,7 @@ set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
-config=$root/flow/config.mk
+config=${FLOW_CONFIG:-$root/flow/config.mk}
 logs=$work/logs/asap7/rusona/base
 mkdir -p "$work/time"
 
