@@ -8,7 +8,7 @@ CI can give one whole run of the logic's flow (synthesis through finish, one thr
 - Every stage wrote its timing reports (report_metrics), which cost 15 to 50 CPU s a stage.
 - The first detailed-route iteration ends with 1,600 to 1,900 violations whatever the density, and the router then needs more iterations. The stock run took four more (211, 114, 1, then 0 violations) at 19, 12 and 5 CPU minutes and a few seconds. The count after the first iteration hardly follows the core utilisation (1,833 at 45%, 1,613 at 35%, 1,686 at 25%), which points at local violations around the cells rather than congestion.
 
-**Fix.** flow/config.mk now runs pin access in detailed routing only (flow/global_route_pre.tcl turns the global route step's call into a no-op), sets SKIP_REPORT_METRICS, and places at 35% utilisation with a place density of 0.45. flow/run.sh takes the cell count, area and utilisation from the routed database instead of the finish report. The repairs after CTS and after global routing found nothing to do in these runs, but they were kept, because they cost only 10 to 20 CPU s.
+**Fix.** flow/config.mk now runs pin access in detailed routing only (flow/global_route_pre.tcl turns the global route step's call into a no-op), sets SKIP_REPORT_METRICS, and places at 35% utilisation (a place density of 0.45 in these runs, 0.55 since the cells were padded). flow/run.sh takes the cell count, area and utilisation from the routed database instead of the finish report. The repairs after CTS and after global routing found nothing to do in these runs, but they were kept, because they cost only 10 to 20 CPU s.
 
 The runs below were all pinned to cores 6 and 7 with one thread each, and the CPU seconds come from /usr/bin/time. The global route (GRT) figure includes that step's pin access where it ran. Detailed routing (DRT) lists its own pin access and then each iteration, with the violations at its end in parentheses.
 
@@ -24,4 +24,4 @@ No run of the new configuration reached the finish stage before the time set for
 
 Two other settings were tried on saved databases only. Pin access with -min_access_points 1 took 188 instead of about 323 CPU s on the 45% database, and 159 instead of 234 CPU s on the 35% one. Routing on M2 to M5 only was stopped too early to judge (10% of the first iteration after 66 s, against 55 to 69 s on M2 to M7). Neither setting is in the configuration, because their effect on the violations was not measured.
 
-To reach the budget the router must finish in one iteration, or each iteration must get much cheaper, and both need the cause of the first iteration's violations. A rerun of F1's detailed routing from its saved database gave the same 1,613 violations after the first iteration (1,095 CPU s), but with -drc_report_iter_step 1 it wrote no report for that iteration, so their layers and rules are still unknown. The 825 flops with an asynchronous reset all map to DFFASRHQNx1, whose set pin gets its own TIEHI cell (828 tie cells in about 8,100 instances), so about a tenth of the nets to route are tie nets.
+To reach the budget the router must finish in one iteration, or each iteration must get much cheaper, and both need the cause of the first iteration's violations. A rerun of F1's detailed routing from its saved database gave the same 1,613 violations after the first iteration (1,095 CPU s), but with -drc_report_iter_step 1 it wrote no report for that iteration, so their layers and rules were unknown here. The note on detailed-route violations at the gates' pins gives them, with the fix and the cost of a whole run since. The 825 flops with an asynchronous reset all map to DFFASRHQNx1, whose set pin gets its own TIEHI cell (828 tie cells in about 8,100 instances), so about a tenth of the nets to route are tie nets.
