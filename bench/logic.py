@@ -66,7 +66,7 @@ CASES = [
     Case("train"),
     Case("prbs31", pattern=31),
     Case("cal_fail", planted=(("planted_fe_offset", "fe_step", 33),)),
-    Case("trim_fail", planted=(("planted_offset_de", "trim_step", 33),)),
+    Case("trim_fail", planted=(("planted_offset_de", "error_trim_step", 33),)),
     Case("no_signal"),
     Case("cal_timeout"),
     Case("adapt_timeout"),
@@ -296,15 +296,34 @@ def move_h2(case, params_text, values, phase, workdir):
     return moved_text, check
 
 
+def dc_slope(values, name, at=0.0):
+    """Slope of a tabulated DC transfer (name_dc, name_dc_start, name_dc_step) at one input."""
+    table = np.array(model_params.array(values, f"{name}_dc"))
+    start, step = values[f"{name}_dc_start"], values[f"{name}_dc_step"]
+    inputs = start + step * np.arange(len(table))
+    if not (inputs[0] < at - step and at + step < inputs[-1]):
+        raise ValueError(f"{name}_dc does not reach {at:g} V")
+    return float((np.interp(at + step, inputs, table) - np.interp(at - step, inputs, table)) / (2 * step))
+
+
 def fe_residual_check(case, values, run):
-    """The front-end offset left after calibration must be within one fe_offset step."""
+    """The offset left at the data slicers after calibration, referred to the tra input, must be
+    within one fe_offset step.
+
+    The fe_offset search nulls the summer output against the data slicers' threshold at trim 0,
+    so the summer's offset and that threshold count with the front end's offset, divided by the
+    gain from the tra input to the summer output.
+    """
     planted = dict(case.offset).get("planted_fe_offset")
     if planted is None or run.status is None:
         return None
-    residual = planted + values["fe_offset"] + values["fe_step"] * run.codes["fe_offset"]
+    front_end = planted + values["fe_offset"] + values["fe_step"] * run.codes["fe_offset"]
+    gain = dc_slope(values, "tra") * dc_slope(values, "summer")
+    residual = front_end + (values["summer_offset"] - values["error_offset"]) / gain
     verdict = "PASS" if abs(residual) <= values["fe_step"] else "FAIL"
-    return verdict, (f"fe_residual {residual * 1e3:+.2f} mV at the tra input after {planted * 1e3:+.1f} mV, "
-                     f"fe_offset {run.codes['fe_offset']}, one step {values['fe_step'] * 1e3:.2f} mV")
+    return verdict, (f"fe_residual {residual * 1e3:+.2f} mV at the tra input after {planted * 1e3:+.1f} mV "
+                     f"({front_end * 1e3:+.2f} mV of it the front end's), fe_offset {run.codes['fe_offset']}, "
+                     f"one step {values['fe_step'] * 1e3:.2f} mV")
 
 
 def read_trace(text):

@@ -775,16 +775,16 @@ a sign-sign step. Nothing of the project was simulated for it. Its severities ar
        trims both at the same threshold, so offset_residual and margin_ui can be met while the
        data threshold is off by up to about 13 mV.
      - high
-     - Measured, not mended. bench/error_threshold.py now finds the data slicers' switch in
-       place too, with the error slicer at the trained dlev: on the lanes of 9b9e195 they switch
-       2.35 (ss_hot) to 5.07 mV (ff_cold, at 1 ps) below the model's data threshold, and within
-       1 mV of the error slicer's in-place line at dlev 0. At tt about 2.5 mV of it is there at
-       dlev 0, which calibration on the chip, done in place, takes out, and about 0.9 mV comes
-       with the trained dlev. The lane is transistors and made no error, and its eye is read at
-       the summer output. Giving the model's data slicers the in-place line made one logic case's
-       front-end search end a code off, cause not found, so the model was kept; the finding
-       stands in signoff/pending as data_slicer_in_place.
-     - ``make error_threshold`` on a lane run (not in CI); doc/notes/data-slicer-in-lane.md.
+     - Mended. bench/error_threshold.py now finds the data slicers' switch in place too, with
+       the error slicer at the trained dlev: on the lanes of 9b9e195 they switched 2.35 (ss_hot)
+       to 5.07 mV (ff_cold, at 1 ps) below the model's data threshold, and within 1 mV of the
+       error slicer's in-place line at dlev 0. The model's data slicers now take that line
+       (error_offset, error_trim_step), and the trained data trims move one code toward zero.
+       The logic bench's front-end residual check now counts the summer's offset and the data
+       slicers' threshold behind the gain, as the search does. At tt about 0.9 mV of the shift
+       comes with the trained dlev and is not in the offset bench's residual.
+     - ``make error_threshold`` on a lane run (not in CI); logic bench fe_offset cases;
+       doc/notes/data-slicer-in-lane.md.
    * - F5
      - While dlev climbs, every error sample of a 1 reads +1 and the CTLE update carries no
        information. With PRBS31 the CTLE can random-walk 15, 14, 15 in the first window and be

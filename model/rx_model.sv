@@ -90,9 +90,12 @@ module rx_model
     .tap_new(even_decision), .tap_old(even_previous), .tap_time(even_time), .y(sum_odd)
   );
 
-  // Slicers. The error slicers take their in-place offset and steps, because behind the
-  // summer, beside the data slicer, they switch some mV above a slicer driven alone.
-  rx_slicer #(.SEED(11), .PLANTED("planted_offset_de")) even_data (
+  // Slicers. Every slicer takes the offset and steps characterised in place, because behind
+  // the summer, beside its neighbour, a slicer switches some mV away from one driven alone. The
+  // data slicers are the same cell on the same outputs at dlev 0, and measured in place at the
+  // trained codes they lay within 1 mV of that line.
+  rx_slicer #(.SEED(11), .PLANTED("planted_offset_de"), .OFFSET("error_offset"),
+              .TRIM_STEP("error_trim_step")) even_data (
     .step_clk, .step, .v(sum_even), .clock_base(even_clock), .trim(trim_de), .dlev(6'd0),
     .decision(even_decision), .previous(even_previous), .decision_time(even_time), .q(even_q),
     .sampled(even_sampled), .sample_time(even_sample)
@@ -105,7 +108,8 @@ module rx_model
     .q(even_error), .sampled(even_error_sampled), .sample_time(even_error_sample)
   );
 
-  rx_slicer #(.SEED(13), .PLANTED("planted_offset_do")) odd_data (
+  rx_slicer #(.SEED(13), .PLANTED("planted_offset_do"), .OFFSET("error_offset"),
+              .TRIM_STEP("error_trim_step")) odd_data (
     .step_clk, .step, .v(sum_odd), .clock_base(odd_clock), .trim(trim_do), .dlev(6'd0),
     .decision(odd_decision), .previous(odd_previous), .decision_time(odd_time), .q(odd_q),
     .sampled(odd_sampled), .sample_time(odd_sample)

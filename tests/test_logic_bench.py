@@ -170,8 +170,41 @@ def test_delayed_copy_adds_a_scaled_pulse_two_ui_late():
         logic.delayed_copy({"channel_tail_gain": 0.5, "channel_tail_pole": 0.5}, -0.1)
 
 
+def linear_transfer(name, gain, span=0.2, points=41):
+    inputs = np.linspace(-span, span, points)
+    values = {f"{name}_dc_start": inputs[0], f"{name}_dc_step": inputs[1] - inputs[0]}
+    values.update({f"{name}_dc[{k}]": gain * x for k, x in enumerate(inputs)})
+    return values
+
+
+def test_dc_slope_reads_a_known_transfer_and_refuses_a_short_one():
+    values = linear_transfer("tra", 2.5)
+    assert logic.dc_slope(values, "tra") == pytest.approx(2.5)
+    assert logic.dc_slope(values, "tra", at=0.1) == pytest.approx(2.5)
+    with pytest.raises(ValueError, match="tra_dc"):
+        logic.dc_slope(values, "tra", at=0.25)
+    with pytest.raises(Exception):
+        logic.dc_slope({}, "tra")
+
+
+def test_fe_residual_counts_the_summer_offset_and_the_slicer_threshold_behind_the_gain():
+    # a summer offset of +1 mV and a threshold of -2 mV put +3 mV behind a gain of 3, which is
+    # +1 mV at the tra input and moves a front-end residual of +2.0 to +3.0 mV
+    values = {"fe_offset": 0.001, "fe_step": 0.004, "summer_offset": 0.001, "error_offset": -0.002,
+              **linear_transfer("tra", 2.0), **linear_transfer("summer", 1.5)}
+    plus = logic.Case("plus", offset=(("planted_fe_offset", 0.093),))
+    run = logic.Run(status="locked", codes={"fe_offset": -23})
+    verdict, reason = logic.fe_residual_check(plus, values, run)
+    assert verdict == "PASS" and "+3.00 mV" in reason and "+2.00 mV of it" in reason
+    values["error_offset"] = -0.008
+    assert logic.fe_residual_check(plus, values, run)[0] == "FAIL"
+    values["error_offset"] = 0.016
+    assert logic.fe_residual_check(plus, values, run)[0] == "PASS"
+
+
 def test_fe_residual_is_judged_against_one_step_with_its_sign():
-    values = {"fe_offset": 0.001, "fe_step": 0.004}
+    values = {"fe_offset": 0.001, "fe_step": 0.004, "summer_offset": 0.0, "error_offset": 0.0,
+              **linear_transfer("tra", 2.0), **linear_transfer("summer", 1.5)}
     plus = logic.Case("plus", offset=(("planted_fe_offset", 0.093),))
     minus = logic.Case("minus", offset=(("planted_fe_offset", -0.093),))
     run = logic.Run(status="locked", codes={"fe_offset": -23})

@@ -76,7 +76,7 @@ Training budget (model, word clock): bias and coupling settling 5 us, calibratio
 
 ## Model
 
-A Python characteriser (model/) runs short ngspice benches on each block at the corner through the corner's header and the cells' netlist, and fits them: the channel with the pads, termination and input coupling as a pulse response and a high-pass, each CTLE code and the TRA as rational responses, the summer's gain, limiting, tap step and pole, the slicers' trim and dlev steps with their signs, offset, sampling instant and clock to output, the error slicer's threshold where it sits (both lane paths on the clock buffer and the bias cell, searched by the error latch's own decisions, because behind the summer's loads and beside the data slicer it switches 4 to 13 mV above the slicer searched alone), and the clock buffer's delay. The real-number SystemVerilog models step at UI/16 as difference equations of those fits, and every model clock (the path clocks, clk_div and the transmitter's bit strobe) comes from an integer step counter, because UI/16 is not a whole number of femtoseconds.
+A Python characteriser (model/) runs short ngspice benches on each block at the corner through the corner's header and the cells' netlist, and fits them: the channel with the pads, termination and input coupling as a pulse response and a high-pass, each CTLE code and the TRA as rational responses, the summer's gain, limiting, tap step and pole, the slicers' trim and dlev steps with their signs, offset, sampling instant and clock to output, the error slicer's threshold where it sits (both lane paths on the clock buffer and the bias cell, searched by the error latch's own decisions, because behind the summer's loads and beside the data slicer it switches 4 to 13 mV above the slicer searched alone), and the clock buffer's delay. The model's data slicers take the same in-place offset and trim step at dlev 0, where the data slicers measured in place lie within 1 mV. The real-number SystemVerilog models step at UI/16 as difference equations of those fits, and every model clock (the path clocks, clk_div and the transmitter's bit strobe) comes from an integer step counter, because UI/16 is not a whole number of femtoseconds.
 
 The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS lock through the logic and the C code in Verilator, and reports the training time and the timing margin. The margin is the horizontal opening at an estimated 1e-12 error rate of the statistical eye of the model's pulse response at the trained codes, with 2 mV rms noise and 0.01 UI rms random jitter, its edges interpolated in log error rate between the model's phase steps. A training that does not reach lock reports the whole 100 us run as its time, so it fails the row. The lane bench does the same and then runs the corner's transistor lane with the trained codes and the model's eye centre as the clock phase. It compares the eye at the summer outputs with the model's noiseless summer waveform on the same bits, path split, sampling phase and eye code, and prints the trained data level against the summer's limiting level.
 
