@@ -573,7 +573,13 @@ corner's model parameters.
        trim-polarity fault is judged on training_time at tt alone. One whole run of the kit's
        flow on the logic was timed at 86 CPU minutes on one thread (detailed routing 59), far
        above the 10 to 25 that were estimated, so the flow itself must get cheaper before two
-       runs fit; not closed (ci_cpu_with_flow in signoff/pending).
+       runs fit. Second round: the lane runs 174 UI with its error samples judged outside 3 mV of
+       the in-place threshold (22 to 33 judged), the offset bench's decks no longer run twice on
+       their time step and its front-end decks solve below the first CTLE stage only (half its
+       CPU), and CI took 119.0 CPU minutes on adffe6c. The flow's complex gates that clash in
+       pin access are left out and its cells padded, so a whole run routes clean in 2,223 CPU s
+       (37 minutes), but CI with two such runs would take about 193 minutes; not closed
+       (ci_cpu_with_flow in signoff/pending).
      - .ci/run on a clean clone, wall and CPU printed, each bench's CPU per corner in the
        datasheet's CI section; flow/run.sh's timed run. .ci/run on two cores was not run.
    * - R20

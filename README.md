@@ -12,40 +12,40 @@ Rusona is a 12.8 Gb/s NRZ receiver slice for a chip-to-chip port, from the pads 
 
 ## Results
 
-The receiver trains itself on a real-number model of the lane characterised at each corner, and the transistor lane then closes every corner on those codes. The CI run is `.ci/run` on a clean clone of commit b5c17be (28 min 39 s wall on 8 cores, 154.7 CPU minutes, over the 150 that CI is allowed; datasheet, Continuous integration); the run on 1b86e6b gave the same figures. Each figure names the command that made it, run from the project's root; "schematic" is the transistor schematic (pre-layout, estimated wire loads), "model" the real-number model.
+The receiver trains itself on a real-number model of the lane characterised at each corner, and the transistor lane then closes every corner on those codes. The CI run is `.ci/run` on a clean clone of commit adffe6c (25 min 27 s wall on 8 cores, 119.0 CPU minutes; datasheet, Continuous integration). Each figure names the command that made it, run from the project's root; "schematic" is the transistor schematic (pre-layout, estimated wire loads), "model" the real-number model.
 
 | Figure | Value | Corner | From | Run |
 |---|---|---|---|---|
-| PRBS7 bit errors at 12.8 Gb/s through the channel, trained codes | 0 of 184 bits compared at each corner | all five | schematic | lane bench of `signoff run signoff/rusona.toml` in CI; `signoff sim signoff/rusona.toml lane --corner CORNER` |
-| Eye height at the summer output, worst path | 118.5 mVppd (ss_hot), 213.1 mVppd (ss_cold); 150.1 mVppd at tt | slow | schematic | same lane runs |
-| Eye width at the summer output, worst path | 0.924 UI (ss_hot), 0.889 UI (ss_cold) | slow | schematic | same lane runs |
-| Receiver energy, clock buffer included | 0.271 pJ/bit | tt | schematic | same lane run |
-| Model against transistors, eye height and width | 2.8% and 0.9% at worst | all five | model and schematic | same lane runs |
-| Error samples against the summer voltage (error_slot) | 0 wrong at four corners, 1 wrong of 29 at ss_cold, not met | all five | schematic | same lane runs (doc/notes/error-slicer-in-lane.md) |
-| Training from reset to PRBS lock | 10.85 us (13.41 us at tt) | all five | model | model bench of `signoff run signoff/rusona.toml` in CI |
-| Timing margin at an estimated 1e-12 (2 mV rms noise, 0.01 UI rms jitter) | 0.666 UI at worst (ff_hot); 0.698 UI at ss_hot | all five | model | same model runs |
-| Residual slicer offset after trim, worst of 30 seeds (at most 12 mV) | 7.18 mV at worst (ff_cold); 5.98 mV at tt | all five | schematic | offset bench of `signoff run signoff/rusona.toml` in CI |
+| PRBS7 bit errors at 12.8 Gb/s through the channel, trained codes | 0 of 136 bits compared at each corner | all five | schematic | lane bench of `signoff run signoff/rusona.toml` in CI; `signoff sim signoff/rusona.toml lane --corner CORNER` |
+| Eye height at the summer output, worst path | 128.1 mVppd (ss_hot), 229.4 mVppd (ss_cold); 142.0 mVppd at tt | slow | schematic | same lane runs |
+| Eye width at the summer output, worst path | 0.922 UI (ss_hot), 0.878 UI (ss_cold) | slow | schematic | same lane runs |
+| Receiver energy, clock buffer included | 0.272 pJ/bit | tt | schematic | same lane run |
+| Model against transistors, eye height and width | 2.5% and 0.8% at worst | all five | model and schematic | same lane runs |
+| Error samples against the summer voltage and the error slicer's in-place threshold (error_slot) | 0 wrong, 22 to 33 judged | all five | schematic | same lane runs (doc/notes/error-slicer-in-lane.md) |
+| Training from reset to PRBS lock | 10.85 to 13.41 us | all five | model | model bench of `signoff run signoff/rusona.toml` in CI |
+| Timing margin at an estimated 1e-12 (2 mV rms noise, 0.01 UI rms jitter) | 0.666 UI at worst (ff_hot); 0.710 UI at ss_hot | all five | model | same model runs |
+| Residual slicer offset after trim, worst of 30 seeds (at most 12 mV) | 8.26 mV at worst (ss_cold); 5.98 mV at tt | all five | schematic | offset bench of `signoff run signoff/rusona.toml` in CI |
 | Jitter added by the triple-resonance stage, PRBS7 | 0.0045 UI (ss_hot), 0.0006 UI (ss_cold) | slow | schematic | tra bench of `signoff run signoff/rusona.toml` in CI |
 | Triple-resonance bandwidth over R1 alone (stretch, 2.0) | 1.44 to 1.47, not met | all five | schematic | same tra runs |
 | PRBS7 with every wire load doubled (stretch) | 0 of 136 bits at ss_hot and ss_cold | slow | schematic | lane_double bench in CI |
 | Planted three-sigma front-end offset (74 mV ss_hot, 93 mV ss_cold) | 0 of 208 bits, 108.1 and 211.7 mVppd | slow | schematic | `make lane_offset` on commit 36117cf |
-| Logic bench: failed checks, cases; unknown bits after reset | 0 of 22 cases; 0 bits | no corner | RTL, C code and model | logic bench of `signoff run signoff/rusona.toml` in CI |
+| Logic bench: failed checks, cases; unknown bits after reset | 0 of 34 cases; 0 bits | no corner | RTL, C code and model | logic bench of `signoff run signoff/rusona.toml` in CI |
 | Channel loss at 6.4 GHz | 16.00 dB | channel netlist | channel | `python3 channel/gen_channel.py --summary` |
 | Slicer clock to latch output, 20 mV in | 24.4 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml slicer --corner ss_hot` on commit 56ab958 |
 | DFE loop delay (budget 55 ps) | 34.7 ps | ss_hot | schematic | `signoff sim signoff/rusona.toml dfe_loop --corner ss_hot` on commit 56ab958 |
 
-Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the logic's OpenROAD flow (a timed trial in flow/, not yet in CI), the error samples at ss_cold, CI's CPU time (over 150 CPU minutes without the flow), a review case on the CTLE hold, the review item on the tap DAC, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
+Only `signoff run` on signoff/rusona.toml signs the design off, and only its last line SIGNOFF PASS means signed off. Until then the open items are listed in signoff/pending with their reasons: the logic's OpenROAD flow (a timed trial in flow/, not yet in CI), CI's CPU time with the flow in it (one whole flow run costs 37 CPU minutes), the review item on the tap DAC, and two misses at crossed corners outside CI. doc/datasheet.md has every corner, the blocks against their budgets and the plots.
 
 ## Set-up and use
 
 The project needs the `signoff` command, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5, Icarus Verilog, yosys (with read_slang) and gcc. Each of these two commands installs the Python packages it needs (requirements.txt), builds the testbenches with Verilator, and then runs:
 
 ```
-make lane    # train on the model at tt, then the typical-corner lane on transistors (about 12 CPU minutes)
+make lane    # train on the model at tt, then the typical-corner lane on transistors (about 10 CPU minutes)
 make test    # unit tests, the whole sign-off, then the open items (what CI runs)
 ```
 
-`make lane` reports as it goes (training, then the transient's simulated time against its stop), ends with the figures and the path of the eye plot, and ends 0 when the lane works. Other targets: `make build` builds the Verilator testbenches, `make model_params` regenerates the model parameters of every corner that the logic bench uses, `make model_plots` draws the training trace and the bathtub, `make crossed` runs the block benches at the crossed corners (about an hour), `make channel` regenerates the channel netlist and its loss plot, `make frontend tra tra_offset slicer dfe_loop demux_timing` run one block bench at the typical corner, `make review_r1 review_r2 review_r7` run the benches behind the design review at their corners, `make tra_sweep` sweeps L2/L1 at the slow corners, `make offset` runs the 30-seed mismatch run at every corner as CI does (6 to 12 CPU minutes a corner), `make review_r12 review_r13` plant mismatch on one slicer or summer device, `make lane_offset` runs the slow-corner lane with a three-sigma front-end offset planted, `make eye_res085` the slow-corner lane with res_scale 0.85, `make budget` the jitter and noise budget, `make wire_margins` every margin at wire_scale 1 and 2 (about two CPU hours), and `make error_threshold LANE_RUN=FOLDER` measures a lane run's error slicers in place. WIRE_SCALE=2 doubles every wire load in any bench.
+`make lane` reports as it goes (training, then the transient's simulated time against its stop), ends with the figures and the path of the eye plot, and ends 0 when the lane works. Other targets: `make build` builds the Verilator testbenches, `make model_params` regenerates the model parameters of every corner that the logic bench uses, `make model_plots` draws the training trace and the bathtub, `make crossed` runs the block benches at the crossed corners (about an hour), `make channel` regenerates the channel netlist and its loss plot, `make frontend tra tra_offset slicer dfe_loop demux_timing` run one block bench at the typical corner, `make review_r1 review_r2 review_r7` run the benches behind the design review at their corners, `make tra_sweep` sweeps L2/L1 at the slow corners, `make offset` runs the 30-seed mismatch run at every corner as CI does (5 to 6 CPU minutes a corner), `make review_r12 review_r13` plant mismatch on one slicer or summer device, `make lane_offset` runs the slow-corner lane with a three-sigma front-end offset planted, `make eye_res085` the slow-corner lane with res_scale 0.85, `make budget` the jitter and noise budget, `make wire_margins` every margin at wire_scale 1 and 2 (about two CPU hours), and `make error_threshold LANE_RUN=FOLDER` measures a lane run's error and data slicers in place. WIRE_SCALE=2 doubles every wire load in any bench.
 
 ## Layout of the repository
 

@@ -64,35 +64,35 @@ The CTLE's DC gain is far below the first plan's -6 to 0 dB on purpose: with the
 
 ## Training on the model
 
-The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS7 lock through the logic and the C training code in Verilator, and takes the timing margin from the statistical eye of the model's pulse response at the trained codes (2 mV rms noise, 0.01 UI rms random jitter, estimated 1e-12). The sequencer holds the CTLE once it settles and then judges the tap and dlev alone. Run: the model bench of `signoff run signoff/rusona.toml` in CI on commit 1b86e6b (model). Before the CTLE was held, ss_hot took 23.65 us.
+The model bench characterises the corner, finds the sampling phase from the model's pulse response, trains from reset to PRBS7 lock through the logic and the C training code in Verilator, and takes the timing margin from the statistical eye of the model's pulse response at the trained codes (2 mV rms noise, 0.01 UI rms random jitter, estimated 1e-12). The sequencer holds the CTLE once it settles and then judges the tap and dlev alone. Every slicer of the model takes the offset and steps characterised in place (doc/notes/error-slicer-in-lane.md, doc/notes/data-slicer-in-lane.md). Run: the model bench of `signoff run signoff/rusona.toml` in CI on commit adffe6c (model). Before the CTLE was held, ss_hot took 23.65 us.
 
 | Corner | Training to PRBS lock | Timing margin at 1e-12 (estimate) | ctle_code | dfe_tap | dlev | fe_offset | trims de, ee, do, eo | Clock phase |
 |---|---|---|---|---|---|---|---|---|
-| tt | 13.41 us | 0.734 UI | 9 | 0 | 34 | -1 | -5, -4, -5, -4 | 30 steps |
-| ss_hot | 10.85 us | 0.698 UI | 6 | 2 | 26 | 0 | -1, -1, -1, -1 | 30 steps |
-| ss_cold | 10.85 us | 0.739 UI | 6 | 2 | 46 | -1 | -6, -6, -6, -6 | 29 steps |
-| ff_hot | 10.85 us | 0.666 UI | 11 | 0 | 19 | 0 | -1, -1, -1, -1 | 31 steps |
-| ff_cold | 10.85 us | 0.740 UI | 11 | 0 | 37 | -1 | -5, -5, -5, -5 | 30 steps |
+| tt | 10.85 us | 0.728 UI | 8 | 0 | 28 | -1 | -4, -4, -4, -4 | 30 steps |
+| ss_hot | 13.41 us | 0.710 UI | 7 | 1 | 25 | -1 | -3, -3, -3, -3 | 30 steps |
+| ss_cold | 13.41 us | 0.745 UI | 7 | 0 | 45 | -1 | -5, -5, -5, -5 | 29 steps |
+| ff_hot | 10.85 us | 0.666 UI | 11 | 0 | 15 | -1 | -2, -2, -2, -2 | 31 steps |
+| ff_cold | 10.85 us | 0.745 UI | 12 | 0 | 32 | -1 | -4, -4, -4, -4 | 30 steps |
 
 ![Training trace at tt](plots/training_tt.png)
 
 ![Bathtub at the slow corners](plots/bathtub_slow.png)
 
-Both plots come from `make model_plots` (model bench at tt, ss_hot and ss_cold, then bench/model_plots.py) on commit 7139979, model. The training trace shows the CTLE stepping from 8 to 9 at about 10.7 us and then held.
+Both plots come from `make model_plots` (model bench at tt, ss_hot and ss_cold, then bench/model_plots.py) on commit adffe6c, model. The training trace shows the CTLE stepping from 8 to 9 at about 8.5 us and back to 8 at about 9 us, where it is held.
 
 ## Lane at every corner, trained codes
 
-The lane bench trains as the model bench does and then sends 222 UI of PRBS7 from the bench transmitter (800 mVppd open circuit behind 50 ohm per side, 15 ps edges, 150 fF pads) through the channel into the whole receiver on transistors, at the trained codes, with the bench clock at the model's eye centre and a largest time step of 1.5 ps. It compares 184 bits at d[7:0] and then runs the model on the same bits, phase and eye code. Run: the lane bench of `signoff run signoff/rusona.toml` in CI on commit 1b86e6b (transistor schematic, and model for the last three columns). The same figures came from the validation runs on commit 310b99e.
+The lane bench trains as the model bench does and then sends 174 UI of PRBS7 from the bench transmitter (800 mVppd open circuit behind 50 ohm per side, 15 ps edges, 150 fF pads) through the channel into the whole receiver on transistors, at the trained codes, with the bench clock at the model's eye centre and a largest time step of 1.5 ps. It compares 136 bits at d[7:0] and then runs the model on the same bits, phase and eye code. Run: the lane bench of `signoff run signoff/rusona.toml` in CI on commit adffe6c (transistor schematic, and model for the last three columns).
 
 | Corner | Errors / bits | Eye height | Eye width | Energy | Error samples checked / wrong | Data level / summer 1 dB level | Model height, width | Height, width error |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 / 184 | 150.1 mVppd | 0.917 UI | 0.271 pJ/bit | 23 / 0 | 85.8 / 182.0 mV (0.47) | 151.5 mV, 0.914 UI | 0.95%, 0.31% |
-| ss_hot | 0 / 184 | 118.5 mVppd | 0.924 UI | 0.251 pJ/bit | 21 / 0 | 69.2 / 151.6 mV (0.46) | 117.6 mV, 0.921 UI | 0.77%, 0.38% |
-| ss_cold | 0 / 184 | 213.1 mVppd | 0.889 UI | 0.244 pJ/bit | 29 / 1 (error_slot missed) | 123.2 / 213.1 mV (0.58) | 216.3 mV, 0.885 UI | 1.47%, 0.51% |
-| ff_hot | 0 / 184 | 79.3 mVppd | 0.932 UI | 0.305 pJ/bit | 21 / 0 | 46.2 / 108.5 mV (0.43) | 77.0 mV, 0.924 UI | 2.83%, 0.90% |
-| ff_cold | 0 / 184 | 150.2 mVppd | 0.916 UI | 0.291 pJ/bit | 22 / 0 | 86.2 / 173.8 mV (0.50) | 151.4 mV, 0.916 UI | 0.77%, 0.05% |
+| tt | 0 / 136 | 142.0 mVppd | 0.928 UI | 0.272 pJ/bit | 28 (3 above) / 0 | 70.7 / 182.0 mV (0.39) | 143.2 mV, 0.925 UI | 0.80%, 0.38% |
+| ss_hot | 0 / 136 | 128.1 mVppd | 0.922 UI | 0.252 pJ/bit | 28 (4 above) / 0 | 66.5 / 151.6 mV (0.44) | 126.3 mV, 0.915 UI | 1.43%, 0.77% |
+| ss_cold | 0 / 136 | 229.4 mVppd | 0.878 UI | 0.244 pJ/bit | 33 (0 above) / 0 | 120.6 / 213.1 mV (0.57) | 234.8 mV, 0.877 UI | 2.37%, 0.08% |
+| ff_hot | 0 / 136 | 78.8 mVppd | 0.933 UI | 0.309 pJ/bit | 22 (3 above) / 0 | 36.5 / 108.5 mV (0.34) | 76.9 mV, 0.928 UI | 2.50%, 0.52% |
+| ff_cold | 0 / 136 | 154.6 mVppd | 0.919 UI | 0.292 pJ/bit | 29 (1 above) / 0 | 74.6 / 173.8 mV (0.43) | 155.9 mV, 0.917 UI | 0.86%, 0.19% |
 
-The error samples are judged in the compared words and in the words ahead of them, 1 to 4 samples of each corner's count. At ss_cold one error sample of a 1 reads 0 with the summer 10.2 mV above the error slicer's characterised threshold, so error_slot misses there; over the whole run the error slicers never decide 1 at tt and ss_cold (doc/notes/error-slicer-in-lane.md, review R22). error_slot stands in signoff/pending.
+The error samples are judged in the compared words and in the words ahead of them (3 or 4 of each corner's count), against the error slicer's threshold characterised in place, and a sample within 3 mV of it is not judged. In place the error slicers switch 3.7 (ss_hot, ff_hot) to 13.3 mV (ff_cold) above a slicer searched alone, and over every error sample of the five lanes of commit 9b9e195 they switched within 1.0 mV of the in-place line (doc/notes/error-slicer-in-lane.md, review R22). Few judged samples lie above the threshold (0 at ss_cold), so the check tests the threshold from above only weakly there (review F2). The data slicers measured in place lie 2.35 to 5.07 mV below the threshold of a slicer searched alone and within 1 mV of the in-place line at dlev 0, which the model now uses for them (`make error_threshold` on the lanes of 9b9e195, doc/notes/data-slicer-in-lane.md). Before the in-place threshold, at 222 UI and a 10 mV band, one error sample at ss_cold disagreed with the slicer searched alone.
 
 Where the summer stays within 1 dB of its small-signal gain over everything the stages ahead of it can drive, the summer level in the table is the largest output measured, a lower bound of its 1 dB level, and the ratio is an upper bound.
 
@@ -111,7 +111,7 @@ At ff_hot the eye is 77 mVppd, short of the plan's sizing target of 120 mVppd at
 
 ## Triple-resonance stage against R1 alone
 
-The tra bench drives the stage from a CTLE stage with PRBS7 and loads it with two summers, then runs the same pair with R1 alone at the same current and loads. Run: the tra bench of `signoff run signoff/rusona.toml` in CI on commit 1b86e6b, transistor schematic, which gave the same figures as the run on 56ab958. CI runs the stage's own PRBS transient at the slow corners only, where the jitter rows are; the R1-alone jitter at the slow corners comes from the run on 56ab958, and `TRA_TRANSIENTS=1` runs those transients again at any corner.
+The tra bench drives the stage from a CTLE stage with PRBS7 and loads it with two summers, then runs the same pair with R1 alone at the same current and loads. Run: the tra bench of `signoff run signoff/rusona.toml` in CI on commit adffe6c, transistor schematic, which gave the same figures as the runs on 1b86e6b and 56ab958. CI runs the stage's own PRBS transient at the slow corners only, where the jitter rows are; the R1-alone jitter at the slow corners comes from the run on 56ab958, and `TRA_TRANSIENTS=1` runs those transients again at any corner.
 
 | Corner | Stage | Gain | Bandwidth | Peaking | Added jitter |
 |---|---|---|---|---|---|
@@ -134,15 +134,16 @@ Gain with 100 mV of front-end offset planted and corrected (project row tra_gain
 
 ## Logic bench
 
-The logic, the C training code and the model run in Verilator on the committed model parameters of every corner (tests/cases/model_<corner>.params, written by `make model_params`), and the Icarus reset test runs the RTL alone. Run: the logic bench of `signoff run signoff/rusona.toml` in CI; the same figures came from `signoff sim signoff/rusona.toml logic --corner tt` on commit 21680ba (125 CPU s). 28 cases, 0 failed checks, 0 output bits unknown after reset, and every case that should lock locked with the CTLE held.
+The logic, the C training code and the model run in Verilator on the committed model parameters of every corner (tests/cases/model_<corner>.params, written by `make model_params`), and the Icarus reset test runs the RTL alone. Run: the logic bench of `signoff run signoff/rusona.toml` in CI on commit adffe6c (191 CPU s). 34 cases, 0 failed checks, 0 output bits unknown after reset, and every case that should lock locked with the CTLE held.
 
 | Case | Corner's parameters | What it checks | Locked in |
 |---|---|---|---|
 | train, prbs31, tap_preset | tt | PRBS7 and PRBS31 lock; calibration started with the tap preset to 12 | 10.85, 13.41, 10.85 us |
 | model_tt to model_ff_cold | each corner | training at the corner's own parameters and sampling phase | 10.85 to 13.41 us |
-| h2_between_tt to h2_between_ff_cold | each corner | a copy of the channel's pulse added two UI late, so that h2 is equal and opposite at two neighbouring CTLE codes | 10.85 to 15.97 us |
-| fe_offset_plus_ss_cold, fe_offset_minus_ss_cold | ss_cold | +/-93 mV at the tra input, three times ss_cold's front-end sigma, calibrated to within one fe_offset step | 13.41, 10.85 us |
+| h2_between_tt to h2_between_ff_cold | each corner | a copy of the channel's pulse added two UI late, so that h2 is equal and opposite at two neighbouring CTLE codes | 10.85 to 13.41 us |
+| fe_offset_plus_ss_cold, fe_offset_minus_ss_cold | ss_cold | +/-93 mV at the tra input, three times ss_cold's front-end sigma, calibrated to within one fe_offset step (the summer's offset and the data slicers' threshold referred back through the gain counted with it) | 10.85, 10.85 us |
 | ctle_from_0 at tt, ff_hot, ff_cold; ctle_from_15 at ss_hot, ss_cold, ff_cold | each named corner | training with the CTLE started on a rail far from the corner's trained code, held within one code of the corner's training from code 8 (review P2) | 10.85 to 13.41 us |
+| ctle_from_0_prbs31 at tt, ff_hot, ff_cold; ctle_from_15_prbs31 at ss_hot, ss_cold, ff_cold | each named corner | the same rail starts with PRBS31 data (review F5) | 13.41 to 15.97 us |
 | cal_fail, trim_fail | tt | an offset one step beyond fe_offset or a trim ends in result 3 | |
 | no_signal, cal_timeout, adapt_timeout, lock_timeout, unmapped | tt | a dead line (result 2), the three time-outs (results 4, 5, 6), an unmapped APB address (PSLVERR) | |
 
@@ -177,7 +178,7 @@ The tra gain and the DAC range at ss with low passives stay listed in signoff/pe
 
 ![Eye at the summer outputs, typical corner, trained codes](plots/eye_tt.png)
 
-The eye plot is the typical lane of that CI run (`make eye_plot` copies it from `make lane`).
+The eye plot is the typical lane of the CI run on commit adffe6c (`make eye_plot` copies the same bench's plot from `make lane`).
 
 ## Channel
 
@@ -187,23 +188,23 @@ The channel plot comes from `python3 channel/gen_channel.py --plot doc/plots/cha
 
 ## Mismatch and offset trim
 
-Every device carries its own 10 mV sigma of threshold offset (delvtrand in ngspice), whatever its size, so a pair drawn as one device keeps its whole 14 mV, and the slicer, the summer's dump pair and the reference diode are drawn as fingers, each its own device. The offset bench (offset_residual, in CI at every corner; `make offset`) draws that mismatch on every device from the CTLE input to the slicers, their latches and the bias cell over 30 fixed seeds, runs offset_cal's two-level search on the transistors (the front end by operating points, one seed a deck, each slicer threshold by short transients) and reports the residual at each slicer input over the tap codes 0 to 63 (doc/notes/offset-bench.md). A slicer whose decisions disagree within a search is taken to have memory: the bracket is widened by the disagreement and the memory is added to that slicer's residual (doc/notes/offset-slicer-memory.md). Run: the offset bench of `signoff run signoff/rusona.toml` in CI on commit 1b86e6b (transistor schematic).
+Every device carries its own 10 mV sigma of threshold offset (delvtrand in ngspice), whatever its size, so a pair drawn as one device keeps its whole 14 mV, and the slicer, the summer's dump pair and the reference diode are drawn as fingers, each its own device. The offset bench (offset_residual, in CI at every corner; `make offset`) draws that mismatch on every device from the CTLE input to the slicers, their latches and the bias cell over 30 fixed seeds, runs offset_cal's two-level search on the transistors (the front end by operating points, one seed a deck, each slicer threshold by short transients) and reports the residual at each slicer input over the tap codes 0 to 63 (doc/notes/offset-bench.md). A slicer whose decisions disagree within a search is taken to have memory: the bracket is widened by the disagreement and the memory is added to that slicer's residual (doc/notes/offset-slicer-memory.md). Run: the offset bench of `signoff run signoff/rusona.toml` in CI on commit adffe6c (transistor schematic).
 
 | Figure (30 seeds, 120 slicers) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| residual, worst over seeds, slicers and tap codes (row: at most 12 mV) | 5.98 mV | 5.68 mV | 6.15 mV | 5.38 mV | 7.18 mV |
+| residual, worst over seeds, slicers and tap codes (row: at most 12 mV) | 5.98 mV | 5.99 mV | 8.26 mV | 5.54 mV | 6.98 mV |
 | slicer memory, worst (added to the residual) | 0 mV | 0 mV | 0 mV | 0 mV | 0 mV |
-| offset sigma at the slicer input before trim | 78.7 mV | 60.4 mV | 108.9 mV | 48.5 mV | 89.6 mV |
-| slicer's own threshold sigma | 15.4 mV | 16.7 mV | 15.2 mV | 16.2 mV | 14.5 mV |
+| offset sigma at the slicer input before trim | 78.8 mV | 60.4 mV | 108.8 mV | 48.4 mV | 89.6 mV |
+| slicer's own threshold sigma | 15.5 mV | 16.7 mV | 15.2 mV | 16.2 mV | 14.6 mV |
 | front-end sigma at the tra input (worst) | 27.4 mV (69.1) | 24.7 mV (63.5) | 31.1 mV (77.8) | 23.1 mV (59.0) | 28.7 mV (69.6) |
 | codes on a rail, seeds whose calibration fails | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| largest trim code used; trim range of a slicer with no mismatch | 16; -100.6/+98.6 mV | 18; -106.7/+100.8 mV | 16; -106.7/+104.7 mV | 18; -96.4/+94.5 mV | 19; -92.5/+92.5 mV |
+| largest trim code used; trim range of a slicer with no mismatch | 16; -100.6/+98.6 mV | 18; -104.7/+102.7 mV | 16; -106.7/+104.7 mV | 18; -96.4/+94.5 mV | 19; -94.5/+92.5 mV |
 | offset change from tap 0 to the worst tap code | 4.4 mV | 3.8 mV | 4.8 mV | 3.9 mV | 5.6 mV |
 | nbias current spread (sigma) | 6.4% | 4.7% | 6.4% | 5.9% | 8.3% |
 | summer tail current spread (sigma) | 12.8% | 9.1% | 12.4% | 12.0% | 16.6% |
-| CPU in ngspice (a busy machine) | 624 s | 362 s | 489 s | 572 s | 707 s |
+| CPU of the bench, simulators included | 311 s | 278 s | 330 s | 281 s | 339 s |
 
-The residual at ss_cold fell from 8.26 to 6.15 mV with the bench's shorter searches, because one slicer sits within 0.5 mV of its threshold at trim 0 and its search now ends one code higher; any numerical change can move this figure by up to a trim step (doc/notes/offset-bench.md). The tap DAC's backward carries are no longer counted here; the summer_offset bench counts them over its own 30 seeds. The residual at tap 0 is what offset_cal leaves, up to one trim step because the search ends on the code just below the crossing. The rest comes from the summer's offset moving with the tap code after calibration, worst at ff_cold. The front-end offset never needs more than the fe_offset DAC's +/-100 mV (worst 77.8 mV at ss_cold, 2.5 sigma of 31.1 mV), so the DAC's range holds with the CTLE's tail mismatch in it. The CPU figures come from a CI run on a machine that also ran two flow runs, and they are above the three CPU minutes a corner that the plan gave the bench.
+The residual at ss_cold is 8.26 mV again (6.15 mV in the CI run before), because one slicer (seed 4036, odd error slicer) sits within 0.5 mV of its threshold at trim 0 and its search ends on code 0 or -1 as the decks' time points fall, so any numerical change can move this figure by up to a trim step (doc/notes/offset-bench.md). The tap DAC's backward carries are no longer counted here; the summer_offset bench counts them over its own 30 seeds. The residual at tap 0 is what offset_cal leaves, up to one trim step because the search ends on the code just below the crossing. The rest comes from the summer's offset moving with the tap code after calibration, worst at ff_cold. The front-end offset never needs more than the fe_offset DAC's +/-100 mV (worst 77.8 mV at ss_cold, 2.5 sigma of 31.1 mV), so the DAC's range holds with the CTLE's tail mismatch in it. The bench takes 4.6 to 5.7 CPU minutes a corner, above the three that the plan gave it, after its decks stopped running twice on their time step and its front-end decks were held below the first CTLE stage (doc/notes/offset-bench.md, doc/notes/offset-bench-time-step.md). Each slicer is searched alone here, so the data slicer's in-place shift that comes with the trained dlev (about 0.9 mV at tt, doc/notes/data-slicer-in-lane.md) is not in the residual.
 
 Before the fingers, on the circuits of commit 7169d8b (one device a pair), the same bench gave 31.5 to 37.1 mV over the corners, with 6 to 10 codes on a rail and 6 to 9 seeds whose calibration failed, because the slicer's own 37 to 44 mV sigma was about half its +/-79 mV trim (`signoff sim signoff/rusona.toml offset --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 1`, 825 to 1074 CPU s a corner on the bench's first version).
 
@@ -240,21 +241,21 @@ With one 4-fin reference diode the offset bench measured nbias's current spread 
 
 ## Every wire load doubled
 
-On ASAP7 no analog block is drawn, so the layout step is the lane with every wire load doubled: each cell's wire capacitors carry wire_scale, which every bench takes from the WIRE_SCALE environment variable (default 1). The lane_double bench characterises the model at wire_scale 2, trains on it and runs the transistor lane at wire_scale 2 for 174 UI, which compares 136 bits. Run: the lane and lane_double benches of `signoff run signoff/rusona.toml` in CI on commit 1b86e6b (transistor schematic; margin from the model at each scale).
+On ASAP7 no analog block is drawn, so the layout step is the lane with every wire load doubled: each cell's wire capacitors carry wire_scale, which every bench takes from the WIRE_SCALE environment variable (default 1). The lane_double bench characterises the model at wire_scale 2, trains on it and runs the transistor lane at wire_scale 2 for 174 UI, which compares 136 bits. Run: the lane and lane_double benches of `signoff run signoff/rusona.toml` in CI on commit adffe6c (transistor schematic; margin from the model at each scale).
 
 | Figure | ss_hot, wire_scale 1 (lane) | ss_hot, wire_scale 2 (lane_double) | ss_cold, wire_scale 1 (lane) | ss_cold, wire_scale 2 (lane_double) |
 |---|---|---|---|---|
-| errors / bits | 0 / 184 | 0 / 136 | 0 / 184 | 0 / 136 |
-| eye height | 118.5 mVppd | 118.8 mVppd | 213.1 mVppd | 212.0 mVppd |
-| eye width | 0.924 UI | 0.928 UI | 0.889 UI | 0.922 UI |
-| model against transistors, height and width | 0.77%, 0.38% | 2.10%, 1.44% | 1.47%, 0.51% | 1.18%, 0.10% |
-| energy | 0.251 pJ/bit | 0.255 pJ/bit | 0.244 pJ/bit | 0.248 pJ/bit |
-| model margin at 1e-12 | 0.698 UI | 0.697 UI | 0.739 UI | 0.738 UI |
-| trained ctle, tap, dlev | 6, 2, 26 | 6, 3, 26 | 6, 2, 46 | 6, 2, 46 |
+| errors / bits | 0 / 136 | 0 / 136 | 0 / 136 | 0 / 136 |
+| eye height | 128.1 mVppd | 117.9 mVppd | 229.4 mVppd | 212.0 mVppd |
+| eye width | 0.922 UI | 0.931 UI | 0.878 UI | 0.922 UI |
+| model against transistors, height and width | 1.43%, 0.77% | 1.73%, 1.47% | 2.37%, 0.08% | 1.18%, 0.11% |
+| energy | 0.252 pJ/bit | 0.255 pJ/bit | 0.244 pJ/bit | 0.248 pJ/bit |
+| model margin at 1e-12 | 0.710 UI | 0.697 UI | 0.745 UI | 0.738 UI |
+| trained ctle, tap, dlev | 7, 1, 25 | 6, 3, 24 | 7, 0, 45 | 6, 2, 41 |
 
-The stretch rows prbs_doubled_wires and prbs_bits_doubled_wires are met at both slow corners. At ss_cold lane_double had stopped in the characteriser in every earlier CI run (summer fit 2.0% off against its 2% bound); with the fit judged on the tra and summer cascade (review R18) it gives a model there. The wider eye at ss_cold with doubled wires comes from the shorter run, which folds fewer bits.
+The stretch rows prbs_doubled_wires and prbs_bits_doubled_wires are met at both slow corners. At ss_cold lane_double had stopped in the characteriser in every earlier CI run (summer fit 2.0% off against its 2% bound); with the fit judged on the tra and summer cascade (review R18) it gives a model there. The codes differ between the two scales (CTLE 7 against 6), so the eyes do not compare one to one: at ss_cold the lane at wire_scale 1 opens 17 mV higher and 0.044 UI narrower.
 
-doc/wire_margins.md has the whole table of margins at wire_scale 1 and 2, written by bench/wire_margins.py (`make wire_margins`) and complete, with no missing cell. Its model and offset columns at wire_scale 1 are this CI run's; the lanes at both scales ran on commit 310b99e (the same circuits, codes and 1.5 ps step; lane_1 through bench/wire_margins.toml at tt, ss_hot and ss_cold, lane_double_2 at the same corners), and the block benches (tra at both scales), the model and the offset bench at wire_scale 2 on commit 4f8932e, which has the same circuits and bench code as 1b86e6b apart from the lane's step and the benches' CPU figures, side by side on one machine. With every wire load doubled the slicer's clock to output and the DFE loop slow down by 19% (loop delay 41.4 ps at ss_hot, inside the 55 ps budget), the TRA loses 5% of its bandwidth (12.01 GHz at ss_hot and 11.73 GHz at ss_cold, under its 12 GHz budget at ss_cold), the residual offset grows by 1.1 mV at ss_cold (7.23 mV) and by under 0.1 mV elsewhere, and the eye, the model's margin and the demultiplexer timing move by under 1%, the ss_cold eye width aside.
+doc/wire_margins.md has the whole table of margins at wire_scale 1 and 2, written by bench/wire_margins.py (`make wire_margins`) and complete, with no missing cell. Its model and offset columns at wire_scale 1 come from the CI run on commit 1b86e6b, before the slicers' in-place thresholds; the lanes at both scales ran on commit 310b99e (the same circuits, codes and 1.5 ps step; lane_1 through bench/wire_margins.toml at tt, ss_hot and ss_cold, lane_double_2 at the same corners), and the block benches (tra at both scales), the model and the offset bench at wire_scale 2 on commit 4f8932e, which has the same circuits and bench code as 1b86e6b apart from the lane's step and the benches' CPU figures, side by side on one machine. With every wire load doubled the slicer's clock to output and the DFE loop slow down by 19% (loop delay 41.4 ps at ss_hot, inside the 55 ps budget), the TRA loses 5% of its bandwidth (12.01 GHz at ss_hot and 11.73 GHz at ss_cold, under its 12 GHz budget at ss_cold), the residual offset grows by 1.1 mV at ss_cold (7.23 mV) and by under 0.1 mV elsewhere, and the eye, the model's margin and the demultiplexer timing move by under 1%, the ss_cold eye width aside.
 
 ## Slow-corner lane with a three-sigma front-end offset
 
@@ -342,26 +343,27 @@ Each run is `.ci/run` on a clean clone of the project beside a read-only copy of
 | c1e7890 (notes and tests) | exit 0, SIGNOFF OPEN: spec 21 of 26 met, faults 3 of 3 | 32 min 26 s | 163.1 min (162.0 + 1.1) | a `make lane` beside it (nice 19); the lane transients took 848 to 912 CPU s |
 | 1b86e6b (held CTLE, cascade fit, 222 UI lane at 1.5 ps, shorter offset and tra benches) | exit 0, SIGNOFF OPEN: spec 21 of 27 met (the five flow rows and error_slot pending), faults 3 of 3 (trim_polarity now by training_time_typical) | 34 min 2 s, on 6 of the 8 cores | 151.3 min (150.0 + 1.2) | two flow runs and a short bench pinned to the other 2 cores, so 8 to 16 processes ran on 8 cores; the typical lane's transient took 665 CPU s |
 | b5c17be (1b86e6b with documents, flow/ as a trial outside CI, bench/error_threshold.py and its tests) | exit 0, SIGNOFF OPEN: spec 21 of 27 met (the five flow rows and error_slot pending), faults 3 of 3, every figure as on 1b86e6b | 28 min 39 s | 154.7 min (153.5 + 1.2) | none; the typical lane's transient took 677 CPU s |
+| adffe6c (slicers' thresholds in place, 174 UI lane with a 3 mV band, offset bench's decks, rail-start logic cases, flow repairs outside CI) | exit 0, SIGNOFF OPEN: spec 22 of 27 met (the five flow rows pending), faults 3 of 3 | 25 min 27 s | 119.0 min (118.0 + 1.0) | none; the typical lane's transient took 519 CPU s (174 UI) |
 
 The runs up to c1e7890 ran the 246 UI lane at a 1 ps step. Their CPU times differ by up to 40% for the same work, because the machine's speed changed from run to run. The typical lane's transient is the yardstick: 601 to 644 CPU s in the run on 7e1cd05, 848 to 912 s in the run on c1e7890.
 
-Each bench's CPU in the run on b5c17be, alone on the machine, from its own cpu_s figure (user and system of the bench and its simulators; the offset bench gives its simulators' alone), in CPU seconds:
+Each bench's CPU in the run on adffe6c, alone on the machine, from its own cpu_s figure (user and system of the bench and its simulators), in CPU seconds:
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | Total |
 |---|---|---|---|---|---|---|
-| lane (of which the transient) | 740 (677) | 709 (645) | 739 (677) | 714 (653) | 749 (684) | 60.8 min |
-| lane_double (transient) | | 571 (509) | 610 (546) | | | 19.7 min |
-| offset | 664 | 348 | 492 | 595 | 737 | 47.3 min |
-| model | 56 | 52 | 55 | 57 | 54 | 4.6 min |
-| tra | 22 | 81 | 91 | 42 | 22 | 4.3 min |
-| tra_offset | 75 | 42 | 91 | 59 | 77 | 5.7 min |
-| logic (no corner) | 135 | | | | | 2.2 min |
-| fault trim_polarity (model) | 56 | | | | | 0.9 min |
-| fault tra_inductor_unit (tra) | | 86 | 102 | | | 3.1 min |
-| fault tap_update_sign (logic) | 151 | | | | | 2.5 min |
+| lane (of which the transient) | 580 (519) | 558 (493) | 582 (522) | 552 (494) | 608 (527) | 48.0 min |
+| lane_double (transient) | | 547 (491) | 592 (537) | | | 19.0 min |
+| offset | 311 | 278 | 330 | 281 | 339 | 25.6 min |
+| model | 66 | 75 | 72 | 68 | 81 | 6.0 min |
+| tra | 25 | 61 | 72 | 41 | 20 | 3.6 min |
+| tra_offset | 66 | 41 | 83 | 44 | 81 | 5.2 min |
+| logic (no corner) | 191 | | | | | 3.2 min |
+| fault trim_polarity (model) | 42 | | | | | 0.7 min |
+| fault tra_inductor_unit (tra) | | 45 | 57 | | | 1.7 min |
+| fault tap_update_sign (logic) | 180 | | | | | 3.0 min |
 
-The benches add up to 151.2 CPU minutes; pytest (631 tests) and the build take the rest. The typical lane's transient, 677 CPU s for 222 UI at 1.5 ps, scales to about 1030 s for the old 246 UI at 1 ps (an estimate, by the run's length and the step's measured saving), so this machine ran slower than in any earlier run, and the run on 1b86e6b beside two flow runs cost about the same. CI is over the 150 CPU minutes that a 2-core machine allows on this machine, with no flow in it. The lane and the offset bench hold 71% of it. One whole run of the kit's flow on the logic took 86 CPU minutes on one thread in a trial (detailed routing 59), so CI with the flow and its fault rerun does not fit yet (ci_cpu_with_flow in signoff/pending).
+The benches add up to 116.0 CPU minutes; pytest (710 tests) and the build take the rest. The typical lane's transient took 519 CPU s for 174 UI at 1.5 ps, 2.98 CPU s a UI against 3.05 in the run on b5c17be (677 s for 222 UI), so the machine ran at about the same speed and the cut from 154.7 to 119.0 CPU minutes is the work's: the lane at 174 UI, about 12.8 CPU minutes less, and the offset bench at half its cost, about 21.7 less. One whole run of the logic's flow costs 2,223 CPU s (37 minutes) on one thread in its committed configuration (doc/notes/flow-route-violations.md), so CI with the flow and its fault rerun would take about 193 CPU minutes, over the 150 that a 2-core machine allows (ci_cpu_with_flow in signoff/pending).
 
 ## What is not measured yet
 
-The logic's OpenROAD flow runs as a timed trial in flow/ and is not yet a bench, so its rows are open, and CI with the flow and its fault rerun does not fit 150 CPU minutes yet, because one whole flow run costs about 86 CPU minutes, most of it in detailed routing (doc/notes/flow-run-cost.md). At ss_cold one error sample disagrees with the error slicer's characterised threshold, because in the lane the error slicers switch 5 to 13 mV above it (doc/notes/error-slicer-in-lane.md); error_slot stands open until the threshold is characterised in place. A logic-bench case for review P2 (the CTLE held short of its best code when it converges slowly) is still to be added. The review item on the tap DAC (C4) is open. signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
+The logic's OpenROAD flow runs as a timed trial in flow/ and is not yet a bench, so its rows are open. Its committed configuration routes clean with positive slack at both corners, but one whole run costs 37 CPU minutes, most of it in detailed routing, and CI with the flow and its fault rerun does not fit 150 CPU minutes yet (doc/notes/flow-route-violations.md). The review item on the tap DAC (C4) is open. signoff/pending lists each with its reason, and also the two misses at crossed corners (tra gain with offset, and the fe_offset DAC range, at ss with the passives at 0.85).
