@@ -66,8 +66,8 @@ Every value is in SI units. Arrays are written `name[index]`, and the CTLE's per
 | summer_order, summer_b[i], summer_a[i] | | difference equation of the summer, fitted behind the tra's on their cascade | AC of the whole chain, summer loaded by its two slicers |
 | tap_step | V | tap per code, positive when tapp high lowers the output | DC at codes 0 and 63 with tapp high and low, half the difference |
 | tap_shape_start, tap_shape_step, tap_shape_length, tap_rise[k], tap_fall[k] | s, s, | the tap's step at the summer output from 0 to 1, against time from the latch output's mid-rail crossing, rising and falling | transient of a summer whose tap gates a real slicer's latch drives |
-| slicer_offset, trim_step, dlev_step | V | data slicer threshold = offset + trim_step x trim + dlev_step x dlev, each with its sign | three slicers (trim 31, trim -32, dlev 63) searched in three transient rounds of 8 levels from +/-0.3 V |
-| error_offset, error_trim_step, error_dlev_step | V | error slicer threshold, the same way, in the lane behind the summer and beside the data slicer | both lane paths on the clock buffer, error slicers at dlev 12 and 36, each searched in six decisions from its latch; the trim step scaled with the dlev step |
+| slicer_offset, trim_step, dlev_step | V | threshold of a slicer driven alone = offset + trim_step x trim + dlev_step x dlev, each with its sign | three slicers (trim 31, trim -32, dlev 63) searched in three transient rounds of 8 levels from +/-0.3 V |
+| error_offset, error_trim_step, error_dlev_step | V | slicer threshold, the same way, in the lane behind the summer and beside the other slicer; the model's error slicers take all three, its data slicers the offset and trim step at dlev 0 | both lane paths on the clock buffer, error slicers at dlev 12 and 36, each searched in six decisions from its latch; the trim step scaled with the dlev step |
 | slicer_aperture | s | sampling instant after CK at the slicer | transient with input steps at swept times, where the decision turns from the new level to the old |
 | slicer_delay_reference, slicer_overdrive_reference, slicer_regeneration_tau | s, V, s | CK to latch output: reference + tau ln(reference overdrive / overdrive) | transient at 20 mV and 100 mV of overdrive |
 | slicer_noise_rms | V | slicer input noise | chosen, not measured |
