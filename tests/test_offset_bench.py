@@ -530,19 +530,29 @@ def test_the_slicer_load_refuses_a_cell_whose_devices_load_the_summer(line):
         offset.slicer_dc_cell(read_subckts(netlist))
 
 
-def test_a_failed_search_is_retried_and_the_search_that_worked_goes_first(monkeypatch, tmp_path):
+FRONT_END_ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
+
+
+def fake_front_end(monkeypatch, failing, orders):
+    """Front-end decks that fail on the search named by the suffix failing; returns the runs tried."""
     tried = []
 
     def fake_run(text, workdir, name):
         tried.append(name)
-        return "Warning: source stepping failed\n" if name.endswith("_source") else "ok\n"
+        return failing[1] if name.endswith(failing[0]) else "ok\n"
 
     monkeypatch.setattr(offset, "run", fake_run)
     monkeypatch.setattr(offset, "read_op", lambda path, vectors: {"v(x)": 0.0})
     monkeypatch.setattr(offset, "seed_lines", lambda *args: [])
     monkeypatch.setattr(offset, "seed_vectors", lambda *args: ["v(x)"])
-    monkeypatch.setattr(offset, "search_order", {"chain": ["source", "default"]})
-    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
+    monkeypatch.setattr(offset, "search_order", orders)
+    return tried
+
+
+def test_a_failed_search_is_retried_and_the_search_that_worked_goes_first(monkeypatch, tmp_path):
+    tried = fake_front_end(monkeypatch, ("_source", "Warning: source stepping failed\n"),
+                           {"chain": ["source", "default"]})
+    env = FRONT_END_ENV
     offset.front_end(env, tmp_path, {1: "a.sp", 2: "b.sp"}, {}, "fe", {1: (0, {}), 2: (0, {})}, "t")
     assert tried == ["fe_s1_source", "fe_s1_default", "fe_s2_default"]
 
@@ -617,18 +627,9 @@ def test_every_deck_kind_writes_what_the_next_kind_holds():
 
 
 def test_a_held_deck_keeps_its_own_search_order(monkeypatch, tmp_path):
-    tried = []
-
-    def fake_run(text, workdir, name):
-        tried.append(name)
-        return "Note: Transient op started\n" if name.endswith("_newton") else "ok\n"
-
-    monkeypatch.setattr(offset, "run", fake_run)
-    monkeypatch.setattr(offset, "read_op", lambda path, vectors: {"v(x)": 0.0})
-    monkeypatch.setattr(offset, "seed_lines", lambda *args: [])
-    monkeypatch.setattr(offset, "seed_vectors", lambda *args: ["v(x)"])
-    monkeypatch.setattr(offset, "search_order", {"chain": ["source", "default"], "summers": ["newton", "default"]})
-    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "c"}
+    tried = fake_front_end(monkeypatch, ("_newton", "Note: Transient op started\n"),
+                           {"chain": ["source", "default"], "summers": ["newton", "default"]})
+    env = FRONT_END_ENV
     held = {seed: {"nbias": 0.4, "trap": 0.5, "tran": 0.4} for seed in (1, 2)}
     offset.front_end(env, tmp_path, {1: "a.sp", 2: "b.sp"}, {}, "final", {1: (0, {}), 2: (0, {})}, "t", (), held)
     offset.front_end(env, tmp_path, {1: "a.sp"}, {}, "fe", {1: (0, {})}, "t")
