@@ -147,7 +147,7 @@ The logic, the C training code and the model run in Verilator on the committed m
 | cal_fail, trim_fail | tt | an offset one step beyond fe_offset or a trim ends in result 3 | |
 | no_signal, cal_timeout, adapt_timeout, lock_timeout, unmapped | tt | a dead line (result 2), the three time-outs (results 4, 5, 6), an unmapped APB address (PSLVERR) | |
 
-Before the CTLE was held, h2_between_ss_cold ended in adapt_timeout and model_ss_hot took 23.65 us (doc/notes/adaptation-ctle-hold.md). From a rail the CTLE moves 2.5 to 8 codes a window, so the hold does not come early. In trials with the CTLE gain slowed (not committed) the first rail start to miss by more than a code came at half the gain (ff_cold from 15, held at 13 against 11).
+Before the CTLE was held, h2_between_ss_cold ended in adapt_timeout and model_ss_hot took 23.65 us (doc/notes/adaptation-ctle-hold.md). From a rail the CTLE moves 2.5 to 8 codes a window, so the hold does not come early. In trials with the CTLE gain slowed (the logic bench of commit 768c64f with the gain changed in a copy, model, not committed) the first rail start to miss by more than a code came at half the gain (ff_cold from 15, held at 13 against 11).
 
 ## Triple-resonance L2/L1 sweep
 

@@ -60,4 +60,6 @@ Lane bench, `signoff sim signoff/rusona.toml lane --corner CORNER -j 1`, at 1.5 
 
 So the lane's error slicers switch within about 1 mV of the model's in-place threshold, where they sat 4 to 13 mV above the isolated one. At ss_hot the odd slicer read a 1 at -0.95 mV and a 0 at -0.47 mV, so its switch is blurred by about half a millivolt. Most samples of 1s still fall inside the 10 mV guard band, since training puts dlev on them, and e_checked (21 at ff_hot) stays close to its limit of 20.
 
+Since every disagreement lay within 1.0 mV of the in-place line, the band is now 3 mV, and the lane runs 174 UI (17 compared words) instead of 222. The same waveforms cut to 174 UI judge 22 (ff_hot) to 33 (ss_cold) samples with no mismatch, and the CI run on commit adffe6c, whose data slicers also take the in-place line, gave the same counts with 0 mismatches at every corner. Only 0 to 4 of the judged samples lie above the threshold (0 at ss_cold), which the lane prints as e_checked_above, so the check tests the threshold from above only weakly.
+
 bench/error_threshold.py, whose staircases wait twelve periods and hold the trained trims and tap, agrees on the new ss_cold lane run: 117.01 mV on both paths against the model's 117.22 mV (118 CPU s). At ff_cold it still stops at 1.5 ps with "timestep too small" at iref at 28.75 ps. With its step set to 1 ps it ran (158 CPU s) and found 79.2 mV on the odd path, against 80.2 mV from the characteriser's search at 1 ps and the model's 76.6 mV at 1.5 ps.
