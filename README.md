@@ -41,7 +41,7 @@ Only `signoff run` on signoff/rusona.toml signs the design off, and only its las
 The project needs the `signoff` command, ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11, Verilator 5, Icarus Verilog, yosys (with read_slang) and gcc. Each of these two commands installs the Python packages it needs (requirements.txt), builds the testbenches with Verilator, and then runs:
 
 ```
-make lane    # train on the model at tt, then the typical-corner lane on transistors (about 10 CPU minutes)
+make lane    # train on the model at tt, then the typical-corner lane on transistors (6 to 10 CPU minutes: 385 CPU s on a fresh clone of b0d3d86, 580 in CI on adffe6c)
 make test    # unit tests, the whole sign-off, then the open items (what CI runs)
 ```
 
